@@ -1,0 +1,32 @@
+import argparse
+import importlib
+import sys
+
+from .errors import LucidbandError
+
+COMMANDS = {
+    "tables": ("devices", "characterise sg13_lv_nmos and sg13_lv_pmos at every corner into build/tables"),
+    "size": ("size", "size the stage 1 core from the tables and write design/ifamp.sizes.toml"),
+    "schematic": ("schematic", "write the xschem schematics from their templates"),
+    "layout": ("layout", "write the GDS of every cell into build/gds"),
+    "rings": ("guardring", "check the guard-ring rule on a GDS"),
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(prog="lucidband")
+    parser.add_argument("command", choices=sorted(COMMANDS), help="; ".join(
+        f"{name}: {text}" for name, (_, text) in sorted(COMMANDS.items())))
+    parser.add_argument("args", nargs=argparse.REMAINDER)
+    options = parser.parse_args(argv)
+    module = importlib.import_module(f"lucidband.{COMMANDS[options.command][0]}")
+    try:
+        return module.main(options.args) or 0
+    except LucidbandError as error:
+        print(f"lucidband {options.command}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
