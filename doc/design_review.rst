@@ -1,0 +1,72 @@
+Design review findings
+======================
+
+The plan of the IF amplifier was read against the specification before any design work. Each finding below gives the case that fails, its severity, what the design does about it, and the test or run that covers it. A finding whose part is not built yet names the part that will cover it, and its rows stand in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 30
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - M1 far too narrow
+     - high
+     - Ten fingers of 1 to 2 um give at most 40 um, so at 1.7 mA the device runs at gm/Id of about 8 (13 mS) and each stage falls about 3.5 dB short, with S11 of -4.7 to -8.7 dB at tt. M1 is now sized by current density from our own gm/Id tables of sg13_lv_nmos (lucidband/devices.py, lucidband/size.py), with the cascode of equal width. See the stage 1 core section below for the widths and the extracted figures.
+     - tests/test_devices.py (a table point against a separate ngspice .op deck), tests/test_size.py, the core bench on the extracted stage1_core at every corner (rows core_gm, core_cgs, core_ft, core_current); later spec:s11.
+   * - 2
+     - Bias replica does not hold the current
+     - high
+     - A diode replica sits at Vds = Vgs while M1 sits at the cascode node, which moves the stage current by -10 to -16% at ss_hot and +7 to +8% at ff_cold. The plan adds a replica stack with a replica cascode. Case 3 of the second review shows that this stack alone still does not hold the current, see below.
+     - Not built yet: the replica bench of stage current against replica current at every corner (build step 3), pending.
+   * - 3
+     - Spirals cannot pass signoff's LVS as planned
+     - high
+     - signoff compares w, s, d and nr_r within 1%, orders terminals by pin x and refuses a size of zero. Spirals keep the tap between the ends in x, are drawn so the deck reads s above zero, and the layout code predicts the deck's four values.
+     - Not built yet: unit test of predicted against deck-read values and signoff lvs on the transformer cell (build step 2).
+   * - 4
+     - Raised turns ratio does not fail S11
+     - medium
+     - The input match has a Q of about 0.8, so n from 1.5 to 2.0 leaves S11 at -11 to -14 dB. The fault plants n = 1.0 in the sizing output and rebuilds the views without the search. A tap a quarter turn off is a separate fault, caught by the extraction test.
+     - Not built yet: [[fault]] wrong_turns_ratio (build step 3) and [[fault]] tap_off (build step 2).
+   * - 5
+     - Input-admittance model leaves out parts of the drawn circuit
+     - medium
+     - Leaving out Cb, the bias resistor, gmb and Csb moves Yin by about 12% at 5 GHz. The sizer's general form carries all of them from per-corner device tables, which already hold gmb and Csb.
+     - Not built yet: sympy test of the general form and the predict bench (build steps 3 and 6).
+   * - 6
+     - Gain at ss_hot does not close
+     - high
+     - gm2 cancels out of the gain, so stage 1's turns ratio is the gain knob, and gain is sized at ss_hot with the replica stack holding the current.
+     - Not built yet: sizing study (build step 3) and spec:gain at ss_hot (build step 4).
+   * - 7
+     - Ripple at ff_cold not budgeted
+     - high
+     - The metal resistance at ff_cold is 0.51 of typical, which doubles a metal-limited tank Q. Ripple is sized at ff_cold in the same search as the ss_hot gain, with a loaded Q near 2.5.
+     - Not built yet: spec:ripple at ff_cold (build step 4).
+   * - 8
+     - CI does not fit 60 minutes on 2 cores
+     - high
+     - The single-thread simulations dominate. The ip3 bench will use one 20 ns window, mismatch samples run only DC benches, a fault's build remakes only what its patch touches, and CI prints the time of each step and nproc. The budget per check is set from a measured run.
+     - doc/ci_timing.rst, from the CI run named there, checked at each later step.
+   * - 9
+     - The plan said the kit's DRC has no nmos latch-up rule
+     - low
+     - The kit's rule LU.b holds every n+ diffusion in p-well within 20 um of a substrate tie. The stage 1 core has one closed ptap ring on vss, and the project's own guard-ring rule (lucidband/guardring.py) checks that every MOS gate lies inside a closed ring on vss and that no other tie lies within 20 um.
+     - tests/test_guardring.py, `make rings` on every build, [[fault]] no_guard_ring (drc, LU.b) and [[fault]] no_guard_ring_rule (own rule). The drc fault stands open with a 'tool:' row, see signoff/pending.
+   * - 10
+     - Headroom statement wrong
+     - low
+     - The cascode's drain-to-bulk voltage reaches 1.62 V at ff_cold, not 1.32 V. It stays below the 2.0 V breakdown, so only the statement changed.
+     - None needed.
+   * - 11
+     - Stage 1 drain spiral too large
+     - medium
+     - With M1 at about 150 um the cascode output adds about 100 fF, so 3.5 nH would resonate near 4.5 GHz. The drain spiral is computed by the sizer, about 2.4 nH.
+     - Not built yet: spec:gain and spec:ripple (build step 4).

@@ -1,0 +1,287 @@
+import klayout.db as kdb
+
+from . import layers
+from .errors import LucidbandError
+
+GRID = 5  # nm
+
+# FRONT-END RULES (nm)
+GATE_EXTENSION = 180          # Gat.c
+GATE_TO_ACTIV = 70            # Gat.d
+CONTACT = 160                 # Cnt.a
+CONTACT_SPACE = 180           # Cnt.b
+CONTACT_ARRAY_SPACE = 200     # Cnt.b1
+CONTACT_IN_ACTIV = 70         # Cnt.c
+CONTACT_IN_POLY = 70          # Cnt.d
+POLY_CONTACT_TO_ACTIV = 140   # Cnt.e
+CONTACT_TO_GATE = 110         # Cnt.f
+PSD_OVER_TIE = 30             # pSD.c1
+PSD_TO_NFET_GATE = 300        # pSD.j
+NWELL_OVER_TIE = 240          # NW.e
+
+# BACK-END RULES (nm)
+METAL1_WIDTH = 160
+METAL1_SPACE = 180
+METAL1_WIDE_SPACE = 220       # M1.e
+METALN_WIDTH = 200
+METALN_SPACE = 210
+METALN_WIDE_SPACE = 240       # Mn.e
+VIA = 190                     # V1.a, Vn.a
+VIA_SPACE = 220
+VIA_ARRAY_SPACE = 290         # V1.b1, Vn.b1
+VIA_ENCLOSURE = 50            # endcap value, used on every side
+TOPVIA1 = 420
+TOPVIA1_SPACE = 420
+TOPVIA1_IN_METAL5 = 100
+TOPVIA1_IN_TOPMETAL1 = 420
+TOPMETAL1_WIDTH = 1640
+TOPVIA2 = 900
+TOPVIA2_SPACE = 1060
+TOPVIA2_ENCLOSURE = 500
+TOPMETAL2_WIDTH = 2000
+
+# VIA TABLE: cut layer, below, above, size, space in arrays, enclosure below, enclosure above
+CUTS = [
+    (layers.VIA1, layers.METAL1, layers.METAL2, VIA, VIA_ARRAY_SPACE, VIA_ENCLOSURE, VIA_ENCLOSURE),
+    (layers.VIA2, layers.METAL2, layers.METAL3, VIA, VIA_ARRAY_SPACE, VIA_ENCLOSURE, VIA_ENCLOSURE),
+    (layers.VIA3, layers.METAL3, layers.METAL4, VIA, VIA_ARRAY_SPACE, VIA_ENCLOSURE, VIA_ENCLOSURE),
+    (layers.VIA4, layers.METAL4, layers.METAL5, VIA, VIA_ARRAY_SPACE, VIA_ENCLOSURE, VIA_ENCLOSURE),
+    (layers.TOPVIA1, layers.METAL5, layers.TOPMETAL1, TOPVIA1, TOPVIA1_SPACE, TOPVIA1_IN_METAL5,
+     TOPVIA1_IN_TOPMETAL1),
+    (layers.TOPVIA2, layers.TOPMETAL1, layers.TOPMETAL2, TOPVIA2, TOPVIA2_SPACE, TOPVIA2_ENCLOSURE,
+     TOPVIA2_ENCLOSURE),
+]
+
+
+def snap(value):
+    return int(round(value / GRID)) * GRID
+
+
+def um(value):
+    return snap(value * 1000)
+
+
+class Box:
+    __slots__ = ("x1", "y1", "x2", "y2")
+
+    def __init__(self, x1, y1, x2, y2):
+        self.x1, self.y1, self.x2, self.y2 = min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)
+
+    @property
+    def width(self):
+        return self.x2 - self.x1
+
+    @property
+    def height(self):
+        return self.y2 - self.y1
+
+    @property
+    def center(self):
+        return ((self.x1 + self.x2) // 2, (self.y1 + self.y2) // 2)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x1 - dx, self.y1 - dy, self.x2 + dx, self.y2 + dy)
+
+    def moved(self, dx, dy):
+        return Box(self.x1 + dx, self.y1 + dy, self.x2 + dx, self.y2 + dy)
+
+    def union(self, other):
+        return Box(min(self.x1, other.x1), min(self.y1, other.y1), max(self.x2, other.x2), max(self.y2, other.y2))
+
+    def __repr__(self):
+        return f"Box({self.x1}, {self.y1}, {self.x2}, {self.y2})"
+
+
+class Canvas:
+    """A cell being drawn, with every vertex held to the 5 nm grid."""
+
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.extent = None
+
+    def index(self, layer):
+        return self.layout.layer(layer[0], layer[1])
+
+    def rect(self, layer, box):
+        for value in (box.x1, box.y1, box.x2, box.y2):
+            if value % GRID:
+                raise LucidbandError(f"off-grid vertex {value} nm on layer {layer} in {self.cell.name}")
+        if box.width <= 0 or box.height <= 0:
+            raise LucidbandError(f"empty shape {box} on layer {layer} in {self.cell.name}")
+        self.cell.shapes(self.index(layer)).insert(kdb.Box(box.x1, box.y1, box.x2, box.y2))
+        self.extent = box if self.extent is None else self.extent.union(box)
+        return box
+
+    def polygon(self, layer, polygon):
+        for point in polygon.each_point_hull():
+            if point.x % GRID or point.y % GRID:
+                raise LucidbandError(f"off-grid vertex {point} on layer {layer} in {self.cell.name}")
+        self.cell.shapes(self.index(layer)).insert(polygon)
+
+    def label(self, layer, box, name):
+        self.rect(layers.pin(layer), box)
+        x, y = box.center
+        text = kdb.Text(name, kdb.Trans(snap(x), snap(y)))
+        text.size = 100
+        self.cell.shapes(self.index(layers.text(layer))).insert(text)
+
+
+def cut_positions(low, high, size, space):
+    """Centres of as many cuts as fit between low and high, the group centred."""
+    count = (high - low + space) // (size + space)
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    start = snap(low + (high - low - used) / 2)
+    return [start + index * (size + space) for index in range(count)]
+
+
+def cut_array(canvas, layer, box, size, space):
+    xs = cut_positions(box.x1, box.x2, size, space)
+    ys = cut_positions(box.y1, box.y2, size, space)
+    if not xs or not ys:
+        raise LucidbandError(f"no {layer} cut fits in {box} of {canvas.cell.name}")
+    for x in xs:
+        for y in ys:
+            canvas.rect(layer, Box(x, y, x + size, y + size))
+    return len(xs) * len(ys)
+
+
+def via_stack(canvas, box, bottom=layers.METAL1, top=layers.TOPMETAL2):
+    """Metal and cut arrays from bottom to top over one footprint."""
+    order = layers.METALS
+    low, high = order.index(bottom), order.index(top)
+    if low >= high:
+        raise LucidbandError(f"via stack from {bottom} to {top} goes nowhere")
+    widths = {layers.TOPMETAL1: TOPMETAL1_WIDTH, layers.TOPMETAL2: TOPMETAL2_WIDTH}
+    for metal in order[low:high + 1]:
+        if min(box.width, box.height) < widths.get(metal, METALN_WIDTH):
+            raise LucidbandError(f"via stack footprint {box} is narrower than the least width of {metal}")
+        canvas.rect(metal, box)
+    for cut, below, above, size, space, enclosure_below, enclosure_above in CUTS:
+        if order.index(below) >= low and order.index(above) <= high:
+            margin = max(enclosure_below, enclosure_above)
+            cut_array(canvas, cut, box.grown(-margin), size, space)
+    return box
+
+
+def contact_row(canvas, box, space=CONTACT_SPACE):
+    return cut_array(canvas, layers.CONT, box, CONTACT, space)
+
+
+def mos(canvas, kind, fingers, finger_width, length, x0, y0, strap_width=1000):
+    """Multi-finger MOS with shared diffusion, gate contacts at both ends and source/drain buses on Metal2.
+
+    Fingers run in y. Diffusion strips alternate source and drain from the left, so an even finger
+    count puts source at both ends. The Metal1 gate straps above and below the fingers are joined
+    by side bars at both ends, so the gate is fed from four corners. The Metal2 source bus covers
+    the lower half of the fingers and the drain bus the upper half. Returns the boxes the caller
+    wires to.
+    """
+    if kind not in ("nmos", "pmos"):
+        raise LucidbandError(f"unknown MOS kind {kind}")
+    if fingers < 1 or finger_width < 300 or length < 130:
+        raise LucidbandError(f"MOS of {fingers} fingers, {finger_width} nm wide, {length} nm long is not drawable")
+    if strap_width < 240 or strap_width % GRID:
+        raise LucidbandError(f"gate strap of {strap_width} nm is narrower than its contacts or off the grid")
+    strip = CONTACT + 2 * CONTACT_TO_GATE
+    end = CONTACT_IN_ACTIV + CONTACT + CONTACT_TO_GATE
+    pitch = length + strip
+    activ = Box(x0, y0, x0 + 2 * end + fingers * length + (fingers - 1) * strip, y0 + finger_width)
+    canvas.rect(layers.ACTIV, activ)
+
+    # GATES AND GATE BARS
+    bar_height = CONTACT + 2 * CONTACT_IN_POLY
+    bar_low = activ.y1 - GATE_TO_ACTIV - 30 - bar_height
+    bar_high = activ.y2 + GATE_TO_ACTIV + 30
+    gates = []
+    for index in range(fingers):
+        x = activ.x1 + end + index * pitch
+        gates.append(canvas.rect(layers.GATPOLY, Box(x, bar_low, x + length, bar_high + bar_height)))
+    poly_bars = [Box(gates[0].x1, bar_low, gates[-1].x2, bar_low + bar_height),
+                 Box(gates[0].x1, bar_high, gates[-1].x2, bar_high + bar_height)]
+
+    # GATE STRAPS, widened away from the fingers
+    reach = (activ.x1 - 900, activ.x2 + 900)
+    straps = [Box(reach[0], poly_bars[0].y2 - 30 - strap_width, reach[1], poly_bars[0].y2 - 30),
+              Box(reach[0], poly_bars[1].y1 + 30, reach[1], poly_bars[1].y1 + 30 + strap_width)]
+    for bar, strap in zip(poly_bars, straps):
+        canvas.rect(layers.GATPOLY, bar)
+        contact_row(canvas, bar.grown(-CONTACT_IN_POLY))
+        canvas.rect(layers.METAL1, strap)
+    sides = [Box(reach[0], straps[0].y1, activ.x1 - 300, straps[1].y2),
+             Box(activ.x2 + 300, straps[0].y1, reach[1], straps[1].y2)]
+    for side in sides:
+        canvas.rect(layers.METAL1, side)
+
+    # SOURCE AND DRAIN STRIPS
+    middle = snap((activ.y1 + activ.y2) / 2)
+    gap = METALN_WIDE_SPACE + 60
+    lower = Box(activ.x1, activ.y1, activ.x2, middle - gap // 2)
+    upper = Box(activ.x1, middle + gap // 2, activ.x2, activ.y2)
+    sources, drains = [], []
+    for index in range(fingers + 1):
+        left = activ.x1 + CONTACT_IN_ACTIV if index == 0 else gates[index - 1].x2 + CONTACT_TO_GATE
+        contacts = Box(left, activ.y1 + 120, left + CONTACT, activ.y2 - 120)
+        contact_row(canvas, contacts)
+        metal = Box(left - 30, contacts.y1 - 50, left + CONTACT + 30, contacts.y2 + 50)
+        canvas.rect(layers.METAL1, metal)
+        bus = lower if index % 2 == 0 else upper
+        window = Box(metal.x1 + 15, max(metal.y1, bus.y1) + VIA_ENCLOSURE,
+                     metal.x2 - 15, min(metal.y2, bus.y2) - VIA_ENCLOSURE)
+        cut_array(canvas, layers.VIA1, window, VIA, VIA_SPACE)
+        (sources if index % 2 == 0 else drains).append(metal)
+    canvas.rect(layers.METAL2, lower)
+    canvas.rect(layers.METAL2, upper)
+
+    # IMPLANT
+    if kind == "pmos":
+        canvas.rect(layers.PSD, activ.grown(300))
+        canvas.rect(layers.NWELL, activ.grown(310 + 300))
+
+    outline = Box(reach[0], straps[0].y1, reach[1], straps[1].y2)
+    return {"activ": activ, "source_bus": lower, "drain_bus": upper, "gate_straps": straps,
+            "gate_sides": sides, "outline": outline, "gates": gates}
+
+
+def ring_polygon(inner, width):
+    outer = inner.grown(width)
+    region = kdb.Region(kdb.Box(outer.x1, outer.y1, outer.x2, outer.y2))
+    region -= kdb.Region(kdb.Box(inner.x1, inner.y1, inner.x2, inner.y2))
+    return next(iter(region.each()))
+
+
+def tie_ring(canvas, inner, width=400, kind="ptap"):
+    """Closed ring of substrate (ptap) or n-well (ntap) ties around the inner box."""
+    if kind not in ("ptap", "ntap"):
+        raise LucidbandError(f"unknown tie kind {kind}")
+    canvas.polygon(layers.ACTIV, ring_polygon(inner, width))
+    if kind == "ptap":
+        canvas.polygon(layers.PSD, ring_polygon(inner.grown(-PSD_OVER_TIE - 70), width + 2 * (PSD_OVER_TIE + 70)))
+    else:
+        canvas.polygon(layers.NWELL, ring_polygon(inner.grown(-NWELL_OVER_TIE - 60), width + 2 * (NWELL_OVER_TIE + 60)))
+    canvas.polygon(layers.METAL1, ring_polygon(inner, width))
+    outer = inner.grown(width)
+    inset = (width - CONTACT) // 2
+    rows = [Box(outer.x1 + inset, outer.y1 + inset, outer.x2 - inset, inner.y1 - inset),
+            Box(outer.x1 + inset, inner.y2 + inset, outer.x2 - inset, outer.y2 - inset)]
+    columns = [Box(outer.x1 + inset, inner.y1 + CONTACT_SPACE, inner.x1 - inset, inner.y2 - CONTACT_SPACE),
+               Box(inner.x2 + inset, inner.y1 + CONTACT_SPACE, outer.x2 - inset, inner.y2 - CONTACT_SPACE)]
+    for box in rows + columns:
+        contact_row(canvas, box)
+    canvas.extent = canvas.extent.union(outer) if canvas.extent else outer
+    return outer
+
+
+def tie_row(canvas, box, kind="ntap"):
+    """Straight row of well or substrate ties."""
+    canvas.rect(layers.ACTIV, box)
+    if kind == "ptap":
+        canvas.rect(layers.PSD, box.grown(PSD_OVER_TIE + 70))
+    else:
+        canvas.rect(layers.NWELL, box.grown(NWELL_OVER_TIE + 60))
+    canvas.rect(layers.METAL1, box)
+    contact_row(canvas, box.grown(-(box.height - CONTACT) // 2 if box.height < box.width else -(box.width - CONTACT) // 2))
+    return box

@@ -1,0 +1,207 @@
+import argparse
+import os
+import subprocess
+import sys
+import tempfile
+import tomllib
+from pathlib import Path
+
+import jinja2
+
+from .errors import LucidbandError
+from .kit import KIT, kit_path, pdk_root, require_tool
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+SIZES = ROOT / "design" / "ifamp.sizes.toml"
+SCHEMATICS = ROOT / "schematics"
+
+CELL = "stage1_core"
+PORTS = ("gp", "gn", "sp", "sn", "dp", "dn", "vcas", "vss")
+WIDTH_KEYS = ("l_um", "finger_w_um", "m1_w_um", "m2_w_um")
+FINGER_KEYS = ("m1_ng", "m2_ng")
+FINGER_TOLERANCE = 0.01  # relative, finger_w_um against w / ng
+
+# xschem reports a missing symbol in the netlist and still exits 0
+NETLIST_FAULTS = ("IS MISSING", "Symbol not found", "unable to open file")
+
+
+# SIZES
+
+def read_sizes(path=SIZES):
+    path = Path(path)
+    if not path.is_file():
+        raise LucidbandError(f"sizes file {path} does not exist (write it with `lucidband size`)")
+    try:
+        document = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise LucidbandError(f"sizes file {path} is not valid TOML: {error}") from None
+
+    table = document.get(CELL)
+    if not isinstance(table, dict):
+        raise LucidbandError(f"sizes file {path} has no [{CELL}] table")
+
+    sizes = {}
+    for key in WIDTH_KEYS:
+        value = _required(table, key, path)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise LucidbandError(f"sizes file {path}: [{CELL}] {key} must be a positive number, not {value!r}")
+        sizes[key] = float(value)
+    for key in FINGER_KEYS:
+        value = _required(table, key, path)
+        if isinstance(value, bool) or not isinstance(value, int) or value <= 0 or value % 2:
+            raise LucidbandError(f"sizes file {path}: [{CELL}] {key} must be an even finger count above zero, "
+                                 f"not {value!r}")
+        sizes[key] = value
+
+    for device in ("m1", "m2"):
+        finger = sizes[f"{device}_w_um"] / sizes[f"{device}_ng"]
+        if abs(finger - sizes["finger_w_um"]) > FINGER_TOLERANCE * sizes["finger_w_um"]:
+            raise LucidbandError(f"sizes file {path}: [{CELL}] finger_w_um = {sizes['finger_w_um']:g} does not match "
+                                 f"{device}_w_um / {device}_ng = {finger:g}")
+    return sizes
+
+
+def _required(table, key, path):
+    if key not in table:
+        raise LucidbandError(f"sizes file {path}: [{CELL}] has no key {key}")
+    return table[key]
+
+
+def micron(value):
+    return f"{value:.6g}u"
+
+
+# SCHEMATIC AND SYMBOL
+
+def _environment():
+    return jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+        autoescape=False,
+    )
+
+
+def render_schematic(sizes):
+    return _environment().get_template(f"{CELL}.sch.j2").render(
+        l=micron(sizes["l_um"]),
+        finger_w=micron(sizes["finger_w_um"]),
+        m1={"w": micron(sizes["m1_w_um"]), "ng": sizes["m1_ng"]},
+        m2={"w": micron(sizes["m2_w_um"]), "ng": sizes["m2_ng"]},
+    )
+
+
+def render_symbol():
+    return _environment().get_template(f"{CELL}.sym.j2").render()
+
+
+def _replace(path, text):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
+def write(sizes_path=SIZES, folder=SCHEMATICS):
+    sizes = read_sizes(sizes_path)
+    folder = Path(folder)
+    schematic = folder / f"{CELL}.sch"
+    _replace(schematic, render_schematic(sizes))
+    _replace(folder / f"{CELL}.sym", render_symbol())
+    return schematic
+
+
+# NETLIST
+
+def netlist(schematic, folder):
+    schematic = Path(schematic).resolve()
+    folder = Path(folder).resolve()
+    xschem = require_tool("xschem")
+    rcfile = kit_path("libs.tech", "xschem", "xschemrc")
+    if not rcfile.is_file():
+        raise LucidbandError(f"kit {KIT} has no xschemrc at {rcfile}")
+    if not schematic.is_file():
+        raise LucidbandError(f"schematic {schematic} does not exist")
+
+    # xschem keeps its own state in ~/.xschem and stops early without it
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
+
+    cell = schematic.stem
+    target = folder / f"{cell}.spice"
+    folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()), XSCHEM_USER_LIBRARY_PATH=str(schematic.parent))
+
+    # The kit symbols carry an lvs_format with an M prefix, so lvs_netlist stays off and
+    # top_is_subckt alone wraps the cell. undo_type memory keeps parallel runs from
+    # colliding on the undo files in ~/.xschem.
+    with tempfile.TemporaryDirectory(dir=folder, prefix=f".{cell}.") as scratch:
+        command = [
+            xschem, "-n", "-s", "-q", "-x", "-r",
+            "--rcfile", str(rcfile),
+            "--tcl", "set top_is_subckt 1; set lvs_netlist 0; set undo_type memory",
+            "-o", scratch, "-N", f"{cell}.spice",
+            str(schematic),
+        ]
+        result = subprocess.run(command, cwd=scratch, env=env, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True)
+        output = result.stdout + result.stderr
+        if result.returncode != 0:
+            raise LucidbandError(f"xschem exited with {result.returncode} on {schematic}:\n{_tail(output)}")
+
+        written = Path(scratch) / f"{cell}.spice"
+        if not written.is_file():
+            raise LucidbandError(f"xschem wrote no netlist for {schematic}:\n{_tail(output)}")
+        text = written.read_text()
+        if not text.strip():
+            raise LucidbandError(f"xschem wrote an empty netlist for {schematic}:\n{_tail(output)}")
+        for fault in NETLIST_FAULTS:
+            if fault in text or fault in output:
+                raise LucidbandError(f"xschem netlist of {schematic} is incomplete ({fault}):\n{_tail(output + text)}")
+        _check_netlist(text, cell, schematic)
+        os.replace(written, target)
+    return target
+
+
+def _check_netlist(text, cell, schematic):
+    lines = [line.strip() for line in text.splitlines()]
+    if not any(line.lower().startswith(f".subckt {cell.lower()} ") for line in lines):
+        raise LucidbandError(f"xschem netlist of {schematic} has no .subckt {cell} line")
+    if ".ends" not in (line.lower() for line in lines):
+        raise LucidbandError(f"xschem netlist of {schematic} has no .ends line")
+    for line in lines:
+        word = line.split()[0].lower() if line else ""
+        if word in (".lib", ".include", ".control", ".end"):
+            raise LucidbandError(f"xschem netlist of {schematic} holds a top-level '{line}' line, "
+                                 f"which the sign-off deck adds itself")
+
+
+def _tail(text, count=20):
+    return "\n".join(text.strip().splitlines()[-count:])
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lucidband schematic",
+                                     description="write the stage 1 core schematic and symbol from their templates")
+    parser.add_argument("--sizes", type=Path, default=SIZES, help="sizes file (default design/ifamp.sizes.toml)")
+    parser.add_argument("--out", type=Path, default=SCHEMATICS, help="schematic folder (default schematics)")
+    parser.add_argument("--netlist", type=Path, metavar="FOLDER",
+                        help="also netlist the schematic with xschem into FOLDER")
+    options = parser.parse_args(sys.argv[1:] if argv is None else list(argv))
+
+    schematic = write(options.sizes, options.out)
+    print(f"wrote {schematic} and {schematic.with_suffix('.sym')}")
+    if options.netlist is not None:
+        print(f"wrote {netlist(schematic, options.netlist)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except LucidbandError as error:
+        print(f"lucidband schematic: {error}", file=sys.stderr)
+        sys.exit(2)

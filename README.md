@@ -1,0 +1,47 @@
+# lucidband-sizer
+
+lucidband sizes, draws and signs off RF blocks on IHP SG13G2 for the receiver tiles of an RF platform. The first block is a two-stage differential cascode IF amplifier for 5 to 6 GHz. Each stage takes its input through source-to-gate transformer feedback, the devices are sg13_lv_nmos at 1.2 V, the input is 100 ohm differential, and a 6-bit current-steering DAC sets the bias current of both stages.
+
+The sizer reads the specification in signoff/ifamp.limits.toml, characterises the kit's devices with ngspice, sizes the block, writes xschem schematics and klayout.db layouts, and hands them to `signoff`.
+
+## Status
+
+The stage 1 device core (stage1_core) is built: the differential pair and its cascodes inside one substrate guard ring, sized from the gm/Id tables. Every other part of the block, and every specification row it serves, stands in signoff/pending with its reason.
+
+## Use
+
+```
+make          # size the core, build every view, sign off
+make test     # unit tests, views, the guard-ring rule, then sign-off
+```
+
+`.ci/run` does what CI does: it makes a venv in .venv, installs the package and any missing Debian package, and calls `make test`. Other targets are `make tables` (device tables into build/tables), `make size` (design/ifamp.sizes.toml), `make views` (schematics, netlists and GDS into build/) and `make signoff`.
+
+## Sign-off
+
+The project needs the machine's `signoff` command. `make signoff` runs `signoff run signoff/ifamp.toml` whole. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+## Tools and kit
+
+| Tool | Version | Used for |
+|---|---|---|
+| ngspice | 45 | device tables, benches |
+| KLayout | 0.30 (Python module klayout) | layout, guard-ring rule, the kit's DRC |
+| Magic | 8.3 | extraction, through signoff |
+| xschem | 3.4 | schematics and their netlists |
+| signoff | machine's own | sign-off |
+| IHP SG13G2 | under $PDK_ROOT/ihp-sg13g2 | models, rules, symbols |
+
+Python 3.11 with numpy, scipy, sympy, lcapy, scikit-rf, jinja2, klayout and pytest, all served from PyPI. xschem needs $HOME/.xschem to exist.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| lucidband/ | the sizer package |
+| design/ | generated sizing output and bench parameters |
+| schematics/ | generated xschem schematics and symbols |
+| benches/ | ngspice decks |
+| signoff/ | configuration, the copied specification, pending list |
+| tests/ | unit tests, tests/cases/ for own inputs, tests/faults/ for planted bugs |
+| doc/ | design notes, review table, CI timing |
