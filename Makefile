@@ -4,7 +4,7 @@ CELLS = stage1_core
 
 export OMP_NUM_THREADS = 1
 
-.PHONY: all tables size schematics netlists gds views rings signoff unit test clean
+.PHONY: all tables size sizes-rebuilt schematics netlists gds views rings signoff unit test clean
 
 all: size views signoff
 
@@ -14,6 +14,10 @@ tables:
 
 size:
 	$(PYTHON) -m lucidband.size
+
+# The sizing output is rebuilt beside the committed one, which signoff compares.
+sizes-rebuilt:
+	$(PYTHON) -m lucidband.size --out build/design/ifamp.sizes.toml --params build/design/ifamp.params.sp
 
 # VIEWS
 schematics:
@@ -25,7 +29,7 @@ netlists: schematics
 gds:
 	$(PYTHON) -m lucidband.layout --out build/gds $(CELLS)
 
-views: netlists gds
+views: sizes-rebuilt netlists gds
 
 # CHECKS
 rings: gds

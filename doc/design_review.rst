@@ -18,12 +18,12 @@ First review
    * - 1
      - M1 far too narrow
      - high
-     - Ten fingers of 1 to 2 um give at most 40 um, so at 1.7 mA the device runs at gm/Id of about 8 (13 mS) and each stage falls about 3.5 dB short, with S11 of -4.7 to -8.7 dB at tt. M1 is now sized by current density from our own gm/Id tables of sg13_lv_nmos (lucidband/devices.py, lucidband/size.py), with the cascode of equal width. See the stage 1 core section below for the widths and the extracted figures.
+     - Ten fingers of 1 to 2 um give at most 40 um, so at 1.7 mA the device runs at gm/Id of about 8 (13 mS) and each stage falls about 3.5 dB short, with S11 of -4.7 to -8.7 dB at tt. M1 is now sized by current density from our own gm/Id tables of sg13_lv_nmos (lucidband/devices.py, lucidband/size.py), with the cascode of equal width: 64 fingers of 3 um (192 um) at 2.373 mA per side. The sizer counts the cascode's loading of M1 and the source wiring, so the extracted core meets 26.7 mS at tt. Figures are in doc/stage1_core.rst.
      - tests/test_devices.py (a table point against a separate ngspice .op deck), tests/test_size.py, the core bench on the extracted stage1_core at every corner (rows core_gm, core_cgs, core_ft, core_current); later spec:s11.
    * - 2
      - Bias replica does not hold the current
      - high
-     - A diode replica sits at Vds = Vgs while M1 sits at the cascode node, which moves the stage current by -10 to -16% at ss_hot and +7 to +8% at ff_cold. The plan adds a replica stack with a replica cascode. Case 3 of the second review shows that this stack alone still does not hold the current, see below.
+     - A diode replica sits at Vds = Vgs while M1 sits at the cascode node, which moves the stage current by -10 to -16% at ss_hot and +7 to +8% at ff_cold. The plan adds a replica stack with a replica cascode. Case 3 of the second review shows that this stack alone still does not hold the current, see below. Our study deck benches/study/replica_cascode.sp gave the bare diode +11.4% at ff_cold, +3.3% at tt and -7.0% at ss_hot, which differs from the first review's figures in size but not in sign.
      - Not built yet: the replica bench of stage current against replica current at every corner (build step 3), pending.
    * - 3
      - Spirals cannot pass signoff's LVS as planned
@@ -70,3 +70,33 @@ First review
      - medium
      - With M1 at about 150 um the cascode output adds about 100 fF, so 3.5 nH would resonate near 4.5 GHz. The drain spiral is computed by the sizer, about 2.4 nH.
      - Not built yet: spec:gain and spec:ripple (build step 4).
+
+Second review
+-------------
+
+A second reading of the plan raised three cases, found by reading alone. Each was run as a short study deck at one stage and the three corners; the decks and figures are in doc/review_cases.rst. All three held. None of the parts they concern is built yet, so each rule below binds the later build, and each case stands in signoff/pending under the row named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 30
+
+   * - #
+     - Case
+     - Severity
+     - Rule for the build
+     - Covered by
+   * - 1
+     - Cb turns the input conductance negative below about 1 GHz
+     - high
+     - Below the series resonance of Cb with the gate winding, the winding voltage reverses against the gate and the feedback turns positive. At ff_cold with k = 1 the gate admittance reaches -1.64 mS at 0.85 GHz and \|S11\| reaches 1.019, so mu falls below 1. Stage 2 behaves the same. The series resistance of the Cb branch at ff_cold must reach M gm / Cb (about 5.6 ohm at 5 pF). A 5 ohm rppd in series with Cb keeps Re{Y} at +0.21 mS or more from 0.1 to 10 GHz at every corner, for 0.5 mS less in band and about 0.2 dB of noise figure.
+     - Row stage_yin_low (project row, bench yin at build step 3), then spec:stability. Pending.
+   * - 2
+     - Lead inductance is in no model
+     - medium
+     - A 100 um lead on TopMetal2 is about 68 pH by Grover's formula. With leads in the source and tap paths the reflection moves by up to 0.14 and Yin by 18 to 25% at 5.5 GHz, and both the prediction and the extraction would miss it. The spiral geometry module must carry the leads from the device terminals and from the common VSS point as segments of each spiral, and the tap lead is kept short because it counts about twice as much as the source lead.
+     - spec:s11 and spec:yin_prediction, whose pending reasons name the case; the transformer cell of build step 2 carries the leads.
+   * - 3
+     - The replica's cascode is forced into triode
+     - high
+     - With the replica gate tied to the top of the stack, the replica cascode sits at a Vds of 21 mV against a Vdsat of 289 mV at ff_cold, and the stage current is 12.8% above the scaled replica current, worse than the bare diode. An amplifier that holds the top of the replica stack about 0.3 V below VDD brings the error to 1.0 to 1.6% at the three corners. It needs a dominant pole at its output (1 Mohm into 20 pF gave 85 degrees of phase margin) and started from zero in both an .op and a power-up run.
+     - Row bias_tracking (project row, bench replica at build step 3). Pending.
