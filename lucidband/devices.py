@@ -117,10 +117,12 @@ def deck(device, corner):
     vectors = " ".join(f"@{name}[{part}]" for part in parameters)
     gate = f"{sign * vgs[0]:g} {sign * vgs[-1]:g} {sign * VGS_STEP:g}"
     drain = f"{sign * vds[0]:g} {sign * vds[-1]:g} {sign * VDS_STEP:g}"
+    # An abstol of 1e-15 stalled the pmos sweep in gmin stepping for nine minutes; 1e-13 A is
+    # far below any current the tables are read at.
     return (f"* {device} gm/Id table, corner {corner.name}\n"
             f"{ngspice.model_lines(corner.process)}"
             f".temp {corner.temp:g}\n"
-            ".options reltol=1e-6 abstol=1e-15\n"
+            ".options reltol=1e-6 abstol=1e-13\n"
             "Vg g 0 0\n"
             "Vd d 0 0\n"
             f"XM1 d g 0 0 {device} w={REFERENCE_W_UM:g}u l={REFERENCE_L_UM:g}u ng={REFERENCE_NG}\n"
