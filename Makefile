@@ -3,6 +3,8 @@ SIGNOFF ?= signoff
 CELLS = stage1_core
 
 export OMP_NUM_THREADS = 1
+# ngspice busy-waits in OpenMP otherwise, which stalls parallel runs on a 2-core host
+export OMP_WAIT_POLICY = PASSIVE
 
 .PHONY: all tables size sizes-rebuilt schematics netlists gds views rings signoff unit test clean
 

@@ -26,7 +26,9 @@ def run(deck_text, folder, timeout=600):
     folder.mkdir(parents=True)
     shutil.copy(kit_path("libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
     (folder / "deck.sp").write_text(deck_text)
-    env = dict(os.environ, OMP_NUM_THREADS="1", PDK=KIT, PDK_ROOT=str(pdk_root()))
+    # ngspice spins in OpenMP waits even on one thread; two runs on two cores then took 100 s
+    # in place of 0.4 s, so the waits are made passive.
+    env = dict(os.environ, OMP_NUM_THREADS="1", OMP_WAIT_POLICY="PASSIVE", PDK=KIT, PDK_ROOT=str(pdk_root()))
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, timeout=timeout,
                               capture_output=True, text=True)
