@@ -1,12 +1,13 @@
 PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 SIGNOFF ?= signoff
-CELLS = stage1_core
+CELLS = stage1_core xfmr1
+SPIRAL_CELLS = xfmr1
 
 export OMP_NUM_THREADS = 1
 # ngspice busy-waits in OpenMP otherwise, which stalls parallel runs on a 2-core host
 export OMP_WAIT_POLICY = PASSIVE
 
-.PHONY: all tables size sizes-rebuilt schematics netlists gds views rings signoff unit test clean
+.PHONY: all tables size sizes-rebuilt schematics netlists gds extracted xcheck views rings signoff unit test clean
 
 all: size views signoff
 
@@ -31,7 +32,19 @@ netlists: schematics
 gds:
 	$(PYTHON) -m lucidband.layout --out build/gds $(CELLS)
 
-views: sizes-rebuilt netlists gds
+# Cells that hold a spiral get the project's own extraction, which signoff simulates.
+extracted: gds
+	for cell in $(SPIRAL_CELLS); do \
+		$(PYTHON) -m lucidband.extract run build/gds/$$cell.gds --cell $$cell --out build/extracted/$$cell.spice || exit 1; \
+	done
+
+# The project's test of each extraction against its schematic
+xcheck: extracted netlists
+	for cell in $(SPIRAL_CELLS); do \
+		$(PYTHON) -m lucidband.extract check build/extracted/$$cell.spice build/netlist/$$cell.spice || exit 1; \
+	done
+
+views: sizes-rebuilt netlists gds extracted
 
 # CHECKS
 rings: gds
@@ -45,7 +58,7 @@ unit:
 
 # Each step prints its time, so CI shows where the minutes go.
 test:
-	@for target in unit views rings signoff; do \
+	@for target in unit views rings xcheck signoff; do \
 		start=$$(date +%s); \
 		$(MAKE) --no-print-directory $$target || exit 1; \
 		echo "=== make $$target took $$(( $$(date +%s) - start )) s"; \

@@ -10,6 +10,8 @@ COMMANDS = {
     "schematic": ("schematic", "write the xschem schematics from their templates"),
     "layout": ("layout", "write the GDS of every cell into build/gds"),
     "rings": ("guardring", "check the guard-ring rule on a GDS"),
+    "spiral": ("spiral", "model a tapped spiral, or choose the stage 1 transformer with --choose"),
+    "extract": ("extract", "extract a cell that holds spirals, or check an extraction against its schematic"),
 }
 
 

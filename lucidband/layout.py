@@ -4,10 +4,11 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import layers
+from . import geometry, layers, primitives
 from .errors import LucidbandError
 from .primitives import Box, Canvas, mos, tie_ring, um, via_stack
 from .schematic import SIZES, read_sizes
+from .spec import read_toml
 
 PAD = 4000          # gate via stack footprint, nm
 PAD_HEIGHT = 4000   # source and drain via stacks span their device
@@ -27,7 +28,8 @@ def cascode_column(canvas, sizes, x0, y0):
     return lower, upper
 
 
-def stage1_core(sizes, layout=None):
+def stage1_core(sizes_path, layout=None):
+    sizes = read_sizes(sizes_path)
     layout = layout or new_layout()
     canvas = Canvas(layout, "stage1_core")
 
@@ -76,18 +78,122 @@ def stage1_core(sizes, layout=None):
     return canvas.cell
 
 
+# SPIRALS
+PORT_STUB = 4000    # lead beyond the inductor marker, where the port is labelled
+RING_GAP = 10000    # spiral marker to the substrate ring around it
+
+
+def draw_spiral(canvas, spiral):
+    """A tapped or centre-tapped spiral with the kit's inductor marking, so the LVS deck reads an inductor3.
+
+    Returns the marker box and, for each pin, the box of its stub outside the marker.
+    """
+    build = geometry.symmetric if isinstance(spiral, geometry.Symmetric) else geometry.tapped
+    segments, paths, vias, pins = build(spiral)
+    via_points = {via.centre for via in vias}
+    for path in paths:
+        polygon = primitives.path_polygon(list(path.points), path.width,
+                                          extend_start=path.points[0] in via_points,
+                                          extend_end=path.points[-1] in via_points)
+        canvas.polygon(layers.BY_NAME[path.layer], polygon)
+    for via in vias:
+        square = Box(via.centre[0] - via.size // 2, via.centre[1] - via.size // 2,
+                     via.centre[0] + via.size // 2, via.centre[1] + via.size // 2)
+        primitives.cut_array(canvas, layers.TOPVIA2, square.grown(-primitives.TOPVIA2_ENCLOSURE),
+                             primitives.TOPVIA2, primitives.TOPVIA2_SPACE)
+
+    edge = spiral.outer // 2 + spiral.lead
+    marker = canvas.rect(layers.IND, Box(-edge, -edge, edge, edge))
+    layer_of = {"LA": layers.TOPMETAL1, "LB": layers.TOPMETAL1, "LC": layers.TOPMETAL2}
+    w = spiral.width
+    stubs = {}
+    for name, (x, y) in pins.items():
+        inside, outside = Box(x - w // 2, y, x + w // 2, y + w), Box(x - w // 2, y - PORT_STUB, x + w // 2, y)
+        canvas.rect(layers.IND_PIN, inside)
+        canvas.cell.shapes(canvas.index(layers.IND_TEXT)).insert(kdb.Text(name, kdb.Trans(*inside.center)))
+        canvas.rect(layer_of[name], outside)
+        stubs[name] = (outside, layer_of[name])
+    label = kdb.Text("inductor3", kdb.Trans(0, 0))
+    canvas.cell.shapes(canvas.index(layers.TEXT)).insert(label)
+    return marker, stubs
+
+
+def deck_values(cell):
+    """w, s, d (um) and nr_r as the kit's LVS deck will read the spiral drawn in cell.
+
+    This follows the deck's own measures: w is the least projected width of the TopMetal2 inside
+    the marker, s the least Euclidean space between its pieces, nr_r the number of those pieces,
+    and d the length of the marker-extent edges that neither touch a pin nor meet such an edge,
+    less the width and space of nr_r turns.
+    """
+    layout = cell.layout()
+
+    def region(layer):
+        return kdb.Region(cell.begin_shapes_rec(layout.layer(*layer)))
+
+    marker = region(layers.IND).merged()
+    if marker.count() != 1:
+        raise LucidbandError(f"cell {cell.name} holds {marker.count()} inductor markers, not one")
+    core = ((region(layers.TOPMETAL1) + region(layers.TOPMETAL2)) & marker).merged()
+    ports = (region(layers.IND_PIN) & core).interacting(marker.edges())
+    if ports.count() != 3:
+        raise LucidbandError(f"cell {cell.name} has {ports.count()} inductor pins on the marker edge, not 3")
+    turns_metal = (region(layers.TOPMETAL2) & core).merged()
+    longest = max(edge.length() for edge in marker.edges().each())
+
+    widths = [pair.distance() for pair in turns_metal.width_check(
+        longest, False, kdb.Metrics.Projection, None, 10).each() if pair.distance() > 0]
+    spaces = [pair.distance() for pair in turns_metal.space_check(longest, True).each()]
+    if not widths or not spaces:
+        raise LucidbandError(f"cell {cell.name}: the deck would read no width or no space of the turns")
+    width, space, count = min(widths), min(spaces), turns_metal.count()
+
+    extents = core.extents().edges()
+    free = extents.not_interacting(extents.interacting(ports))
+    diameter = max(free.length() - 2 * (count - 1) * space - 2 * count * width, 0)
+    values = {"w": width / 1000, "s": space / 1000, "d": diameter / 1000, "nr_r": count}
+    for name in ("w", "s", "d"):
+        if values[name] <= 0:
+            raise LucidbandError(f"cell {cell.name}: the deck would read {name} = 0, which the sign-off refuses")
+    return values
+
+
+def xfmr1(sizes_path, layout=None):
+    spiral = transformer(read_toml(sizes_path, "sizes file"))
+    layout = layout or new_layout()
+    canvas = Canvas(layout, "xfmr1")
+    marker, stubs = draw_spiral(canvas, spiral)
+    for name, (box, layer) in stubs.items():
+        canvas.label(layer, box, name.lower())
+    ring = tie_ring(canvas, marker.grown(RING_GAP), kind="ptap")
+    canvas.label(layers.METAL1, Box(ring.x1, ring.y1, ring.x1 + 400, ring.y1 + 400), "vss")
+    return canvas.cell
+
+
+def transformer(sizes):
+    table = sizes.get("xfmr1") if isinstance(sizes, dict) else None
+    if not isinstance(table, dict):
+        raise LucidbandError("sizes have no [xfmr1] table")
+    try:
+        return geometry.Spiral(outer=um(table["outer_um"]), width=um(table["width_um"]),
+                               space=um(table["space_um"]), quarters=int(table["quarters"]),
+                               tap_q=int(table["tap_q"]), lead=um(table["lead_um"])).check()
+    except KeyError as error:
+        raise LucidbandError(f"sizes [xfmr1] has no key {error}") from None
+
+
 def new_layout():
     layout = kdb.Layout()
     layout.dbu = layers.DBU_UM
     return layout
 
 
-CELLS = {"stage1_core": stage1_core}
+CELLS = {"stage1_core": stage1_core, "xfmr1": xfmr1}
 
 
-def write(cell_name, sizes, path):
+def write(cell_name, sizes_path, path):
     layout = new_layout()
-    CELLS[cell_name](sizes, layout)
+    CELLS[cell_name](sizes_path, layout)
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".partial.gds")
@@ -104,11 +210,11 @@ def main(argv=None):
     parser.add_argument("--out", default="build/gds")
     parser.add_argument("cells", nargs="*", default=sorted(CELLS))
     options = parser.parse_args(argv)
-    sizes = read_sizes(options.sizes)
     for name in options.cells:
         if name not in CELLS:
             raise LucidbandError(f"no layout code for cell {name}")
-        print(write(name, sizes, Path(options.out) / f"{name}.gds"))
+    for name in options.cells:
+        print(write(name, options.sizes, Path(options.out) / f"{name}.gds"))
     return 0
 
 

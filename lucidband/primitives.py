@@ -285,3 +285,71 @@ def tie_row(canvas, box, kind="ntap"):
     canvas.rect(layers.METAL1, box)
     contact_row(canvas, box.grown(-(box.height - CONTACT) // 2 if box.height < box.width else -(box.width - CONTACT) // 2))
     return box
+
+
+# 0, 45 AND 90 DEGREE PATHS
+def _direction(start, end):
+    dx, dy = end[0] - start[0], end[1] - start[1]
+    if dx and dy and abs(dx) != abs(dy):
+        raise LucidbandError(f"path segment {start} -> {end} is not at 0, 45 or 90 degrees")
+    return (dx > 0) - (dx < 0), (dy > 0) - (dy < 0)
+
+
+def _offset_line(point, direction, offset):
+    """Line a x + b y = c left of a segment by offset; a 45 degree offset is held to the grid."""
+    a, b = -direction[1], direction[0]
+    shift = offset if 0 in direction else snap(offset * 2 ** 0.5)
+    return a, b, a * point[0] + b * point[1] + shift
+
+
+def _meet(first, second):
+    a1, b1, c1 = first
+    a2, b2, c2 = second
+    determinant = a1 * b2 - a2 * b1
+    if determinant == 0:
+        raise LucidbandError("parallel offset lines have no corner")
+    x, rx = divmod(c1 * b2 - c2 * b1, determinant)
+    y, ry = divmod(a1 * c2 - a2 * c1, determinant)
+    if rx or ry or x % GRID or y % GRID:
+        raise LucidbandError(f"path corner falls off the {GRID} nm grid")
+    return x, y
+
+
+def path_polygon(points, width, extend_start=False, extend_end=False):
+    """Polygon of a 0/45/90 degree path with mitred corners, every vertex on the grid."""
+    if width % (2 * GRID):
+        raise LucidbandError(f"path width {width} nm must be a multiple of {2 * GRID} nm")
+    kept = [points[0]]
+    for point in points[1:]:
+        if point == kept[-1]:
+            continue
+        if len(kept) >= 2 and _direction(kept[-2], kept[-1]) == _direction(kept[-1], point):
+            kept[-1] = point
+        else:
+            kept.append(point)
+    if len(kept) < 2:
+        raise LucidbandError("a path needs two distinct points")
+    directions = [_direction(kept[i], kept[i + 1]) for i in range(len(kept) - 1)]
+    for end_direction in (directions[0], directions[-1]):
+        if 0 not in end_direction:
+            raise LucidbandError("a path must start and end on a straight (0 or 90 degree) segment")
+
+    half = width // 2
+    first, last = list(kept[0]), list(kept[-1])
+    if extend_start:
+        first = [first[0] - directions[0][0] * half, first[1] - directions[0][1] * half]
+    if extend_end:
+        last = [last[0] + directions[-1][0] * half, last[1] + directions[-1][1] * half]
+
+    def cap(point, direction):
+        return direction[0], direction[1], direction[0] * point[0] + direction[1] * point[1]
+
+    sides = []
+    for sign in (1, -1):
+        lines = [_offset_line(kept[i], directions[i], sign * half) for i in range(len(directions))]
+        chain = [_meet(cap(first, directions[0]), lines[0])]
+        chain += [_meet(lines[i], lines[i + 1]) for i in range(len(lines) - 1)]
+        chain.append(_meet(lines[-1], cap(last, directions[-1])))
+        sides.append(chain)
+    outline = sides[0] + sides[1][::-1]
+    return kdb.Polygon([kdb.Point(x, y) for x, y in outline])

@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 SIZES = ROOT / "design" / "ifamp.sizes.toml"
 SCHEMATICS = ROOT / "schematics"
+SYMBOLS = ROOT / "symbols"
 
 CELL = "stage1_core"
 PORTS = ("gp", "gn", "sp", "sn", "dp", "dn", "vcas", "vss")
@@ -92,8 +93,42 @@ def render_schematic(sizes):
     )
 
 
-def render_symbol():
-    return _environment().get_template(f"{CELL}.sym.j2").render()
+def render_symbol(cell=CELL):
+    return _environment().get_template(f"{cell}.sym.j2").render()
+
+
+def read_transformer(path=SIZES):
+    """The [xfmr1] table: the deck's four values and the model's electrical values."""
+    path = Path(path)
+    if not path.is_file():
+        raise LucidbandError(f"sizes file {path} does not exist (write it with `lucidband size`)")
+    try:
+        document = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise LucidbandError(f"sizes file {path} is not valid TOML: {error}") from None
+    table = document.get("xfmr1")
+    if not isinstance(table, dict):
+        raise LucidbandError(f"sizes file {path} has no [xfmr1] table")
+    found = {}
+    for key in ("w_um", "s_um", "d_um", "nr_r"):
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+            raise LucidbandError(f"sizes file {path}: [xfmr1] {key} must be a positive number, not {value!r}")
+        found[key] = value
+    electrical = table.get("model")
+    if not isinstance(electrical, dict) or not electrical:
+        raise LucidbandError(f"sizes file {path} has no [xfmr1.model] table")
+    for key, value in electrical.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LucidbandError(f"sizes file {path}: [xfmr1.model] {key} must be a number, not {value!r}")
+    found["model"] = " ".join(f"{key}={value:.6g}" for key, value in electrical.items())
+    return found
+
+
+def render_transformer(values):
+    return _environment().get_template("xfmr1.sch.j2").render(
+        w=micron(values["w_um"]), s=micron(values["s_um"]), d=micron(values["d_um"]), nr_r=int(values["nr_r"]),
+        model=values["model"])
 
 
 def _replace(path, text):
@@ -105,12 +140,15 @@ def _replace(path, text):
 
 
 def write(sizes_path=SIZES, folder=SCHEMATICS):
-    sizes = read_sizes(sizes_path)
+    """Write every schematic and its symbol; return the schematic paths."""
     folder = Path(folder)
-    schematic = folder / f"{CELL}.sch"
-    _replace(schematic, render_schematic(sizes))
-    _replace(folder / f"{CELL}.sym", render_symbol())
-    return schematic
+    texts = {CELL: render_schematic(read_sizes(sizes_path)), "xfmr1": render_transformer(read_transformer(sizes_path))}
+    written = []
+    for cell, text in texts.items():
+        _replace(folder / f"{cell}.sch", text)
+        _replace(folder / f"{cell}.sym", render_symbol(cell))
+        written.append(folder / f"{cell}.sch")
+    return written
 
 
 # NETLIST
@@ -131,7 +169,8 @@ def netlist(schematic, folder):
     cell = schematic.stem
     target = folder / f"{cell}.spice"
     folder.mkdir(parents=True, exist_ok=True)
-    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()), XSCHEM_USER_LIBRARY_PATH=str(schematic.parent))
+    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()),
+               XSCHEM_USER_LIBRARY_PATH=f"{schematic.parent}:{SYMBOLS}")
 
     # The kit symbols carry an lvs_format with an M prefix, so lvs_netlist stays off and
     # top_is_subckt alone wraps the cell. undo_type memory keeps parallel runs from
@@ -192,10 +231,10 @@ def main(argv=None):
                         help="also netlist the schematic with xschem into FOLDER")
     options = parser.parse_args(sys.argv[1:] if argv is None else list(argv))
 
-    schematic = write(options.sizes, options.out)
-    print(f"wrote {schematic} and {schematic.with_suffix('.sym')}")
-    if options.netlist is not None:
-        print(f"wrote {netlist(schematic, options.netlist)}")
+    for schematic in write(options.sizes, options.out):
+        print(f"wrote {schematic} and {schematic.with_suffix('.sym')}")
+        if options.netlist is not None:
+            print(f"wrote {netlist(schematic, options.netlist)}")
     return 0
 
 

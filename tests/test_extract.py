@@ -1,0 +1,124 @@
+import random
+from pathlib import Path
+
+import pytest
+
+from lucidband import extract, geometry, layers, layout, schematic, primitives
+from lucidband.errors import LucidbandError
+
+ROOT = Path(__file__).parents[1]
+SIZES = ROOT / "design/ifamp.sizes.toml"
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("xfmr1")
+    layout.main(["--sizes", str(SIZES), "--out", str(folder), "xfmr1"])
+    extract.main(["run", str(folder / "xfmr1.gds"), "--cell", "xfmr1", "--out", str(folder / "extracted.spice")])
+    drawn = schematic.netlist(ROOT / "schematics/xfmr1.sch", folder / "netlist")
+    return folder, folder / "extracted.spice", drawn
+
+
+def spiral_cell(shape, folder, name="xfmr1"):
+    canvas = primitives.Canvas(layout.new_layout(), name)
+    marker, stubs = layout.draw_spiral(canvas, shape)
+    for pin, (box, layer) in stubs.items():
+        canvas.label(layer, box, pin.lower())
+    ring = primitives.tie_ring(canvas, marker.grown(layout.RING_GAP))
+    canvas.label(layers.METAL1, primitives.Box(ring.x1, ring.y1, ring.x1 + 400, ring.y1 + 400), "vss")
+    path = folder / f"{name}.gds"
+    canvas.layout.write(str(path))
+    return path
+
+
+# EXTRACTION AGAINST SCHEMATIC
+def test_extraction_agrees_with_the_schematic(built):
+    _, extracted, drawn = built
+    assert extract.compare(extracted, drawn) == []
+
+
+def test_extraction_holds_one_spiral_and_its_substrate_network(built):
+    _, extracted, _ = built
+    text = extracted.read_text()
+    assert sum(" inductor3 " in line for line in text.splitlines()) == 1
+    assert "rmetal={rmetal}" in text
+    assert any(line.startswith("CL1_ox") for line in text.splitlines())
+
+
+def test_tap_is_read_back_from_the_gds(tmp_path):
+    shape = geometry.Spiral(outer=350000, width=12000, space=5000, quarters=12, tap_q=9, lead=29000)
+    drawn, cell = extract.read_layout(spiral_cell(shape, tmp_path), "xfmr1")
+    found = extract.read_spirals(cell, "vss")
+    assert [spiral.shape for spiral in found] == [shape]
+    assert found[0].nets == {"LA": "la", "LB": "lb", "LC": "lc"}
+
+
+def test_metal_no_geometry_draws_is_refused(tmp_path):
+    shape = geometry.Spiral(outer=350000, width=12000, space=5000, quarters=12, tap_q=8, lead=29000)
+    path = spiral_cell(shape, tmp_path)
+    drawn, cell = extract.read_layout(path, "xfmr1")
+    cell.shapes(drawn.layer(*layers.TOPMETAL2)).insert(primitives.kdb.Box(-5000, -5000, 5000, 5000))
+    with pytest.raises(LucidbandError, match="drawn by no spiral geometry"):
+        extract.read_spirals(cell, "vss")
+
+
+# BAD INPUT
+def test_missing_gds_fails_and_writes_nothing(tmp_path):
+    out = tmp_path / "out.spice"
+    with pytest.raises(LucidbandError, match="missing"):
+        extract.extract(tmp_path / "none.gds", "xfmr1", out)
+    assert not out.exists()
+
+
+def test_garbled_gds_fails_and_writes_nothing(tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(bytes(random.Random(7).randrange(256) for _ in range(4096)))
+    out = tmp_path / "out.spice"
+    with pytest.raises(LucidbandError, match="not a readable GDS|no cell"):
+        extract.extract(garbled, "xfmr1", out)
+    assert not out.exists()
+
+
+def test_magic_missing_fails_and_writes_nothing(built, tmp_path, monkeypatch):
+    folder, _, _ = built
+    monkeypatch.setenv("PATH", str(tmp_path))
+    out = tmp_path / "out.spice"
+    with pytest.raises(LucidbandError, match="'magic' is not on PATH"):
+        extract.extract(folder / "xfmr1.gds", "xfmr1", out)
+    assert not out.exists()
+
+
+# THE COMPARISON ITSELF
+def write_line(path, **values):
+    words = " ".join(f"{key}={value}" for key, value in values.items())
+    path.write_text(f".subckt x a b c s\nL1 a c b s inductor3 {words}\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("factor, agree", [(1.0099, True), (1.0102, False), (0.9901, True), (0.9899, False)])
+def test_one_percent_either_way_in_both_orders(tmp_path, factor, agree):
+    schematic_side = write_line(tmp_path / "s.spice", w="12u", la=2.6e-9, k=-0.5)
+    extracted_side = write_line(tmp_path / "e.spice", w="12u", la=2.6e-9 * factor, k=-0.5)
+    assert (extract.compare(extracted_side, schematic_side) == []) is agree
+    assert (extract.compare(schematic_side, extracted_side) == []) is agree
+
+
+def test_swapped_windings_differ(tmp_path):
+    first = write_line(tmp_path / "s.spice", la=2.6e-9, lb=0.7e-9)
+    second = write_line(tmp_path / "e.spice", la=0.7e-9, lb=2.6e-9)
+    assert len(extract.compare(first, second)) == 2
+    assert len(extract.compare(second, first)) == 2
+
+
+def test_missing_parameter_or_line_or_file_fails(tmp_path):
+    full = write_line(tmp_path / "s.spice", la=2.6e-9, lb=0.7e-9)
+    short = write_line(tmp_path / "e.spice", la=2.6e-9)
+    assert extract.compare(short, full) == ["L1 lb is in only one of the netlists"]
+    (tmp_path / "empty.spice").write_text(".subckt x a\n.ends\n")
+    with pytest.raises(LucidbandError, match="no inductor3 line"):
+        extract.compare(tmp_path / "empty.spice", full)
+    with pytest.raises(LucidbandError, match="missing"):
+        extract.compare(tmp_path / "none.spice", full)
+    garbled = write_line(tmp_path / "g.spice", la="2.6x")
+    with pytest.raises(LucidbandError, match="unreadable value"):
+        extract.compare(garbled, full)

@@ -1,0 +1,86 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from lucidband import extract, layout, ngspice, spiral, spec
+from lucidband.errors import LucidbandError
+
+ROOT = Path(__file__).parents[1]
+BENCH = ROOT / "benches/xfmr.sp"
+SIZES = ROOT / "design/ifamp.sizes.toml"
+
+
+def deck(cells_text, corner_name="tt"):
+    """The transformer bench at one corner, with the models and the cell as signoff supplies them."""
+    corner = {corner.name: corner for corner in spec.corners()}[corner_name]
+    # signoff turns each inductor3 line into a subcircuit call of the model library
+    cells = re.sub(r"^(L\S+ )", r"X\1", cells_text, flags=re.M)
+    return "\n".join([
+        "* transformer bench on the project's extraction",
+        f".temp {corner.temp:g}",
+        f".param rmetal={corner.params['rmetal']:g}",
+        f".include {ROOT / 'models/spirals.lib'}",
+        cells,
+        *BENCH.read_text().splitlines()[1:],
+    ]) + "\n"
+
+
+def pairs(text):
+    found = {}
+    for line in text.splitlines():
+        match = ngspice.VALUE.match(line)
+        if match:
+            found.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
+    return found
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("xfmr1")
+    layout.main(["--sizes", str(SIZES), "--out", str(folder), "xfmr1"])
+    out = folder / "xfmr1.spice"
+    extract.extract(folder / "xfmr1.gds", "xfmr1", out)
+    return out.read_text()
+
+
+@pytest.fixture(scope="module")
+def printed(extracted, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bench") / "tt"
+    ngspice.run(deck(extracted), folder)
+    return pairs((folder / "run.out").read_text())
+
+
+@pytest.fixture(scope="module")
+def predicted():
+    shape = layout.transformer(spec.read_toml(SIZES, "sizes file"))
+    return spiral.netlist_values(shape)
+
+
+def test_inductances_match_the_model_and_keep_their_order(printed, predicted):
+    assert printed["la_nh"][0] == pytest.approx(predicted["la"] * 1e9, rel=0.10)
+    assert printed["lb_nh"][0] == pytest.approx(predicted["lb"] * 1e9, rel=0.10)
+    assert printed["la_nh"][0] > 2 * printed["lb_nh"][0]
+
+
+def test_coupling_matches_the_model(printed, predicted):
+    assert printed["k"][0] == pytest.approx(predicted["k"], rel=0.15)
+    assert printed["k"][0] < 0
+
+
+def test_quality_factors_match_the_model(printed, predicted):
+    assert printed["qa"][0] == pytest.approx(predicted["q_a"], rel=0.25)
+    assert printed["qb"][0] == pytest.approx(predicted["q_b"], rel=0.25)
+
+
+def test_self_resonance_of_both_ports(printed, predicted):
+    assert len(printed["srf_ghz"]) == 2
+    for value in printed["srf_ghz"]:
+        assert value >= 12
+        assert value == pytest.approx(predicted["self_resonance"] * 1e-9, rel=0.25)
+
+
+def test_bench_without_the_model_library_fails(extracted, tmp_path):
+    text = deck(extracted).replace(f".include {ROOT / 'models/spirals.lib'}", "")
+    with pytest.raises(LucidbandError, match="ngspice failed"):
+        ngspice.run(text, tmp_path / "run")
