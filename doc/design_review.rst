@@ -28,13 +28,13 @@ First review
    * - 3
      - Spirals cannot pass signoff's LVS as planned
      - high
-     - signoff compares w, s, d and nr_r within 1%, orders terminals by pin x and refuses a size of zero. Spirals keep the tap between the ends in x, are drawn so the deck reads s above zero, and the layout code predicts the deck's four values.
-     - Not built yet: unit test of predicted against deck-read values and signoff lvs on the transformer cell (build step 2).
+     - signoff compares w, s, d and nr_r within 1%, orders terminals by pin x and refuses a size of zero. Our spirals put all three pins on one marker edge in the order LA, LC, LB, because the deck reads d = 0 when pins touch more than one side. The layout code predicts the deck's four values with the deck's own measures and refuses a geometry read with no space.
+     - tests/test_spiral_layout.py (prediction against runs of the kit's deck on two tapped and one centre-tapped spiral, within 1%; a bar read with no space is refused). xfmr1 went through `signoff run --only lvs` before the model and extraction were written, and passes drc, lvs and pex in every run since.
    * - 4
      - Raised turns ratio does not fail S11
      - medium
      - The input match has a Q of about 0.8, so n from 1.5 to 2.0 leaves S11 at -11 to -14 dB. The fault plants n = 1.0 in the sizing output and rebuilds the views without the search. A tap a quarter turn off is a separate fault, caught by the extraction test.
-     - Not built yet: [[fault]] wrong_turns_ratio (build step 3) and [[fault]] tap_off (build step 2).
+     - [[fault]] tap_off (the tap drawn a quarter turn along in the layout code only, caught by `make xcheck`). Not built yet: [[fault]] wrong_turns_ratio (build step 3).
    * - 5
      - Input-admittance model leaves out parts of the drawn circuit
      - medium
@@ -93,8 +93,8 @@ A second reading of the plan raised three cases, found by reading alone. Each wa
    * - 2
      - Lead inductance is in no model
      - medium
-     - A 100 um lead on TopMetal2 is about 68 pH by Grover's formula. With leads in the source and tap paths the reflection moves by up to 0.14 and Yin by 18 to 25% at 5.5 GHz, and both the prediction and the extraction would miss it. The spiral geometry module must carry the leads from the device terminals and from the common VSS point as segments of each spiral, and the tap lead is kept short because it counts about twice as much as the source lead.
-     - spec:s11 and spec:yin_prediction, whose pending reasons name the case; the transformer cell of build step 2 carries the leads.
+     - A 100 um lead on TopMetal2 is about 68 pH by Grover's formula. With leads in the source and tap paths the reflection moves by up to 0.14 and Yin by 18 to 25% at 5.5 GHz, and both the prediction and the extraction would miss it. The spiral geometry module now carries the leads from the winding to the pins as segments of each spiral, so the model, the schematic values and the extraction all hold them. The floorplan must put the device terminals and the common VSS point at the pins, or lengthen the leads to reach them, and keep the tap lead short because it counts about twice as much as the source lead.
+     - lucidband/geometry.py and tests/test_spiral.py for the leads in the model; spec:s11 and spec:yin_prediction, whose pending reasons name the case, for the floorplan (build step 4).
    * - 3
      - The replica's cascode is forced into triode
      - high

@@ -71,9 +71,8 @@ class Spiral:
     Each turn steps inward by a 45 degree jog on its bottom flat, and the jogs drift right by
     0.41 pitch per turn so that neighbouring jogs keep the pitch. Quarter mark 4k lies on the
     bottom flat of turn k one width past its jog, then come the middles of its left, top and
-    right flats. All three
-    pins sit on the bottom edge of the marker: the kit's deck measures d from the marker edges
-    that no pin touches, and it orders the terminals by x, LA, LC, LB.
+    right flats. All three pins sit on the bottom edge of the marker: the kit's deck measures d
+    from the marker edges that no pin touches, and it orders the terminals by x, LA, LC, LB.
     """
     outer: int
     width: int

@@ -6,7 +6,14 @@ The sizer reads the specification in signoff/ifamp.limits.toml, characterises th
 
 ## Status
 
-The stage 1 device core (stage1_core) is built: the differential pair and its cascodes inside one substrate guard ring, sized from the gm/Id tables. Every other part of the block, and every specification row it serves, stands in signoff/pending with its reason.
+Two cells are built and pass drc, lvs and pex:
+
+| Cell | Contents | Note |
+|---|---|---|
+| stage1_core | the stage 1 differential pair and its cascodes inside one substrate guard ring, sized from the gm/Id tables | doc/stage1_core.rst |
+| xfmr1 | the stage 1 transformer, a tapped octagonal spiral read by the kit's deck as an inductor3, with our own lumped model and extraction | doc/xfmr1.rst |
+
+Every other part of the block, and every specification row it serves, stands in signoff/pending with its reason.
 
 ## Use
 
@@ -15,7 +22,7 @@ make          # size the core, build every view, sign off
 make test     # unit tests, views, the guard-ring rule, then sign-off
 ```
 
-`.ci/run` does what CI does: it makes a venv in .venv, installs the package and any missing Debian package, and calls `make test`. Other targets are `make tables` (device tables into build/tables), `make size` (design/ifamp.sizes.toml), `make views` (schematics, netlists and GDS into build/) and `make signoff`.
+`.ci/run` does what CI does: it makes a venv in .venv, installs the package and any missing Debian package, and calls `make test`. Other targets are `make tables` (device tables into build/tables), `make size` (design/ifamp.sizes.toml, about 20 s for the transformer search), `make views` (schematics, netlists, GDS and the own extraction of spiral cells into build/), `make xcheck` (each extraction against its schematic) and `make signoff`.
 
 ## Sign-off
 
@@ -41,6 +48,8 @@ Python 3.11 with numpy, scipy, sympy, lcapy, scikit-rf, jinja2, klayout and pyte
 | lucidband/ | the sizer package |
 | design/ | generated sizing output and bench parameters |
 | schematics/ | generated xschem schematics and symbols |
+| symbols/ | own xschem symbols (inductor3) |
+| models/ | the spiral model library for ngspice |
 | benches/ | ngspice decks |
 | signoff/ | configuration, the copied specification, pending list |
 | tests/ | unit tests, tests/cases/ for own inputs, tests/faults/ for planted bugs |
