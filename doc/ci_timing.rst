@@ -6,7 +6,7 @@ CI runs `.ci/run` on a clean clone: it makes the venv, installs the package, the
 Measured runs
 -------------
 
-Both runs are of commit 942ebdf on a clean clone with an empty HOME. The 2-core run was held to two cores with `taskset -c 0,1`, so `nproc` printed 2.
+Both runs are of commit e226f0c on a clean clone with an empty HOME. The 2-core run was held to two cores with `taskset -c 0,1`, so `nproc` printed 2.
 
 .. list-table::
    :header-rows: 1
@@ -15,25 +15,28 @@ Both runs are of commit 942ebdf on a clean clone with an empty HOME. The 2-core 
      - 8 cores (s)
      - 2 cores (s)
    * - venv and package install
-     - 54
-     - 50
-   * - make unit (144 tests)
-     - 12
-     - 9
-   * - make views
-     - 2
-     - 2
+     - 55
+     - 58
+   * - make unit (247 tests)
+     - 56
+     - 52
+   * - make views (sizing rebuilt, schematics, GDS, own extraction)
+     - 28
+     - 26
    * - make rings
      - 1
-     - 0
+     - 1
+   * - make xcheck
+     - 5
+     - 4
    * - make signoff
-     - 40
-     - 68
+     - 46
+     - 79
    * - whole CI
-     - 109
-     - 129
+     - 191
+     - 220
 
-Inside the 2-core sign-off, drc took 14 s, lvs 2 s, pex 11 s, spec 44 s (the core bench at three corners) and faults 23 s.
+Inside the 2-core sign-off, drc took 21 s, lvs 11 s, pex 13 s, spec 50 s (the core and transformer benches at three corners) and faults 28 s. The unit tests spend most of their time in three runs of the kit's LVS deck on spirals and in the transformer search, which also takes about 20 s of make views.
 
 Two stalls were found on the way and fixed at their cause.
 
@@ -52,28 +55,28 @@ The whole CI must finish within 60 minutes on a 2-core machine. Each check has a
      - Now on 2 cores (s)
      - Budget on 2 cores (min)
    * - venv and package install
-     - 50
+     - 58
      - 4
    * - unit tests
-     - 9
+     - 52
      - 4
-   * - views and guard-ring rule
-     - 2
+   * - views, guard-ring rule and extraction check
+     - 31
      - 3
    * - signoff drc
-     - 14
+     - 21
      - 5
    * - signoff lvs and pex
-     - 13
+     - 24
      - 5
    * - signoff spec (every bench, corners and mismatch)
-     - 44
+     - 50
      - 25
    * - signoff faults
-     - 23
+     - 28
      - 10
    * - whole CI
-     - 129
+     - 220
      - 56
 
 The spec budget carries the two-tone ip3 bench on one 20 ns window at a 2 to 3 ps step, and mismatch samples on the DC benches only.

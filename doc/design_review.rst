@@ -100,3 +100,53 @@ A second reading of the plan raised three cases, found by reading alone. Each wa
      - high
      - With the replica gate tied to the top of the stack, the replica cascode sits at a Vds of 21 mV against a Vdsat of 289 mV at ff_cold, and the stage current is 12.8% above the scaled replica current, worse than the bare diode. An amplifier that holds the top of the replica stack about 0.3 V below VDD brings the error to 1.0 to 1.6% at the three corners. It needs a dominant pole at its output (1 Mohm into 20 pF gave 85 degrees of phase margin) and started from zero in both an .op and a power-up run.
      - Row bias_tracking (project row, bench replica at build step 3). Pending.
+
+Review of the changes from build steps 1 and 2
+----------------------------------------------
+
+The changes listed in doc/plan_changes.rst were read against the specification and the plan by a reviewer who had only those three documents. The reviewer ran a stage 1 half circuit with the kit's models and the as-built xfmr1 in ngspice, and Magic on straight TopMetal2 lines, to settle the cases below. The stage 1 core at 192 um and 2.373 mA, the use of xfmr1 at the stage 1 input (S11 of -13.2 to -17.5 dB and a stage noise figure of 1.7 to 2.3 dB over the corners in those runs), the spiral layout and extraction rules, and the explicit substrate networks were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 30
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The gain and current budget rest on unity coupling
+     - medium
+     - At equal current the stage 1 transconductance from the input pin is 32.2 mS with k = -0.54, against 37 to 39 mS for a k = 0.99 transformer with a comparable match, 1.2 to 1.6 dB less. Buying it back with stage 1 current would take 3.0 to 3.3 mA per side and put the block at 9.8 to 10.4 mA. The budget must be derived again from the general coupled form, and step 3 must close gain, ripple and current at ss_hot and ff_cold in one search before stage 2 is drawn. Not built yet.
+     - spec:gain and spec:supply_current, pending (build steps 3 and 4).
+   * - 2
+     - Self-resonance of the gate winding depends on the substrate model
+     - medium
+     - The plan's pi model (Cox in series with Csi and Rsi) puts the self-resonance at 24 to 26 GHz. Taken with the substrate as a ground under Cox, the gate winding would resonate at 9 to 11 GHz with LB open. The plan states its rule on the pi model, and we keep it, but Csi and Rsi rest on an assumed substrate depth of 100 um and 50 ohm cm, with no measured data behind them. Left open with this reason.
+     - Row xfmr_srf on the pi model. No check stands for the grounded-substrate reading.
+   * - 3
+     - The fringe of facing turn edges is counted as if unshielded
+     - medium
+     - Magic shields the fringe of an edge that faces a neighbour and counts a sidewall coupling instead. On 12 um lines 5 um apart a facing edge keeps about 6 of its 31 aF/um, and adjacent turns couple by about 33 aF/um. The model overstated the capacitance to the substrate by about half and had no turn-to-turn capacitance.
+     - See the entry for this case in the table of the model, below.
+   * - 4
+     - The current is set at tt, where the plan sizes gain at ss_hot
+     - low
+     - From tt to ss_hot the stage 1 transconductance falls 0.85 dB, of which 0.48 dB is winding loss, which the ss_hot derating does not list. The stage sizing of build step 3 must be done at ss_hot with a line for transformer loss. Not built yet.
+     - spec:gain at ss_hot, pending (build step 4).
+   * - 5
+     - Less margin in the supply current
+     - low
+     - With the cascode loss in stage 2 as well, the block comes to about 8.5 mA at tt against the 9.2 mA ceiling, so 0.7 mA is left for the IIP3 trade. It still passes.
+     - spec:supply_current, pending (build step 4).
+   * - 6
+     - The wrong-turns-ratio fault was defined for unity coupling
+     - low
+     - With k = -0.54 a 1:1 transformer gives S11 of -6.9 to -8.2 dB at tt, so the fault still fails the row, with as little as 0.8 dB of margin. The fault must name a concrete tap position on xfmr1 and its unit test must use the general form at the actual k. Not built yet.
+     - [[fault]] wrong_turns_ratio (build step 3).
+   * - 7
+     - Long RF routes between 350 um spirals are in no model
+     - low
+     - Routes of 100 to 200 um add 0.07 to 0.16 nH, which moves the stage 1 transconductance by up to 0.6 dB. The floorplan must keep the routes short or carry them as segments, the same rule as case 2 of the second review. Not built yet.
+     - spec:s11 and spec:yin_prediction, pending (build step 4).
