@@ -30,5 +30,10 @@ def main(argv=None):
         return 2
 
 
+def run(command):
+    """Entry of `python -m lucidband.MODULE`, with the same error handling as the console script."""
+    sys.exit(main([command, *sys.argv[1:]]))
+
+
 if __name__ == "__main__":
     sys.exit(main())

@@ -423,10 +423,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    import sys
+    from .cli import run
 
-    try:
-        sys.exit(main())
-    except LucidbandError as error:
-        print(f"lucidband tables: {error}", file=sys.stderr)
-        sys.exit(2)
+    run("tables")

@@ -338,10 +338,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    import sys
+    from .cli import run
 
-    try:
-        sys.exit(main())
-    except LucidbandError as error:
-        print(f"lucidband extract: {error}", file=sys.stderr)
-        sys.exit(2)
+    run("extract")

@@ -56,6 +56,19 @@ class Path:
     part: str
 
 
+def check_trace(spiral):
+    """Rules every spiral shares: sizes on the grid, and the TopMetal2 wide-line space."""
+    for name in ("outer", "width", "space", "lead"):
+        value = getattr(spiral, name)
+        if value <= 0 or value % GRID:
+            raise LucidbandError(f"spiral {name} of {value} nm must be positive and on the {GRID} nm grid")
+    if spiral.width % (2 * GRID):
+        raise LucidbandError(f"spiral width {spiral.width} nm must be a multiple of {2 * GRID} nm")
+    if spiral.width > WIDE_TOPMETAL2 and spiral.space < WIDE_TOPMETAL2_SPACE:
+        raise LucidbandError(f"turns {spiral.width / 1000:g} um wide need {WIDE_TOPMETAL2_SPACE / 1000:g} um "
+                             f"of space on TopMetal2, not {spiral.space / 1000:g} um (rule TM2.bR)")
+
+
 @dataclass(frozen=True)
 class Spiral:
     """A tapped octagonal spiral.
@@ -82,20 +95,12 @@ class Spiral:
     lead: int = 20000
 
     def check(self):
-        for name in ("outer", "width", "space", "lead"):
-            value = getattr(self, name)
-            if value <= 0 or value % GRID:
-                raise LucidbandError(f"spiral {name} of {value} nm must be positive and on the {GRID} nm grid")
-        if self.width % (2 * GRID):
-            raise LucidbandError(f"spiral width {self.width} nm must be a multiple of {2 * GRID} nm")
+        check_trace(self)
         if self.quarters < 4 or self.quarters % 4:
             raise LucidbandError(f"a winding of {self.quarters} quarter turns does not end on the bottom flat "
                                  "(4, 8, 12, ... quarters)")
         if not 0 < self.tap_q < self.quarters:
             raise LucidbandError(f"tap at {self.tap_q} quarter turns lies outside the ends (0 to {self.quarters})")
-        if self.width > WIDE_TOPMETAL2 and self.space < WIDE_TOPMETAL2_SPACE:
-            raise LucidbandError(f"turns {self.width / 1000:g} um wide need {WIDE_TOPMETAL2_SPACE / 1000:g} um "
-                                 f"of space on TopMetal2, not {self.space / 1000:g} um (rule TM2.bR)")
         last = self.turns - 1
         if self.end_x + self.width > self.half(last) - self.chamfer(last):
             raise LucidbandError(f"the inner turn of {2 * self.half(last) / 1000:.1f} um has no flat left for "
@@ -258,15 +263,7 @@ class Symmetric:
     lead: int = 20000
 
     def check(self):
-        for name in ("outer", "width", "space", "lead"):
-            value = getattr(self, name)
-            if value <= 0 or value % GRID:
-                raise LucidbandError(f"spiral {name} of {value} nm must be positive and on the {GRID} nm grid")
-        if self.width % (2 * GRID):
-            raise LucidbandError(f"spiral width {self.width} nm must be a multiple of {2 * GRID} nm")
-        if self.width > WIDE_TOPMETAL2 and self.space < WIDE_TOPMETAL2_SPACE:
-            raise LucidbandError(f"turns {self.width / 1000:g} um wide need {WIDE_TOPMETAL2_SPACE / 1000:g} um "
-                                 f"of space on TopMetal2, not {self.space / 1000:g} um (rule TM2.bR)")
+        check_trace(self)
         if self.cross + self.width > self.half(1) - self.chamfer(1):
             raise LucidbandError(f"the inner turn of {2 * self.half(1) / 1000:.1f} um is too small for the crossing")
         return self

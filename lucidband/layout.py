@@ -219,4 +219,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import run
+
+    run("layout")

@@ -43,6 +43,16 @@ def run(deck_text, folder, timeout=600):
     return parse_values(done.stdout)
 
 
+def parse_series(text):
+    """Every printed name = value, in order, so a name printed twice keeps both values."""
+    found = {}
+    for line in text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
+    return found
+
+
 def parse_values(text):
     values = {}
     for line in text.splitlines():

@@ -29,14 +29,18 @@ NETLIST_FAULTS = ("IS MISSING", "Symbol not found", "unable to open file")
 
 # SIZES
 
-def read_sizes(path=SIZES):
-    path = Path(path)
+def read_document(path):
     if not path.is_file():
         raise LucidbandError(f"sizes file {path} does not exist (write it with `lucidband size`)")
     try:
-        document = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise LucidbandError(f"sizes file {path} is not valid TOML: {error}") from None
+
+
+def read_sizes(path=SIZES):
+    path = Path(path)
+    document = read_document(path)
 
     table = document.get(CELL)
     if not isinstance(table, dict):
@@ -100,12 +104,7 @@ def render_symbol(cell=CELL):
 def read_transformer(path=SIZES):
     """The [xfmr1] table: the deck's four values and the model's electrical values."""
     path = Path(path)
-    if not path.is_file():
-        raise LucidbandError(f"sizes file {path} does not exist (write it with `lucidband size`)")
-    try:
-        document = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise LucidbandError(f"sizes file {path} is not valid TOML: {error}") from None
+    document = read_document(path)
     table = document.get("xfmr1")
     if not isinstance(table, dict):
         raise LucidbandError(f"sizes file {path} has no [xfmr1] table")
@@ -239,8 +238,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except LucidbandError as error:
-        print(f"lucidband schematic: {error}", file=sys.stderr)
-        sys.exit(2)
+    from .cli import run
+
+    run("schematic")

@@ -1006,4 +1006,6 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    raise SystemExit(main())
+    from .cli import run
+
+    run("spiral")

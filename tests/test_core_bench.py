@@ -26,16 +26,6 @@ def deck(netlist_text, corner_name="tt"):
     ]) + "\n"
 
 
-def pairs(values_text):
-    """Every printed 'name = value', in order, so both sides of the core are kept."""
-    found = {}
-    for line in values_text.splitlines():
-        match = ngspice.VALUE.match(line)
-        if match:
-            found.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
-    return found
-
-
 @pytest.fixture(scope="module")
 def netlist(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlist")
@@ -46,7 +36,7 @@ def netlist(tmp_path_factory):
 def printed(netlist, tmp_path_factory):
     folder = tmp_path_factory.mktemp("core_tt") / "run"
     ngspice.run(deck(netlist), folder)
-    return pairs((folder / "run.out").read_text())
+    return ngspice.parse_series((folder / "run.out").read_text())
 
 
 @pytest.fixture(scope="module")

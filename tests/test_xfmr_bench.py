@@ -26,15 +26,6 @@ def deck(cells_text, corner_name="tt"):
     ]) + "\n"
 
 
-def pairs(text):
-    found = {}
-    for line in text.splitlines():
-        match = ngspice.VALUE.match(line)
-        if match:
-            found.setdefault(match.group(1).lower(), []).append(float(match.group(2)))
-    return found
-
-
 @pytest.fixture(scope="module")
 def extracted(tmp_path_factory):
     folder = tmp_path_factory.mktemp("xfmr1")
@@ -48,7 +39,7 @@ def extracted(tmp_path_factory):
 def printed(extracted, tmp_path_factory):
     folder = tmp_path_factory.mktemp("bench") / "tt"
     ngspice.run(deck(extracted), folder)
-    return pairs((folder / "run.out").read_text())
+    return ngspice.parse_series((folder / "run.out").read_text())
 
 
 @pytest.fixture(scope="module")
