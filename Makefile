@@ -54,7 +54,7 @@ signoff:
 	$(SIGNOFF) run signoff/ifamp.toml
 
 unit:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -rxX
 
 # Each step prints its time, so CI shows where the minutes go.
 test:

@@ -123,13 +123,13 @@ The changes listed in doc/plan_changes.rst were read against the specification a
    * - 2
      - Self-resonance of the gate winding depends on the substrate model
      - medium
-     - The plan's pi model (Cox in series with Csi and Rsi) puts the self-resonance at 24 to 26 GHz. Taken with the substrate as a ground under Cox, the gate winding would resonate at 9 to 11 GHz with LB open. The plan states its rule on the pi model, and we keep it, but Csi and Rsi rest on an assumed substrate depth of 100 um and 50 ohm cm, with no measured data behind them. Left open with this reason.
+     - The plan's pi model (Cox in series with Csi and Rsi) puts the self-resonance of both windings at 16.4 to 16.6 GHz on the extracted cell, with the turn-to-turn capacitance of case 3 included. Taken with the substrate as a ground under Cox, the reviewer's estimate for the gate winding was 9 to 11 GHz with LB open, before that change. The plan states its rule on the pi model, and we keep it, but Csi and Rsi rest on an assumed substrate depth of 100 um and 50 ohm cm, with no measured data behind them. Left open with this reason.
      - Row xfmr_srf on the pi model. No check stands for the grounded-substrate reading.
    * - 3
      - The fringe of facing turn edges is counted as if unshielded
      - medium
-     - Magic shields the fringe of an edge that faces a neighbour and counts a sidewall coupling instead. On 12 um lines 5 um apart a facing edge keeps about 6 of its 31 aF/um, and adjacent turns couple by about 33 aF/um. The model overstated the capacitance to the substrate by about half and had no turn-to-turn capacitance.
-     - See the entry for this case in the table of the model, below.
+     - Magic shields the fringe of an edge that faces a neighbour and counts a sidewall coupling instead. On 12 um lines 5 um apart a facing edge keeps about 6 of its 31 aF/um, and adjacent turns couple by about 33 aF/um. The model overstated the capacitance to the substrate by about half and had no turn-to-turn capacitance. Fixed: the model shields facing edges closer than 8 um by the share Magic leaves, (2/pi) atan(0.02 Ca s), and adds the kit's sidewall coupling between facing turns, which brought the self-resonance of xfmr1 from 25.7 to 16.9 GHz in the model.
+     - tests/test_spiral.py, against Magic runs of two and three lines at 2 to 8 um and of the whole xfmr1 metal. The whole spiral reads 20.5% below Magic because the model also shields 45 degree edges, which Magic does not; that test stays as a listed miss, and the same comparison with Magic's straight-edge rule passes within 5%.
    * - 4
      - The current is set at tt, where the plan sizes gain at ss_hot
      - low

@@ -15,12 +15,12 @@ Spirals
 - All three pins of every spiral sit on one edge of its inductor marker, in the x order LA, LC, LB. The kit's deck measures d from the extent edges of the marker that neither touch a pin nor meet such an edge, so pins on two or more sides read d = 0, which the sign-off refuses (trial runs of run_lvs.py on xfmr1 drawn with pins on three sides).
 - The tapped spiral runs clockwise from the bottom flat of its outer turn and steps inward by 45 degree jogs on the bottom flat. A tap on a bottom flat drops straight to its pin; a tap a quarter turn away comes round the outside on TopMetal2.
 - Each lead runs from the winding to a pin on the marker edge and is part of the spiral's segments, so the model and the extraction both carry it. A lead must be at least the space plus 1.5 widths long, so that the tap's TopMetal2 stub is read with the trace width.
-- The oxide capacitance of each winding counts the fringe of both edges with the kit's Magic perimeter coefficients, as Magic does. The extracted netlist holds each winding's substrate network explicitly, Cox to an inner node and Csi with Rsi from there to the substrate.
+- The oxide capacitance of each winding counts the fringe of its edges with the kit's Magic perimeter coefficients, shielded where an edge faces another turn as Magic shields it, and facing turns couple by the kit's sidewall coefficients. The extracted netlist holds each winding's substrate network explicitly, Cox to an inner node and Csi with Rsi from there to the substrate.
 - The extractor reads each spiral back from the GDS by finding the geometry whose drawing equals the metal inside the marker, so the tap position and the ends come from the layout.
 
 Stage 1 transformer
 -------------------
 
-- The model's search, held to an outer size of 350 um, chose 3 turns of 12 um TopMetal2 at 5 um space with the tap one turn from the inner end (xfmr1). L_a = 2.65 nH, L_b = 0.70 nH, n = 1.94 and k = -0.51 at DC (the model), and the bench on the extracted cell reads L_a = 2.72 nH, L_b = 0.68 nH, k = -0.54, Q_a = 12.7 and Q_b = 9.5 at 5.5 GHz and tt.
+- The model's search, held to an outer size of 350 um, chose 3 turns of 12 um TopMetal2 at 5 um space with the tap one turn from the inner end (xfmr1). L_a = 2.65 nH, L_b = 0.70 nH, n = 1.94 and k = -0.51 at DC (the model), and the bench on the extracted cell reads L_a = 2.89 nH, L_b = 0.70 nH, k = -0.56, Q_a = 12.4, Q_b = 9.6 and a self-resonance of 16.5 GHz at 5.5 GHz and tt.
 - The coupling of a tapped planar spiral is about 0.5 in magnitude at every geometry the search tried. The plan's input-admittance line and its budget assume unity coupling.
 - No geometry under about 250 um outer meets n = 2 with a 0.7 nH source winding. With six spirals on a 2 by 3 grid one outer size apart, the spirals alone span about 1.75 mm by 1.05 mm.

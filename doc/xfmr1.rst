@@ -31,7 +31,7 @@ Model
 
 - Inductance is the Greenhouse sum of the partial inductances of the segments, leads included. For the whole winding Mohan's current-sheet expression gives 3.3% more at this geometry.
 - Resistance comes from the kit's sheet resistances and TopVia2 resistance, with temperature coefficients and the corner's rmetal. A two-section ladder per path carries the skin effect up to 20 GHz.
-- Each winding's oxide capacitance counts its area and the fringe of both edges, and a substrate branch (Csi with Rsi) follows it. Overlaps of underpasses with turns give the capacitance between terminals.
+- Each winding's oxide capacitance counts its area and the fringe of its edges, with the fringe of an edge that faces another turn closer than 8 um shielded the way Magic shields it, and a substrate branch (Csi with Rsi) follows it. Facing turns couple by Magic's sidewall capacitance, and underpasses by their overlap with the turns. For the whole xfmr1 metal the model gives 222 fF to the substrate against Magic's 279 fF, because the model also shields the 45 degree edges, which Magic leaves unshielded (a listed miss of tests/test_spiral.py).
 - models/spirals.lib holds the inductances and the ladders for ngspice. The extracted netlist holds the capacitances.
 
 Extraction
@@ -42,7 +42,7 @@ lucidband/extract.py reads each spiral back from the GDS by finding the geometry
 Figures at 5.5 GHz
 ------------------
 
-The model column is lucidband/spiral.py with its capacitances; its k is the DC value. The bench column is benches/xfmr.sp on the extracted xfmr1, from `signoff sim signoff/ifamp.toml xfmr` on commit f263a3f with the sizes of this note.
+The model column is lucidband/spiral.py with its capacitances; its k is the DC value. The bench column is benches/xfmr.sp on the extracted xfmr1, from `signoff sim signoff/ifamp.toml xfmr` on the build of this note's commit.
 
 .. list-table::
    :header-rows: 1
@@ -55,28 +55,28 @@ The model column is lucidband/spiral.py with its capacitances; its k is the DC v
      - Q_b model / bench
      - Self-resonance model / bench (GHz)
    * - tt
-     - 2.695 / 2.710
-     - 0.673 / 0.675
-     - -0.510 / -0.544
-     - 12.8 / 12.7
-     - 9.50 / 9.50
-     - 25.7 / 24.3
+     - 2.877 / 2.894
+     - 0.696 / 0.698
+     - -0.510 / -0.560
+     - 12.5 / 12.4
+     - 9.57 / 9.56
+     - 16.9 / 16.5
    * - ss_hot
-     - 2.731 / 2.746
-     - 0.688 / 0.689
-     - -0.510 / -0.535
-     - 11.1 / 11.0
-     - 7.94 / 7.94
-     - 25.6 / 24.2
+     - 2.917 / 2.934
+     - 0.711 / 0.713
+     - -0.510 / -0.551
+     - 10.7 / 10.7
+     - 7.99 / 7.99
+     - 16.8 / 16.4
    * - ff_cold
-     - 2.650 / 2.664
-     - 0.655 / 0.657
-     - -0.510 / -0.557
-     - 16.1 / 16.1
-     - 12.6 / 12.6
-     - 25.8 / 24.4
+     - 2.826 / 2.843
+     - 0.677 / 0.679
+     - -0.510 / -0.572
+     - 15.8 / 15.7
+     - 12.7 / 12.7
+     - 16.9 / 16.5
 
-The bench self-resonance lies 1.4 GHz lower than the model's because the extracted cell adds Magic's wiring capacitance of the pin stubs and the overlap capacitors. These are predictions of a lumped model, not measured inductor data. The model is checked against nothing but its own second calculation (Mohan) and the ngspice runs of its library.
+The bench reads its self-resonance 0.4 GHz lower than the model because the extracted cell adds Magic's wiring capacitance of the pin stubs. The k of the bench is read from the imaginary parts at 5.5 GHz, where the capacitances between the windings add to the magnetic coupling. These are predictions of a lumped model, not measured inductor data. The model is checked against its own second calculation (Mohan), the ngspice runs of its library and Magic's capacitance of the same metal, nothing else.
 
 Coupling
 --------

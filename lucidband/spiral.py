@@ -521,28 +521,208 @@ def _ends_and_weights(segments, runs, index, point):
 
 # Fringe capacitance of each top metal to the substrate per length of edge, typical corner, as
 # the kit's Magic extraction rules give it (defaultperimeter of metal6 and metal7). Both edges of
-# every segment count, the way Magic counts them.
+# every segment count, the way Magic counts them, less what a facing edge shields (see SIDEWALLS).
 FRINGE = {geometry.TOP2: 31.175e-18 / 1e-6, geometry.TOP1: 37.383e-18 / 1e-6}
+
+# SIDEWALLS
+# Parallel edges of one metal that face each other closer than SIDE_HALO (sidehalo of the
+# kit's Magic rules) couple by a / (s + b) per length at a separation s (defaultsidewall,
+# typical section). The neighbour also blocks part of each edge's fringe: Magic keeps the share
+# (2 / pi) atan(0.02 Ca s), with Ca the metal's area capacitance to the substrate in aF/um^2
+# (defaultareacap) and s in um. Magic runs of two 12 um lines 2 to 7.99 um apart, on either
+# metal, give this multiplier to within 0.1%, and neither coupling nor shielding at 8 um.
+# Magic 8.3 leaves 45 degree edges out of both, so it keeps the whole fringe of the chamfers and
+# jogs of an octagon. The model treats them like the straight edges, because the field does.
+SIDEWALL = {geometry.TOP2: (227.323e-18, 1.893e-6), geometry.TOP1: (162.172e-18, 0.343e-6)}     # a in F, b in m
+AREA_CAP = {geometry.TOP2: 3.233e-6, geometry.TOP1: 5.649e-6}      # F/m^2
+SHIELD_SCALE = 0.02e12      # Magic's 0.02 um/aF in m/F
+SIDE_HALO = 8e-6
+
+
+def sidewall_per_length(layer, separation):
+    """Coupling between two facing edges per length of their run (F/m), separation in m."""
+    scale, offset = SIDEWALL[layer]
+    return scale / (separation + offset)
+
+
+def fringe_kept(layer, separation):
+    """Share of an edge's fringe that still reaches the substrate past a neighbour, separation in m."""
+    return 2 / math.pi * math.atan(SHIELD_SCALE * AREA_CAP[layer] * separation)
+
+
+def _unit(segment):
+    length = segment.length
+    return (segment.end[0] - segment.start[0]) / length, (segment.end[1] - segment.start[1]) / length
+
+
+def _joint_shift(inward, outward, offset):
+    """How far an edge at a signed offset (left of travel) runs past a mitred joint."""
+    (ux, uy), (vx, vy) = inward, outward
+    cross = ux * vy - uy * vx
+    if abs(cross) < 1e-9:
+        return 0.0
+    # The offset lines p + offset n_u + t u and p + offset n_v + r v meet at the mitre.
+    rx, ry = offset * (uy - vy), offset * (vx - ux)
+    return (rx * vy - vx * ry) / cross
+
+
+def side_edges(segments):
+    """Both long edges of every segment as (segment, outward normal, start, end), the extent
+    measured along the segment from its start point (nm), with the mitres and via ends that
+    primitives.path_polygon draws."""
+    ends, layers_at = {}, {}
+    for index, segment in enumerate(segments):
+        for point in (segment.start, segment.end):
+            ends.setdefault((segment.layer, point), []).append(index)
+            layers_at.setdefault(point, set()).add(segment.layer)
+
+    def shift(index, point, inward, offset):
+        segment = segments[index]
+        others = [other for other in ends[(segment.layer, point)] if other != index]
+        if len(others) == 1:
+            neighbour = segments[others[0]]
+            ux, uy = _unit(neighbour)
+            outward = (ux, uy) if neighbour.start == point else (-ux, -uy)
+            return _joint_shift(inward, outward, offset)
+        if not others and len(layers_at[point]) > 1:
+            return segment.width / 2        # a path ending on a via runs half a width past it
+        return 0.0
+
+    edges = []
+    for index, segment in enumerate(segments):
+        ux, uy = _unit(segment)
+        for side in (1, -1):
+            offset = side * segment.width / 2
+            start = -shift(index, segment.start, (-ux, -uy), -offset)
+            end = segment.length + shift(index, segment.end, (ux, uy), offset)
+            edges.append((index, (-uy * side, ux * side), start, end))
+    return edges
+
+
+def facing_runs(segments):
+    """Runs where an edge faces a parallel edge of the same metal nearer than SIDE_HALO.
+
+    Each run is (segment, other segment, separation, start, end) in nm, start and end along the
+    first segment from its start point. A nearer edge hides those behind it, as in Magic.
+    """
+    groups = {}
+    for edge in side_edges(segments):
+        ux, uy = _unit(segments[edge[0]])
+        axis = (round(ux, 6), round(uy, 6)) if (ux, uy) > (0, 0) else (round(-ux, 6), round(-uy, 6))
+        groups.setdefault((segments[edge[0]].layer, axis), []).append(edge)
+    halo = SIDE_HALO / NM
+    runs = []
+    for group in groups.values():
+        for index, (nx, ny), low, high in group:
+            first = segments[index]
+            ux, uy = _unit(first)
+            level = first.start[0] * nx + first.start[1] * ny + first.width / 2
+            found = []
+            for other, (mx, my), other_low, other_high in group:
+                if other == index or mx * nx + my * ny > -0.5:
+                    continue
+                second = segments[other]
+                separation = second.start[0] * nx + second.start[1] * ny - second.width / 2 - level
+                if not 0 < separation < halo:
+                    continue
+                base = (second.start[0] - first.start[0]) * ux + (second.start[1] - first.start[1]) * uy
+                vx, vy = _unit(second)
+                sense = vx * ux + vy * uy
+                ends = sorted((base + sense * other_low, base + sense * other_high))
+                start, end = max(low, ends[0]), min(high, ends[1])
+                if end > start:
+                    found.append((separation, start, end, other))
+            open_spans = [(low, high)]
+            for separation, start, end, other in sorted(found):
+                left = []
+                for span_start, span_end in open_spans:
+                    covered = (max(span_start, start), min(span_end, end))
+                    if covered[1] > covered[0]:
+                        runs.append((index, other, separation, *covered))
+                        if span_start < covered[0]:
+                            left.append((span_start, covered[0]))
+                        if covered[1] < span_end:
+                            left.append((covered[1], span_end))
+                    else:
+                        left.append((span_start, span_end))
+                open_spans = left
+    return runs
+
+
+def _on_centreline(segment, point):
+    ux, uy = _unit(segment)
+    along = (point[0] - segment.start[0]) * ux + (point[1] - segment.start[1]) * uy
+    along = min(max(along, 0.0), segment.length)
+    return segment.start[0] + along * ux, segment.start[1] + along * uy
+
+
+def _add_between(found, segments, runs, first, first_point, second, second_point, value):
+    """Place a capacitor between two points of the spiral on the ends of their paths."""
+    first_ends = _ends_and_weights(segments, runs, first, first_point)
+    second_ends = _ends_and_weights(segments, runs, second, second_point)
+    if PARTS[segments[first].part][0] == PARTS[segments[second].part][0]:
+        # The voltage along a path runs linearly between its ends, so a capacitor between the
+        # points at shares p and q of one path stores the energy of value (p - q)^2 across the
+        # ends. Sharing it by nearness instead would put most of a turn-to-turn capacitor
+        # straight across the port.
+        (start, _), (end, p) = first_ends
+        pairs = [(start, end, value * (p - second_ends[1][1]) ** 2)]
+    else:
+        pairs = [(a, b, value * wa * wb) for a, wa in first_ends for b, wb in second_ends]
+    for a, b, share in pairs:
+        if a != b:
+            nodes = tuple(sorted((a, b)))
+            found[nodes] = found.get(nodes, 0.0) + share
+
+
+def segment_capacitances(segments, stack=None):
+    """Capacitance of each segment to the substrate (F), and the sidewall capacitors between
+    facing segments as (segment, other, capacitance, point on segment, point on other)."""
+    check_segments(segments)
+    stack = stack or read_stack()
+    to_substrate = [s.length * s.width * NM * NM * stack.per_area(0.0, stack.bottom(s.layer))
+                    + 2 * s.length * NM * FRINGE[s.layer] for s in segments]
+    sidewalls = []
+    for index, other, separation, start, end in facing_runs(segments):
+        segment = segments[index]
+        length, gap = (end - start) * NM, separation * NM
+        to_substrate[index] -= FRINGE[segment.layer] * length * (1 - fringe_kept(segment.layer, gap))
+        # Each facing pair is found from both sides, so each side adds half the coupling.
+        ux, uy = _unit(segment)
+        middle = _on_centreline(segment, (segment.start[0] + ux * (start + end) / 2,
+                                          segment.start[1] + uy * (start + end) / 2))
+        sidewalls.append((index, other, sidewall_per_length(segment.layer, gap) * length / 2, middle,
+                          _on_centreline(segments[other], middle)))
+    return to_substrate, sidewalls
 
 
 def capacitances(segments, stack=None):
-    """Shunt branches at the path ends and overlap capacitors between underpasses and turns."""
+    """Shunt branches at the path ends, and capacitors between path ends where underpasses cross
+    turns (overlaps) and where edges of one metal face each other (couplings).
+
+    A capacitor between two paths is shared among the ends of both, in proportion to how near
+    along its path each end lies, and a share that lands on one node alone is dropped. One within
+    a path goes across that path's ends.
+    """
     stack = stack or read_stack()
+    runs = path_runs(segments)
+    to_substrate, sidewalls = segment_capacitances(segments, stack)
+
+    # SUBSTRATE
     csub = SILICON_PERMITTIVITY * EPS0 / SUBSTRATE_DEPTH
     gsub = 1 / (SUBSTRATE_RESISTIVITY * SUBSTRATE_DEPTH)
     shunts = []
     for path in PATHS:
-        members = [s for s in segments if PARTS[s.part][0] == path]
-        area = sum(s.length * s.width for s in members) * NM * NM
-        cox = sum(s.length * s.width * NM * NM * stack.per_area(0.0, stack.bottom(s.layer))
-                  + 2 * s.length * NM * FRINGE[s.layer] for s in members)
+        members = [index for index, s in enumerate(segments) if PARTS[s.part][0] == path]
+        area = sum(segments[index].length * segments[index].width for index in members) * NM * NM
         if area <= 0:
             continue
+        cox = sum(to_substrate[index] for index in members)
         for node in ENDS[path]:
             shunts.append(Shunt(node, cox / 2, area * csub / 2, 2 / (area * gsub)))
 
+    # UNDERPASS CROSSINGS
     per_area = stack.per_area(stack.top(geometry.TOP1), stack.bottom(geometry.TOP2))
-    runs = path_runs(segments)
     overlaps = {}
     for low_index, low in enumerate(segments):
         if low.layer != geometry.TOP1:
@@ -551,17 +731,19 @@ def capacitances(segments, stack=None):
             if high.layer != geometry.TOP2 or {low.start, low.end} & {high.start, high.end}:
                 continue
             area, centre = overlap_area(low, high)
-            if area <= 0:
-                continue
-            # Each overlap is shared among the ends of both paths, in proportion to how near
-            # along its path each end lies.
-            for low_node, low_weight in _ends_and_weights(segments, runs, low_index, centre):
-                for high_node, high_weight in _ends_and_weights(segments, runs, high_index, centre):
-                    if low_node != high_node:
-                        nodes = tuple(sorted((low_node, high_node)))
-                        share = area * NM * NM * per_area * low_weight * high_weight
-                        overlaps[nodes] = overlaps.get(nodes, 0.0) + share
-    return tuple(shunts), tuple(Overlap(a, b, value) for (a, b), value in sorted(overlaps.items()))
+            if area > 0:
+                _add_between(overlaps, segments, runs, low_index, centre, high_index, centre,
+                             area * NM * NM * per_area)
+
+    # FACING EDGES
+    couplings = {}
+    for index, other, value, point, other_point in sidewalls:
+        _add_between(couplings, segments, runs, index, point, other, other_point, value)
+
+    def listed(found):
+        return tuple(Overlap(a, b, value) for (a, b), value in sorted(found.items()))
+
+    return tuple(shunts), listed(overlaps), listed(couplings)
 
 
 # MODEL
@@ -573,6 +755,7 @@ class Model:
     shunts: tuple
     overlaps: tuple
     winding: float          # Greenhouse sum of the winding, LA end to LB end, no leads
+    couplings: tuple = ()   # sidewall capacitors between facing edges
 
     @property
     def l_a(self):
@@ -612,7 +795,7 @@ class Model:
             for shunt in self.shunts:
                 if shunt.node in place:
                     nodal[:, place[shunt.node], place[shunt.node]] += shunt.admittance(omega)
-            for overlap in self.overlaps:
+            for overlap in self.overlaps + self.couplings:
                 y = 1j * omega * overlap.capacitance
                 ends = [place.get(overlap.first), place.get(overlap.second)]
                 for a in ends:
@@ -672,8 +855,8 @@ def build(shape, stack=None):
         if ladders[path].l1 + ladders[path].l2 >= paths[index, index]:
             raise LucidbandError(f"path {path}: the ladder inductance exceeds the path's own inductance")
 
-    shunts, overlaps = capacitances(segments, stack)
-    return Model(shape, paths, ladders, shunts, overlaps, winding_inductance)
+    shunts, overlaps, couplings = capacitances(segments, stack)
+    return Model(shape, paths, ladders, shunts, overlaps, winding_inductance, couplings)
 
 
 def check_limits(l_a, l_b, resonance_a, resonance_b):
@@ -772,7 +955,7 @@ def netlist_values(shape, temp=TNOM, rmetal=1.0, stack=None):
         "la": model.l_a, "lb": model.l_b, "k": model.k, "n": model.n, "mutual": model.mutual,
         "ladders": {path: model.ladders[path].at(temp, rmetal) for path in PATHS},
         "library": library_parameters(model),
-        "shunts": model.shunts, "overlaps": model.overlaps,
+        "shunts": model.shunts, "overlaps": model.overlaps, "couplings": model.couplings,
         "self_resonance_a": resonance["a"], "self_resonance_b": resonance["b"],
         "self_resonance": lowest,
         "q_a": figures["q_a"], "q_b": figures["q_b"],
@@ -810,10 +993,10 @@ def substrate_networks(shape, stack=None):
 
 
 def overlap_capacitances(shape, stack=None):
-    """Capacitance between terminals where underpasses cross turns."""
+    """Capacitance between terminals, where underpasses cross turns and where edges face each other."""
     model = build(shape, stack)
     found = {}
-    for overlap in model.overlaps:
+    for overlap in model.overlaps + model.couplings:
         ends = tuple(sorted((terminal(overlap.first), terminal(overlap.second))))
         if ends[0] != ends[1]:
             found[ends] = found.get(ends, 0.0) + overlap.capacitance
@@ -956,6 +1139,8 @@ def describe(shape, temp=TNOM, rmetal=1.0):
                      f"Rsi {shunt.rsi:.0f} ohm")
     for overlap in model.overlaps:
         lines.append(f"overlap {overlap.first}-{overlap.second}: {overlap.capacitance * 1e15:.2f} fF")
+    for coupling in model.couplings:
+        lines.append(f"sidewall {coupling.first}-{coupling.second}: {coupling.capacitance * 1e15:.2f} fF")
     if isinstance(shape, geometry.Spiral):
         sheet = mohan(shape)
         lines.append(f"winding: Greenhouse {model.winding * 1e9:.4f} nH, Mohan {sheet * 1e9:.4f} nH "

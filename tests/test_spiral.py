@@ -6,9 +6,11 @@ import numpy as np
 import pytest
 from scipy.integrate import dblquad
 
+from cases import spiral_magic
 from lucidband import geometry, spiral
 from lucidband.errors import LucidbandError
 from lucidband.geometry import Segment
+from lucidband.kit import kit_path
 
 CASES = Path(__file__).parent / "cases"
 MU0 = 4e-7 * math.pi
@@ -202,7 +204,7 @@ def test_terminal_capacitances(stage1):
             assert series < found["LA"] < shunt.cox
     overlaps = spiral.overlap_capacitances(STAGE1)
     assert all(a != b and value > 0 for (a, b), value in overlaps.items())
-    assert sum(overlaps.values()) <= sum(o.capacitance for o in stage1.overlaps)
+    assert sum(overlaps.values()) <= sum(o.capacitance for o in stage1.overlaps + stage1.couplings)
 
 
 # LIMITS
@@ -241,12 +243,16 @@ def test_lowest_q_in_both_orders():
 def test_swapped_ports_swap_their_resonances(stage1):
     order = [1, 0, 2]
     rename = {"LA": "LB", "LB": "LA"}
+
+    def renamed(capacitors):
+        return tuple(replace(c, first=rename.get(c.first, c.first), second=rename.get(c.second, c.second))
+                     for c in capacitors)
+
     swapped = replace(
         stage1, paths=stage1.paths[np.ix_(order, order)],
         ladders={"a": stage1.ladders["b"], "b": stage1.ladders["a"], "c": stage1.ladders["c"]},
         shunts=tuple(replace(s, node=rename.get(s.node, s.node)) for s in stage1.shunts),
-        overlaps=tuple(replace(o, first=rename.get(o.first, o.first), second=rename.get(o.second, o.second))
-                       for o in stage1.overlaps))
+        overlaps=renamed(stage1.overlaps), couplings=renamed(stage1.couplings))
     straight, crossed = stage1.self_resonance(), swapped.self_resonance()
     assert crossed["a"] == pytest.approx(straight["b"], rel=1e-6)
     assert crossed["b"] == pytest.approx(straight["a"], rel=1e-6)
@@ -270,6 +276,204 @@ def test_spirals_either_side_of_the_winding_limit():
     assert spiral.netlist_values(shape(low))["la"] <= spiral.MAX_WINDING
     with pytest.raises(LucidbandError, match="port A winding of 4.0"):
         spiral.netlist_values(shape(high))
+
+
+# SIDEWALLS
+WIDTH = spiral_magic.WIDTH
+
+
+def within(expected, rel):
+    # Capacitances are in farads, far below the default absolute tolerance of pytest.approx.
+    return pytest.approx(expected, rel=rel, abs=0)
+
+
+def exactly(expected):
+    return within(expected, 1e-9)
+
+
+def kit_rules():
+    """Typical capacitance rules and the side halo of the kit's Magic extraction rules."""
+    rules, active = {}, True
+    for line in kit_path("libs.tech", "magic", "ihp-sg13g2-extract.tech").read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "variants":
+            active = words[1] == "*" or "()" in words[1].split(",")
+        elif words[0] == "sidehalo":
+            rules["sidehalo"] = float(words[1])
+        elif active and words[0] in ("defaultsidewall", "defaultareacap", "defaultperimeter"):
+            rules[(words[0], words[2])] = tuple(float(word) for word in words[3:])
+    return rules
+
+
+def test_sidewall_constants_are_the_kit_rules():
+    rules = kit_rules()
+    for layer, plane in ((geometry.TOP2, "metal7"), (geometry.TOP1, "metal6")):
+        scale, offset = rules[("defaultsidewall", plane)]
+        assert spiral.SIDEWALL[layer] == exactly((scale * 1e-18, offset * 1e-6))
+        assert spiral.AREA_CAP[layer] == exactly(rules[("defaultareacap", plane)][0] * 1e-6)
+        assert spiral.FRINGE[layer] == exactly(rules[("defaultperimeter", plane)][0] * 1e-12)
+    assert spiral.SIDE_HALO == exactly(rules["sidehalo"] * 1e-6)
+
+
+def facing(segments):
+    return sorted((index, other, round(gap), round(start), round(end))
+                  for index, other, gap, start, end in spiral.facing_runs(segments))
+
+
+def test_facing_lines_in_either_drawing_direction():
+    forward = spiral_magic.parallel_lines(5000, 2)
+    backward = [forward[0], replace(forward[1], start=forward[1].end, end=forward[1].start)]
+    whole = [(0, 1, 5000, 0, 1000000), (1, 0, 5000, 0, 1000000)]
+    assert facing(forward) == whole
+    assert facing(backward) == whole
+
+
+def test_facing_run_is_the_overlap_of_the_edges():
+    first, second = spiral_magic.parallel_lines(5000, 2)
+    shifted = replace(second, start=(300000, second.start[1]), end=(1300000, second.end[1]))
+    assert facing([first, shifted]) == [(0, 1, 5000, 300000, 1000000), (1, 0, 5000, 0, 700000)]
+
+
+def test_side_halo_limit():
+    assert facing(spiral_magic.parallel_lines(7995, 2)) == [(0, 1, 7995, 0, 1000000), (1, 0, 7995, 0, 1000000)]
+    assert facing(spiral_magic.parallel_lines(8000, 2)) == []
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_nearest_edge_hides_the_ones_behind(reverse):
+    # Narrow lines 2 um apart: the far line lies 6 um from the first, inside the halo, and is
+    # seen only where the middle line, half as long, leaves the first line open.
+    near_line, middle, far_line = spiral_magic.parallel_lines(2000, 3, width=2000)
+    middle = replace(middle, end=(500000, middle.end[1]))
+    segments = [far_line, middle, near_line] if reverse else [near_line, middle, far_line]
+    first, far = (2, 0) if reverse else (0, 2)
+    seen = [run for run in facing(segments) if run[0] == first]
+    assert seen == sorted([(first, 1, 2000, 0, 500000), (first, far, 6000, 500000, 1000000)])
+
+
+def test_mitred_edges():
+    def extents(turn_end):
+        segments = [bar((0, 0), (100000, 0), WIDTH), bar((100000, 0), turn_end, WIDTH)]
+        return {normal: (start, end) for index, normal, start, end in spiral.side_edges(segments) if index == 0}
+
+    square = extents((100000, 100000))
+    assert square[(0.0, 1.0)] == pytest.approx((0, 94000))
+    assert square[(0.0, -1.0)] == pytest.approx((0, 106000))
+    slanted = extents((200000, 100000))
+    inset = 6000 * math.tan(math.pi / 8)
+    assert slanted[(0.0, 1.0)] == pytest.approx((0, 100000 - inset))
+    assert slanted[(0.0, -1.0)] == pytest.approx((0, 100000 + inset))
+
+
+def test_edges_run_past_a_via():
+    segments = [bar((0, 0), (100000, 0), WIDTH), bar((100000, 0), (100000, -50000), WIDTH, geometry.TOP1, "lead_a")]
+    ends = {(index, normal): (start, end) for index, normal, start, end in spiral.side_edges(segments)}
+    assert ends[(0, (0.0, 1.0))] == pytest.approx((0, 106000))
+    assert ends[(1, (1.0, 0.0))] == pytest.approx((-6000, 50000))
+
+
+def test_shielded_fringe_and_coupling_of_two_lines():
+    to_substrate, sidewalls = spiral.segment_capacitances(spiral_magic.parallel_lines(5000, 2))
+    alone, _ = spiral.segment_capacitances(spiral_magic.parallel_lines(5000, 1))
+    kept = 2 / math.pi * math.atan(0.02 * 3.233 * 5)
+    assert alone[0] - to_substrate[0] == exactly(1000 * 31.175e-18 * (1 - kept))
+    assert sum(value for _, _, value, _, _ in sidewalls) == exactly(1000 * 227.323e-18 / (5 + 1.893))
+
+
+def test_coupling_within_a_path_is_its_energy_across_the_ends():
+    # A hairpin on path a: arms of 1000 um whose facing edges run 994 um, mitred at the bend.
+    arm, pitch = 1000000, WIDTH + 5000
+    hairpin = [bar((0, 0), (arm, 0), WIDTH), bar((arm, 0), (arm, pitch), WIDTH), bar((arm, pitch), (0, pitch), WIDTH)]
+    _, _, couplings = spiral.capacitances(hairpin)
+    total, middle = 2 * arm + pitch, 994000 / 2
+    before, after = middle / total, (arm + pitch + arm - middle) / total
+    expected = 994 * 227.323e-18 / (5 + 1.893) * (after - before) ** 2
+    assert [(c.first, c.second) for c in couplings] == [("LA", "T")]
+    assert couplings[0].capacitance == exactly(expected)
+
+
+def test_coupling_between_paths_is_shared_among_their_ends():
+    first, second = spiral_magic.parallel_lines(5000, 2)
+    _, _, couplings = spiral.capacitances([first, replace(second, part="b")])
+    whole = 1000 * 227.323e-18 / (5 + 1.893)
+    found = {(c.first, c.second): c.capacitance for c in couplings}
+    assert found == exactly({("LA", "LB"): whole / 4, ("LA", "T"): whole / 4, ("LB", "T"): whole / 4})
+
+
+def test_sidewalls_of_a_bad_segment_fail():
+    with pytest.raises(LucidbandError, match="'Metal5', not on TopMetal2 or TopMetal1"):
+        spiral.segment_capacitances([bar((0, 0), (100000, 0), layer="Metal5")])
+
+
+# MAGIC COMPARISONS
+# Magic runs here on the kit's magicrc, each run under a second.
+MAGIC_LINES = {"two_2um": (2000, 2), "two_5um": (5000, 2), "two_7p99um": (7990, 2), "two_8um": (8000, 2),
+               "three_5um": (5000, 3)}
+
+
+@pytest.fixture(scope="module")
+def magic_lines(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("magic_lines")
+    cases = {name: spiral_magic.parallel_lines(space, count) for name, (space, count) in MAGIC_LINES.items()}
+    gds = spiral_magic.write_lines(folder / "lines.gds", "lines", cases)
+    return cases, spiral_magic.capacitances(gds, "lines", folder)
+
+
+@pytest.mark.parametrize("name", MAGIC_LINES)
+def test_lines_match_magic(magic_lines, name):
+    cases, (magic_substrate, magic_between) = magic_lines
+    to_substrate, sidewalls = spiral.segment_capacitances(cases[name])
+    for index, value in enumerate(to_substrate):
+        assert value == within(magic_substrate[f"{name}_{index}"], 0.10)
+    between = {}
+    for index, other, value, _, _ in sidewalls:
+        nets = tuple(sorted((f"{name}_{index}", f"{name}_{other}")))
+        between[nets] = between.get(nets, 0.0) + value
+    expected = {nets: value for nets, value in magic_between.items() if nets[0].startswith(name + "_")}
+    assert between == within(expected, 0.10)
+
+
+@pytest.fixture(scope="module")
+def magic_spiral(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("magic_spiral")
+    gds = spiral_magic.write_spiral_metal(folder / "coil.gds", "coil", STAGE1)
+    to_substrate, _ = spiral_magic.capacitances(gds, "coil", folder)
+    assert list(to_substrate) == ["coil"]
+    return to_substrate["coil"]
+
+
+def spiral_to_substrate(shape):
+    return sum(shunt.cox for shunt in spiral.build(shape).shunts)
+
+
+@pytest.mark.xfail(strict=False, reason="Magic 8.3 neither shields nor couples 45 degree edges and keeps their "
+                   "whole fringe, while the model shields every facing edge; the model's 222 fF is 20% below "
+                   "Magic's 279 fF")
+def test_spiral_matches_magic(magic_spiral):
+    assert spiral_to_substrate(STAGE1) == within(magic_spiral, 0.15)
+
+
+def test_spiral_matches_magic_with_straight_edges_shielded_alone(magic_spiral, monkeypatch):
+    every_run = spiral.facing_runs
+    monkeypatch.setattr(spiral, "facing_runs", lambda segments: [
+        run for run in every_run(segments) if 0 in segments[run[0]].direction])
+    assert spiral_to_substrate(STAGE1) == within(magic_spiral, 0.05)
+
+
+def test_magic_comparison_without_magic_fails(tmp_path, monkeypatch):
+    gds = spiral_magic.write_lines(tmp_path / "lines.gds", "lines", {"one": spiral_magic.parallel_lines(5000, 1)})
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(LucidbandError, match="tool 'magic' is not on PATH"):
+        spiral_magic.capacitances(gds, "lines", tmp_path)
+
+
+def test_garbled_magic_netlist_fails():
+    with pytest.raises(LucidbandError, match="unreadable capacitor"):
+        spiral_magic.read_capacitors("C0 n0 sub lots\n")
+    with pytest.raises(LucidbandError, match="no capacitance to the substrate"):
+        spiral_magic.read_capacitors("* empty\n")
 
 
 # BAD GEOMETRY
@@ -344,7 +548,7 @@ def test_best_candidate_in_both_orders():
 def test_command_prints_the_model(capsys):
     assert spiral.main(["--outer", "350", "--width", "12", "--space", "5", "--quarters", "12", "--tap", "8", "--lead", "23"]) == 0
     printed = capsys.readouterr().out
-    assert "L_a 2.6" in printed and "winding: Greenhouse" in printed
+    assert "L_a 2.6" in printed and "winding: Greenhouse" in printed and "sidewall LA-T" in printed
 
 
 def test_command_without_a_geometry_fails():

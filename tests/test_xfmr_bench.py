@@ -45,12 +45,15 @@ def printed(extracted, tmp_path_factory):
 @pytest.fixture(scope="module")
 def predicted():
     shape = layout.transformer(spec.read_toml(SIZES, "sizes file"))
-    return spiral.netlist_values(shape)
+    values = spiral.netlist_values(shape)
+    values.update(values["model"].inductance_and_q(5.5e9))
+    return values
 
 
 def test_inductances_match_the_model_and_keep_their_order(printed, predicted):
-    assert printed["la_nh"][0] == pytest.approx(predicted["la"] * 1e9, rel=0.10)
-    assert printed["lb_nh"][0] == pytest.approx(predicted["lb"] * 1e9, rel=0.10)
+    # the model's values at 5.5 GHz, with its capacitances, as the bench reads them
+    assert printed["la_nh"][0] == pytest.approx(predicted["l_a"] * 1e9, rel=0.05)
+    assert printed["lb_nh"][0] == pytest.approx(predicted["l_b"] * 1e9, rel=0.05)
     assert printed["la_nh"][0] > 2 * printed["lb_nh"][0]
 
 
