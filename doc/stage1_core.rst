@@ -48,7 +48,7 @@ benches/core.sp biases each gate by a DC sweep that finds the planned current, t
 - Cgg is read from the gate current.
 - fT is the frequency where the current gain from gate to cascode drain falls to 1. It includes the Miller charge of M1's Cgd at the cascode node and the wiring, so it lies well below the 20 GHz of the bare device.
 
-The figures below come from `signoff run signoff/ifamp.toml` in the CI run of commit 942ebdf on a clean clone (values.csv of that run), with Magic's rc extraction. Both sides agree within 0.05%, so one value is given.
+The figures below come from `signoff run signoff/ifamp.toml` in the CI run of commit 72eb616 on a clean clone (values.csv of that run), with Magic's rc extraction. Both sides agree within 0.05%, so one value is given.
 
 .. list-table::
    :header-rows: 1
@@ -78,6 +78,6 @@ The figures below come from `signoff run signoff/ifamp.toml` in the CI run of co
      - 2.373
      -
 
-The ss_hot and ff_cold gm were printed by `signoff sim signoff/ifamp.toml core` on the same extraction, because the run's tt-only gm row does not record them. The sizer predicted 26.80, 25.34 and 28.89 mS for the three corners.
+The gm at every corner comes from the row core_gm_corners, which carries no bound; the budget row core_gm holds 26.7 mS at tt. The sizer predicted 26.80, 25.34 and 28.89 mS for the three corners.
 
 The same bench on the schematic netlist at tt gave gm = 27.08 mS, Cgs = 128.7 fF, Cgg = 290 fF and fT = 14.0 GHz (tests/test_core_bench.py, which holds gm to the sizer within 3%, Cgs to the table within 25% and fT to gm / (2 pi Cgg) within 10%). Extraction adds about 60 fF of gate capacitance, most of it from the 64 fingers simulated one by one, whose fixed overlap part the multi-finger model counts once.
