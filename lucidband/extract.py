@@ -94,7 +94,7 @@ def drawn(shape):
     return canvas
 
 
-def read_spirals(cell, substrate):
+def read_spirals(cell):
     """Every spiral in a flat cell, with the geometry that draws exactly its metal."""
     markers = list(region(cell, layers.IND).merged().each())
     pins_by_name = texts(cell, layers.IND_TEXT)
@@ -239,7 +239,7 @@ def assemble(magic_netlist, cell_name, spirals, substrate):
 
 def extract(gds, cell_name, out, substrate="vss"):
     drawn, cell = read_layout(gds, cell_name)
-    spirals = read_spirals(cell, substrate)
+    spirals = read_spirals(cell)
     strip_spirals(cell)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)

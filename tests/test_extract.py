@@ -48,7 +48,7 @@ def test_extraction_holds_one_spiral_and_its_substrate_network(built):
 def test_tap_is_read_back_from_the_gds(tmp_path):
     shape = geometry.Spiral(outer=350000, width=12000, space=5000, quarters=12, tap_q=9, lead=29000)
     drawn, cell = extract.read_layout(spiral_cell(shape, tmp_path), "xfmr1")
-    found = extract.read_spirals(cell, "vss")
+    found = extract.read_spirals(cell)
     assert [spiral.shape for spiral in found] == [shape]
     assert found[0].nets == {"LA": "la", "LB": "lb", "LC": "lc"}
 
@@ -59,7 +59,7 @@ def test_metal_no_geometry_draws_is_refused(tmp_path):
     drawn, cell = extract.read_layout(path, "xfmr1")
     cell.shapes(drawn.layer(*layers.TOPMETAL2)).insert(primitives.kdb.Box(-5000, -5000, 5000, 5000))
     with pytest.raises(LucidbandError, match="drawn by no spiral geometry"):
-        extract.read_spirals(cell, "vss")
+        extract.read_spirals(cell)
 
 
 # BAD INPUT
