@@ -8,7 +8,6 @@ capacitances as explicit capacitors.
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass
@@ -18,6 +17,7 @@ import klayout.db as kdb
 
 from . import geometry, layers, layout, primitives, spiral as model
 from .errors import LucidbandError
+from .gds import load
 from .kit import KIT, kit_path, pdk_root, require_tool
 
 SPIRAL_METAL = (layers.TOPMETAL1, layers.TOPMETAL2, layers.TOPVIA2)
@@ -35,22 +35,6 @@ class Found:
 
 
 # READING THE LAYOUT
-def read_layout(path, cell_name):
-    path = Path(path)
-    if not path.is_file():
-        raise LucidbandError(f"layout {path} is missing")
-    drawn = kdb.Layout()
-    try:
-        drawn.read(str(path))
-    except RuntimeError as error:
-        raise LucidbandError(f"layout {path} is not a readable GDS: {error}") from None
-    cell = drawn.cell(cell_name)
-    if cell is None:
-        raise LucidbandError(f"layout {path} has no cell {cell_name}")
-    cell.flatten(True)
-    return drawn, cell
-
-
 def region(cell, layer):
     return kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*layer)))
 
@@ -238,7 +222,7 @@ def assemble(magic_netlist, cell_name, spirals, substrate):
 
 
 def extract(gds, cell_name, out, substrate="vss"):
-    drawn, cell = read_layout(gds, cell_name)
+    drawn, cell = load(gds, cell_name)
     spirals = read_spirals(cell)
     strip_spirals(cell)
     out = Path(out)

@@ -5,7 +5,7 @@ same spiral. Coordinates are integers in nm on the 5 nm grid, the spiral centred
 its pins below it.
 """
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .errors import LucidbandError
 
@@ -69,8 +69,23 @@ def check_trace(spiral):
                              f"of space on TopMetal2, not {spiral.space / 1000:g} um (rule TM2.bR)")
 
 
+class Octagonal:
+    """Turn sizes shared by every octagonal spiral."""
+
+    @property
+    def pitch(self):
+        return self.width + self.space
+
+    def half(self, turn):
+        """Half-size of the centreline of a turn, flat to flat."""
+        return self.outer // 2 - self.width // 2 - turn * self.pitch
+
+    def chamfer(self, turn):
+        return snap(CHAMFER * self.half(turn))
+
+
 @dataclass(frozen=True)
-class Spiral:
+class Spiral(Octagonal):
     """A tapped octagonal spiral.
 
     outer      outer edge to outer edge of the first turn, flat to flat (nm)
@@ -121,17 +136,6 @@ class Spiral:
     def least_lead(width, space):
         """Shortest lead that keeps the tap's TopMetal2 stub outside the turns at least a width long."""
         return space + 3 * width // 2
-
-    @property
-    def pitch(self):
-        return self.width + self.space
-
-    def half(self, turn):
-        """Half-size of the centreline of a turn, flat to flat."""
-        return self.outer // 2 - self.width // 2 - turn * self.pitch
-
-    def chamfer(self, turn):
-        return snap(CHAMFER * self.half(turn))
 
     @property
     def start_x(self):
@@ -249,7 +253,7 @@ def tapped(spiral):
 
 # CENTRE-TAPPED SYMMETRIC SPIRAL
 @dataclass(frozen=True)
-class Symmetric:
+class Symmetric(Octagonal):
     """A centre-tapped symmetric octagonal spiral of two turns, for a differential load.
 
     The ends LA and LB sit either side of a gap in the bottom flat of the outer turn. The left half
@@ -267,16 +271,6 @@ class Symmetric:
         if self.cross + self.width > self.half(1) - self.chamfer(1):
             raise LucidbandError(f"the inner turn of {2 * self.half(1) / 1000:.1f} um is too small for the crossing")
         return self
-
-    @property
-    def pitch(self):
-        return self.width + self.space
-
-    def half(self, turn):
-        return self.outer // 2 - self.width // 2 - turn * self.pitch
-
-    def chamfer(self, turn):
-        return snap(CHAMFER * self.half(turn))
 
     @property
     def gap(self):

@@ -5,6 +5,7 @@ import pytest
 
 from lucidband import extract, geometry, layers, layout, schematic, primitives
 from lucidband.errors import LucidbandError
+from lucidband.gds import load
 
 ROOT = Path(__file__).parents[1]
 SIZES = ROOT / "design/ifamp.sizes.toml"
@@ -47,7 +48,7 @@ def test_extraction_holds_one_spiral_and_its_substrate_network(built):
 
 def test_tap_is_read_back_from_the_gds(tmp_path):
     shape = geometry.Spiral(outer=350000, width=12000, space=5000, quarters=12, tap_q=9, lead=29000)
-    drawn, cell = extract.read_layout(spiral_cell(shape, tmp_path), "xfmr1")
+    drawn, cell = load(spiral_cell(shape, tmp_path), "xfmr1")
     found = extract.read_spirals(cell)
     assert [spiral.shape for spiral in found] == [shape]
     assert found[0].nets == {"LA": "la", "LB": "lb", "LC": "lc"}
@@ -56,7 +57,7 @@ def test_tap_is_read_back_from_the_gds(tmp_path):
 def test_metal_no_geometry_draws_is_refused(tmp_path):
     shape = geometry.Spiral(outer=350000, width=12000, space=5000, quarters=12, tap_q=8, lead=29000)
     path = spiral_cell(shape, tmp_path)
-    drawn, cell = extract.read_layout(path, "xfmr1")
+    drawn, cell = load(path, "xfmr1")
     cell.shapes(drawn.layer(*layers.TOPMETAL2)).insert(primitives.kdb.Box(-5000, -5000, 5000, 5000))
     with pytest.raises(LucidbandError, match="drawn by no spiral geometry"):
         extract.read_spirals(cell)
@@ -65,7 +66,7 @@ def test_metal_no_geometry_draws_is_refused(tmp_path):
 # BAD INPUT
 def test_missing_gds_fails_and_writes_nothing(tmp_path):
     out = tmp_path / "out.spice"
-    with pytest.raises(LucidbandError, match="missing"):
+    with pytest.raises(LucidbandError, match="does not exist"):
         extract.extract(tmp_path / "none.gds", "xfmr1", out)
     assert not out.exists()
 
@@ -74,7 +75,7 @@ def test_garbled_gds_fails_and_writes_nothing(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(bytes(random.Random(7).randrange(256) for _ in range(4096)))
     out = tmp_path / "out.spice"
-    with pytest.raises(LucidbandError, match="not a readable GDS|no cell"):
+    with pytest.raises(LucidbandError, match="not a GDS stream|garbled GDS"):
         extract.extract(garbled, "xfmr1", out)
     assert not out.exists()
 
