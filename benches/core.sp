@@ -1,4 +1,4 @@
-* stage 1 core: gm, Cgs, fT and drain current per side at the planned current
+* stage 1 core: gm, Cgs, fT, drain current and cascode node per side at the planned current
 
 .include $ROOT/design/ifamp.params.sp
 .param iplan = stage1_id
@@ -20,8 +20,12 @@ Vcas vcas 0 {vdd}
 Hp mp 0 Vdp {sense}
 Hn mn 0 Vdn {sense}
 Vref nref 0 {-iplan*sense}
+
+* DIFFERENTIAL DRIVE
+* The gates are driven in antiphase, so the shared vss ring and cascode gate bridge carry no
+* signal current. Every figure below is taken per volt of its own gate, which keeps the sign.
 Vgp gp 0 dc 0.55 ac 1
-Vgn gn 0 dc 0.55 ac 1
+Vgn gn 0 dc 0.55 ac -1
 
 .control
 dc vgp 0.2 1.0 0.001
@@ -33,6 +37,10 @@ set bias_n = "$&vbn"
 alter vgp dc = $bias_p
 alter vgn dc = $bias_n
 op
+let vx_v = v(xdut.xp)
+print vx_v
+let vx_v = v(xdut.xn)
+print vx_v
 let id_ma = -i(vdp)*1e3
 print id_ma
 let id_error_pct = (id_ma/(-v(nref)) - 1)*100
@@ -43,27 +51,39 @@ let id_error_pct = (id_ma/(-v(nref)) - 1)*100
 print id_error_pct
 ac dec 40 100e6 200e9
 let w0 = 2*pi*real(frequency[0])
+let ygp = i(vgp)/v(gp)
+let ygn = i(vgn)/v(gn)
+let ysp = i(vsp)/v(gp)
+let ysn = i(vsn)/v(gn)
+let ydp = i(vdp)/v(gp)
+let ydn = i(vdn)/v(gn)
+
+* DRIVE PHASE
+let source_deg = cph(i(vsp)[0])*180/pi
+print source_deg
+let source_deg = cph(i(vsn)[0])*180/pi
+print source_deg
 
 * M1 transconductance from the source current, core transconductance at the cascode drain
-let gm_ms = real(i(vsp)[0])*1e3
+let gm_ms = real(ysp[0])*1e3
 print gm_ms
-let gm_ms = real(i(vsn)[0])*1e3
+let gm_ms = real(ysn[0])*1e3
 print gm_ms
-let gm_out_ms = -real(i(vdp)[0])*1e3
+let gm_out_ms = -real(ydp[0])*1e3
 print gm_out_ms
-let gm_out_ms = -real(i(vdn)[0])*1e3
+let gm_out_ms = -real(ydn[0])*1e3
 print gm_out_ms
 
 * GATE CAPACITANCES
 * Cgs is read from the source current, as the source winding sees it. In the extracted core the
 * gate wiring resistance takes gm Cgg Rg off it, which the input admittance sees as well.
-let cgs_ff = imag(i(vsp)[0])/w0*1e15
+let cgs_ff = imag(ysp[0])/w0*1e15
 print cgs_ff
-let cgs_ff = imag(i(vsn)[0])/w0*1e15
+let cgs_ff = imag(ysn[0])/w0*1e15
 print cgs_ff
-let cgg_ff = -imag(i(vgp)[0])/w0*1e15
+let cgg_ff = -imag(ygp[0])/w0*1e15
 print cgg_ff
-let cgg_ff = -imag(i(vgn)[0])/w0*1e15
+let cgg_ff = -imag(ygn[0])/w0*1e15
 print cgg_ff
 
 * UNITY CURRENT GAIN, DRAIN SHORTED

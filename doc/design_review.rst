@@ -34,12 +34,12 @@ First review
      - Raised turns ratio does not fail S11
      - medium
      - The input match has a Q of about 0.8, so n from 1.5 to 2.0 leaves S11 at -11 to -14 dB. The fault plants n = 1.0 in the sizing output and rebuilds the views without the search. A tap a quarter turn off is a separate fault, caught by the extraction test.
-     - [[fault]] tap_off (the tap drawn a quarter turn along in the layout code only, caught by `make xcheck`). Not built yet: [[fault]] wrong_turns_ratio (build step 3).
+     - [[fault]] tap_off (the tap drawn a quarter turn along in the layout code only, caught by `make xcheck`). [[fault]] wrong_turns_ratio plants tap 6 of xfmr1 (sqrt(L_a / L_b) = 1.32, k = -0.074), and the stage 1 yin bench reads -6.18 dB at tt in the fault run, failing stage1_s11; the premise is held on the general form at every corner in tests/test_yin_bench.py. Not built yet: the same fault against spec:s11 (build step 4).
    * - 5
      - Input-admittance model leaves out parts of the drawn circuit
      - medium
      - Leaving out Cb, the bias resistor, gmb and Csb moves Yin by about 12% at 5 GHz. The sizer's general form carries all of them from per-corner device tables, which already hold gmb and Csb.
-     - Not built yet: sympy test of the general form and the predict bench (build steps 3 and 6).
+     - tests/test_sgtxfb.py (the general form reduces to the symbolic derivation when those parts are left out); the stage 1 yin bench holds the general form to the extracted cells within the stage1_yin_error_pct row (doc/stage1_input.rst). Not built yet: the predict bench of the whole block (build step 6).
    * - 6
      - Gain at ss_hot does not close
      - high
@@ -89,7 +89,7 @@ A second reading of the plan raised three cases, found by reading alone. Each wa
      - Cb turns the input conductance negative below about 1 GHz
      - high
      - Below the series resonance of Cb with the gate winding, the winding voltage reverses against the gate and the feedback turns positive. At ff_cold with k = 1 the gate admittance reaches -1.64 mS at 0.85 GHz and \|S11\| reaches 1.019, so mu falls below 1. Stage 2 behaves the same. The series resistance of the Cb branch at ff_cold must reach M gm / Cb (about 5.6 ohm at 5 pF). A 5 ohm rppd in series with Cb keeps Re{Y} at +0.21 mS or more from 0.1 to 10 GHz at every corner, for 0.5 mS less in band and about 0.2 dB of noise figure.
-     - Row stage_yin_low (project row, bench yin at build step 3), then spec:stability. Pending.
+     - Row stage_yin_low on the stage 1 yin bench: a 5 ohm rppd in series with Cb gives +0.24 to +0.25 mS at the three corners on the extracted cells (doc/stage1_input.rst). Stage 2 joins the bench when it is built, then spec:stability.
    * - 2
      - Lead inductance is in no model
      - medium
@@ -143,8 +143,8 @@ The changes listed in doc/plan_changes.rst were read against the specification a
    * - 6
      - The wrong-turns-ratio fault was defined for unity coupling
      - low
-     - With k = -0.54 a 1:1 transformer gives S11 of -6.9 to -8.2 dB at tt, so the fault still fails the row, with as little as 0.8 dB of margin. The fault must name a concrete tap position on xfmr1 and its unit test must use the general form at the actual k. Not built yet.
-     - [[fault]] wrong_turns_ratio (build step 3).
+     - With k = -0.54 a 1:1 transformer gives S11 of -6.9 to -8.2 dB at tt, so the fault still fails the row, with as little as 0.8 dB of margin. The fault names tap 6 of xfmr1, the tap nearest to a ratio of 1, where the spiral model gives sqrt(L_a / L_b) = 1.32 and k = -0.074. Its unit test evaluates the general form at that tap's own coupling.
+     - [[fault]] wrong_turns_ratio against stage1_s11, and tests/test_yin_bench.py (the planted tap fails S11 by at least 2 dB at every corner, the sized tap passes by at least 3 dB).
    * - 7
      - Long RF routes between 350 um spirals are in no model
      - low

@@ -24,3 +24,14 @@ Stage 1 transformer
 - The model's search, held to an outer size of 350 um, chose 3 turns of 12 um TopMetal2 at 5 um space with the tap one turn from the inner end (xfmr1). L_a = 2.65 nH, L_b = 0.70 nH, n = 1.94 and k = -0.51 at DC (the model), and the bench on the extracted cell reads L_a = 2.89 nH, L_b = 0.70 nH, k = -0.56, Q_a = 12.4, Q_b = 9.6 and a self-resonance of 16.5 GHz at 5.5 GHz and tt.
 - The coupling of a tapped planar spiral is about 0.5 in magnitude at every geometry the search tried. The plan's input-admittance line and its budget assume unity coupling.
 - No geometry under about 250 um outer meets n = 2 with a 0.7 nH source winding. With six spirals on a 2 by 3 grid one outer size apart, the spirals alone span about 1.75 mm by 1.05 mm.
+
+Changes from the stage 1 input work
+===================================
+
+Measuring the stage 1 input against the general form moved these points of the plan. doc/stage1_input.rst has the runs.
+
+- The wrong-turns-ratio fault names tap 6 of the 12 quarter turns of xfmr1 instead of setting n = 1.0. No tap of the built geometry gives a ratio of exactly 1, and tap 6 is the nearest (sqrt(L_a / L_b) = 1.32, k = -0.074 in the spiral model). The patch carries a complete [xfmr1] table for that tap, because signoff holds the extracted spiral to the schematic's deck values before it simulates. Until the whole block's ac bench exists, the fault fails the project row stage1_s11 (-6.18 dB at tt on the extracted cells in the fault run) rather than spec:s11.
+- The stage 1 input uses a 1.5 pF input capacitor and a 5 pF Cb as kit MIMs, a 5 ohm rppd in series with Cb, and a 5 kohm rppd as the bias resistor, each sized by runs of the kit's models. The bias resistor is 5 kohm at DC. At 5.5 GHz its substrate capacitance takes it to 4.72 - j1.15 kohm at tt, a run of the kit's model.
+- The general form counts the stage 1 core's wiring capacitors, which it reads from the extracted netlist that the bench simulates. Without them it missed the extracted bench by 14.2% at tt, and with them by 5.2%.
+- The row stage_yin_low is measured on the stage 1 half circuits, with cell stage1_core, until stage 2 joins the bench.
+- The cascode node of the stage 1 core sits at 0.597 V at tt on the differential core bench, not at the 0.55 V that the sizer assumes, and it follows VDD at the other corners (0.464 V at ss_hot, 0.724 V at ff_cold). The sizer reads M1 at 0.55 V at every corner. The budget search of build step 3 must take the node per corner from the cascode's gate voltage and its Vgs with body effect.

@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 from .errors import LucidbandError
 
-GRID = 5
+GRID = 5                        # nm, the layout grid of every cell
 TOP2 = "TopMetal2"
 TOP1 = "TopMetal1"
 CHAMFER = 2 - math.sqrt(2)      # corner cut of a regular octagon over its half-size

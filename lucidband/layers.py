@@ -1,7 +1,9 @@
 """SG13G2 GDS layer numbers used by the layout code and the project's own rules."""
 
-GRID_UM = 0.005
+from .geometry import GRID
+
 DBU_UM = 0.001
+GRID_UM = GRID * DBU_UM
 
 # FRONT END
 ACTIV = (1, 0)

@@ -7,8 +7,7 @@ import klayout.db as kdb
 from . import geometry, layers, primitives
 from .errors import LucidbandError
 from .primitives import Box, Canvas, mos, tie_ring, um, via_stack
-from .schematic import SIZES, read_sizes
-from .spec import read_toml
+from .sizes import SIZES, read as read_sizes
 
 PAD = 4000          # gate via stack footprint, nm
 PAD_HEIGHT = 4000   # source and drain via stacks span their device
@@ -29,7 +28,7 @@ def cascode_column(canvas, sizes, x0, y0):
 
 
 def stage1_core(sizes_path, layout=None):
-    sizes = read_sizes(sizes_path)
+    sizes = read_sizes(sizes_path, ("stage1_core",))["stage1_core"]
     layout = layout or new_layout()
     canvas = Canvas(layout, "stage1_core")
 
@@ -159,7 +158,7 @@ def deck_values(cell):
 
 
 def xfmr1(sizes_path, layout=None):
-    spiral = transformer(read_toml(sizes_path, "sizes file"))
+    spiral = transformer(read_sizes(sizes_path, ("xfmr1",)))
     layout = layout or new_layout()
     canvas = Canvas(layout, "xfmr1")
     marker, stubs = draw_spiral(canvas, spiral)
@@ -171,15 +170,10 @@ def xfmr1(sizes_path, layout=None):
 
 
 def transformer(sizes):
-    table = sizes.get("xfmr1") if isinstance(sizes, dict) else None
-    if not isinstance(table, dict):
-        raise LucidbandError("sizes have no [xfmr1] table")
-    try:
-        return geometry.Spiral(outer=um(table["outer_um"]), width=um(table["width_um"]),
-                               space=um(table["space_um"]), quarters=int(table["quarters"]),
-                               tap_q=int(table["tap_q"]), lead=um(table["lead_um"])).check()
-    except KeyError as error:
-        raise LucidbandError(f"sizes [xfmr1] has no key {error}") from None
+    """The stage 1 transformer drawn from the [xfmr1] section as sizes.read returns it."""
+    table = sizes["xfmr1"]
+    return geometry.Spiral(outer=um(table["outer_um"]), width=um(table["width_um"]), space=um(table["space_um"]),
+                           quarters=table["quarters"], tap_q=table["tap_q"], lead=um(table["lead_um"])).check()
 
 
 def new_layout():

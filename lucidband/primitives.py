@@ -2,8 +2,7 @@ import klayout.db as kdb
 
 from . import layers
 from .errors import LucidbandError
-
-GRID = 5  # nm
+from .geometry import GRID, snap
 
 # FRONT-END RULES (nm)
 GATE_EXTENSION = 180          # Gat.c
@@ -51,10 +50,6 @@ CUTS = [
     (layers.TOPVIA2, layers.TOPMETAL1, layers.TOPMETAL2, TOPVIA2, TOPVIA2_SPACE, TOPVIA2_ENCLOSURE,
      TOPVIA2_ENCLOSURE),
 ]
-
-
-def snap(value):
-    return int(round(value / GRID)) * GRID
 
 
 def um(value):

@@ -3,81 +3,31 @@ import os
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 import jinja2
 
 from .errors import LucidbandError
 from .kit import KIT, kit_path, pdk_root, require_tool
+from .sizes import SIZES, read as read_sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).resolve().parent / "templates"
-SIZES = ROOT / "design" / "ifamp.sizes.toml"
 SCHEMATICS = ROOT / "schematics"
 SYMBOLS = ROOT / "symbols"
 
 CELL = "stage1_core"
 PORTS = ("gp", "gn", "sp", "sn", "dp", "dn", "vcas", "vss")
-WIDTH_KEYS = ("l_um", "finger_w_um", "m1_w_um", "m2_w_um")
-FINGER_KEYS = ("m1_ng", "m2_ng")
-FINGER_TOLERANCE = 0.01  # relative, finger_w_um against w / ng
 
 # xschem reports a missing symbol in the netlist and still exits 0
 NETLIST_FAULTS = ("IS MISSING", "Symbol not found", "unable to open file")
 
 
-# SIZES
-
-def read_document(path):
-    if not path.is_file():
-        raise LucidbandError(f"sizes file {path} does not exist (write it with `lucidband size`)")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise LucidbandError(f"sizes file {path} is not valid TOML: {error}") from None
-
-
-def read_sizes(path=SIZES):
-    path = Path(path)
-    document = read_document(path)
-
-    table = document.get(CELL)
-    if not isinstance(table, dict):
-        raise LucidbandError(f"sizes file {path} has no [{CELL}] table")
-
-    sizes = {}
-    for key in WIDTH_KEYS:
-        value = _required(table, key, path)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise LucidbandError(f"sizes file {path}: [{CELL}] {key} must be a positive number, not {value!r}")
-        sizes[key] = float(value)
-    for key in FINGER_KEYS:
-        value = _required(table, key, path)
-        if isinstance(value, bool) or not isinstance(value, int) or value <= 0 or value % 2:
-            raise LucidbandError(f"sizes file {path}: [{CELL}] {key} must be an even finger count above zero, "
-                                 f"not {value!r}")
-        sizes[key] = value
-
-    for device in ("m1", "m2"):
-        finger = sizes[f"{device}_w_um"] / sizes[f"{device}_ng"]
-        if abs(finger - sizes["finger_w_um"]) > FINGER_TOLERANCE * sizes["finger_w_um"]:
-            raise LucidbandError(f"sizes file {path}: [{CELL}] finger_w_um = {sizes['finger_w_um']:g} does not match "
-                                 f"{device}_w_um / {device}_ng = {finger:g}")
-    return sizes
-
-
-def _required(table, key, path):
-    if key not in table:
-        raise LucidbandError(f"sizes file {path}: [{CELL}] has no key {key}")
-    return table[key]
-
+# SCHEMATIC AND SYMBOL
 
 def micron(value):
     return f"{value:.6g}u"
 
-
-# SCHEMATIC AND SYMBOL
 
 def _environment():
     return jinja2.Environment(
@@ -101,33 +51,11 @@ def render_symbol(cell=CELL):
     return _environment().get_template(f"{cell}.sym.j2").render()
 
 
-def read_transformer(path=SIZES):
-    """The [xfmr1] table: the deck's four values and the model's electrical values."""
-    path = Path(path)
-    document = read_document(path)
-    table = document.get("xfmr1")
-    if not isinstance(table, dict):
-        raise LucidbandError(f"sizes file {path} has no [xfmr1] table")
-    found = {}
-    for key in ("w_um", "s_um", "d_um", "nr_r"):
-        value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
-            raise LucidbandError(f"sizes file {path}: [xfmr1] {key} must be a positive number, not {value!r}")
-        found[key] = value
-    electrical = table.get("model")
-    if not isinstance(electrical, dict) or not electrical:
-        raise LucidbandError(f"sizes file {path} has no [xfmr1.model] table")
-    for key, value in electrical.items():
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise LucidbandError(f"sizes file {path}: [xfmr1.model] {key} must be a number, not {value!r}")
-    found["model"] = " ".join(f"{key}={value:.6g}" for key, value in electrical.items())
-    return found
-
-
 def render_transformer(values):
+    model = " ".join(f"{key}={value:.6g}" for key, value in values["model"].items())
     return _environment().get_template("xfmr1.sch.j2").render(
-        w=micron(values["w_um"]), s=micron(values["s_um"]), d=micron(values["d_um"]), nr_r=int(values["nr_r"]),
-        model=values["model"])
+        w=micron(values["w_um"]), s=micron(values["s_um"]), d=micron(values["d_um"]), nr_r=values["nr_r"],
+        model=model)
 
 
 def _replace(path, text):
@@ -141,7 +69,8 @@ def _replace(path, text):
 def write(sizes_path=SIZES, folder=SCHEMATICS):
     """Write every schematic and its symbol; return the schematic paths."""
     folder = Path(folder)
-    texts = {CELL: render_schematic(read_sizes(sizes_path)), "xfmr1": render_transformer(read_transformer(sizes_path))}
+    sizes = read_sizes(sizes_path, (CELL, "xfmr1"))
+    texts = {CELL: render_schematic(sizes[CELL]), "xfmr1": render_transformer(sizes["xfmr1"])}
     written = []
     for cell, text in texts.items():
         _replace(folder / f"{cell}.sch", text)

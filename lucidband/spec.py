@@ -14,6 +14,8 @@ class Corner:
     vdd: float
     temp: float
     params: dict = field(default_factory=dict)
+    res: str = "typ"        # corner of the kit's resistor and capacitor libraries
+    cap: str = "typ"
 
 
 def read_toml(path, what):
@@ -36,7 +38,8 @@ def corners(path=LIMITS):
         try:
             found.append(Corner(name=str(row["name"]), process=str(row["process"]),
                                 vdd=float(row["vdd"]), temp=float(row["temp"]),
-                                params=dict(row.get("params", {}))))
+                                params=dict(row.get("params", {})), res=str(row.get("res", "typ")),
+                                cap=str(row.get("cap", "typ"))))
         except (KeyError, TypeError, ValueError) as error:
             raise LucidbandError(f"limits file {path} has a garbled corner {row!r}: {error}") from None
     return found

@@ -3,7 +3,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from lucidband import guardring, layers, layout, primitives
+from lucidband import guardring, layers, layout, primitives, sizes
 from lucidband.errors import LucidbandError
 from lucidband.primitives import Box, Canvas
 
@@ -65,14 +65,14 @@ def test_core_passes_the_guard_ring_rule(core_gds):
 
 # DEVICES
 def test_core_fingers_match_the_sizes(core_gds):
-    sizes = layout.read_sizes(ROOT / "design/ifamp.sizes.toml")
+    core = sizes.read(ROOT / "design/ifamp.sizes.toml", ("stage1_core",))["stage1_core"]
     drawn, top = read(core_gds)
     channels = region(drawn, top, layers.GATPOLY) & region(drawn, top, layers.ACTIV)
     widths = sorted(polygon.bbox().height() for polygon in channels.each())
     lengths = {polygon.bbox().width() for polygon in channels.each()}
-    assert len(widths) == 2 * (sizes["m1_ng"] + sizes["m2_ng"])
-    assert lengths == {round(sizes["l_um"] * 1000)}
-    assert set(widths) == {round(sizes["finger_w_um"] * 1000)}
+    assert len(widths) == 2 * (core["m1_ng"] + core["m2_ng"])
+    assert lengths == {round(core["l_um"] * 1000)}
+    assert set(widths) == {round(core["finger_w_um"] * 1000)}
 
 
 def test_mos_has_a_channel_per_finger():
@@ -145,9 +145,9 @@ def test_off_grid_shape_is_refused():
 
 # BAD INPUT
 @pytest.mark.parametrize("name, message", [
-    ("size_sizes_garbled.toml", "not valid TOML"),
-    ("schematic_garbled.sizes.toml", "not valid TOML"),
-    ("no_such_sizes.toml", "does not exist"),
+    ("size_sizes_garbled.toml", "is garbled"),
+    ("schematic_garbled.sizes.toml", "is garbled"),
+    ("no_such_sizes.toml", "is missing"),
 ])
 def test_bad_sizes_leave_no_gds(name, message, tmp_path):
     with pytest.raises(LucidbandError, match=message):

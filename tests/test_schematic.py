@@ -2,12 +2,11 @@ import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
 
-from lucidband import schematic
+from lucidband import schematic, sizes
 from lucidband.errors import LucidbandError
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -27,14 +26,18 @@ def spice_number(text):
 
 
 def sizes_text(**changes):
-    table = tomllib.loads(SIZES.read_text())["stage1_core"]
-    table.update(changes)
-    lines = ["[stage1_core]"]
-    for key, value in table.items():
-        if value is not None:
-            lines.append(f"{key} = {value!r}" if not isinstance(value, bool) else f"{key} = {str(value).lower()}")
-    transformer = SIZES.read_text().split("[xfmr1]", 1)[1]
-    return "\n".join(lines) + "\n\n[xfmr1]" + transformer
+    """The case sizes with keys of [stage1_core] replaced, or dropped where the value is None."""
+    lines = SIZES.read_text().splitlines()
+    start = lines.index("[stage1_core]")
+    end = next(index for index in range(start + 1, len(lines)) if lines[index].startswith("["))
+    table = lines[start + 1:end]
+    for key, value in changes.items():
+        index = next(index for index, line in enumerate(table) if line.split(" = ")[0] == key)
+        if value is None:
+            del table[index]
+        else:
+            table[index] = f"{key} = {str(value).lower() if isinstance(value, bool) else repr(value)}"
+    return "\n".join(lines[:start + 1] + table + lines[end:]) + "\n"
 
 
 def write_sizes(folder, **changes):
@@ -106,12 +109,12 @@ def test_netlist_holds_subckt_and_devices(tmp_path):
     assert [".ends"] in lines
     assert not any(line[0].lower() in (".lib", ".include", ".control", ".end") for line in lines)
 
-    sizes = tomllib.loads(SIZES.read_text())["stage1_core"]
+    core = sizes.read(SIZES)["stage1_core"]
     expected = {
-        "XM1p": (["xp", "gp", "sp", "vss"], sizes["m1_w_um"], sizes["m1_ng"]),
-        "XM1n": (["xn", "gn", "sn", "vss"], sizes["m1_w_um"], sizes["m1_ng"]),
-        "XM2p": (["dp", "vcas", "xp", "vss"], sizes["m2_w_um"], sizes["m2_ng"]),
-        "XM2n": (["dn", "vcas", "xn", "vss"], sizes["m2_w_um"], sizes["m2_ng"]),
+        "XM1p": (["xp", "gp", "sp", "vss"], core["m1_w_um"], core["m1_ng"]),
+        "XM1n": (["xn", "gn", "sn", "vss"], core["m1_w_um"], core["m1_ng"]),
+        "XM2p": (["dp", "vcas", "xp", "vss"], core["m2_w_um"], core["m2_ng"]),
+        "XM2n": (["dn", "vcas", "xn", "vss"], core["m2_w_um"], core["m2_ng"]),
     }
     devices = {line[0]: line for line in lines if line[0].upper().startswith("XM")}
     assert sorted(devices) == sorted(expected)
@@ -121,7 +124,7 @@ def test_netlist_holds_subckt_and_devices(tmp_path):
         assert line[5] == "sg13_lv_nmos", name
         parameters = dict(word.split("=", 1) for word in line[6:])
         assert spice_number(parameters["w"]) == pytest.approx(width_um * 1e-6, rel=0.01), name
-        assert spice_number(parameters["l"]) == pytest.approx(sizes["l_um"] * 1e-6, rel=0.01), name
+        assert spice_number(parameters["l"]) == pytest.approx(core["l_um"] * 1e-6, rel=0.01), name
         assert int(parameters["ng"]) == fingers, name
 
 
@@ -185,26 +188,26 @@ def test_failing_xschem_leaves_no_netlist(tmp_path, monkeypatch, body, message):
 # SIZES FILE
 
 def test_missing_sizes_file_fails(tmp_path):
-    with pytest.raises(LucidbandError, match="does not exist"):
-        schematic.read_sizes(tmp_path / "ifamp.sizes.toml")
+    with pytest.raises(LucidbandError, match="is missing"):
+        sizes.read(tmp_path / "ifamp.sizes.toml")
 
 
 def test_garbled_sizes_file_fails():
-    with pytest.raises(LucidbandError, match="not valid TOML"):
-        schematic.read_sizes(GARBLED)
+    with pytest.raises(LucidbandError, match="is garbled"):
+        sizes.read(GARBLED)
 
 
 def test_missing_table_fails(tmp_path):
     path = tmp_path / "ifamp.sizes.toml"
     path.write_text("[stage2]\nl_um = 0.13\n")
     with pytest.raises(LucidbandError, match=r"no \[stage1_core\] table"):
-        schematic.read_sizes(path)
+        sizes.read(path)
 
 
 @pytest.mark.parametrize("key", ["l_um", "finger_w_um", "m1_w_um", "m1_ng", "m2_w_um", "m2_ng"])
 def test_missing_key_fails(tmp_path, key):
     with pytest.raises(LucidbandError, match=rf"has no key {key}$"):
-        schematic.read_sizes(write_sizes(tmp_path, **{key: None}))
+        sizes.read(write_sizes(tmp_path, **{key: None}))
 
 
 @pytest.mark.parametrize("key, value", [
@@ -212,29 +215,31 @@ def test_missing_key_fails(tmp_path, key):
 ])
 def test_non_positive_width_fails(tmp_path, key, value):
     with pytest.raises(LucidbandError, match=rf"{key} must be a positive number"):
-        schematic.read_sizes(write_sizes(tmp_path, **{key: value}))
+        sizes.read(write_sizes(tmp_path, **{key: value}))
 
 
 @pytest.mark.parametrize("key, value", [("m1_ng", 31), ("m2_ng", 41), ("m1_ng", 0), ("m2_ng", -40),
                                         ("m1_ng", 32.0), ("m2_ng", True)])
 def test_bad_finger_count_fails(tmp_path, key, value):
     with pytest.raises(LucidbandError, match=rf"{key} must be an even finger count"):
-        schematic.read_sizes(write_sizes(tmp_path, **{key: value}))
+        sizes.read(write_sizes(tmp_path, **{key: value}))
 
 
 def test_smallest_finger_counts_pass(tmp_path):
-    sizes = schematic.read_sizes(write_sizes(tmp_path, m1_w_um=6.0, m1_ng=2, m2_w_um=6.0, m2_ng=2))
-    assert (sizes["m1_ng"], sizes["m2_ng"]) == (2, 2)
+    core = sizes.read(write_sizes(tmp_path, m1_w_um=6.0, m1_ng=2, m2_w_um=6.0, m2_ng=2))["stage1_core"]
+    assert (core["m1_ng"], core["m2_ng"]) == (2, 2)
 
 
-@pytest.mark.parametrize("finger, passes", [(3.02, True), (2.98, True), (3.04, False), (2.96, False)])
+# w must be ng times finger_w_um within 1e-6 um; M2's 40 fingers carry the larger error.
+@pytest.mark.parametrize("finger, passes", [(3.00000002, True), (2.99999998, True), (3.0000001, False),
+                                            (2.9999999, False)])
 def test_finger_width_must_match_width_over_count(tmp_path, finger, passes):
     path = write_sizes(tmp_path, finger_w_um=finger)
     if passes:
-        assert schematic.read_sizes(path)["finger_w_um"] == finger
+        assert sizes.read(path)["stage1_core"]["finger_w_um"] == finger
     else:
         with pytest.raises(LucidbandError, match="finger_w_um"):
-            schematic.read_sizes(path)
+            sizes.read(path)
 
 
 def test_command_line_reports_bad_sizes(tmp_path):
@@ -263,6 +268,7 @@ def test_transformer_netlist_holds_the_deck_line(tmp_path):
 
 @pytest.mark.parametrize("cut, message", [
     ("[xfmr1]", "has no \\[xfmr1\\] table"),
+    ("d_um = 292.002", "has no key d_um"),
     ("d_um = 292.002", "d_um must be a positive number"),
     ("[xfmr1.model]", "has no \\[xfmr1.model\\] table"),
 ])
@@ -272,9 +278,11 @@ def test_transformer_table_faults_stop(tmp_path, cut, message):
         text = text.split("[xfmr1]")[0]
     elif cut == "[xfmr1.model]":
         text = text.split("[xfmr1.model]")[0]
-    else:
+    elif message.startswith("has no key"):
         text = text.replace(cut, "")
+    else:
+        text = text.replace(cut, "d_um = 0.0")
     path = tmp_path / "sizes.toml"
     path.write_text(text)
     with pytest.raises(LucidbandError, match=message):
-        schematic.read_transformer(path)
+        sizes.read(path, ("xfmr1",))

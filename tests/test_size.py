@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from lucidband import devices, size, spec
+from lucidband import devices, size, sizes, spec
 from lucidband.errors import LucidbandError
 
 CASES = Path(__file__).parent / "cases"
@@ -27,7 +27,7 @@ def written(tmp_path_factory):
 
 
 def test_written_width_meets_gm_at_tt(tables, written):
-    core = size.read_sizes(written)
+    core = sizes.read(written)["stage1_core"]
     assert core["m1_w_um"] == core["m1_ng"] * core["finger_w_um"]
     assert core["m1_ng"] % 2 == 0
     assert 170 <= core["m1_w_um"] <= 210
@@ -48,7 +48,7 @@ def test_cascode_and_wiring_take_gm_off_m1(tables):
 
 
 def test_corner_predictions_order(written):
-    corners = size.read_sizes(written)["corner"]
+    corners = sizes.read(written)["stage1_core"]["corner"]
     assert corners["ss_hot"]["vgs_v"] > corners["tt"]["vgs_v"] > corners["ff_cold"]["vgs_v"]
     assert corners["ss_hot"]["gm_ms"] < corners["tt"]["gm_ms"] < corners["ff_cold"]["gm_ms"]
 
@@ -64,7 +64,7 @@ def test_writer_is_deterministic(written, tmp_path):
 
 def test_params_carry_the_planned_current(written, tmp_path):
     _, params = write(tmp_path)
-    core = size.read_sizes(written)
+    core = sizes.read(written)["stage1_core"]
     assert f".param stage1_id = {core['id_ma']:g}m" in params.read_text()
 
 
@@ -121,10 +121,10 @@ def test_bad_limits_file_stops(name, message, tmp_path):
 
 @pytest.mark.parametrize("name, message", [
     ("size_sizes_garbled.toml", "sizes file .* is garbled"),
-    ("size_sizes_missing_key.toml", "positive integer stage1_core.m1_ng"),
-    ("size_sizes_bad_width.toml", "m1_w_um is not m1_ng times finger_w_um"),
+    ("size_sizes_missing_key.toml", r"\[stage1_core\] has no key m1_ng"),
+    ("size_sizes_bad_width.toml", "m1_w_um = 170 is not m1_ng times finger_w_um"),
     ("size_sizes_missing.toml", "sizes file .* is missing"),
 ])
 def test_bad_sizes_file_stops(name, message):
     with pytest.raises(LucidbandError, match=message):
-        size.read_sizes(CASES / name)
+        sizes.read(CASES / name)

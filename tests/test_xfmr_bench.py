@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from lucidband import extract, layout, ngspice, spiral, spec
+from lucidband import extract, layout, ngspice, sizes, spiral, spec
 from lucidband.errors import LucidbandError
 
 ROOT = Path(__file__).parents[1]
@@ -44,7 +44,7 @@ def printed(extracted, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def predicted():
-    shape = layout.transformer(spec.read_toml(SIZES, "sizes file"))
+    shape = layout.transformer(sizes.read(SIZES, ("xfmr1",)))
     values = spiral.netlist_values(shape)
     values.update(values["model"].inductance_and_q(5.5e9))
     return values

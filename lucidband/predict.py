@@ -1,0 +1,175 @@
+import argparse
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from . import sgtxfb
+from .errors import LucidbandError
+from .spec import corners as read_corners
+
+BAND = (5e9, 6e9)
+UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "u": 1e-6, "m": 1e-3, "": 1.0}
+SIDES = {"p": ("gp", "sp", "xp", "dp"), "n": ("gn", "sn", "xn", "dn")}
+HALF_NODES = ("gate", "lb", "cascode", "drain")
+GROUNDS = ("vss", "vcas")
+
+
+# NETLIST WIRING
+def number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-z]?)", text.lower())
+    if not match or match.group(2) not in UNITS:
+        raise LucidbandError(f"unreadable value {text!r}")
+    return float(match.group(1)) * UNITS[match.group(2)]
+
+
+def subcircuit(text, cell):
+    """Body lines of one subcircuit, continuations joined."""
+    lines, inside, found = [], False, False
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines and inside:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.lower().split()
+        if inside and words[:1] == [".subckt"]:
+            raise LucidbandError(f"subcircuit {cell} has no .ends before {words[1] if len(words) > 1 else 'the next'}")
+        if words[:2] == [".subckt", cell.lower()]:
+            inside, found = True, True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and line and not line.startswith("*"):
+            lines.append(line)
+    if not found:
+        raise LucidbandError(f"the netlist holds no subcircuit {cell}")
+    if inside:
+        raise LucidbandError(f"subcircuit {cell} has no .ends")
+    return lines
+
+
+def wiring(text, side, cell="stage1_core"):
+    """Wiring capacitors of one side of the core as (node, node, F) on the half circuit's nodes.
+
+    Net pieces of an rc extraction are named NET__piece and are summed onto their net. A capacitor
+    from one side to the same node of the other side sees twice its voltage under differential drive,
+    so it counts twice to ground; one to another node of the other side is left out and reported.
+    """
+    own = dict(zip(SIDES[side], HALF_NODES))
+    other = dict(zip(SIDES["n" if side == "p" else "p"], HALF_NODES))
+    found, skipped = {}, 0.0
+    for line in subcircuit(text, cell):
+        words = line.split()
+        if words[0][0].upper() != "C":
+            continue
+        if len(words) < 4:
+            raise LucidbandError(f"capacitor line {line!r} is garbled")
+        nets = [word.split("__")[0].lower() for word in words[1:3]]
+        value = number(words[3])
+        places = []
+        for net in nets:
+            if net in own:
+                places.append(("own", own[net]))
+            elif net in other:
+                places.append(("other", other[net]))
+            elif net in GROUNDS:
+                places.append(("ground", None))
+            else:
+                raise LucidbandError(f"capacitor {words[0]} meets net {net}, which is no port or cascode node")
+        kinds = sorted(kind for kind, _ in places)
+        if "own" not in kinds:
+            continue
+        first = next(node for kind, node in places if kind == "own")
+        if kinds == ["own", "own"]:
+            second = next(node for kind, node in reversed(places) if kind == "own")
+            key, weight = tuple(sorted((first, second), key=HALF_NODES.index)), 1.0
+            if first == second:
+                continue
+        elif kinds == ["ground", "own"]:
+            key, weight = (first, None), 1.0
+        else:
+            mirror = next(node for kind, node in places if kind == "other")
+            if mirror != first:
+                skipped += value
+                continue
+            key, weight = (first, None), 2.0
+        found[key] = found.get(key, 0.0) + weight * value
+    return tuple((first, second, value) for (first, second), value in found.items()), skipped
+
+
+# YIN BENCH
+def read_admittance(path):
+    """Frequencies and pin admittance of both sides from the bench's wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise LucidbandError(f"the yin bench wrote no {path.name}")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    wanted = ("frequency", "yp_re", "yp_im", "yn_re", "yn_im")
+    if tuple(header) != wanted:
+        raise LucidbandError(f"{path.name} has columns {header}, not {list(wanted)}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise LucidbandError(f"{path.name} holds a garbled row: {error}") from None
+    if data.ndim != 2 or data.shape[1] != len(wanted) or len(data) < 2 or not np.all(np.isfinite(data)):
+        raise LucidbandError(f"{path.name} holds no usable sweep")
+    frequencies = data[:, 0]
+    return frequencies, {"p": data[:, 1] + 1j * data[:, 2], "n": data[:, 3] + 1j * data[:, 4]}
+
+
+def error_pct(predicted, simulated, frequencies, band=BAND):
+    """Greatest distance of the prediction from the simulation in the band, in % of |simulated|."""
+    inside = (frequencies >= band[0] * (1 - 1e-9)) & (frequencies <= band[1] * (1 + 1e-9))
+    if not inside.any():
+        raise LucidbandError("no simulated point lies in the band")
+    simulated, predicted = simulated[inside], predicted[inside]
+    if np.any(simulated == 0):
+        raise LucidbandError("a simulated admittance of zero")
+    return float(np.max(np.abs(predicted - simulated) / np.abs(simulated)) * 100)
+
+
+def corner_from_environment(limits):
+    name = os.environ.get("SIGNOFF_CORNER")
+    if not name:
+        raise LucidbandError("SIGNOFF_CORNER is not set")
+    found = {corner.name: corner for corner in read_corners(limits)}
+    if name not in found:
+        raise LucidbandError(f"corner {name} is not in {limits}")
+    return found[name]
+
+
+def yin(folder, limits, sizes_path):
+    folder = Path(folder)
+    corner = corner_from_environment(limits)
+    frequencies, simulated = read_admittance(folder / "yin.dat")
+    cells = folder / "cells.spice"
+    if not cells.is_file():
+        raise LucidbandError(f"no cells.spice in {folder}, so the core's wiring is unknown")
+    text = cells.read_text()
+    results = []
+    for side in ("p", "n"):
+        capacitors, skipped = wiring(text, side)
+        circuit = sgtxfb.stage1_circuit(corner, sizes_path, folder / "passives", capacitors)
+        predicted = sgtxfb.admittance(circuit, frequencies)
+        results.append((side, error_pct(predicted, simulated[side], frequencies), skipped))
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="lucidband predict")
+    parser.add_argument("bench", choices=["yin"])
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="the bench's run folder")
+    parser.add_argument("--limits", default="signoff/ifamp.limits.toml")
+    parser.add_argument("--sizes", default="design/ifamp.sizes.toml")
+    options = parser.parse_args(argv)
+    for side, value, skipped in yin(options.folder, options.limits, options.sizes):
+        print(f"* side {side}: {skipped * 1e15:.2f} fF of wiring to the other side's other nodes left out")
+        print(f"yin_error_pct = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    from .cli import run
+
+    run("predict")
