@@ -34,7 +34,7 @@ First review
      - Raised turns ratio does not fail S11
      - medium
      - The input match has a Q of about 0.8, so n from 1.5 to 2.0 leaves S11 at -11 to -14 dB. The fault plants n = 1.0 in the sizing output and rebuilds the views without the search. A tap a quarter turn off is a separate fault, caught by the extraction test.
-     - [[fault]] tap_off (the tap drawn a quarter turn along in the layout code only, caught by `make xcheck`). [[fault]] wrong_turns_ratio plants tap 6 of xfmr1 (sqrt(L_a / L_b) = 1.32, k = -0.074), and the stage 1 yin bench reads -6.18 dB at tt in the fault run, failing stage1_s11; the premise is held on the general form at every corner in tests/test_yin_bench.py. Not built yet: the same fault against spec:s11 (build step 4).
+     - [[fault]] tap_off (the tap drawn a quarter turn along in the layout code only, caught by `make xcheck`). [[fault]] wrong_turns_ratio plants tap 5 of xfmr1 (sqrt(L_a / L_b) = 0.73, k = -0.35), and the stage 1 yin bench reads -6.30 dB at tt in the fault run, failing stage1_s11; the premise is held on the general form at every corner in tests/test_yin_bench.py. Not built yet: the same fault against spec:s11 (build step 4).
    * - 5
      - Input-admittance model leaves out parts of the drawn circuit
      - medium
@@ -143,10 +143,45 @@ The changes listed in doc/plan_changes.rst were read against the specification a
    * - 6
      - The wrong-turns-ratio fault was defined for unity coupling
      - low
-     - With k = -0.54 a 1:1 transformer gives S11 of -6.9 to -8.2 dB at tt, so the fault still fails the row, with as little as 0.8 dB of margin. The fault names tap 6 of xfmr1, the tap nearest to a ratio of 1, where the spiral model gives sqrt(L_a / L_b) = 1.32 and k = -0.074. Its unit test evaluates the general form at that tap's own coupling.
+     - With k = -0.54 a 1:1 transformer gives S11 of -6.9 to -8.2 dB at tt, so the fault still fails the row, with as little as 0.8 dB of margin. The fault names tap 5 of xfmr1, where the spiral model gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the feedback ratio L_a / |M| falls from 3.84 to 2.07 and the input conductance rises past the match. Its unit test evaluates the general form at that tap's own coupling.
      - [[fault]] wrong_turns_ratio against stage1_s11, and tests/test_yin_bench.py (the planted tap fails S11 by at least 2 dB at every corner, the sized tap passes by at least 3 dB).
    * - 7
      - Long RF routes between 350 um spirals are in no model
      - low
      - Routes of 100 to 200 um add 0.07 to 0.16 nH, which moves the stage 1 transconductance by up to 0.6 dB. The floorplan must keep the routes short or carry them as segments, the same rule as case 2 of the second review. Not built yet.
      - spec:s11 and spec:yin_prediction, pending (build step 4).
+
+Review of the stage 1 input changes
+-----------------------------------
+
+The changes of the stage 1 input work (the last section of doc/plan_changes.rst) were read against the specification and the plan by a reviewer who had only those documents. The reviewer ran a stage 1 half circuit in ngspice with the kit's models, kit MIMs, ideal coupled windings at the extracted xfmr1 values (2.89 nH, 0.70 nH, k -0.56, loss set by the bench's Q) and a drain stand-in. The reviewer found sound: the cascode node rule (reading M1 at 0.55 V moves Yin by at most 1.3%, at ff_cold), the smoothness of S11 over the band (no peak between sample points), a positive input conductance up to 80 GHz, the 5 kohm bias resistor (0.06 dB of noise figure) and a stage noise figure of 2.0 to 3.9 dB.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 30
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The first planted tap failed S11 by losing the coupling
+     - high
+     - The first patch named tap 6, whose windings couple by only -0.074, so the input conductance fell (7.2 mS against 14.5 mS at tt in the reviewer's run) instead of rising as a low ratio makes it. Whether it failed at all depended on about 0.6 nH of tap lead. The reviewer also found that at k = -0.56 the match depends on n on both sides of its best point near 1.75 (n = 1.32 fails only at ff_cold, by 0.28 dB, and n = 2.5 fails at ss_hot with -8.7 dB), so the plan's statement that S11 barely depends on n above 1.5 does not hold. Fixed: the fault names tap 5 (sqrt(L_a / L_b) = 0.73, k = -0.35), whose gate conductance at 5.5 GHz rises to 21.3 mS against 15.0 mS at tt in the general form. The budget search of build step 3 must hold S11 over its choice of ratio at every corner.
+     - [[fault]] wrong_turns_ratio against stage1_s11 (-6.30, -7.10 and -5.30 dB at tt, ss_hot and ff_cold in the fault run) and tests/test_yin_bench.py, which also requires the planted windings to couple by more than 0.3 and the gate conductance to rise by more than 20%.
+   * - 2
+     - The prediction reads the core's wiring capacitors from the netlist it is held to
+     - medium
+     - Without them the general form misses the extracted bench by 14.2% at tt, so stage1_yin_error_pct passes only with the extraction's capacitors back-annotated, and the sizer has no such figures before a layout exists. Not fixed yet: the sizer must estimate the wiring capacitance of each cell from its own drawn geometry with the kit's area and perimeter coefficients, held to Magic within a stated share, before the stage 1 cell is drawn. The row's description says where its capacitors come from.
+     - stage1_yin_error_pct as it stands. The estimate is open for the stage 1 cell (build step 3, third part).
+   * - 3
+     - The prediction margin was given at tt only
+     - medium
+     - The yin bench and the general form run at every corner, each with the corner's MIM and rppd models, rmetal, temperature and device table. No change was needed.
+     - stage1_yin_error_pct at the three corners: 5.15%, 7.12% and 2.33% (doc/stage1_input.rst).
+   * - 4
+     - The 5 ohm rppd in series with Cb had no stated purpose
+     - low
+     - The reviewer's run, with winding losses scaled from the bench's Q, kept the input conductance positive without it and found that it costs 0.5 to 0.7 dB of S11 and about 0.25 dB of gain. The general form with the spiral model's own ladders at ff_cold gives -0.91 mS at 0.81 GHz without the resistor and +0.24 mS with it, at tt +0.02 mS without it. The resistor stays, and doc/stage1_input.rst gives this reason.
+     - stage_yin_low at the three corners on the extracted cells.

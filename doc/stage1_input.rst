@@ -30,7 +30,7 @@ The sizer (lucidband/size.py) chooses the kit devices below and writes their dra
      - 5 ohm
      - rppd
      - 39.99 x 0.5 um
-     - keeps the gate conductance positive below the band (second review, case 1)
+     - keeps the gate conductance positive below the band (second review, case 1); without it the general form gives -0.91 mS at 0.81 GHz at ff_cold
    * - bias resistor
      - 5 kohm at DC
      - rppd
@@ -108,4 +108,4 @@ The gate conductance is least near 0.1 GHz, where the bias resistor sets it. Wit
 Wrong turns ratio
 -----------------
 
-The fault wrong_turns_ratio names tap 6 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 1.32, the nearest to 1 of the taps the geometry allows, and the windings couple by only k = -0.074. signoff rebuilds the netlists, the GDS and the extraction from it without the search, and the yin bench then reads S11 of -6.18 dB at tt, -5.95 dB at ss_hot and -6.44 dB at ff_cold in the fault run of that whole sign-off, which fails stage1_s11. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB and the sized tap passes by at least 3 dB.
+The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search, and the yin bench then reads S11 of -6.30 dB at tt, -7.10 dB at ss_hot and -5.30 dB at ff_cold (`signoff run signoff/ifamp.toml --only faults` on this note's commit), which fails stage1_s11. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20% (21.3 against 15.0 mS at tt).

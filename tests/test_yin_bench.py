@@ -134,4 +134,10 @@ def test_wrong_turns_ratio_fails_s11_with_margin(tmp_path, corner_name):
         worst[name] = np.max(20 * np.log10(np.abs(sgtxfb.reflection(sgtxfb.admittance(circuit, BAND)))))
     assert worst["planted"] > -9 + 2
     assert worst["sized"] < -9 - 3
-    assert abs(planted.transformer.model.k) < abs(sized.transformer.model.k)
+
+    # the ratio, not a lost coupling, moves the match: the windings still couple, and the gate
+    # conductance rises as a lower ratio makes it
+    assert abs(planted.transformer.model.k) > 0.3
+    conductance = {name: sgtxfb.admittance(sgtxfb.without_input_capacitor(circuit), [5.5e9])[0].real
+                   for name, circuit in (("planted", planted), ("sized", sized))}
+    assert conductance["planted"] > 1.2 * conductance["sized"]
