@@ -17,7 +17,7 @@ XRbp gp bias vss rppd w={rbias_w} l={rbias_l}
 XRbn gn bias vss rppd w={rbias_w} l={rbias_l}
 
 * DRAIN LOAD
-* The drain spiral of the study point as its model, and for each side a resistor behind the
+* The drain spiral as its model with its tuning MIMs, and for each side a resistor behind the
 * interstage capacitor that stands in for the real part of stage 2's input.
 Xload dp vdd dn vss inductor3 w={load_w} s={load_s} d={load_d} nr_r={load_nr}
 + la={load_la} lb={load_lb} k={load_k}
@@ -25,6 +25,8 @@ Xload dp vdd dn vss inductor3 w={load_w} s={load_s} d={load_d} nr_r={load_nr}
 + rb0={load_rb0} rb1={load_rb1} lb1={load_lb1} rb2={load_rb2} lb2={load_lb2}
 + rc0={load_rc0} rc1={load_rc1} lc1={load_lc1} rc2={load_rc2} lc2={load_lc2}
 + fa={load_fa} fb={load_fb} fc={load_fc} rmetal={rmetal}
+XCtunep dp vss cap_cmim w={tune_w} l={tune_l}
+XCtunen dn vss cap_cmim w={tune_w} l={tune_l}
 Cnextp dp nextp {next_c}
 Cnextn dn nextn {next_c}
 Rnextp nextp vss {next_r}

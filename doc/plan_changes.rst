@@ -30,9 +30,23 @@ Changes from the stage 1 input work
 
 Measuring the stage 1 input against the general form moved these points of the plan. doc/stage1_input.rst has the runs.
 
-- The wrong-turns-ratio fault names tap 5 of the 12 quarter turns of xfmr1 instead of setting n = 1.0. No tap of the built geometry gives a ratio of exactly 1. Tap 6 comes nearest (sqrt(L_a / L_b) = 1.32) but leaves the windings coupled by only k = -0.074, so it would fail the match by losing the feedback rather than by its ratio. Tap 5 gives sqrt(L_a / L_b) = 0.73 at k = -0.35, and the input conductance rises past the match as a low ratio makes it. The patch carries a complete [xfmr1] table for that tap, because signoff holds the extracted spiral to the schematic's deck values before it simulates. Until the whole block's ac bench exists, the fault fails the project row stage1_s11 (-6.30 dB at tt on the extracted cells in the fault run) rather than spec:s11.
+- The wrong-turns-ratio fault names tap 5 of the 12 quarter turns of xfmr1 instead of setting n = 1.0. No tap of the built geometry gives a ratio of exactly 1. Tap 6 comes nearest (sqrt(L_a / L_b) = 1.32) but leaves the windings coupled by only k = -0.074, so it would fail the match by losing the feedback rather than by its ratio. Tap 5 gives sqrt(L_a / L_b) = 0.73 at k = -0.35, and the input conductance rises past the match as a low ratio makes it. The patch carries a complete [xfmr1] table for that tap, because signoff holds the extracted spiral to the schematic's deck values before it simulates. Until the whole block's ac bench exists, the fault fails the project row stage1_s11 (-6.33 dB at tt on the extracted cells in the fault run) rather than spec:s11.
 - The stage 1 input uses a 1.5 pF input capacitor and a 5 pF Cb as kit MIMs, a 5 ohm rppd in series with Cb, and a 5 kohm rppd as the bias resistor, each sized by runs of the kit's models. The bias resistor is 5 kohm at DC. At 5.5 GHz its substrate capacitance takes it to 4.72 - j1.15 kohm at tt, a run of the kit's model.
 - The general form counts the stage 1 core's wiring capacitors, which it reads from the extracted netlist that the bench simulates. Without them it missed the extracted bench by 14.2% at tt, and with them by 5.2%.
 - The row stage_yin_low is measured on the stage 1 half circuits, with cell stage1_core, until stage 2 joins the bench.
 - The cascode node of the stage 1 core sits at 0.597 V at tt on the differential core bench, not at the 0.55 V that the sizer assumes, and it follows VDD at the other corners (0.464 V at ss_hot, 0.724 V at ff_cold). The sizer reads M1 at 0.55 V at every corner. The budget search of build step 3 must take the node per corner from the cascode's gate voltage and its Vgs with body effect.
 - At the coupling of xfmr1 the match depends on the turns ratio on both sides of its best point, near sqrt(L_a / L_b) = 1.75 (review of the stage 1 input changes, case 1), so the plan's statement that S11 barely depends on n above 1.5 holds only at unity coupling.
+
+Changes from the two-stage budget
+=================================
+
+The search of doc/budget.rst replaced the budget table of the plan with its own figures, confirmed by an ngspice deck of the whole amplifier at the three corners.
+
+- Stage 2 uses a tapped spiral of 280 um, 10 um wide, four turns with the tap one turn from LB (L_a 3.62 nH, L_b 0.46 nH, k -0.43 in the model), where the study had 290 um. M3 is 156 um (52 fingers of 3 um) at 1.9 mA per side, sized for gm/Id = 12, where the study had 180 um.
+- Both drain spirals are the same centre-tapped spiral of 510 um, 12 um wide and two turns, 2.20 nH per side in differential mode, each drain tuned by 0.125 pF, where the study had 500 um with 70 and 100 fF.
+- The interstage capacitor is 3.75 pF, where the study had 2 pF.
+- The output carries a 4 kohm rppd from each output pin to VSS beside the 0.3 pF series capacitor. Without it S22 approaches 1 below the band and mu falls to 1.00001 at 0.1 GHz. With it the least mu from 0.1 to 20 GHz is 1.027 in the model and 1.029 in the deck, for about 0.1 dB of gain.
+- The supply current at tt is 9.05 mA with 0.5 mA of bias share (4.75 mA in stage 1, 3.8 mA in stage 2).
+- The least gain is 16.92 dB at ss_hot in the model and 16.60 dB in the deck, where the plan expected 17.2 dB. The greatest ripple is 1.26 dB in the model and 1.41 dB in the deck, both at ss_hot, and S11 is -14.3 dB or lower, the noise figure 3.6 dB or lower and IIP3 -7.0 dBm or higher over the corners in both.
+- The search holds stated margins over the limits (gain 1.5 dB, ripple 0.5 dB, S11 3 dB, noise figure 1.5 dB, IIP3 3 dB, mu 0.02, current 0.8 mA under the limit) and writes its figures per corner into design/ifamp.sizes.toml.
+- The stand-in for stage 2's input in the stage 1 yin bench is now the chosen interstage capacitor (3.75 pF) with 126 ohm, the real part of the chosen stage 2's gate admittance at 5.5 GHz and tt in the model.

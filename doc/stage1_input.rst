@@ -40,10 +40,10 @@ The sizer (lucidband/size.py) chooses the kit devices below and writes their dra
 Testbench
 ---------
 
-benches/yin.sp drives the two halves in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of the bias node finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The drains see two stand-ins until the budget search chooses the real parts:
+benches/yin.sp drives the two halves in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of the bias node finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The drains see the parts that the budget search chose (doc/budget.rst), with stage 2 replaced by a stand-in:
 
-- The drain spiral is the centre-tapped octagon of the study point (500 um, 12 um wide, 5 um space, two turns, tap at VDD), entered as its model instance with no capacitances. It gives 2.15 nH per side in differential mode at DC.
-- Each drain drives 113 ohm to VSS through the 2 pF interstage capacitor. The resistor stands in for the real part of stage 2's input, which the general form of the study's stage 2 (290 um, four turns, k of -0.44, 180 um at 1.9 mA) gives as 8.83 mS at 5.5 GHz and tt. Its imaginary part is left out.
+- The drain spiral is the chosen centre-tapped octagon (510 um, 12 um wide, 5 um space, two turns, tap at VDD), entered as its model instance with no capacitances, with a 0.125 pF tuning cap_cmim on each drain.
+- Each drain drives 126 ohm to VSS through the 3.75 pF interstage capacitor. The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out.
 
 The bench prints three figures for each side:
 
@@ -72,7 +72,7 @@ The last figure comes from `python3 -m lucidband.predict yin`, which signoff run
 What the general form carries
 -----------------------------
 
-The general form (lucidband/sgtxfb.py) is a nodal solution of the half circuit as drawn. It carries xfmr1 as the spiral model's admittance over LA and LB at the corner's temperature and rmetal, with its ladders and capacitances, M1 and its cascode from the device tables at the planned current (gm, gmb, gds, Cgs, Cgd, Csb and Cdb), the 0.5 ohm of source wiring the sizer states, the kit parts by their simulated impedance, the drain load and the core's wiring capacitors. It leaves out the gate wiring resistance of the extracted core, the body effect of the cascode, and a wiring capacitor from one side to another node of the other side (0.03 fF in the present core). M1 is taken at the sizer's cascode node of 0.55 V, while the bench finds 0.597 V at tt, 0.464 V at ss_hot and 0.724 V at ff_cold.
+The general form (lucidband/sgtxfb.py) is a nodal solution of the half circuit as drawn. It carries xfmr1 as the spiral model's admittance over LA and LB at the corner's temperature and rmetal, with its ladders and capacitances, M1 and its cascode from the device tables at the planned current (gm, gmb, gds, Cgs, Cgd, Csb and Cdb), the 0.5 ohm of source wiring the sizer states, the kit parts by their simulated impedance, the drain load with its tuning MIM, and the core's wiring capacitors. It leaves out the gate wiring resistance of the extracted core, the body effect of the cascode, and a wiring capacitor from one side to another node of the other side (0.03 fF in the present core). M1 is taken at the sizer's cascode node of 0.55 V, while the bench finds 0.597 V at tt, 0.464 V at ss_hot and 0.724 V at ff_cold.
 
 Figures
 -------
@@ -89,23 +89,23 @@ From the whole `signoff run signoff/ifamp.toml` on the extracted cells of the bu
      - Cascode node (V)
    * - tt
      - 0.238
-     - -12.88
-     - 5.15
+     - -12.97
+     - 5.32
      - 0.597
    * - ss_hot
      - 0.252
-     - -12.64
-     - 7.12
+     - -12.84
+     - 7.21
      - 0.464
    * - ff_cold
      - 0.239
-     - -13.11
-     - 2.33
+     - -13.05
+     - 2.46
      - 0.724
 
-The gate conductance is least near 0.1 GHz, where the bias resistor sets it. With the core's wiring capacitors left out, the general form misses the extracted bench by 14.2% at tt, so those capacitors (about 19 fF from the gate to ground, 32 fF from the source to the cascode node and 10 fF from the gate to the source on each side) are the largest part the prediction needs beyond the schematic.
+The gate conductance is least near 0.1 GHz, where the bias resistor sets it. With the core's wiring capacitors left out, the general form missed the extracted bench by 14.2% at tt with the stand-ins of the study point, so those capacitors (about 19 fF from the gate to ground, 32 fF from the source to the cascode node and 10 fF from the gate to the source on each side) are the largest part the prediction needs beyond the schematic.
 
 Wrong turns ratio
 -----------------
 
-The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search, and the yin bench then reads S11 of -6.30 dB at tt, -7.10 dB at ss_hot and -5.30 dB at ff_cold (`signoff run signoff/ifamp.toml --only faults` on this note's commit), which fails stage1_s11. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20% (21.3 against 15.0 mS at tt).
+The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search, and the yin bench then reads S11 of -6.33 dB at tt, -7.13 dB at ss_hot and -5.32 dB at ff_cold in the fault run of the whole sign-off on this note's commit, which fails stage1_s11. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20% (21.3 against 15.0 mS at tt).

@@ -11,6 +11,7 @@ COMMANDS = {
     "layout": ("layout", "write the GDS of every cell into build/gds"),
     "rings": ("guardring", "check the guard-ring rule on a GDS"),
     "spiral": ("spiral", "model a tapped spiral, or choose the stage 1 transformer with --choose"),
+    "budget": ("budget", "time the amplifier model against the confirmation deck on the same candidates"),
     "predict": ("predict", "hold the sizer's prediction to a bench's run (yin: the stage 1 input admittance)"),
     "extract": ("extract", "extract a cell that holds spirals, or check an extraction against its schematic"),
 }

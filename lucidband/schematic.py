@@ -9,7 +9,7 @@ import jinja2
 
 from .errors import LucidbandError
 from .kit import KIT, kit_path, pdk_root, require_tool
-from .sizes import SIZES, read as read_sizes
+from .sizes import SIZES, read as read_sizes, replace_file
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -58,14 +58,6 @@ def render_transformer(values):
         model=model)
 
 
-def _replace(path, text):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_name(f".{path.name}.{os.getpid()}.tmp")
-    temporary.write_text(text)
-    os.replace(temporary, path)
-
-
 def write(sizes_path=SIZES, folder=SCHEMATICS):
     """Write every schematic and its symbol; return the schematic paths."""
     folder = Path(folder)
@@ -73,8 +65,8 @@ def write(sizes_path=SIZES, folder=SCHEMATICS):
     texts = {CELL: render_schematic(sizes[CELL]), "xfmr1": render_transformer(sizes["xfmr1"])}
     written = []
     for cell, text in texts.items():
-        _replace(folder / f"{cell}.sch", text)
-        _replace(folder / f"{cell}.sym", render_symbol(cell))
+        replace_file(folder / f"{cell}.sch", text)
+        replace_file(folder / f"{cell}.sym", render_symbol(cell))
         written.append(folder / f"{cell}.sch")
     return written
 

@@ -384,14 +384,15 @@ class Series:
         return 1 / sum(1 / part.admittance(omega) for part in self.parts)
 
 
-def stage1_parts(table):
-    """The kit devices of the stage 1 input as the sizes file draws them."""
+def stage1_parts(table, drain):
+    """The kit devices of the stage 1 input and drain as the sizes file draws them."""
     from . import passives
 
     return [passives.Mim("CIN", table["cin_w_um"], table["cin_l_um"]),
             passives.Mim("CB", table["cb_w_um"], table["cb_l_um"]),
             passives.Rppd("RS", table["rs_w_um"], table["rs_l_um"]),
-            passives.Rppd("RBIAS", table["rbias_w_um"], table["rbias_l_um"])]
+            passives.Rppd("RBIAS", table["rbias_w_um"], table["rbias_l_um"]),
+            passives.square_mim("CTUNE", drain["tune_pf"])]
 
 
 def stage1_circuit(corner, sizes_path, folder, wiring=()):
@@ -411,10 +412,10 @@ def stage1_circuit(corner, sizes_path, folder, wiring=()):
     transformer = SpiralPorts(spiral.build(layout.transformer(data)), corner.temp, rmetal)
     shape = geometry.Symmetric(outer=round(drain["outer_um"] * 1000), width=round(drain["width_um"] * 1000),
                                space=round(drain["space_um"] * 1000), lead=round(drain["lead_um"] * 1000))
+    values = passives.characterise(stage1_parts(drawn_input, drain), corner, folder)
     load = Parallel((SpiralPorts(spiral.build(shape), corner.temp, rmetal, parasitics=False),
-                     Series((Capacitor(drain["next_c_pf"] * 1e-12), Resistor(drain["next_r_ohm"])))))
-
-    values = passives.characterise(stage1_parts(drawn_input), corner, folder)
+                     Series((Capacitor(drain["next_c_pf"] * 1e-12), Resistor(drain["next_r_ohm"]))),
+                     values["CTUNE"]))
     return HalfCircuit(
         transformer=transformer, m1=m1, cascode=m2, load=load,
         input_capacitor=values["CIN"], block=values["CB"], series=values["RS"], bias=values["RBIAS"],

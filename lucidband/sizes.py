@@ -58,9 +58,22 @@ STAGE1_INPUT = {"cin_pf": POSITIVE, "cb_pf": POSITIVE, "rs_ohm": POSITIVE, "rbia
 
 # STAGE 1 DRAIN
 # The drain spiral and the stand-in for stage 2's input that the stage 1 benches load it with
-STAGE1_DRAIN = {"outer_um": POSITIVE, "width_um": POSITIVE, "space_um": POSITIVE, "lead_um": POSITIVE,
-                "w_um": POSITIVE, "s_um": POSITIVE, "d_um": POSITIVE, "nr_r": COUNT,
-                "next_c_pf": POSITIVE, "next_r_ohm": POSITIVE}
+DRAIN = {"outer_um": POSITIVE, "width_um": POSITIVE, "space_um": POSITIVE, "lead_um": POSITIVE,
+         "w_um": POSITIVE, "s_um": POSITIVE, "d_um": POSITIVE, "nr_r": COUNT, "tune_pf": NUMBER}
+STAGE1_DRAIN = DRAIN | {"next_c_pf": POSITIVE, "next_r_ohm": POSITIVE}
+
+# STAGE 2 AND OUTPUT
+STAGE2 = XFMR1_GEOMETRY | XFMR1_DECK | {"m3_w_um": POSITIVE, "m3_ng": FINGERS, "id_ma": POSITIVE,
+                                        "input_pf": POSITIVE, "cb_pf": POSITIVE, "rs_ohm": POSITIVE,
+                                        "rbias_ohm": POSITIVE, "vds_v": POSITIVE}
+OUTPUT = {"output_pf": POSITIVE, "shunt_ohm": NUMBER, "bias_ma": POSITIVE}
+
+# BUDGET
+# The search's margins over the corners, in each row's unit, and the model's figures per corner
+BUDGET = {"evaluations": COUNT, "score": NUMBER, "gain_db": NUMBER, "ripple_db": NUMBER, "s11_db": NUMBER,
+          "nf_db": NUMBER, "iip3_db": NUMBER, "mu": NUMBER, "supply_ma": NUMBER}
+BUDGET_CORNER = {"gain_min_db": NUMBER, "ripple_db": NUMBER, "s11_max_db": NUMBER, "nf_max_db": NUMBER,
+                 "iip3_dbm": NUMBER, "mu_min": NUMBER, "supply_ma": POSITIVE}
 
 # FILE LAYOUT
 # Tables in written order, each after the table that holds it. A name ending in ".*" is a group of
@@ -74,6 +87,13 @@ TABLES = {
     "stage1_input": Table(STAGE1_INPUT),
     "stage1_drain": Table(STAGE1_DRAIN),
     "stage1_drain.model": Table(),
+    "stage2": Table(STAGE2),
+    "stage2.model": Table(),
+    "stage2_drain": Table(DRAIN),
+    "stage2_drain.model": Table(),
+    "output": Table(OUTPUT),
+    "budget": Table(BUDGET),
+    "budget.corner.*": Table(BUDGET_CORNER, required=("tt",)),
 }
 SECTIONS = tuple(dict.fromkeys(name.split(".")[0] for name in TABLES))
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from lucidband import passives, size, spec
+from lucidband import geometry, passives, size, spec
 from lucidband.errors import LucidbandError
 
 ROOT = Path(__file__).parents[1]
@@ -176,14 +176,13 @@ def test_input_mims_fit_the_kit_area(stage_input):
 # DRAIN LOAD
 @pytest.fixture(scope="module")
 def drain():
-    return size.drain_table()
+    return size.spiral_table(geometry.Symmetric(outer=500000, width=12000, space=5000, lead=20000))
 
 
 def test_drain_table_keys_and_deck_values(drain):
-    for key in ("outer_um", "width_um", "space_um", "lead_um", "w_um", "s_um", "d_um", "nr_r", "next_c_pf",
-                "next_r_ohm", "model"):
+    for key in ("outer_um", "width_um", "space_um", "lead_um", "w_um", "s_um", "d_um", "nr_r", "model"):
         assert key in drain, key
-    for key in ("w_um", "s_um", "d_um", "nr_r", "next_c_pf", "next_r_ohm"):
+    for key in ("w_um", "s_um", "d_um", "nr_r"):
         assert drain[key] > 0, key
     assert isinstance(drain["nr_r"], int) and not isinstance(drain["nr_r"], bool)
 
@@ -215,7 +214,7 @@ def test_bench_parameters_are_parsed():
 
 
 def test_rendered_parameters_cover_the_bench(stage_input, drain):
-    rendered = size.render_params({"id_ma": 2.373}, stage_input, drain)
+    rendered = size.render_params({"id_ma": 2.373}, stage_input, drain | {"next_c_pf": 2.0, "next_r_ohm": 113.0, "tune_pf": 0.1})
     missing = used_by_bench() - defined_by(rendered)
     assert not missing, f"render_params leaves out {sorted(missing)}"
 

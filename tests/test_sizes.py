@@ -201,7 +201,9 @@ def test_drain_model_table_is_needed(tmp_path):
 
 # SECTIONS
 def test_reader_returns_only_the_sections_asked_for(tmp_path):
-    assert set(sizes.read(DESIGN)) == {"stage1_core", "xfmr1", "stage1_input", "stage1_drain"}
+    assert set(sizes.read(DESIGN)) == set(sizes.SECTIONS)
+    assert set(sizes.SECTIONS) == {"stage1_core", "xfmr1", "stage1_input", "stage1_drain", "stage2", "stage2_drain",
+                                   "output", "budget"}
     assert set(sizes.read(DESIGN, ("xfmr1",))) == {"xfmr1"}
     only_transformer = DESIGN.read_text().split("[xfmr1]", 1)[1]
     path = saved(tmp_path, "[xfmr1]" + only_transformer)
@@ -211,8 +213,8 @@ def test_reader_returns_only_the_sections_asked_for(tmp_path):
 
 
 def test_unknown_section_fails():
-    with pytest.raises(LucidbandError, match=r"no sizes table is declared for \[stage2\]"):
-        sizes.read(DESIGN, ("stage2",))
+    with pytest.raises(LucidbandError, match=r"no sizes table is declared for \[stage3\]"):
+        sizes.read(DESIGN, ("stage3",))
 
 
 # WRITING

@@ -57,39 +57,160 @@ cb_l_um = 57.68
 rs_w_um = 39.99
 rs_l_um = 0.5
 rbias_w_um = 1.0
-rbias_l_um = 20.725
+rbias_l_um = 19.185
 
 [stage1_drain]
-outer_um = 500.0
+outer_um = 510.0
 width_um = 12.0
 space_um = 5.0
 lead_um = 20.0
 w_um = 12.0
-s_um = 5.0
-d_um = 442.0
+s_um = 4.999
+d_um = 452.002
 nr_r = 2
-next_c_pf = 2.0
-next_r_ohm = 113.0
+tune_pf = 0.125
+next_c_pf = 3.75
+next_r_ohm = 125.96
 
 [stage1_drain.model]
-la = 1.33872e-09
-lb = 1.33878e-09
-k = -0.604075
-ra0 = 1.48562
-ra1 = 6.70096
-la1 = 4.02442e-11
-ra2 = 2.97121
-la2 = 1.01292e-10
-rb0 = 1.58059
-rb1 = 6.62307
-lb1 = 4.07206e-11
-rb2 = 2.90266
-lb2 = 9.84703e-11
+la = 1.37354e-09
+lb = 1.37361e-09
+k = -0.606502
+ra0 = 1.516
+ra1 = 6.84264
+la1 = 4.10848e-11
+ra2 = 3.03437
+la2 = 1.03451e-10
+rb0 = 1.61097
+rb1 = 6.76503
+lb1 = 4.1565e-11
+rb2 = 2.966
+lb2 = 1.00634e-10
 rc0 = 0.0394167
 rc1 = 0.184479
 lc1 = 1.09597e-12
 rc2 = 0.0821683
 lc2 = 2.80719e-12
-fa = 0.0468192
-fb = 0.137752
+fa = 0.045881
+fb = 0.135154
 fc = 0.0
+
+[stage2]
+outer_um = 280.0
+width_um = 10.0
+space_um = 5.0
+quarters = 16
+tap_q = 12
+lead_um = 20.0
+w_um = 9.998
+s_um = 4.999
+d_um = 230.01
+nr_r = 2
+m3_w_um = 156.0
+m3_ng = 52
+id_ma = 1.9
+input_pf = 3.75
+cb_pf = 5.0
+rs_ohm = 5.0
+rbias_ohm = 5000.0
+vds_v = 0.55
+
+[stage2.model]
+la = 3.62372e-09
+lb = 4.57739e-10
+k = -0.425955
+ra0 = 2.71345
+ra1 = 12.3671
+la1 = 7.39734e-11
+ra2 = 5.49315
+la2 = 1.87418e-10
+rb0 = 0.78628
+rb1 = 3.14011
+lb1 = 1.99937e-11
+rb2 = 1.34577
+lb2 = 4.52892e-11
+rc0 = 0.2105
+rc1 = 0.322944
+lc1 = 2.00935e-12
+rc2 = 0.153995
+lc2 = 2.79674e-12
+fa = 0.0327996
+fb = 0.216208
+fc = 0.973872
+
+[stage2_drain]
+outer_um = 510.0
+width_um = 12.0
+space_um = 5.0
+lead_um = 20.0
+w_um = 12.0
+s_um = 4.999
+d_um = 452.002
+nr_r = 2
+tune_pf = 0.125
+
+[stage2_drain.model]
+la = 1.37354e-09
+lb = 1.37361e-09
+k = -0.606502
+ra0 = 1.516
+ra1 = 6.84264
+la1 = 4.10848e-11
+ra2 = 3.03437
+la2 = 1.03451e-10
+rb0 = 1.61097
+rb1 = 6.76503
+lb1 = 4.1565e-11
+rb2 = 2.966
+lb2 = 1.00634e-10
+rc0 = 0.0394167
+rc1 = 0.184479
+lc1 = 1.09597e-12
+rc2 = 0.0821683
+lc2 = 2.80719e-12
+fa = 0.045881
+fb = 0.135154
+fc = 0.0
+
+[output]
+output_pf = 0.3
+shunt_ohm = 4000.0
+bias_ma = 0.5
+
+[budget]
+evaluations = 300
+score = 0.3744
+gain_db = 0.418
+ripple_db = 0.245
+s11_db = 2.938
+nf_db = 0.922
+iip3_db = 4.966
+mu = 0.00749
+supply_ma = 0.154
+
+[budget.corner.tt]
+gain_min_db = 18.453
+ripple_db = 1.088
+s11_max_db = -15.458
+nf_max_db = 2.968
+iip3_dbm = -6.55
+mu_min = 1.02933
+supply_ma = 9.046
+
+[budget.corner.ss_hot]
+gain_min_db = 16.918
+ripple_db = 1.255
+s11_max_db = -14.938
+nf_max_db = 3.578
+iip3_dbm = -5.257
+mu_min = 1.02749
+supply_ma = 9.046
+
+[budget.corner.ff_cold]
+gain_min_db = 20.095
+ripple_db = 1.2
+s11_max_db = -15.566
+nf_max_db = 2.301
+iip3_dbm = -7.034
+mu_min = 1.03136
+supply_ma = 9.046

@@ -1,0 +1,186 @@
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from lucidband import amplifier, budget, devices, sizes, spec
+from lucidband.errors import LucidbandError
+
+ROOT = Path(__file__).parents[1]
+SIZES = ROOT / "design/ifamp.sizes.toml"
+OMEGA = 2 * math.pi * np.array([1e9, 5.5e9])
+T0 = amplifier.T0
+K = amplifier.BOLTZMANN
+
+
+# NETWORK
+def test_resistor_noise_at_its_node_is_4ktr():
+    network = amplifier.Network(OMEGA)
+    network.admittance("a", None, 1 / 200.0, T0)
+    impedance = network.impedance()
+    assert network.output_noise(impedance, "a") == pytest.approx(4 * K * T0 * 200.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("loss_db", [3.0, 10.0])
+def test_matched_pad_has_a_noise_figure_equal_to_its_loss(loss_db):
+    # a 50 ohm pi attenuator between a 50 ohm source and a noiseless 50 ohm load
+    ratio = 10 ** (loss_db / 20)
+    shunt = 50 * (ratio + 1) / (ratio - 1)
+    series = 50 * (ratio ** 2 - 1) / (2 * ratio)
+    network = amplifier.Network(OMEGA)
+    network.admittance("pin", None, 1 / shunt, T0)
+    network.admittance("pin", "out", 1 / series, T0)
+    network.admittance("out", None, 1 / shunt, T0)
+    driven = network.impedance([("pin", np.full(2, 1 / 50)), ("out", np.full(2, 1 / 50))])
+    pin, out = network.names.index("pin"), network.names.index("out")
+    own = network.output_noise(driven, "out")
+    from_source = np.abs(driven[:, out, pin]) ** 2 * 4 * K * T0 / 50
+    assert 10 * np.log10(1 + own / from_source) == pytest.approx([loss_db, loss_db], abs=1e-9)
+
+
+def test_transconductance_draws_its_current_from_the_right_node():
+    # g v(a) out of node b into ground, node b held by 1 kohm: v(b) = -g R v(a)
+    network = amplifier.Network(OMEGA)
+    network.admittance("a", None, 1e-3)
+    network.admittance("b", None, 1e-3)
+    network.transconductance(None, "b", "a", None, 0.01)
+    impedance = network.impedance()
+    gain = impedance[:, 1, 0] / impedance[:, 0, 0]
+    assert gain == pytest.approx([-10.0, -10.0])
+
+
+def test_unknown_node_in_a_shunt_is_refused():
+    network = amplifier.Network(OMEGA)
+    network.admittance("a", None, 1e-3)
+    with pytest.raises(ValueError):
+        network.impedance([("b", np.ones(2))])
+
+
+# TWO-PORT
+def test_series_resistor_s_parameters():
+    resistance = 30.0
+    impedance = np.array([[[resistance + 1e6, 1e6], [1e6, 1e6]]], dtype=complex)   # 1 Mohm shunt behind it
+    s = amplifier.two_port_s(impedance, np.array([50.0, 50.0]))
+    assert s[0, 0, 0].real == pytest.approx(resistance / (resistance + 100), rel=1e-3)
+    assert s[0, 1, 0] == pytest.approx(s[0, 0, 1])
+
+
+def test_mu_of_a_unilateral_two_port_is_one_over_s22():
+    for s11, s22 in ((0.3, 0.6), (0.6, 0.3)):
+        s = np.array([[[s11, 0.0], [2.0, s22]]], dtype=complex)
+        assert amplifier.edwards_sinsky(s)[0] == pytest.approx(1 / s22)
+
+
+def test_mu_falls_below_one_past_a_reflection_of_one():
+    s = np.array([[[0.2, 0.0], [2.0, 1.01]]], dtype=complex)
+    assert amplifier.edwards_sinsky(s)[0] < 1
+
+
+# DEVICE INTERCEPT
+def cubic_table(first, third):
+    """A stand-in table of a device with Id = first v + third v^3 about v = 0."""
+    def at(voltage, vds, width):
+        return {"gm": first + 3 * third * voltage ** 2}
+    return SimpleNamespace(at=at)
+
+
+@pytest.mark.parametrize("first, third", [(0.03, -0.05), (0.03, 0.05), (0.01, -0.2)])
+def test_intercept_of_a_cubic_device(first, third):
+    found = amplifier.intercept(cubic_table(first, third), 0.0, 0.6, 1.0)
+    assert found == pytest.approx(math.sqrt(4 * first / (3 * abs(third))), rel=1e-9)
+
+
+def test_intercept_of_a_linear_device_is_infinite():
+    assert amplifier.intercept(cubic_table(0.03, 0.0), 0.0, 0.6, 1.0) == math.inf
+
+
+# MARGINS
+def figures(corner, gain=18.0, ripple=1.0, s11=-15.0, nf=3.0, iip3=-6.0, mu=1.05, supply=9.0):
+    band = np.array([5e9, 6e9])
+    return amplifier.Figures(corner, band, np.array([gain, gain + ripple]), np.array([s11, s11 - 1]),
+                             np.array([nf, nf - 0.5]), np.zeros(2), np.array([1e8, 2e10]), np.array([mu, mu + 1]),
+                             iip3, supply)
+
+
+@pytest.mark.parametrize("row, just_met, just_missed", [
+    ("gain", {"gain": budget.GAIN_MIN_DB}, {"gain": budget.GAIN_MIN_DB - 0.01}),
+    ("ripple", {"ripple": budget.RIPPLE_MAX_DB}, {"ripple": budget.RIPPLE_MAX_DB + 0.01}),
+    ("s11", {"s11": budget.S11_MAX_DB}, {"s11": budget.S11_MAX_DB + 0.01}),
+    ("nf", {"nf": budget.NF_MAX_DB}, {"nf": budget.NF_MAX_DB + 0.01}),
+    ("iip3", {"iip3": budget.IIP3_MIN_DBM}, {"iip3": budget.IIP3_MIN_DBM - 0.01}),
+    ("mu", {"mu": budget.MU_MIN}, {"mu": budget.MU_MIN - 0.001}),
+    ("supply", {"supply": budget.SUPPLY_MAX_MA}, {"supply": budget.SUPPLY_MAX_MA + 0.01}),
+])
+def test_each_margin_at_and_just_past_its_limit(row, just_met, just_missed):
+    assert budget.margins([figures("tt", **just_met)]).values[row] == pytest.approx(0, abs=1e-12)
+    assert budget.margins([figures("tt", **just_met)]).met
+    missed = budget.margins([figures("tt", **just_missed)])
+    assert missed.values[row] < 0
+    assert not missed.met
+
+
+def test_worst_corner_is_picked_in_either_order():
+    good, bad = figures("tt", gain=19.0, nf=2.0), figures("ss_hot", gain=16.0, nf=5.0)
+    for order in ((good, bad), (bad, good)):
+        found = budget.margins(list(order)).values
+        assert found["gain"] == pytest.approx(16.0 - budget.GAIN_MIN_DB)
+        assert found["nf"] == pytest.approx(budget.NF_MAX_DB - 5.0)
+
+
+def test_score_is_the_least_scaled_margin():
+    found = budget.margins([figures("tt", gain=17.0, mu=1.03)])
+    assert found.score == pytest.approx(min(0.5 / budget.SCALES["gain"], 0.01 / budget.SCALES["mu"],
+                                            *(value / budget.SCALES[row] for row, value in found.values.items())))
+
+
+# THE CHOSEN DESIGN
+@pytest.fixture(scope="module")
+def chosen():
+    return budget.design_from_sizes(sizes.read(SIZES))
+
+
+@pytest.fixture(scope="module")
+def corners(chosen, tmp_path_factory):
+    built = devices.ensure_tables(spec.corners(), ("sg13_lv_nmos",))
+    tables = {corner.name: table for _, corner, table, _ in built}
+    return budget.corner_set(spec.corners(), tables, tmp_path_factory.mktemp("corners"), chosen)
+
+
+def test_design_reads_back_from_the_sizes(chosen):
+    data = sizes.read(SIZES)
+    assert chosen.stage2.transformer.tap_q == data["stage2"]["tap_q"]
+    assert chosen.stage2.current_ma == data["stage2"]["id_ma"]
+    assert chosen.output_pf == data["output"]["output_pf"]
+    assert chosen.supply_ma == pytest.approx(data["budget"]["corner"]["tt"]["supply_ma"], abs=1e-3)
+
+
+def test_model_repeats_the_figures_in_the_sizes(chosen, corners):
+    written = sizes.read(SIZES)["budget"]["corner"]
+    for name, data in corners.items():
+        found = amplifier.evaluate(chosen, data)
+        assert found.gain_min_db == pytest.approx(written[name]["gain_min_db"], abs=2e-3)
+        assert found.s11_max_db == pytest.approx(written[name]["s11_max_db"], abs=2e-3)
+        assert found.mu_min == pytest.approx(written[name]["mu_min"], abs=2e-5)
+
+
+def test_chosen_design_meets_every_margin(chosen, corners):
+    found = budget.margins([amplifier.evaluate(chosen, data) for data in corners.values()])
+    assert found.met, found.values
+
+
+def test_search_keeps_to_its_count_and_repeats(chosen, corners):
+    first = budget.search(chosen, corners, budget=4)
+    second = budget.search(chosen, corners, budget=4)
+    assert first.evaluations <= 4
+    assert first.design == second.design
+    assert first.margins.values == second.margins.values
+
+
+def test_search_refuses_a_start_that_breaks_a_spiral_limit(chosen, corners):
+    import dataclasses
+    tiny = dataclasses.replace(chosen.stage2.transformer, outer=40000)
+    start = dataclasses.replace(chosen, stage2=dataclasses.replace(chosen.stage2, transformer=tiny))
+    with pytest.raises(LucidbandError, match="starting design"):
+        budget.search(start, corners, budget=2)

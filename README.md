@@ -13,7 +13,7 @@ Two cells are built and pass drc, lvs and pex:
 | stage1_core | the stage 1 differential pair and its cascodes inside one substrate guard ring, sized from the gm/Id tables | doc/stage1_core.rst |
 | xfmr1 | the stage 1 transformer, a tapped octagonal spiral read by the kit's deck as an inductor3, with our own lumped model and extraction | doc/xfmr1.rst |
 
-The stage 1 input is measured on these two extracted cells with the kit's MIM and rppd models (benches/yin.sp) and held to the sizer's general form of the source-gate transformer feedback (doc/sgtxfb.rst, doc/stage1_input.rst). The lumped Lange coupler inductance of the next release's quadrature LO is in lucidband/lange.py with its testbench benches/lange.sp.
+The stage 1 input is measured on these two extracted cells with the kit's MIM and rppd models (benches/yin.sp) and held to the sizer's general form of the source-gate transformer feedback (doc/sgtxfb.rst, doc/stage1_input.rst). The two-stage budget is closed by one search of the sizer's amplifier model over stage 2, the drain spirals and the coupling capacitors at the three corners, and an ngspice deck of the whole amplifier confirms it (doc/budget.rst). The lumped Lange coupler inductance of the next release's quadrature LO is in lucidband/lange.py with its testbench benches/lange.sp.
 
 Every other part of the block, and every specification row it serves, stands in signoff/pending with its reason.
 
@@ -24,7 +24,7 @@ make          # size the core, build every view, sign off
 make test     # unit tests, views, the guard-ring rule, then sign-off
 ```
 
-`lucidband predict yin` holds the general form to a run of the yin bench; signoff runs it after each corner. `.ci/run` does what CI does: it makes a venv in .venv, installs the package and any missing Debian package, and calls `make test`. Other targets are `make tables` (device tables into build/tables), `make size` (design/ifamp.sizes.toml and design/ifamp.params.sp, about 40 s with the transformer search and the runs that size the stage 1 MIMs and rppds), `make views` (schematics, netlists, GDS and the own extraction of spiral cells into build/), `make xcheck` (each extraction against its schematic) and `make signoff`.
+`lucidband budget --confirm` prints the model's figures of the sized design beside the confirmation deck's, and `lucidband budget --speed N` times both on N candidates. `lucidband predict yin` holds the general form to a run of the yin bench; signoff runs it after each corner. `.ci/run` does what CI does: it makes a venv in .venv, installs the package and any missing Debian package, and calls `make test`. Other targets are `make tables` (device tables into build/tables), `make size` (design/ifamp.sizes.toml and design/ifamp.params.sp, about a minute with the transformer search, the runs that size the stage 1 MIMs and rppds, and the budget search), `make views` (schematics, netlists, GDS and the own extraction of spiral cells into build/), `make xcheck` (each extraction against its schematic) and `make signoff`.
 
 ## Sign-off
 
