@@ -184,3 +184,15 @@ def test_search_refuses_a_start_that_breaks_a_spiral_limit(chosen, corners):
     start = dataclasses.replace(chosen, stage2=dataclasses.replace(chosen.stage2, transformer=tiny))
     with pytest.raises(LucidbandError, match="starting design"):
         budget.search(start, corners, budget=2)
+
+
+def test_rppd_that_was_not_characterised_is_refused(chosen, corners):
+    import dataclasses
+    other = dataclasses.replace(chosen, shunt_ohm=3000.0)
+    with pytest.raises(LucidbandError, match="no rppd"):
+        amplifier.evaluate(other, corners["tt"])
+
+
+def test_speed_needs_a_candidate():
+    with pytest.raises(LucidbandError, match="at least one candidate"):
+        budget.main(["--speed", "0"])

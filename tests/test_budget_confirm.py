@@ -51,15 +51,15 @@ def test_model_yin_within_ten_percent_of_the_deck(name, decks, models):
 
 # THE DECK AGAINST THE SPECIFICATION
 @pytest.mark.parametrize("name", sorted(CORNERS))
-def test_deck_meets_every_binding_row(name, decks, chosen):
+def test_deck_meets_every_binding_row_with_the_search_margins(name, decks, chosen):
     found = decks[name]
-    assert found["gain_min_db"] >= 15
-    assert found["ripple_db"] <= 2
-    assert found["s11_max_db"] <= -9
-    assert found["nf_max_db"] <= 6
-    assert found["iip3_dbm"] >= -15
-    assert found["mu_min"] >= 1
-    assert found["idd_ma"] + chosen.bias_ma <= 10
+    assert found["gain_min_db"] >= budget.GAIN_MIN_DB
+    assert found["ripple_db"] <= budget.RIPPLE_MAX_DB
+    assert found["s11_max_db"] <= budget.S11_MAX_DB
+    assert found["nf_max_db"] <= budget.NF_MAX_DB
+    assert found["iip3_dbm"] >= budget.IIP3_MIN_DBM
+    assert found["mu_min"] >= budget.MU_MIN
+    assert found["idd_ma"] + chosen.bias_ma <= budget.SUPPLY_MAX_MA
 
 
 def test_deck_draws_the_planned_current(decks, chosen):
