@@ -179,9 +179,54 @@ The changes of the stage 1 input work (the last section of doc/plan_changes.rst)
      - The prediction margin was given at tt only
      - medium
      - The yin bench and the general form run at every corner, each with the corner's MIM and rppd models, rmetal, temperature and device table. No change was needed.
-     - stage1_yin_error_pct at the three corners: 5.32%, 7.21% and 2.46% (doc/stage1_input.rst).
+     - stage1_yin_error_pct at the three corners: 5.39%, 7.28% and 2.52% (doc/stage1_input.rst).
    * - 4
      - The 5 ohm rppd in series with Cb had no stated purpose
      - low
      - The reviewer's run, with winding losses scaled from the bench's Q, kept the input conductance positive without it and found that it costs 0.5 to 0.7 dB of S11 and about 0.25 dB of gain. The general form with the spiral model's own ladders at ff_cold gives -0.91 mS at 0.81 GHz without the resistor and +0.24 mS with it, at tt +0.02 mS without it. The resistor stays, and doc/stage1_input.rst gives this reason.
      - stage_yin_low at the three corners on the extracted cells.
+
+Review of the two-stage budget
+------------------------------
+
+The changes of the two-stage budget (the last section of doc/plan_changes.rst, in its first form with a 3.75 pF interstage capacitor, 510 um drain spirals and 9.05 mA) were read against the specification and the plan by a reviewer who had only those documents. The reviewer built a stand-in of the whole amplifier in ngspice with the kit's transistors, rppd and cap_cmim, ideal coupled inductors with loss from the stated Q, and a replica bias, and ran its cases on it. The reviewer found sound: the headroom of both cascode nodes, the MIM areas, the 4 kohm rppd and the mu it gives at 0.1 GHz, the differential mu on a 10 MHz grid up to 60 GHz, the self-resonance of the new spirals, IIP3 on a 3:1 slope and S11. The design was then searched again with the fixes of cases 1 and 6, which gave the values that doc/budget.rst now holds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 30
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The ripple margin is smaller than the parasitics the budget left out
+     - high
+     - The kit's cap_cmim model leaves out its Metal5 bottom plate (about 23 fF on a 3.75 pF MIM), and a 200 um route to a drain spiral adds about 20 fF. In the reviewer's stand-in the plates raised the worst ripple from 1.15 to 1.70 dB and plates with 20 fF per drain to 2.46 dB, and 25 fF per drain adds 0.63 dB at ff_cold. Fixed: the model and the confirmation deck carry every bottom plate from the kit's Magic extraction rules, with the plate of each MIM on a stated side, and the search holds every row also with 30 fF more at each drain. The chosen design reads 1.47 dB of ripple at ff_cold with that allowance. Not fixed yet: the route inductance, which the floorplan of the stage 1 cell must carry as segments.
+     - design/ifamp.sizes.toml [budget] (margins over both evaluations), tests/test_budget_confirm.py (the deck with the plates meets every margin at the three corners).
+   * - 2
+     - The stability row cannot see a common-mode oscillation
+     - high
+     - The cascode gates of each stage share one decoupled node, a virtual ground in differential mode, so sparam.mu_min sees no inductance in its decoupling. With 0.2 nH in that path the reviewer's common-mode mu fell to 0.80 to 0.91 at 20 GHz and -0.77 at 22 GHz. 50 ohm gate stoppers cured that case but took the differential mu at ff_cold to 1.018. Not fixed yet: the cascode gate's decoupling is drawn with the stage 1 cell, and the whole block's sparam bench (build step 4) must add a common-mode stability row from 0.1 to 40 GHz with the decoupling's loop inductance, and a start-up transient with a common-mode kick.
+     - Open, named in the pending reason of spec:stability.
+   * - 3
+     - The breakdown claim holds only near the test level
+     - medium
+     - In the reviewer's stand-in at ff_cold the output drain peaks at 2.16 V at -20 dBm per tone and the cascode's Vds at 2.03 V at -15 dBm, past the 2.0 V breakdown and the kit model's 1.5 V drain-source range. The plan states no input that the block must survive. Not fixed yet: the whole block's benches (build step 4) must state that input level and hold the drain and Vds peaks at ff_cold in a transient.
+     - Open for build step 4.
+   * - 4
+     - A decade sweep misses the 6 GHz band edge
+     - medium
+     - `ac dec 100 5G 6G` ends at 5.874 GHz, and the worst S11 and, with detuned tanks, the least gain sit at 6 GHz. Every band figure of the project's benches comes from a linear sweep that holds both edges (benches/yin.sp, lucidband/confirm.py with 101 points from 5 to 6 GHz and 399 from 0.1 to 20 GHz), and the model's band and wide sweeps hold both ends. The least gate conductance of the yin bench is read from a decade sweep that starts at 0.1 GHz, where it is least.
+     - tests/test_budget_confirm.py and tests/test_yin_bench.py hold the first and last frequency of the sweeps.
+   * - 5
+     - The supply-current margin against mismatch is thin
+     - low
+     - With replica stacks and the kit's mismatch models the reviewer found a block sigma of 0.26 to 0.29 mA, so a set of 20 samples passes 10 mA with a chance of 0.3 to 0.9% per corner at 9.05 mA and 2.4 to 4.8% at 9.2 mA, and asked for a 9.0 mA ceiling. With the route allowance of case 1 the search found no design under 9.0 mA that holds gain and ripple (it stopped 0.21 dB and 0.11 dB short), so the ceiling stays at 9.2 mA and the chosen design draws 9.15 mA. Not fixed: the op bench's 20 samples will show it, and the budget must take current back if they fail.
+     - spec:supply_current with 20 samples (build step 4), pending with this reason.
+   * - 6
+     - The winding rule is close and loosely worded
+     - low
+     - The stage 2 gate winding of 3.62 nH at DC is about 3.95 nH at 5.5 GHz, and a drain spiral is 4.4 nH from LA to LB. Fixed: the search holds every winding at or below 4 nH at DC and at 5.5 GHz in the model, and each half of a centre-tapped spiral counts as one winding. The study's 290 um stage 2 transformer reads 4.15 nH at 5.5 GHz and is refused, so the search starts at 280 um (3.88 nH).
+     - lucidband/budget.py spiral_fits, tests/test_amplifier.py.

@@ -42,11 +42,12 @@ Changes from the two-stage budget
 
 The search of doc/budget.rst replaced the budget table of the plan with its own figures, confirmed by an ngspice deck of the whole amplifier at the three corners.
 
-- Stage 2 uses a tapped spiral of 280 um, 10 um wide, four turns with the tap one turn from LB (L_a 3.62 nH, L_b 0.46 nH, k -0.43 in the model), where the study had 290 um. M3 is 156 um (52 fingers of 3 um) at 1.9 mA per side, sized for gm/Id = 12, where the study had 180 um.
-- Both drain spirals are the same centre-tapped spiral of 510 um, 12 um wide and two turns, 2.20 nH per side in differential mode, each drain tuned by 0.125 pF, where the study had 500 um with 70 and 100 fF.
-- The interstage capacitor is 3.75 pF, where the study had 2 pF.
-- The output carries a 4 kohm rppd from each output pin to VSS beside the 0.3 pF series capacitor. Without it S22 approaches 1 below the band and mu falls to 1.00001 at 0.1 GHz. With it the least mu from 0.1 to 20 GHz is 1.027 in the model and 1.029 in the deck, for about 0.1 dB of gain.
-- The supply current at tt is 9.05 mA with 0.5 mA of bias share (4.75 mA in stage 1, 3.8 mA in stage 2).
-- The least gain is 16.92 dB at ss_hot in the model and 16.60 dB in the deck, where the plan expected 17.2 dB. The greatest ripple is 1.26 dB in the model and 1.41 dB in the deck, both at ss_hot, and S11 is -14.3 dB or lower, the noise figure 3.6 dB or lower and IIP3 -7.0 dBm or higher over the corners in both.
+- Stage 2 uses a tapped spiral of 280 um, 10 um wide, four turns with the tap one turn from LB (L_a 3.62 nH, L_b 0.46 nH, k -0.43 in the model), where the study had 290 um, whose gate winding reads 4.15 nH at 5.5 GHz. M3 is 156 um (52 fingers of 3 um) at 1.95 mA per side, where the study had 180 um at 1.9 mA.
+- Both drain spirals are the same centre-tapped spiral of 500 um, 12 um wide and two turns, 2.15 nH per side in differential mode. Stage 1's drains are tuned by 0.075 pF and stage 2's by 0.125 pF.
+- The interstage capacitor is 1.25 pF, where the study had 2 pF, and the output capacitor 0.35 pF.
+- The output carries a 4 kohm rppd from each output pin to VSS beside the series capacitor. Without it S22 approaches 1 below the band and mu falls to 1.00001 at 0.1 GHz. With it the least mu from 0.1 to 20 GHz is 1.026 in the model and 1.028 in the deck.
+- The model and the deck carry the bottom-plate capacitance of every MIM, which the kit's cap_cmim model leaves out, and the search holds every row also with 30 fF more at each drain for the routes.
+- The supply current at tt is 9.15 mA with 0.5 mA of bias share (4.75 mA in stage 1, 3.9 mA in stage 2).
+- The least gain is 17.07 dB at ss_hot in the model and 16.95 dB in the deck, where the plan expected 17.2 dB, and 16.55 dB in the model with the route allowance. The greatest ripple is 1.47 dB at ff_cold in the model and 1.24 dB in the deck. Over the corners S11 is -12.6 dB or lower, the noise figure 3.6 dB or lower and IIP3 -7.3 dBm or higher in both.
 - The search holds stated margins over the limits (gain 1.5 dB, ripple 0.5 dB, S11 3 dB, noise figure 1.5 dB, IIP3 3 dB, mu 0.02, current 0.8 mA under the limit) and writes its figures per corner into design/ifamp.sizes.toml.
-- The stand-in for stage 2's input in the stage 1 yin bench is now the chosen interstage capacitor (3.75 pF) with 126 ohm, the real part of the chosen stage 2's gate admittance at 5.5 GHz and tt in the model.
+- The stand-in for stage 2's input in the stage 1 yin bench is now the chosen interstage capacitor (1.25 pF) with 126 ohm, the real part of the chosen stage 2's gate admittance at 5.5 GHz and tt in the model.

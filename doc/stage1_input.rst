@@ -42,8 +42,8 @@ Testbench
 
 benches/yin.sp drives the two halves in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of the bias node finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The drains see the parts that the budget search chose (doc/budget.rst), with stage 2 replaced by a stand-in:
 
-- The drain spiral is the chosen centre-tapped octagon (510 um, 12 um wide, 5 um space, two turns, tap at VDD), entered as its model instance with no capacitances, with a 0.125 pF tuning cap_cmim on each drain.
-- Each drain drives 126 ohm to VSS through the 3.75 pF interstage capacitor. The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out.
+- The drain spiral is the chosen centre-tapped octagon (500 um, 12 um wide, 5 um space, two turns, tap at VDD), entered as its model instance with no capacitances, with a 0.075 pF tuning cap_cmim on each drain.
+- Each drain drives 126 ohm to VSS through the 1.25 pF interstage capacitor. The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out, and so is the bottom-plate capacitance of the MIMs, which the amplifier model carries.
 
 The bench prints three figures for each side:
 
@@ -89,18 +89,18 @@ From the whole `signoff run signoff/ifamp.toml` on the extracted cells of the bu
      - Cascode node (V)
    * - tt
      - 0.238
-     - -12.97
-     - 5.32
+     - -12.86
+     - 5.39
      - 0.597
    * - ss_hot
      - 0.252
-     - -12.84
-     - 7.21
+     - -12.69
+     - 7.28
      - 0.464
    * - ff_cold
      - 0.239
-     - -13.05
-     - 2.46
+     - -13.00
+     - 2.52
      - 0.724
 
 The gate conductance is least near 0.1 GHz, where the bias resistor sets it. With the core's wiring capacitors left out, the general form missed the extracted bench by 14.2% at tt with the stand-ins of the study point, so those capacitors (about 19 fF from the gate to ground, 32 fF from the source to the cascode node and 10 fF from the gate to the source on each side) are the largest part the prediction needs beyond the schematic.

@@ -108,6 +108,13 @@ class CornerData:
         resistance = self.mim_resistance
         return lambda omega: 1 / (resistance + 1 / (1j * omega * farad))
 
+    def add_mim(self, network, plus, minus, capacitance_pf):
+        """A MIM between two nodes with its bottom plate's capacitance at minus."""
+        network.admittance(plus, minus, self.mim(capacitance_pf)(network.omega), self.kelvin)
+        plate = passives.plate_capacitance(passives.square_mim("C", capacitance_pf)) * 1e-12
+        if minus is not None:
+            network.admittance(minus, None, 1j * network.omega * plate)
+
 
 REFERENCE_MIM = passives.Mim("REF", 30.0, 30.0)
 
@@ -273,15 +280,18 @@ def resistor(data, part):
 
 
 # HALF CIRCUIT
-def add_stage(network, data, stage, prefix, feed, wiring_ohm):
-    """One stage half circuit fed from node feed; returns its drain node and what IIP3 needs."""
+def add_stage(network, data, stage, prefix, feed, wiring_ohm, extra_f=0.0):
+    """One stage half circuit fed from node feed; returns its drain node and what IIP3 needs.
+
+    extra_f adds capacitance at the drain, the allowance for routes that no floorplan gives yet.
+    """
     omega, kelvin = network.omega, data.kelvin
     frequencies = omega / (2 * math.pi)
     gate, block, end_a, end_b, source, cascode, drain = (f"{name}{prefix}" for name in "gbalsxd")
 
     # INPUT
-    network.admittance(feed, gate, data.mim(stage.input_pf)(omega), kelvin)
-    network.admittance(gate, block, data.mim(stage.block_pf)(omega), kelvin)
+    data.add_mim(network, feed, gate, stage.input_pf)
+    data.add_mim(network, gate, block, stage.block_pf)
     network.admittance(block, end_a, resistor(data, series_part(stage)).admittance(omega), kelvin)
     network.admittance(gate, None, resistor(data, bias_part(stage)).admittance(omega), kelvin)
 
@@ -313,16 +323,18 @@ def add_stage(network, data, stage, prefix, feed, wiring_ohm):
     ports = spiral_ports(stage.drain, frequencies, data.corner.temp, data.rmetal)
     network.admittance(drain, None, ports[:, 0, 0] - ports[:, 0, 1], kelvin)
     if stage.tune_pf > 0:
-        network.admittance(drain, None, data.mim(stage.tune_pf)(omega), kelvin)
+        data.add_mim(network, drain, None, stage.tune_pf)
+    if extra_f:
+        network.admittance(drain, None, 1j * omega * extra_f)
     device = intercept(data.table, lower["vgs"], stage.vds_v, stage.width_um)
     return drain, (gate, source, device)
 
 
-def network_of(design, data, frequencies):
+def network_of(design, data, frequencies, extra_f=0.0):
     network = Network(2 * math.pi * np.asarray(frequencies, dtype=float))
-    first, control1 = add_stage(network, data, design.stage1, "1", "pin", design.source_wiring_ohm)
-    second, control2 = add_stage(network, data, design.stage2, "2", first, design.source_wiring_ohm)
-    network.admittance(second, "out", data.mim(design.output_pf)(network.omega), data.kelvin)
+    first, control1 = add_stage(network, data, design.stage1, "1", "pin", design.source_wiring_ohm, extra_f)
+    second, control2 = add_stage(network, data, design.stage2, "2", first, design.source_wiring_ohm, extra_f)
+    data.add_mim(network, second, "out", design.output_pf)
     if design.shunt_ohm > 0:
         network.admittance("out", None, resistor(data, shunt_part(design)).admittance(network.omega), data.kelvin)
     return network, (control1, control2)
@@ -352,13 +364,14 @@ def edwards_sinsky(s):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
 
 
-def evaluate(design, data, band=None, wide=None):
-    """Gain, S11, NF, Yin and IIP3 over the band and mu over the wide sweep at one corner."""
+def evaluate(design, data, band=None, wide=None, extra_f=0.0):
+    """Gain, S11, NF, Yin and IIP3 over the band and mu over the wide sweep at one corner; extra_f
+    adds that much capacitance at each drain."""
     band = band_points() if band is None else np.asarray(band, dtype=float)
     wide = wide_points() if wide is None else np.asarray(wide, dtype=float)
 
     # BAND: LOADED, DRIVEN AT THE PIN
-    network, controls = network_of(design, data, band)
+    network, controls = network_of(design, data, band, extra_f)
     pin, out = network.names.index("pin"), network.names.index("out")
     loaded = network.impedance([("out", np.full(band.shape, 1 / LOAD_OHM))])
     input_impedance = loaded[:, pin, pin]
@@ -383,7 +396,7 @@ def evaluate(design, data, band=None, wide=None):
     iip3_dbm = 10 * math.log10((2 * electromotive) ** 2 / (8 * 2 * SOURCE_OHM) / 1e-3)
 
     # STABILITY OVER THE WIDE SWEEP
-    network, _ = network_of(design, data, wide)
+    network, _ = network_of(design, data, wide, extra_f)
     bare = network.impedance()
     places = [network.names.index("pin"), network.names.index("out")]
     two_port = bare[:, places][:, :, places]
@@ -397,7 +410,7 @@ def stage2_gate_admittance(design, data, frequency):
     """Admittance into the stage 2 gate, interstage capacitor left out, with its load in place."""
     network = Network(np.array([2 * math.pi * frequency]))
     second, _ = add_stage(network, data, design.stage2, "2", "pin", design.source_wiring_ohm)
-    network.admittance(second, "out", data.mim(design.output_pf)(network.omega))
+    data.add_mim(network, second, "out", design.output_pf)
     if design.shunt_ohm > 0:
         network.admittance("out", None, resistor(data, shunt_part(design)).admittance(network.omega))
     impedance = network.impedance([("out", np.array([1 / LOAD_OHM]))])

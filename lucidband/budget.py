@@ -14,7 +14,8 @@ from .errors import LucidbandError
 # intercept are rough, so NF keeps 1.5 dB and IIP3 3 dB. Ripple keeps 0.5 dB for the tank's
 # capacitance, which the routes will raise. mu keeps 0.02 over the whole 0.1 to 20 GHz sweep,
 # because below the band S22 approaches 1 behind the output capacitor. The typical current keeps
-# the 9.2 mA under which every mismatch sample stays below 10 mA.
+# the 9.2 mA under which every mismatch sample should stay below 10 mA. Every row is held both
+# without and with ROUTE_ALLOWANCE_F at each drain.
 GAIN_MIN_DB = 15 + 1.5
 RIPPLE_MAX_DB = 2 - 0.5
 S11_MAX_DB = -9 - 3
@@ -22,6 +23,7 @@ NF_MAX_DB = 6 - 1.5
 IIP3_MIN_DBM = -15 + 3
 MU_MIN = 1.02
 SUPPLY_MAX_MA = 9.2
+ROUTE_ALLOWANCE_F = 30e-15      # at each drain, for routes that no floorplan gives yet
 
 # SCALES
 # A margin is divided by its scale, so the least scaled margin weighs every row alike.
@@ -65,14 +67,16 @@ def margins(figures):
 
 @functools.lru_cache(maxsize=1024)
 def spiral_fits(shape):
-    """The spiral limits that every winding holds: at most 4 nH and self-resonant at 12 GHz or above."""
+    """The spiral limits that every winding holds: at most 4 nH at DC and at 5.5 GHz, and self-resonant
+    at 12 GHz or above. Each half of a centre-tapped spiral counts as one winding."""
     try:
         model = amplifier.spiral_model(shape.check())
         resonance = model.self_resonance()
         spiral.check_limits(model.l_a, model.l_b, resonance["a"], resonance["b"])
     except LucidbandError:
         return False
-    return True
+    in_band = model.inductance_and_q(spiral.BAND)
+    return max(in_band["l_a"], in_band["l_b"]) <= spiral.MAX_WINDING
 
 
 def stage2_width(table, current_ma):
@@ -160,7 +164,8 @@ def search(start, corners, budget=400):
         nonlocal count
         count += 1
         figures = [amplifier.evaluate(design, data) for data in corners.values()]
-        return margins(figures), figures
+        loaded = [amplifier.evaluate(design, data, extra_f=ROUTE_ALLOWANCE_F) for data in corners.values()]
+        return margins(figures + loaded), figures
 
     if not allowed(start):
         raise LucidbandError("the starting design breaks a spiral or part limit")
@@ -186,10 +191,11 @@ def search(start, corners, budget=400):
 
 # STARTING POINT
 # The differential study deck's point: the drain spirals of 500 um, 12 um wide, two turns, the stage 2
-# transformer of 290 um, four turns with the tap one turn from LB, 180 um at 1.9 mA, 2 pF between
-# the stages and 0.3 pF into the load. The shunt at the output lifts mu below the band.
+# transformer with four turns and the tap one turn from LB, 1.9 mA, 2 pF between the stages and
+# 0.3 pF into the load. The study's 290 um transformer reads 4.15 nH at 5.5 GHz, so the search starts
+# at 280 um (3.88 nH). The shunt at the output lifts mu below the band.
 STUDY_DRAIN = geometry.Symmetric(outer=500000, width=12000, space=5000, lead=20000)
-STUDY_TRANSFORMER = geometry.Spiral(outer=290000, width=10000, space=5000, quarters=16, tap_q=12, lead=20000)
+STUDY_TRANSFORMER = geometry.Spiral(outer=280000, width=10000, space=5000, quarters=16, tap_q=12, lead=20000)
 
 
 def start_design(transformer, core, stage_input, typical):

@@ -57,13 +57,22 @@ def spiral_lines(name, shape, la, lc, lb):
     return ["X" + lines[0], *lines[1:]]
 
 
+def mim_lines(name, capacitance_pf, plus, minus):
+    """A square cap_cmim and the capacitance of its bottom plate, which the kit's model leaves out."""
+    part = passives.square_mim(name, capacitance_pf)
+    lines = [part.instance(plus, minus)]
+    if minus != "vss":
+        lines.append(f"C{name}_plate {minus} vss {passives.plate_capacitance(part):.6g}p")
+    return lines
+
+
 def half_lines(number, stage, side, driven_from, source_wiring_ohm):
     """One half circuit of a stage, from its input node to the drain of the cascode."""
     tag = f"{number}{side}"
     gate, block, winding_a, winding_b = f"g{tag}", f"b{tag}", f"la{tag}", f"lb{tag}"
     source, cascode, drain = f"s{tag}", f"x{tag}", f"d{tag}"
-    lines = [passives.square_mim(f"CIN{tag}", stage.input_pf).instance(driven_from, gate),
-             passives.square_mim(f"CB{tag}", stage.block_pf).instance(gate, block),
+    lines = [*mim_lines(f"CIN{tag}", stage.input_pf, driven_from, gate),
+             *mim_lines(f"CB{tag}", stage.block_pf, gate, block),
              passives.rppd_of_length(f"RS{tag}", stage.series_ohm, 0.5).instance(block, winding_a, "vss"),
              passives.rppd_of_width(f"RB{tag}", stage.bias_ohm, 1.0).instance(gate, f"bias{number}", "vss")]
     lines += spiral_lines(f"T{tag}", stage.transformer, winding_a, "vss", winding_b)
@@ -74,7 +83,7 @@ def half_lines(number, stage, side, driven_from, source_wiring_ohm):
     lines.append(mos(f"MA{tag}", cascode, gate, source, stage))
     lines.append(mos(f"MC{tag}", drain, "vdd", cascode, stage))
     if stage.tune_pf > 0:
-        lines.append(passives.square_mim(f"CT{tag}", stage.tune_pf).instance(drain, "vss"))
+        lines += mim_lines(f"CT{tag}", stage.tune_pf, drain, "vss")
     return lines
 
 
@@ -92,7 +101,7 @@ def amplifier_lines(design):
     lines += stage_lines(2, design.stage2, ("d1p", "d1n"), design.source_wiring_ohm)
     lines.append("* OUTPUT")
     for side in "pn":
-        lines.append(passives.square_mim(f"CO{side.upper()}", design.output_pf).instance(f"d2{side}", f"out{side}"))
+        lines += mim_lines(f"CO{side.upper()}", design.output_pf, f"d2{side}", f"out{side}")
         if design.shunt_ohm > 0:
             shunt = passives.rppd_of_width(f"RSH{side.upper()}", design.shunt_ohm, 1.0)
             lines.append(shunt.instance(f"out{side}", "vss", "vss"))

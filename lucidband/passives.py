@@ -15,6 +15,10 @@ MIM_AREA = 1.5e-3           # pF/um2
 MIM_EDGE = 4e-5             # pF/um
 MIM_MAX_AREA = 5625.0       # um2 per device, rule MIM.g
 MIM_MIN_SIDE = 7.0          # um, the model's range
+# The cap_cmim model leaves out its Metal5 bottom plate's capacitance to the substrate, which the
+# kit's Magic extraction rules give as 7.136 aF/um2 and 27.527 aF/um (typical style).
+MIM_PLATE_AREA = 7.136e-6   # pF/um2
+MIM_PLATE_EDGE = 27.527e-6  # pF/um
 RPPD_SHEET = 260.0          # ohm/sq
 RPPD_END = 35.0             # ohm um at each end
 RPPD_WIDTH_GROWTH = 0.006   # um
@@ -51,6 +55,11 @@ def on_grid(value):
 def mim_capacitance(w_um, l_um):
     """Typical capacitance in pF of a w by l cap_cmim."""
     return MIM_AREA * w_um * l_um + MIM_EDGE * 2 * (w_um + l_um)
+
+
+def plate_capacitance(mim):
+    """Capacitance in pF from the bottom plate (the MINUS terminal) of a MIM to the substrate."""
+    return MIM_PLATE_AREA * mim.w_um * mim.l_um + MIM_PLATE_EDGE * 2 * (mim.w_um + mim.l_um)
 
 
 def square_mim(name, capacitance_pf):

@@ -196,3 +196,12 @@ def test_rppd_that_was_not_characterised_is_refused(chosen, corners):
 def test_speed_needs_a_candidate():
     with pytest.raises(LucidbandError, match="at least one candidate"):
         budget.main(["--speed", "0"])
+
+
+def test_winding_rule_holds_at_the_band_as_well():
+    from lucidband import geometry
+    # 290 um reads 3.83 nH at DC and 4.15 nH at 5.5 GHz, 280 um 3.62 and 3.88 nH
+    study = geometry.Spiral(outer=290000, width=10000, space=5000, quarters=16, tap_q=12, lead=20000)
+    chosen = geometry.Spiral(outer=280000, width=10000, space=5000, quarters=16, tap_q=12, lead=20000)
+    assert not budget.spiral_fits(study)
+    assert budget.spiral_fits(chosen)

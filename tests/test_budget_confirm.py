@@ -68,7 +68,15 @@ def test_deck_draws_the_planned_current(decks, chosen):
         assert found["idd_ma"] == pytest.approx(planned, rel=1e-3)
 
 
-def test_deck_sweeps_the_whole_stability_range(decks):
+def test_deck_sweeps_hold_both_edges(decks):
     for found in decks.values():
         assert found["wide"][0] == pytest.approx(amplifier.WIDE[0])
         assert found["wide"][-1] == pytest.approx(amplifier.WIDE[1])
+        assert found["band"][0] == pytest.approx(amplifier.BAND[0])
+        assert found["band"][-1] == pytest.approx(amplifier.BAND[1])
+
+
+def test_model_sweeps_hold_both_edges():
+    for points, (low, high) in ((amplifier.band_points(), amplifier.BAND), (amplifier.wide_points(), amplifier.WIDE)):
+        assert points[0] == pytest.approx(low)
+        assert points[-1] == pytest.approx(high)

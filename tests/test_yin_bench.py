@@ -89,6 +89,13 @@ def test_s11_matches_a_second_calculation(run):
         assert value == pytest.approx(mine, abs=0.05)
 
 
+def test_admittance_sweep_holds_both_band_edges(run):
+    folder, _ = run
+    frequencies, _ = predict.read_admittance(folder / "yin.dat")
+    assert frequencies[0] == pytest.approx(5e9)
+    assert frequencies[-1] == pytest.approx(6e9)
+
+
 def test_least_gate_conductance_matches_the_general_form(run, circuit):
     # the bench reads the gate with the input capacitor left out; so does the general form here
     _, printed = run

@@ -60,39 +60,39 @@ rbias_w_um = 1.0
 rbias_l_um = 19.185
 
 [stage1_drain]
-outer_um = 510.0
+outer_um = 500.0
 width_um = 12.0
 space_um = 5.0
 lead_um = 20.0
 w_um = 12.0
-s_um = 4.999
-d_um = 452.002
+s_um = 5.0
+d_um = 442.0
 nr_r = 2
-tune_pf = 0.125
-next_c_pf = 3.75
-next_r_ohm = 125.96
+tune_pf = 0.075
+next_c_pf = 1.25
+next_r_ohm = 126.17
 
 [stage1_drain.model]
-la = 1.37354e-09
-lb = 1.37361e-09
-k = -0.606502
-ra0 = 1.516
-ra1 = 6.84264
-la1 = 4.10848e-11
-ra2 = 3.03437
-la2 = 1.03451e-10
-rb0 = 1.61097
-rb1 = 6.76503
-lb1 = 4.1565e-11
-rb2 = 2.966
-lb2 = 1.00634e-10
+la = 1.33872e-09
+lb = 1.33878e-09
+k = -0.604075
+ra0 = 1.48562
+ra1 = 6.70096
+la1 = 4.02442e-11
+ra2 = 2.97121
+la2 = 1.01292e-10
+rb0 = 1.58059
+rb1 = 6.62307
+lb1 = 4.07206e-11
+rb2 = 2.90266
+lb2 = 9.84703e-11
 rc0 = 0.0394167
 rc1 = 0.184479
 lc1 = 1.09597e-12
 rc2 = 0.0821683
 lc2 = 2.80719e-12
-fa = 0.045881
-fb = 0.135154
+fa = 0.0468192
+fb = 0.137752
 fc = 0.0
 
 [stage2]
@@ -108,8 +108,8 @@ d_um = 230.01
 nr_r = 2
 m3_w_um = 156.0
 m3_ng = 52
-id_ma = 1.9
-input_pf = 3.75
+id_ma = 1.95
+input_pf = 1.25
 cb_pf = 5.0
 rs_ohm = 5.0
 rbias_ohm = 5000.0
@@ -139,78 +139,78 @@ fb = 0.216208
 fc = 0.973872
 
 [stage2_drain]
-outer_um = 510.0
+outer_um = 500.0
 width_um = 12.0
 space_um = 5.0
 lead_um = 20.0
 w_um = 12.0
-s_um = 4.999
-d_um = 452.002
+s_um = 5.0
+d_um = 442.0
 nr_r = 2
 tune_pf = 0.125
 
 [stage2_drain.model]
-la = 1.37354e-09
-lb = 1.37361e-09
-k = -0.606502
-ra0 = 1.516
-ra1 = 6.84264
-la1 = 4.10848e-11
-ra2 = 3.03437
-la2 = 1.03451e-10
-rb0 = 1.61097
-rb1 = 6.76503
-lb1 = 4.1565e-11
-rb2 = 2.966
-lb2 = 1.00634e-10
+la = 1.33872e-09
+lb = 1.33878e-09
+k = -0.604075
+ra0 = 1.48562
+ra1 = 6.70096
+la1 = 4.02442e-11
+ra2 = 2.97121
+la2 = 1.01292e-10
+rb0 = 1.58059
+rb1 = 6.62307
+lb1 = 4.07206e-11
+rb2 = 2.90266
+lb2 = 9.84703e-11
 rc0 = 0.0394167
 rc1 = 0.184479
 lc1 = 1.09597e-12
 rc2 = 0.0821683
 lc2 = 2.80719e-12
-fa = 0.045881
-fb = 0.135154
+fa = 0.0468192
+fb = 0.137752
 fc = 0.0
 
 [output]
-output_pf = 0.3
+output_pf = 0.35
 shunt_ohm = 4000.0
 bias_ma = 0.5
 
 [budget]
-evaluations = 300
-score = 0.3744
-gain_db = 0.418
-ripple_db = 0.245
-s11_db = 2.938
-nf_db = 0.922
-iip3_db = 4.966
-mu = 0.00749
-supply_ma = 0.154
+evaluations = 158
+score = 0.0518
+gain_db = 0.054
+ripple_db = 0.026
+s11_db = 1.11
+nf_db = 0.863
+iip3_db = 4.559
+mu = 0.00244
+supply_ma = 0.054
 
 [budget.corner.tt]
-gain_min_db = 18.453
-ripple_db = 1.088
-s11_max_db = -15.458
-nf_max_db = 2.968
-iip3_dbm = -6.55
-mu_min = 1.02933
-supply_ma = 9.046
+gain_min_db = 18.265
+ripple_db = 1.076
+s11_max_db = -13.388
+nf_max_db = 3.016
+iip3_dbm = -6.594
+mu_min = 1.0278
+supply_ma = 9.146
 
 [budget.corner.ss_hot]
-gain_min_db = 16.918
-ripple_db = 1.255
-s11_max_db = -14.938
-nf_max_db = 3.578
-iip3_dbm = -5.257
-mu_min = 1.02749
-supply_ma = 9.046
+gain_min_db = 17.074
+ripple_db = 0.861
+s11_max_db = -13.11
+nf_max_db = 3.628
+iip3_dbm = -5.158
+mu_min = 1.02622
+supply_ma = 9.146
 
 [budget.corner.ff_cold]
-gain_min_db = 20.095
-ripple_db = 1.2
-s11_max_db = -15.566
-nf_max_db = 2.301
-iip3_dbm = -7.034
-mu_min = 1.03136
-supply_ma = 9.046
+gain_min_db = 19.689
+ripple_db = 1.474
+s11_max_db = -13.429
+nf_max_db = 2.347
+iip3_dbm = -7.258
+mu_min = 1.02947
+supply_ma = 9.146
