@@ -1,7 +1,7 @@
 PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 SIGNOFF ?= signoff
-CELLS = stage1_core xfmr1
-SPIRAL_CELLS = xfmr1
+CELLS = stage1_core xfmr1 drain1
+SPIRAL_CELLS = xfmr1 drain1
 
 export OMP_NUM_THREADS = 1
 # ngspice busy-waits in OpenMP otherwise, which stalls parallel runs on a 2-core host

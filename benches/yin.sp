@@ -58,7 +58,7 @@ print id_ma
 let vx_v = v(xcore.xp)
 print vx_v
 
-ac dec 100 100e6 6e9
+ac dec 100 100e6 10e9
 let ygp = -i(vsrcp)/v(gp)
 let ygn = -i(vsrcn)/v(gn)
 

@@ -218,7 +218,7 @@ The changes of the two-stage budget (the last section of doc/plan_changes.rst, i
    * - 4
      - A decade sweep misses the 6 GHz band edge
      - medium
-     - `ac dec 100 5G 6G` ends at 5.874 GHz, and the worst S11 and, with detuned tanks, the least gain sit at 6 GHz. Every band figure of the project's benches comes from a linear sweep that holds both edges (benches/yin.sp, lucidband/confirm.py with 101 points from 5 to 6 GHz and 399 from 0.1 to 20 GHz), and the model's band and wide sweeps hold both ends. The least gate conductance of the yin bench is read from a decade sweep that starts at 0.1 GHz, where it is least.
+     - `ac dec 100 5G 6G` ends at 5.874 GHz, and the worst S11 and, with detuned tanks, the least gain sit at 6 GHz. Every band figure of the project's benches comes from a linear sweep that holds both edges (benches/yin.sp, lucidband/confirm.py with 101 points from 5 to 6 GHz and 399 from 0.1 to 20 GHz), and the model's band and wide sweeps hold both ends. The least gate conductance of the yin bench is read from 0.1 to 6 GHz on a decade sweep from 0.1 to 10 GHz, and it is least at its first point.
      - tests/test_budget_confirm.py and tests/test_yin_bench.py hold the first and last frequency of the sweeps.
    * - 5
      - The supply-current margin against mismatch is thin

@@ -157,16 +157,26 @@ def deck_values(cell):
     return values
 
 
-def xfmr1(sizes_path, layout=None):
-    spiral = transformer(read_sizes(sizes_path, ("xfmr1",)))
-    layout = layout or new_layout()
-    canvas = Canvas(layout, "xfmr1")
-    marker, stubs = draw_spiral(canvas, spiral)
-    for name, (box, layer) in stubs.items():
-        canvas.label(layer, box, name.lower())
-    ring = tie_ring(canvas, marker.grown(RING_GAP), kind="ptap")
-    canvas.label(layers.METAL1, Box(ring.x1, ring.y1, ring.x1 + 400, ring.y1 + 400), "vss")
-    return canvas.cell
+def spiral_cell(name, section, shape_of):
+    """Layout function of a cell that holds one spiral, drawn from its sizes section and ringed on vss."""
+    def draw(sizes_path, layout=None):
+        shape = shape_of(read_sizes(sizes_path, (section,)))
+        canvas = Canvas(layout or new_layout(), name)
+        marker, stubs = draw_spiral(canvas, shape)
+        for pin, (box, layer) in stubs.items():
+            canvas.label(layer, box, pin.lower())
+        ring = tie_ring(canvas, marker.grown(RING_GAP), kind="ptap")
+        canvas.label(layers.METAL1, Box(ring.x1, ring.y1, ring.x1 + 400, ring.y1 + 400), "vss")
+        return canvas.cell
+
+    return draw
+
+
+def drain_spiral(sizes, section="stage1_drain"):
+    """A centre-tapped drain spiral drawn from its section as sizes.read returns it."""
+    table = sizes[section]
+    return geometry.Symmetric(outer=um(table["outer_um"]), width=um(table["width_um"]),
+                              space=um(table["space_um"]), lead=um(table["lead_um"])).check()
 
 
 def transformer(sizes):
@@ -182,7 +192,10 @@ def new_layout():
     return layout
 
 
-CELLS = {"stage1_core": stage1_core, "xfmr1": xfmr1}
+xfmr1 = spiral_cell("xfmr1", "xfmr1", transformer)
+drain1 = spiral_cell("drain1", "stage1_drain", drain_spiral)
+
+CELLS = {"stage1_core": stage1_core, "xfmr1": xfmr1, "drain1": drain1}
 
 
 def write(cell_name, sizes_path, path):

@@ -51,18 +51,23 @@ def render_symbol(cell=CELL):
     return _environment().get_template(f"{cell}.sym.j2").render()
 
 
-def render_transformer(values):
+def render_spiral(cell, values):
+    """Schematic of a cell that holds one spiral, from its deck values and model library values."""
     model = " ".join(f"{key}={value:.6g}" for key, value in values["model"].items())
-    return _environment().get_template("xfmr1.sch.j2").render(
+    return _environment().get_template(f"{cell}.sch.j2").render(
         w=micron(values["w_um"]), s=micron(values["s_um"]), d=micron(values["d_um"]), nr_r=values["nr_r"],
         model=model)
+
+
+SPIRAL_CELLS = {"xfmr1": "xfmr1", "drain1": "stage1_drain"}    # cell: its sizes section
 
 
 def write(sizes_path=SIZES, folder=SCHEMATICS):
     """Write every schematic and its symbol; return the schematic paths."""
     folder = Path(folder)
-    sizes = read_sizes(sizes_path, (CELL, "xfmr1"))
-    texts = {CELL: render_schematic(sizes[CELL]), "xfmr1": render_transformer(sizes["xfmr1"])}
+    sizes = read_sizes(sizes_path, (CELL, *SPIRAL_CELLS.values()))
+    texts = {CELL: render_schematic(sizes[CELL])}
+    texts.update({cell: render_spiral(cell, sizes[section]) for cell, section in SPIRAL_CELLS.items()})
     written = []
     for cell, text in texts.items():
         replace_file(folder / f"{cell}.sch", text)
@@ -144,7 +149,7 @@ def _tail(text, count=20):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lucidband schematic",
-                                     description="write the stage 1 core schematic and symbol from their templates")
+                                     description="write the schematics and symbols from their templates")
     parser.add_argument("--sizes", type=Path, default=SIZES, help="sizes file (default design/ifamp.sizes.toml)")
     parser.add_argument("--out", type=Path, default=SCHEMATICS, help="schematic folder (default schematics)")
     parser.add_argument("--netlist", type=Path, metavar="FOLDER",
