@@ -1,6 +1,8 @@
+import math
+
 import klayout.db as kdb
 
-from . import layers
+from . import layers, passives
 from .errors import LucidbandError
 from .geometry import GRID, snap
 
@@ -280,6 +282,120 @@ def tie_row(canvas, box, kind="ntap"):
     canvas.rect(layers.METAL1, box)
     contact_row(canvas, box.grown(-(box.height - CONTACT) // 2 if box.height < box.width else -(box.width - CONTACT) // 2))
     return box
+
+
+# PASSIVE SIZES
+def drawn_length(name, value_um, least_um):
+    """A device side in um as a whole number of nm on the grid, refused below least_um."""
+    try:
+        value = float(value_um)
+    except (TypeError, ValueError):
+        raise LucidbandError(f"{name} {value_um!r} is not a number of um") from None
+    if not math.isfinite(value):
+        raise LucidbandError(f"{name} {value_um!r} is not a number of um")
+    length = round(value * 1000)
+    if abs(value * 1000 - length) > 1e-6 or length % GRID:
+        raise LucidbandError(f"{name} of {value:g} um is off the {GRID} nm grid")
+    if length < round(least_um * 1000):
+        raise LucidbandError(f"{name} of {value:g} um is below the least {least_um:g} um")
+    return length
+
+
+# MIM CAPACITOR (nm)
+MIM = (36, 0)
+METAL5_OVER_MIM = 600         # MIM.c
+MIM_OVER_TOPVIA1 = 360        # MIM.d
+# Cuts over the MIM are 0.84 um apart as in the kit's own cap_cmim, twice TV1.b. Magic reads each
+# cut grown by 0.42 um, which joins an array at this pitch into one contact.
+MIM_TOPVIA1_SPACE = 840
+
+
+def mim_size(w_um, l_um):
+    width = drawn_length("MIM width", w_um, passives.MIM_MIN_SIDE)
+    length = drawn_length("MIM length", l_um, passives.MIM_MIN_SIDE)
+    if width * length > round(passives.MIM_MAX_AREA * 1e6):
+        raise LucidbandError(f"MIM of {width / 1000:g} by {length / 1000:g} um is above the "
+                             f"{passives.MIM_MAX_AREA:g} um2 of one device (rule MIM.g)")
+    return width, length
+
+
+def mim(canvas, w_um, l_um, x0, y0):
+    """cap_cmim with its lower left MIM corner at (x0, y0) in nm, w along x and l along y.
+
+    The TopMetal1 top plate covers the MIM exactly, so every TopVia1 cut sits 0.42 um inside both.
+    Returns the top plate (plus, TopMetal1) and the bottom plate (minus, Metal5).
+    """
+    width, length = mim_size(w_um, l_um)
+    dielectric = canvas.rect(MIM, Box(x0, y0, x0 + width, y0 + length))
+    bottom = canvas.rect(layers.METAL5, dielectric.grown(METAL5_OVER_MIM))
+    top = canvas.rect(layers.TOPMETAL1, dielectric)
+    margin = max(MIM_OVER_TOPVIA1, TOPVIA1_IN_TOPMETAL1)
+    cut_array(canvas, layers.TOPVIA1, dielectric.grown(-margin), TOPVIA1, MIM_TOPVIA1_SPACE)
+    return {"plus": top, "minus": bottom, "mim": dielectric}
+
+
+def mim_values(w_um, l_um):
+    """w, l (um), A (um2) and P (um) as the kit's LVS deck reads the MIM that mim draws.
+
+    The deck takes w from the MIM edges along x and l from those along y, and A and P from both.
+    """
+    width, length = mim_size(w_um, l_um)
+    w, l = width / 1000, length / 1000
+    return {"w": w, "l": l, "A": w * l, "P": 2 * (w + l)}
+
+
+# RPPD RESISTOR (nm)
+SALBLOCK = (28, 0)
+EXTBLOCK = (111, 0)
+POLYRES = (128, 0)
+RPPD_LEAST_SIDE = 0.5         # um, Rppd.a for w, Rppd.e for l
+SALBLOCK_OVER_POLY = 200      # Sal.c
+SALBLOCK_TO_CONTACT = 200     # Rppd.c, at least and at most
+IMPLANT_OVER_POLY = 200       # pSD 0.18 (Rppd.b), EXTBlock 0.18 (Rppd.d), drawn level with SalBlock
+METAL1_ENDCAP = 50            # M1.c1
+
+
+def rppd_size(w_um, l_um):
+    return (drawn_length("rppd width", w_um, RPPD_LEAST_SIDE),
+            drawn_length("rppd length", l_um, RPPD_LEAST_SIDE))
+
+
+def rppd(canvas, w_um, l_um, x0, y0):
+    """Straight rppd with its body's lower left corner at (x0, y0) in nm, w along x and l along y.
+
+    The body is GatPoly under PolyRes and SalBlock. Each head is GatPoly as wide as the body, with
+    one row of contacts 0.2 um from the SalBlock and a Metal1 strip over them. Returns the Metal1
+    of the lower and the upper head, in that order.
+    """
+    width, length = rppd_size(w_um, l_um)
+    body = Box(x0, y0, x0 + width, y0 + length)
+    head = SALBLOCK_TO_CONTACT + CONTACT + CONTACT_IN_POLY
+    poly = canvas.rect(layers.GATPOLY, Box(x0, y0 - head, x0 + width, y0 + length + head))
+    # PolyRes must stop exactly where SalBlock does. PolyRes reaching into a head keeps its corners
+    # off the deck's ports, and the deck then reads a bend (b = 1 and l grown by w).
+    canvas.rect(POLYRES, body)
+    canvas.rect(SALBLOCK, Box(body.x1 - SALBLOCK_OVER_POLY, body.y1, body.x2 + SALBLOCK_OVER_POLY, body.y2))
+    canvas.rect(layers.PSD, poly.grown(IMPLANT_OVER_POLY))
+    canvas.rect(EXTBLOCK, poly.grown(IMPLANT_OVER_POLY))
+
+    # HEADS
+    ends = []
+    for edge, outward in ((body.y1, -1), (body.y2, 1)):
+        near = edge + outward * SALBLOCK_TO_CONTACT
+        row = Box(x0 + CONTACT_IN_POLY, near, x0 + width - CONTACT_IN_POLY, near + outward * CONTACT)
+        contact_row(canvas, row)
+        ends.append(canvas.rect(layers.METAL1, Box(x0, row.y1 - METAL1_ENDCAP, x0 + width, row.y2 + METAL1_ENDCAP)))
+    return {"ends": ends, "body": body, "outline": poly.grown(IMPLANT_OVER_POLY)}
+
+
+def rppd_values(w_um, l_um):
+    """w, l (um), ps (um) and b as the kit's LVS deck reads the rppd that rppd draws.
+
+    The deck takes w from the body edges that meet the heads and l from the body edges beside
+    them. A straight body has no bend, so b and ps are 0.
+    """
+    width, length = rppd_size(w_um, l_um)
+    return {"w": width / 1000, "l": length / 1000, "ps": 0.0, "b": 0}
 
 
 # 0, 45 AND 90 DEGREE PATHS
