@@ -36,7 +36,31 @@ Both runs are of commit e226f0c on a clean clone with an empty HOME. The 2-core 
      - 191
      - 220
 
-Inside the 2-core sign-off, drc took 21 s, lvs 11 s, pex 13 s, spec 50 s (the core and transformer benches at three corners) and faults 28 s. The unit tests spend most of their time in three runs of the kit's LVS deck on spirals and in the transformer search, which also takes about 20 s of make views.
+A later run of commit a26ee0b, with the stage 1 input bench, the budget search and its confirmation deck, the drain spiral cell and the MIM and rppd primitives, was held to two cores with `taskset -c 6,7` on a clean clone with an empty HOME while another job used the other cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 2 cores (s)
+   * - venv and package install
+     - 89
+   * - make unit (741 tests)
+     - 253
+   * - make views (sizing with the budget search, schematics, GDS, own extraction)
+     - 60
+   * - make rings
+     - 2
+   * - make xcheck
+     - 13
+   * - make signoff
+     - 212
+   * - whole CI
+     - 629
+
+Inside that sign-off, drc took 47 s, lvs 60 s, pex 33 s, spec 102 s (the core, transformer, drain spiral and stage 1 input benches at three corners) and faults 108 s. The unit tests spend most of their time in the kit's DRC and LVS runs on the passive primitives and spirals, the confirmation deck at three corners, and one run of the sizer with its budget search.
+
+In the first runs, drc took 21 s, lvs 11 s, pex 13 s, spec 50 s (the core and transformer benches at three corners) and faults 28 s. The unit tests spend most of their time in three runs of the kit's LVS deck on spirals and in the transformer search, which also takes about 20 s of make views.
 
 Two stalls were found on the way and fixed at their cause.
 
@@ -46,7 +70,7 @@ Two stalls were found on the way and fixed at their cause.
 Budget
 ------
 
-The whole CI must finish within 60 minutes on a 2-core machine. Each check has a budget on two cores, set with room for the later build steps. A check that outgrows its budget is a defect to fix, not a budget to raise.
+The whole CI must finish within 60 minutes on a 2-core machine. Each check has a budget on two cores, set with room for the later build steps. The unit tests have outgrown their 4 minutes (253 s in the run above), which is a defect to fix. A check that outgrows its budget is a defect to fix, not a budget to raise.
 
 .. list-table::
    :header-rows: 1
@@ -55,28 +79,28 @@ The whole CI must finish within 60 minutes on a 2-core machine. Each check has a
      - Now on 2 cores (s)
      - Budget on 2 cores (min)
    * - venv and package install
-     - 58
+     - 89
      - 4
    * - unit tests
-     - 52
+     - 253
      - 4
    * - views, guard-ring rule and extraction check
-     - 31
-     - 3
+     - 75
+     - 4
    * - signoff drc
-     - 21
+     - 47
      - 5
    * - signoff lvs and pex
-     - 24
+     - 93
      - 5
    * - signoff spec (every bench, corners and mismatch)
-     - 50
+     - 102
      - 25
    * - signoff faults
-     - 28
+     - 108
      - 10
    * - whole CI
-     - 220
+     - 629
      - 56
 
 The spec budget carries the two-tone ip3 bench on one 20 ns window at a 2 to 3 ps step, and mismatch samples on the DC benches only.
