@@ -1,7 +1,7 @@
 PYTHON ?= $(shell test -x .venv/bin/python && echo .venv/bin/python || echo python3)
 SIGNOFF ?= signoff
-CELLS = stage1_core xfmr1 drain1
-SPIRAL_CELLS = xfmr1 drain1
+CELLS = stage1_core xfmr1 drain1 stage1
+SPIRAL_CELLS = xfmr1 drain1 stage1
 
 export OMP_NUM_THREADS = 1
 # ngspice busy-waits in OpenMP otherwise, which stalls parallel runs on a 2-core host
@@ -53,8 +53,10 @@ rings: gds
 signoff:
 	$(SIGNOFF) run signoff/ifamp.toml
 
-unit:
-	$(PYTHON) -m pytest -q -rxX
+# The device tables are built first, so that the test workers only read them. Each module runs
+# on one worker, because some module fixtures write fixed folders under build/.
+unit: tables
+	$(PYTHON) -m pytest -q -rxX -n auto --dist loadscope
 
 # Each step prints its time, so CI shows where the minutes go.
 test:

@@ -85,6 +85,7 @@ def read_spirals(cell):
     pin_shapes = region(cell, layers.IND_PIN)
     net_labels = [(name, x, y, layer) for layer in (layers.TOPMETAL1, layers.TOPMETAL2)
                   for name, x, y in texts(cell, layers.text(layer))]
+    markers.sort(key=lambda marker: (marker.bbox().center().y, marker.bbox().center().x))
     found = []
     for index, marker in enumerate(markers):
         box = marker.bbox()
@@ -92,19 +93,26 @@ def read_spirals(cell):
         edge = box.width() // 2
         if box.height() != box.width() or marker.num_points() != 4:
             raise LucidbandError(f"inductor marker at {centre} is not a square")
-        shift = kdb.Trans(-centre[0], -centre[1])
         inside = kdb.Region(marker)
 
-        pins = {}
-        for polygon in (pin_shapes & inside).each():
-            pin_box = polygon.bbox().transformed(shift)
-            names = [name for name, x, y in pins_by_name
-                     if pin_box.contains(kdb.Point(x - centre[0], y - centre[1]))]
-            if len(names) != 1 or names[0] not in ("LA", "LB", "LC"):
-                raise LucidbandError(f"inductor pin at {pin_box} of the marker at {centre} is labelled {names}")
-            pins[names[0]] = pin_box
-        if set(pins) != {"LA", "LB", "LC"}:
-            raise LucidbandError(f"inductor marker at {centre} has pins {sorted(pins)}, not LA, LB and LC")
+        # A spiral placed with its pins up is read in the frame that puts them below, LA leftmost.
+        centred = kdb.Trans(-centre[0], -centre[1])
+        up = any(polygon.bbox().center().y > centre[1] for polygon in (pin_shapes & inside).each())
+        frames = [kdb.Trans(kdb.Trans.M0, 0, 0), kdb.Trans(kdb.Trans.R180, 0, 0)] if up else [kdb.Trans()]
+        for frame in frames:
+            shift = frame * centred
+            pins = {}
+            for polygon in (pin_shapes & inside).each():
+                pin_box = polygon.bbox().transformed(shift)
+                names = [name for name, x, y in pins_by_name
+                         if pin_box.contains(shift * kdb.Point(x, y))]
+                if len(names) != 1 or names[0] not in ("LA", "LB", "LC"):
+                    raise LucidbandError(f"inductor pin at {pin_box} of the marker at {centre} is labelled {names}")
+                pins[names[0]] = pin_box
+            if set(pins) != {"LA", "LB", "LC"}:
+                raise LucidbandError(f"inductor marker at {centre} has pins {sorted(pins)}, not LA, LB and LC")
+            if pins["LA"].center().x < pins["LB"].center().x:
+                break
 
         actual = {layer: (region(cell, layer) & inside).transformed(shift) for layer in MATCHED}
         shape = None

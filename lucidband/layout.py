@@ -4,9 +4,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import geometry, layers, primitives
+from . import geometry, layers, passives, primitives
 from .errors import LucidbandError
-from .primitives import Box, Canvas, mos, tie_ring, um, via_stack
+from .primitives import Box, Canvas, mim, mos, rppd, tie_ring, um, via_stack
 from .sizes import SIZES, read as read_sizes
 
 PAD = 4000          # gate via stack footprint, nm
@@ -195,7 +195,236 @@ def new_layout():
 xfmr1 = spiral_cell("xfmr1", "xfmr1", transformer)
 drain1 = spiral_cell("drain1", "stage1_drain", drain_spiral)
 
-CELLS = {"stage1_core": stage1_core, "xfmr1": xfmr1, "drain1": drain1}
+
+# STAGE 1
+# Every spiral pin lands on the terminal it meets, so the lead in the spiral model is the whole
+# route. The transformers sit below the two half cores with their pins up, the drain spiral above
+# with its pins down on the tuning MIMs. y = 0 is the pin edge of both transformers.
+XFMR_PITCH = 500000     # transformer centre to centre, 150 um of space between their turns
+DRAIN_LEAD = 60000      # sets the space from the drain spiral's turns down to the transformers
+DRAIN_PIN_Y = 65500     # pin edge of the drain spiral
+DRAIN_STRAP = 6000      # TopMetal2 strap from each drain pad to its tuning MIM
+VCAS_DECAP_PF = 2.0
+STAGE1_SECTIONS = ("stage1_core", "xfmr1", "stage1_drain", "stage1_input")
+
+
+def stage1_spirals(sizes):
+    """The three spirals of the stage 1 cell, as drawn there, by name."""
+    shape = transformer(sizes)
+    xfmr = geometry.Spiral(outer=shape.outer, width=shape.width, space=shape.space, quarters=shape.quarters,
+                           tap_q=shape.tap_q, lead=geometry.Spiral.least_lead(shape.width, shape.space)).check()
+    drain = drain_spiral(sizes)
+    drain = geometry.Symmetric(outer=drain.outer, width=drain.width, space=drain.space, lead=DRAIN_LEAD).check()
+    return {"xfmr": xfmr, "drain": drain}
+
+
+def stage1_placements(sizes):
+    """Each spiral of the stage 1 cell with the transformation that places it."""
+    shapes = stage1_spirals(sizes)
+    edge_x = shapes["xfmr"].outer // 2 + shapes["xfmr"].lead
+    edge_d = shapes["drain"].outer // 2 + shapes["drain"].lead
+    return {
+        "xfmr_p": (shapes["xfmr"], kdb.Trans(kdb.Trans.M0, -XFMR_PITCH // 2, -edge_x)),
+        "xfmr_n": (shapes["xfmr"], kdb.Trans(kdb.Trans.R180, XFMR_PITCH // 2, -edge_x)),
+        "drain": (shapes["drain"], kdb.Trans(0, DRAIN_PIN_Y + edge_d)),
+    }
+
+
+def _text(canvas, layer, box, name):
+    """A net name on metal without a pin shape, for a net inside the cell."""
+    x, y = box.center
+    text = kdb.Text(name, kdb.Trans(primitives.snap(x), primitives.snap(y)))
+    text.size = 100
+    canvas.cell.shapes(canvas.index(layers.text(layer))).insert(text)
+
+
+def _place_spiral(canvas, name, shape, trans):
+    """Draw a spiral in a cell of its own, place it, and return its pin stubs in the cell's frame."""
+    sub = Canvas(canvas.layout, f"{canvas.cell.name}_{name}")
+    _, stubs = draw_spiral(sub, shape)
+    canvas.cell.insert(kdb.CellInstArray(sub.cell.cell_index(), trans))
+    placed = {}
+    for pin, (box, layer) in stubs.items():
+        moved = kdb.Box(box.x1, box.y1, box.x2, box.y2).transformed(trans)
+        placed[pin] = (Box(moved.left, moved.bottom, moved.right, moved.top), layer)
+    return placed
+
+
+def half_core(canvas, sizes, column, outward):
+    """M1 and its cascode in their own ring, the source pad below the ring and the drain pad above.
+
+    column is the x of the source pad's centre; outward is -1 when the gate pad faces -x.
+    """
+    probe = Canvas(new_layout(), "probe")
+    lower, _ = cascode_column(probe, sizes, 0, 0)
+    width = lower["activ"].width
+    x0 = column - width // 2
+    source_pad = Box(x0, 0, x0 + width, PAD_HEIGHT)
+    ring_bottom = source_pad.y2 + RING_MARGIN + 400
+    y0 = ring_bottom + RING_MARGIN - lower["outline"].y1
+    m1, m2 = cascode_column(canvas, sizes, x0, y0)
+
+    pads = {}
+    for name, device, direction in (("gate", m1, outward), ("vcas", m2, -outward)):
+        middle = device["activ"].center[1]
+        side = device["gate_sides"][0 if direction < 0 else 1]
+        edge = side.x1 if direction < 0 else side.x2
+        pad_x = edge + direction * 1200
+        pad = Box(pad_x, middle - PAD // 2, pad_x + direction * PAD, middle + PAD // 2)
+        via_stack(canvas, pad, layers.METAL1, layers.TOPMETAL2)
+        canvas.rect(layers.METAL1, Box(edge, middle - 300, pad_x, middle + 300))
+        pads[name] = pad
+
+    inner = m1["outline"].union(m2["outline"]).union(pads["gate"]).union(pads["vcas"]).grown(RING_MARGIN)
+    ring = tie_ring(canvas, inner, kind="ptap")
+
+    via_stack(canvas, source_pad, layers.METAL2, layers.TOPMETAL2)
+    canvas.rect(layers.METAL2, Box(x0, source_pad.y2 - 100, x0 + width, m1["source_bus"].y1 + 100))
+    drain_pad = Box(x0, ring.y2 + RING_MARGIN, x0 + width, ring.y2 + RING_MARGIN + PAD_HEIGHT)
+    via_stack(canvas, drain_pad, layers.METAL2, layers.TOPMETAL2)
+    canvas.rect(layers.METAL2, Box(x0, m2["drain_bus"].y2 - 100, x0 + width, drain_pad.y1 + 100))
+    pads.update(source=source_pad, drain=drain_pad, ring=ring, middle=m1["activ"].center[1])
+    return pads
+
+
+def gate_network(canvas, sizes, core, stubs, outward, names):
+    """Input MIM, Cb, the series and bias rppds and the tap's vss pad of one side.
+
+    The transformer's LA pin lands on the series rppd and its LC pin on a vss pad tied to the ring.
+    """
+    table = sizes["stage1_input"]
+    la, _ = stubs["LA"]
+    lc, _ = stubs["LC"]
+    gate = core["gate"]
+    middle = core["middle"]
+
+    # SERIES RPPD UNDER LA
+    rs_w, _ = primitives.rppd_size(table["rs_w_um"], table["rs_l_um"])
+    inner_end = la.x2 if outward < 0 else la.x1
+    rs_x = inner_end - rs_w if outward < 0 else inner_end
+    series = rppd(canvas, table["rs_w_um"], table["rs_l_um"], rs_x, 2300)
+    via_stack(canvas, Box(la.x1, 300, la.x2, series["ends"][0].y2 - 50), layers.METAL1, layers.TOPMETAL1)
+    via_stack(canvas, Box(rs_x, series["ends"][1].y1, rs_x + rs_w, 6000), layers.METAL1, layers.METAL5)
+
+    # TAP TO VSS
+    ring = core["ring"]
+    tap_pad = via_stack(canvas, Box(lc.x1, lc.y1, lc.x2, lc.y2), layers.METAL1, layers.TOPMETAL2)
+    ring_side = ring.x1 if outward < 0 else ring.x2 - 400
+    tap_end = tap_pad.x2 if outward < 0 else tap_pad.x1
+    canvas.rect(layers.METAL1, Box(tap_end, 500, ring_side + (400 if outward < 0 else 0), 3500))
+    canvas.rect(layers.METAL1, Box(ring_side, 500, ring_side + 400, ring.y1 + 400))
+
+    # CB, TOP PLATE ON THE GATE
+    cb_w, _ = primitives.mim_size(table["cb_w_um"], table["cb_l_um"])
+    cb_near = ring.x1 - 7800 if outward < 0 else ring.x2 + 7800
+    cb_x = cb_near - cb_w if outward < 0 else cb_near
+    cb = mim(canvas, table["cb_w_um"], table["cb_l_um"], cb_x, 6000)
+    gate_edge = gate.x1 if outward < 0 else gate.x2
+    canvas.rect(layers.TOPMETAL1, Box(cb_near, middle - PAD // 2, gate_edge, middle + PAD // 2))
+
+    # INPUT MIM, TOP PLATE ON THE GATE AND THE PIN ON ITS BOTTOM PLATE
+    cin_w, _ = primitives.mim_size(table["cin_w_um"], table["cin_l_um"])
+    cin_near = cb["minus"].x1 - 2800 if outward < 0 else cb["minus"].x2 + 2800
+    cin_x = cin_near - cin_w if outward < 0 else cin_near
+    cin = mim(canvas, table["cin_w_um"], table["cin_l_um"], cin_x, 20000)
+    canvas.rect(layers.TOPMETAL1, Box(cin_near, 30000, cb["plus"].x1 if outward < 0 else cb["plus"].x2, 40000))
+    pin_near = cin["plus"].x1 - 2000 if outward < 0 else cin["plus"].x2 + 2000
+    pin_pad = Box(pin_near, 33800, pin_near + outward * PAD, 37800)
+    via_stack(canvas, pin_pad, layers.METAL5, layers.TOPMETAL2)
+    canvas.rect(layers.METAL5, Box(pin_near, 34000, cin["minus"].x1 if outward < 0 else cin["minus"].x2, 37600))
+    canvas.label(layers.TOPMETAL2, pin_pad.grown(-500), names["input"])
+
+    # BIAS RPPD BESIDE THE RING
+    rb_w, _ = primitives.rppd_size(table["rbias_w_um"], table["rbias_l_um"])
+    rb_x = ring.x1 - 6000 if outward < 0 else ring.x2 + 6000 - rb_w
+    bias = rppd(canvas, table["rbias_w_um"], table["rbias_l_um"], rb_x, middle + 300)
+    low, high = bias["ends"]
+    canvas.rect(layers.METAL1, Box(rb_x, low.y1 - 600, rb_x + rb_w, low.y2))
+    via_stack(canvas, Box(rb_x, low.y1 - 600, rb_x + rb_w, low.y2), layers.METAL1, layers.METAL2)
+    canvas.rect(layers.METAL2, Box(rb_x if outward < 0 else rb_x + rb_w, low.y1 - 600,
+                                   gate_edge - outward * 500, low.y2))
+    bias_pad = Box(rb_x, high.y1, rb_x - outward * PAD, high.y1 + PAD)
+    via_stack(canvas, bias_pad, layers.METAL1, layers.TOPMETAL2)
+    canvas.label(layers.TOPMETAL2, bias_pad.grown(-500), names["bias"])
+
+
+def stage1(sizes_path, layout=None):
+    sizes = read_sizes(sizes_path, STAGE1_SECTIONS)
+    layout = layout or new_layout()
+    canvas = Canvas(layout, "stage1")
+    core_sizes = sizes["stage1_core"]
+
+    # SPIRALS
+    stubs = {name: _place_spiral(canvas, name, shape, trans)
+             for name, (shape, trans) in stage1_placements(sizes).items()}
+
+    # HALF CORES ON THE TRANSFORMERS' LB PINS
+    cores = {}
+    for side, outward in (("p", -1), ("n", 1)):
+        lb, _ = stubs[f"xfmr_{side}"]["LB"]
+        cores[side] = half_core(canvas, core_sizes, lb.center[0], outward)
+        gate_network(canvas, sizes, cores[side], stubs[f"xfmr_{side}"], outward,
+                     {"input": f"in{side}", "bias": f"bias{side}"})
+
+    # VSS BUS BETWEEN THE RINGS
+    left, right = cores["p"]["ring"], cores["n"]["ring"]
+    middle = cores["p"]["middle"]
+    bus = via_stack(canvas, Box(left.x2 - 400, middle - 2000, right.x1 + 400, middle + 2000),
+                    layers.METAL1, layers.METAL5)
+
+    # CASCODE GATES AND THEIR DECOUPLING MIM
+    vcas_p, vcas_n = cores["p"]["vcas"], cores["n"]["vcas"]
+    vcas_y = vcas_p.center[1]
+    canvas.rect(layers.METAL3, Box(vcas_p.x1, vcas_y - 500, vcas_n.x2, vcas_y + 500))
+    decap = passives.square_mim("CDEC", VCAS_DECAP_PF)
+    side = primitives.mim_size(decap.w_um, decap.l_um)[0]
+    plates = mim(canvas, decap.w_um, decap.l_um, -side // 2, bus.y2 + 500)
+    tap = via_stack(canvas, Box(-side // 2 - 10000, vcas_y - 2000, -side // 2 - 6000, vcas_y + 2000),
+                    layers.METAL3, layers.TOPMETAL1)
+    canvas.rect(layers.TOPMETAL1, Box(tap.x2 - 100, vcas_y - 2000, plates["plus"].x1 + 100, vcas_y + 2000))
+    canvas.label(layers.TOPMETAL2, vcas_p.grown(-500), "vcas")
+
+    # DRAIN SPIRAL ON THE TUNING MIMS, STRAPPED TO THE DRAIN PADS
+    tune = passives.square_mim("CTUNE", sizes["stage1_drain"]["tune_pf"])
+    tune_side = primitives.mim_size(tune.w_um, tune.l_um)[0]
+    for side, pin, inward in (("p", "LA", 1), ("n", "LB", -1)):
+        stub, _ = stubs["drain"][pin]
+        x = stub.center[0] - tune_side // 2
+        plates_tune = mim(canvas, tune.w_um, tune.l_um, x, DRAIN_PIN_Y - 500 - tune_side)
+        outer = plates_tune["minus"].x1 if inward > 0 else plates_tune["minus"].x2
+        reach = plates["minus"].x1 + 1000 if inward > 0 else plates["minus"].x2 - 1000
+        canvas.rect(layers.METAL5, Box(outer, plates["minus"].y2 - 1000, reach, plates_tune["minus"].y1 + 1000))
+        drain_pad = cores[side]["drain"]
+        column = drain_pad.center[0]
+        top = plates_tune["plus"].y2
+        landing_x = plates_tune["plus"].x1 - 6000 if inward > 0 else plates_tune["plus"].x2 + 6000
+        landing = via_stack(canvas, Box(landing_x, top - DRAIN_STRAP, landing_x - inward * DRAIN_STRAP, top),
+                            layers.TOPMETAL1, layers.TOPMETAL2)
+        plate_edge = plates_tune["plus"].x1 + 100 if inward > 0 else plates_tune["plus"].x2 - 100
+        landing_edge = landing.x2 if inward > 0 else landing.x1
+        canvas.rect(layers.TOPMETAL1, Box(landing_edge, top - DRAIN_STRAP, plate_edge, top))
+        canvas.rect(layers.TOPMETAL2, Box(column - DRAIN_STRAP // 2, drain_pad.y2 - 500,
+                                          column + DRAIN_STRAP // 2, top))
+        canvas.rect(layers.TOPMETAL2, Box(column, top - DRAIN_STRAP, landing.x1 if inward > 0 else landing.x2, top))
+        canvas.label(layers.TOPMETAL2, drain_pad.grown(-500), f"d{side}")
+
+    # NET NAMES ON THE SPIRAL STUBS
+    nets = {"xfmr_p": {"LA": "lap", "LB": "sp", "LC": "vss"}, "xfmr_n": {"LA": "lan", "LB": "sn", "LC": "vss"},
+            "drain": {"LA": "dp", "LB": "dn", "LC": "vdd"}}
+    for spiral, pins in nets.items():
+        for pin, net in pins.items():
+            box, layer = stubs[spiral][pin]
+            if spiral == "drain" and pin == "LC":
+                canvas.label(layer, box, net)
+            else:
+                _text(canvas, layer, box, net)
+    canvas.label(layers.METAL1, Box(left.x1, left.y1, left.x1 + 400, left.y1 + 400), "vss")
+
+    canvas.cell.flatten(True)
+    return canvas.cell
+
+
+CELLS = {"stage1_core": stage1_core, "xfmr1": xfmr1, "drain1": drain1, "stage1": stage1}
 
 
 def write(cell_name, sizes_path, path):

@@ -62,16 +62,134 @@ def render_spiral(cell, values):
 SPIRAL_CELLS = {"xfmr1": "xfmr1", "drain1": "stage1_drain"}    # cell: its sizes section
 
 
+# STAGE 1
+STAGE1 = "stage1"
+STAGE1_PORTS = ("inp", "inn", "biasp", "biasn", "dp", "dn", "vcas", "vdd", "vss")
+# Spiral instances are named as the extraction names them, by marker from the lowest, then leftmost.
+STAGE1_SPIRALS = {"xfmr_p": ("L1", "lap", "vss", "sp"), "xfmr_n": ("L2", "lan", "vss", "sn"),
+                  "drain": ("L3", "dp", "vdd", "dn")}
+PIN_OFFSETS = {
+    "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
+    "two": {"first": (0, -30), "second": (0, 30)},
+    "inductor3": {"LA": (-20, -80), "LC": (-80, 0), "LB": (-20, 80), "SUB": (40, 0)},
+}
+
+
+def stage1_spiral_values(sizes):
+    """Deck values and model library values of each spiral as the stage 1 cell draws it."""
+    from . import geometry, layout, primitives, spiral
+
+    # The shapes come from the sizes and the leads the layout chose, not from the layout code.
+    table, drain = sizes["xfmr1"], sizes["stage1_drain"]
+    width, space = primitives.um(table["width_um"]), primitives.um(table["space_um"])
+    xfmr = geometry.Spiral(outer=primitives.um(table["outer_um"]), width=width, space=space,
+                           quarters=table["quarters"], tap_q=table["tap_q"],
+                           lead=geometry.Spiral.least_lead(width, space)).check()
+    load = geometry.Symmetric(outer=primitives.um(drain["outer_um"]), width=primitives.um(drain["width_um"]),
+                              space=primitives.um(drain["space_um"]), lead=layout.DRAIN_LEAD).check()
+    found = {}
+    for name, shape in (("xfmr_p", xfmr), ("xfmr_n", xfmr), ("drain", load)):
+        canvas = primitives.Canvas(layout.new_layout(), "probe")
+        layout.draw_spiral(canvas, shape)
+        deck = layout.deck_values(canvas.cell)
+        found[name] = {"w_um": deck["w"], "s_um": deck["s"], "d_um": deck["d"], "nr_r": deck["nr_r"],
+                       "model": spiral.instance_values(shape), "lead_um": shape.lead / 1000}
+    return found
+
+
+def _mim(name, w_um, l_um, top, bottom):
+    return {"name": name, "kind": "two", "symbol": "sg13g2_pr/cap_cmim.sym",
+            "values": [("model", "cap_cmim"), ("w", micron(w_um)), ("l", micron(l_um)), ("m", 1),
+                       ("spiceprefix", "X")],
+            "nets": {"first": top, "second": bottom}}
+
+
+def _rppd(name, w_um, l_um, first, second):
+    return {"name": name, "kind": "two", "symbol": "sg13g2_pr/rppd.sym",
+            "values": [("w", micron(w_um)), ("l", micron(l_um)), ("model", "rppd"), ("body", "vss"),
+                       ("spiceprefix", "X"), ("b", 0), ("m", 1)],
+            "nets": {"first": first, "second": second}}
+
+
+def _nmos(name, sizes, device, drain, gate, source):
+    return {"name": name, "kind": "nmos", "symbol": "sg13g2_pr/sg13_lv_nmos.sym",
+            "values": [("l", micron(sizes["l_um"])), ("w", micron(sizes[f"{device}_w_um"])),
+                       ("ng", sizes[f"{device}_ng"]), ("m", 1), ("model", "sg13_lv_nmos"), ("spiceprefix", "X")],
+            "nets": {"D": drain, "G": gate, "S": source, "B": "vss"}}
+
+
+def stage1_devices(sizes):
+    """Every device of the stage 1 schematic with its values and nets, in drawing order."""
+    from . import layout, passives
+
+    core, parts = sizes["stage1_core"], sizes["stage1_input"]
+    devices = []
+    for side in ("p", "n"):
+        devices += [
+            _nmos(f"M1{side}", core, "m1", f"x{side}", f"g{side}", f"s{side}"),
+            _nmos(f"M2{side}", core, "m2", f"d{side}", "vcas", f"x{side}"),
+            _mim(f"Cin{side}", parts["cin_w_um"], parts["cin_l_um"], f"g{side}", f"in{side}"),
+            _mim(f"Cb{side}", parts["cb_w_um"], parts["cb_l_um"], f"g{side}", f"b{side}"),
+            _rppd(f"Rs{side}", parts["rs_w_um"], parts["rs_l_um"], f"b{side}", f"la{side}"),
+            _rppd(f"Rb{side}", parts["rbias_w_um"], parts["rbias_l_um"], f"g{side}", f"bias{side}"),
+        ]
+        tune = passives.square_mim("CTUNE", sizes["stage1_drain"]["tune_pf"])
+        devices.append(_mim(f"Ctune{side}", tune.w_um, tune.l_um, f"d{side}", "vss"))
+    decap = passives.square_mim("CDEC", layout.VCAS_DECAP_PF)
+    devices.append(_mim("Cdec", decap.w_um, decap.l_um, "vcas", "vss"))
+    for placement, values in stage1_spiral_values(sizes).items():
+        name, la, lc, lb = STAGE1_SPIRALS[placement]
+        model = " ".join(f"{key}={value:.6g}" for key, value in values["model"].items())
+        devices.append({"name": name, "kind": "inductor3", "symbol": "inductor3.sym",
+                        "values": [("w", micron(values["w_um"])), ("s", micron(values["s_um"])),
+                                   ("d", micron(values["d_um"])), ("nr_r", values["nr_r"]),
+                                   ("model", f'"{model}"')],
+                        "nets": {"LA": la, "LC": lc, "LB": lb, "SUB": "vss"},
+                        "note": f"{name} ({placement}): leads {values['lead_um']:g} um to the pins"})
+    return devices
+
+
+def render_stage1(sizes):
+    devices, index = [], 0
+    listed = stage1_devices(sizes)
+    for count, device in enumerate(listed):
+        x, y = 200 + 240 * (count % 8), -700 + 260 * (count // 8)
+        pins = []
+        for pin, net in device["nets"].items():
+            index += 1
+            dx, dy = PIN_OFFSETS[device["kind"]][pin]
+            pins.append({"x": x + dx, "y": y + dy, "net": net, "index": index})
+        devices.append({"name": device["name"], "symbol": device["symbol"], "x": x, "y": y,
+                        "attributes": device["values"], "pins": pins})
+    ports = [{"name": name, "x": 200 + 160 * number, "y": 200} for number, name in enumerate(STAGE1_PORTS)]
+    notes = [device["note"] for device in listed if "note" in device]
+    return _environment().get_template(f"{STAGE1}.sch.j2").render(devices=devices, ports=ports, notes=notes)
+
+
+def render_stage1_symbol():
+    ports = []
+    for number, name in enumerate(STAGE1_PORTS):
+        left = number < (len(STAGE1_PORTS) + 1) // 2
+        row = number if left else number - (len(STAGE1_PORTS) + 1) // 2
+        y = -100 + 40 * row
+        ports.append({"name": name, "y": y, "x1": -100 if left else 80, "x2": -80 if left else 100,
+                      "pin": -100 if left else 100, "text": -75 if left else 75, "flip": 0 if left else 1})
+    return _environment().get_template(f"{STAGE1}.sym.j2").render(ports=ports)
+
+
 def write(sizes_path=SIZES, folder=SCHEMATICS):
     """Write every schematic and its symbol; return the schematic paths."""
     folder = Path(folder)
-    sizes = read_sizes(sizes_path, (CELL, *SPIRAL_CELLS.values()))
+    sizes = read_sizes(sizes_path, (CELL, *SPIRAL_CELLS.values(), "stage1_input"))
     texts = {CELL: render_schematic(sizes[CELL])}
     texts.update({cell: render_spiral(cell, sizes[section]) for cell, section in SPIRAL_CELLS.items()})
+    symbols = {cell: render_symbol(cell) for cell in texts}
+    texts[STAGE1] = render_stage1(sizes)
+    symbols[STAGE1] = render_stage1_symbol()
     written = []
     for cell, text in texts.items():
         replace_file(folder / f"{cell}.sch", text)
-        replace_file(folder / f"{cell}.sym", render_symbol(cell))
+        replace_file(folder / f"{cell}.sym", symbols[cell])
         written.append(folder / f"{cell}.sch")
     return written
 

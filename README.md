@@ -6,12 +6,14 @@ The sizer reads the specification in signoff/ifamp.limits.toml, characterises th
 
 ## Status
 
-Two cells are built and pass drc, lvs and pex:
+Four cells are built and pass drc, lvs and pex:
 
 | Cell | Contents | Note |
 |---|---|---|
 | stage1_core | the stage 1 differential pair and its cascodes inside one substrate guard ring, sized from the gm/Id tables | doc/stage1_core.rst |
 | xfmr1 | the stage 1 transformer, a tapped octagonal spiral read by the kit's deck as an inductor3, with our own lumped model and extraction | doc/xfmr1.rst |
+| drain1 | the stage 1 drain spiral, a centre-tapped octagon, with its bench at three corners | doc/drain1.rst |
+| stage1 | both stage 1 half circuits drawn whole: cascode columns, two transformers, the drain spiral, MIMs and rppds of our own primitives | doc/stage1.rst |
 
 The stage 1 input is measured on these two extracted cells with the kit's MIM and rppd models (benches/yin.sp) and held to the sizer's general form of the source-gate transformer feedback (doc/sgtxfb.rst, doc/stage1_input.rst). The two-stage budget is closed by one search of the sizer's amplifier model over stage 2, the drain spirals and the coupling capacitors at the three corners, and an ngspice deck of the whole amplifier confirms it (doc/budget.rst). The lumped Lange coupler inductance of the next release's quadrature LO is in lucidband/lange.py with its testbench benches/lange.sp.
 
@@ -41,7 +43,7 @@ The project needs the machine's `signoff` command. `make signoff` runs `signoff 
 | signoff | machine's own | sign-off |
 | IHP SG13G2 | under $PDK_ROOT/ihp-sg13g2 | models, rules, symbols |
 
-Python 3.11 with numpy, scipy, sympy, lcapy, scikit-rf, jinja2, klayout and pytest, all served from PyPI. xschem needs $HOME/.xschem to exist.
+Python 3.11 with numpy, scipy, sympy, lcapy, scikit-rf, jinja2, klayout, pytest and pytest-xdist, all served from PyPI. xschem needs $HOME/.xschem to exist.
 
 ## Layout of the repository
 
