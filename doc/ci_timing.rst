@@ -60,6 +60,8 @@ A later run of commit a26ee0b, with the stage 1 input bench, the budget search a
 
 Inside that sign-off, drc took 47 s, lvs 60 s, pex 33 s, spec 102 s (the core, transformer, drain spiral and stage 1 input benches at three corners) and faults 108 s. The unit tests spend most of their time in the kit's DRC and LVS runs on the passive primitives and spirals, the confirmation deck at three corners, and one run of the sizer with its budget search.
 
+The unit tests then outgrew their budget, so they now run on one worker per core (pytest-xdist, each test module on one worker, with the device tables built before the workers start). The run of commit f780c7f, which adds the stage 1 cell, was again held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, with another job on the other cores: venv 64 s, make unit 139 s (764 tests), make views 69 s, make rings 3 s, make xcheck 24 s and make signoff 266 s (drc 75 s, lvs 73 s, pex 56 s, spec 109 s, faults 156 s), 565 s in all.
+
 In the first runs, drc took 21 s, lvs 11 s, pex 13 s, spec 50 s (the core and transformer benches at three corners) and faults 28 s. The unit tests spend most of their time in three runs of the kit's LVS deck on spirals and in the transformer search, which also takes about 20 s of make views.
 
 Two stalls were found on the way and fixed at their cause.
@@ -70,7 +72,7 @@ Two stalls were found on the way and fixed at their cause.
 Budget
 ------
 
-The whole CI must finish within 60 minutes on a 2-core machine. Each check has a budget on two cores, set with room for the later build steps. The unit tests have outgrown their 4 minutes (253 s in the run above), which is a defect to fix. A check that outgrows its budget is a defect to fix, not a budget to raise.
+The whole CI must finish within 60 minutes on a 2-core machine. Each check has a budget on two cores, set with room for the later build steps. The unit tests outgrew their 4 minutes once (253 s), and running them on one worker per core brought them back to 139 s. A check that outgrows its budget is a defect to fix, not a budget to raise.
 
 .. list-table::
    :header-rows: 1
@@ -79,28 +81,28 @@ The whole CI must finish within 60 minutes on a 2-core machine. Each check has a
      - Now on 2 cores (s)
      - Budget on 2 cores (min)
    * - venv and package install
-     - 89
+     - 64
      - 4
    * - unit tests
-     - 253
+     - 139
      - 4
    * - views, guard-ring rule and extraction check
-     - 75
+     - 96
      - 4
    * - signoff drc
-     - 47
+     - 75
      - 5
    * - signoff lvs and pex
-     - 93
+     - 129
      - 5
    * - signoff spec (every bench, corners and mismatch)
-     - 102
+     - 109
      - 25
    * - signoff faults
-     - 108
+     - 156
      - 10
    * - whole CI
-     - 629
+     - 565
      - 56
 
 The spec budget carries the two-tone ip3 bench on one 20 ns window at a 2 to 3 ps step, and mismatch samples on the DC benches only.

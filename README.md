@@ -43,7 +43,7 @@ The project needs the machine's `signoff` command. `make signoff` runs `signoff 
 | signoff | machine's own | sign-off |
 | IHP SG13G2 | under $PDK_ROOT/ihp-sg13g2 | models, rules, symbols |
 
-Python 3.11 with numpy, scipy, sympy, lcapy, scikit-rf, jinja2, klayout, pytest and pytest-xdist, all served from PyPI. xschem needs $HOME/.xschem to exist.
+Python 3.11 with numpy, scipy, sympy, lcapy, jinja2, klayout, pytest and pytest-xdist, all served from PyPI. xschem needs $HOME/.xschem to exist.
 
 ## Layout of the repository
 
