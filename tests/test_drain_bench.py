@@ -10,6 +10,8 @@ from lucidband import extract, geometry, layout, ngspice, primitives, schematic,
 from lucidband.errors import LucidbandError
 from lucidband.gds import load
 
+from decks import spiral_bench
+
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/drain.sp"
 SIZES = ROOT / "design/ifamp.sizes.toml"
@@ -17,18 +19,7 @@ LIBRARY = f".include {ROOT / 'models/spirals.lib'}"
 
 
 def deck(cells_text, corner_name="tt"):
-    """The drain bench at one corner, with the models and the cell as signoff supplies them."""
-    corner = {corner.name: corner for corner in spec.corners()}[corner_name]
-    # signoff turns each inductor3 line into a subcircuit call of the model library
-    cells = re.sub(r"^(L\S+ )", r"X\1", cells_text, flags=re.M)
-    return "\n".join([
-        "* drain spiral bench on the project's extraction",
-        f".temp {corner.temp:g}",
-        f".param rmetal={corner.params['rmetal']:g}",
-        LIBRARY,
-        cells,
-        *BENCH.read_text().splitlines()[1:],
-    ]) + "\n"
+    return spiral_bench(BENCH, cells_text, corner_name, "drain spiral bench on the project's extraction")
 
 
 def table_text(**changes):

@@ -1,10 +1,11 @@
-import re
 from pathlib import Path
 
 import pytest
 
-from lucidband import extract, layout, ngspice, sizes, spiral, spec
+from lucidband import extract, layout, ngspice, sizes, spiral
 from lucidband.errors import LucidbandError
+
+from decks import spiral_bench
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/xfmr.sp"
@@ -12,18 +13,7 @@ SIZES = ROOT / "design/ifamp.sizes.toml"
 
 
 def deck(cells_text, corner_name="tt"):
-    """The transformer bench at one corner, with the models and the cell as signoff supplies them."""
-    corner = {corner.name: corner for corner in spec.corners()}[corner_name]
-    # signoff turns each inductor3 line into a subcircuit call of the model library
-    cells = re.sub(r"^(L\S+ )", r"X\1", cells_text, flags=re.M)
-    return "\n".join([
-        "* transformer bench on the project's extraction",
-        f".temp {corner.temp:g}",
-        f".param rmetal={corner.params['rmetal']:g}",
-        f".include {ROOT / 'models/spirals.lib'}",
-        cells,
-        *BENCH.read_text().splitlines()[1:],
-    ]) + "\n"
+    return spiral_bench(BENCH, cells_text, corner_name, "transformer bench on the project's extraction")
 
 
 @pytest.fixture(scope="module")
