@@ -217,8 +217,31 @@ def instance_lines(found, substrate):
     return lines
 
 
+KIT_MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+
+
+def as_extracted(lines):
+    """Magic's lines with continuations joined, each kit MOS marked pre_layout=0.
+
+    Without the mark the kit's model adds its own estimate of the layout to every finger, on top
+    of the wiring that the extraction already holds. signoff's own extraction marks them the same way.
+    """
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    for index, line in enumerate(joined):
+        words = line.split()
+        if len(words) > 5 and words[0][:1].upper() == "X" and words[5].lower() in KIT_MOS \
+                and not any(word.lower().startswith("pre_layout=") for word in words):
+            joined[index] = f"{line} pre_layout=0"
+    return joined
+
+
 def assemble(magic_netlist, cell_name, spirals, substrate):
-    lines = magic_netlist.splitlines()
+    lines = as_extracted(magic_netlist.splitlines())
     ends = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".ends")]
     if not any(line.lower().startswith(f".subckt {cell_name.lower()} ") for line in lines) or not ends:
         raise LucidbandError(f"Magic's netlist holds no subcircuit {cell_name}")

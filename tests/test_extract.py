@@ -123,3 +123,24 @@ def test_missing_parameter_or_line_or_file_fails(tmp_path):
     garbled = write_line(tmp_path / "g.spice", la="2.6x")
     with pytest.raises(LucidbandError, match="unreadable value"):
         extract.compare(garbled, full)
+
+
+# KIT MOS AS EXTRACTED
+MAGIC_LINES = [
+    ".subckt cell a b vss",
+    "X0 a b vss vss sg13_lv_nmos ad=0.57p pd=3.38u",
+    "+ as=0.57p ps=3.38u w=3u l=0.13u",
+    "X1 a b vss vss sg13_lv_nmos w=3u l=0.13u pre_layout=0",
+    "X2 a b vss cap_cmim w=7u l=7u",
+    "C0 a vss 1f",
+    ".ends",
+]
+
+
+def test_kit_mos_lines_are_marked_as_extracted_once():
+    found = extract.as_extracted(MAGIC_LINES)
+    assert found[1].endswith("w=3u l=0.13u pre_layout=0")
+    assert "as=0.57p" in found[1]
+    assert found[2].count("pre_layout=") == 1
+    assert "pre_layout" not in found[3] and "pre_layout" not in found[4]
+    assert len(found) == len(MAGIC_LINES) - 1
