@@ -34,7 +34,7 @@ First review
      - Raised turns ratio does not fail S11
      - medium
      - The input match has a Q of about 0.8, so n from 1.5 to 2.0 leaves S11 at -11 to -14 dB. The fault plants n = 1.0 in the sizing output and rebuilds the views without the search. A tap a quarter turn off is a separate fault, caught by the extraction test.
-     - [[fault]] tap_off (the tap drawn a quarter turn along in the layout code only, caught by `make xcheck`). [[fault]] wrong_turns_ratio plants tap 5 of xfmr1 (sqrt(L_a / L_b) = 0.73, k = -0.35), and the stage 1 yin bench reads -6.33 dB at tt in the fault run, failing stage1_s11; the premise is held on the general form at every corner in tests/test_yin_bench.py. Not built yet: the same fault against spec:s11 (build step 4).
+     - [[fault]] tap_off (the tap drawn a quarter turn along in the layout code only, caught by `make xcheck`). [[fault]] wrong_turns_ratio plants tap 5 of xfmr1 (sqrt(L_a / L_b) = 0.73, k = -0.35), and the stage 1 yin bench on the stage1 cell reads -7.15 dB at tt in the fault run, failing stage1_s11; the premise is held on the general form at every corner in tests/test_yin_bench.py. Not built yet: the same fault against spec:s11 (build step 4).
    * - 5
      - Input-admittance model leaves out parts of the drawn circuit
      - medium
@@ -89,7 +89,7 @@ A second reading of the plan raised three cases, found by reading alone. Each wa
      - Cb turns the input conductance negative below about 1 GHz
      - high
      - Below the series resonance of Cb with the gate winding, the winding voltage reverses against the gate and the feedback turns positive. At ff_cold with k = 1 the gate admittance reaches -1.64 mS at 0.85 GHz and \|S11\| reaches 1.019, so mu falls below 1. Stage 2 behaves the same. The series resistance of the Cb branch at ff_cold must reach M gm / Cb (about 5.6 ohm at 5 pF). A 5 ohm rppd in series with Cb keeps Re{Y} at +0.21 mS or more from 0.1 to 10 GHz at every corner, for 0.5 mS less in band and about 0.2 dB of noise figure.
-     - Row stage_yin_low on the stage 1 yin bench: a 5 ohm rppd in series with Cb gives +0.24 to +0.25 mS at the three corners on the extracted cells (doc/stage1_input.rst). Stage 2 joins the bench when it is built, then spec:stability.
+     - Row stage_yin_low on the stage 1 yin bench: a 5 ohm rppd in series with Cb gives +0.24 to +0.25 mS at the three corners on the extracted stage1 cell (doc/stage1_input.rst). Stage 2 joins the bench when it is built, then spec:stability.
    * - 2
      - Lead inductance is in no model
      - medium
@@ -169,7 +169,7 @@ The changes of the stage 1 input work (the last section of doc/plan_changes.rst)
      - The first planted tap failed S11 by losing the coupling
      - high
      - The first patch named tap 6, whose windings couple by only -0.074, so the input conductance fell (7.2 mS against 14.5 mS at tt in the reviewer's run) instead of rising as a low ratio makes it. Whether it failed at all depended on about 0.6 nH of tap lead. The reviewer also found that at k = -0.56 the match depends on n on both sides of its best point near 1.75 (n = 1.32 fails only at ff_cold, by 0.28 dB, and n = 2.5 fails at ss_hot with -8.7 dB), so the plan's statement that S11 barely depends on n above 1.5 does not hold. Fixed: the fault names tap 5 (sqrt(L_a / L_b) = 0.73, k = -0.35), whose gate conductance at 5.5 GHz rises to 21.3 mS against 15.0 mS at tt in the general form. The budget search of build step 3 must hold S11 over its choice of ratio at every corner.
-     - [[fault]] wrong_turns_ratio against stage1_s11 (-6.33, -7.13 and -5.32 dB at tt, ss_hot and ff_cold in the fault run) and tests/test_yin_bench.py, which also requires the planted windings to couple by more than 0.3 and the gate conductance to rise by more than 20%.
+     - [[fault]] wrong_turns_ratio against stage1_s11 (-7.15, -8.11 and -5.97 dB at tt, ss_hot and ff_cold in the fault run on the stage1 cell) and tests/test_yin_bench.py, which also requires the planted windings to couple by more than 0.3 and the gate conductance to rise by more than 20%.
    * - 2
      - The prediction reads the core's wiring capacitors from the netlist it is held to
      - medium
@@ -179,7 +179,7 @@ The changes of the stage 1 input work (the last section of doc/plan_changes.rst)
      - The prediction margin was given at tt only
      - medium
      - The yin bench and the general form run at every corner, each with the corner's MIM and rppd models, rmetal, temperature and device table. No change was needed.
-     - stage1_yin_error_pct at the three corners: 5.39%, 7.28% and 2.52% (doc/stage1_input.rst).
+     - stage1_yin_error_pct at the three corners: 6.33%, 8.07% and 3.64% on the extracted stage1 cell (doc/stage1_input.rst).
    * - 4
      - The 5 ohm rppd in series with Cb had no stated purpose
      - low

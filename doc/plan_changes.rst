@@ -30,7 +30,7 @@ Changes from the stage 1 input work
 
 Measuring the stage 1 input against the general form moved these points of the plan. doc/stage1_input.rst has the runs.
 
-- The wrong-turns-ratio fault names tap 5 of the 12 quarter turns of xfmr1 instead of setting n = 1.0. No tap of the built geometry gives a ratio of exactly 1. Tap 6 comes nearest (sqrt(L_a / L_b) = 1.32) but leaves the windings coupled by only k = -0.074, so it would fail the match by losing the feedback rather than by its ratio. Tap 5 gives sqrt(L_a / L_b) = 0.73 at k = -0.35, and the input conductance rises past the match as a low ratio makes it. The patch carries a complete [xfmr1] table for that tap, because signoff holds the extracted spiral to the schematic's deck values before it simulates. Until the whole block's ac bench exists, the fault fails the project row stage1_s11 (-6.33 dB at tt on the extracted cells in the fault run) rather than spec:s11.
+- The wrong-turns-ratio fault names tap 5 of the 12 quarter turns of xfmr1 instead of setting n = 1.0. No tap of the built geometry gives a ratio of exactly 1. Tap 6 comes nearest (sqrt(L_a / L_b) = 1.32) but leaves the windings coupled by only k = -0.074, so it would fail the match by losing the feedback rather than by its ratio. Tap 5 gives sqrt(L_a / L_b) = 0.73 at k = -0.35, and the input conductance rises past the match as a low ratio makes it. The patch carries a complete [xfmr1] table for that tap, because signoff holds the extracted spiral to the schematic's deck values before it simulates. Until the whole block's ac bench exists, the fault fails the project row stage1_s11 (-7.15 dB at tt on the extracted stage1 cell in the fault run) rather than spec:s11.
 - The stage 1 input uses a 1.5 pF input capacitor and a 5 pF Cb as kit MIMs, a 5 ohm rppd in series with Cb, and a 5 kohm rppd as the bias resistor, each sized by runs of the kit's models. The bias resistor is 5 kohm at DC. At 5.5 GHz its substrate capacitance takes it to 4.72 - j1.15 kohm at tt, a run of the kit's model.
 - The general form counts the stage 1 core's wiring capacitors, which it reads from the extracted netlist that the bench simulates. Without them it missed the extracted bench by 14.2% at tt, and with them by 5.2%.
 - The row stage_yin_low is measured on the stage 1 half circuits, with cell stage1_core, until stage 2 joins the bench.

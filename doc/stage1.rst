@@ -62,7 +62,7 @@ Ports
    * - vss
      - rings, transformer taps, MIM bottom plates
 
-The input MIMs have their top plate on the gate, so both MIMs at the gate share their TopMetal1. The schematic orders their terminals to match. The amplifier model and the confirmation deck of doc/budget.rst put the input MIM's bottom plate on the gate instead, so the model must follow this cell when the stage benches move onto it.
+The input MIMs have their top plate on the gate, so both MIMs at the gate share their TopMetal1. The schematic orders their terminals to match. The amplifier model and the confirmation deck of doc/budget.rst put the input MIM's bottom plate on the gate instead. The general form of the stage 1 bench follows this cell (doc/stage1_input.rst), and the amplifier model must follow it too.
 
 Extraction
 ----------

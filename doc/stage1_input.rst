@@ -1,7 +1,7 @@
 Stage 1 input
 =============
 
-Each stage 1 half circuit takes its input through the input capacitor to the gate of M1. Cb and a small rppd in series lead from the gate to LA of xfmr1, the tap LC is at VSS, and LB is the source of M1. The gate is biased through an rppd from the bias node. We measure the input of both halves together, on the extracted stage1_core and two extracted xfmr1, and hold the sizer's general form of the half circuit to it.
+Each stage 1 half circuit takes its input through the input capacitor to the gate of M1. Cb and a small rppd in series lead from the gate to LA of xfmr1, the tap LC is at VSS, and LB is the source of M1. The gate is biased through an rppd from the bias node. We measure the input of both halves together, on the project's extraction of the stage1 cell (Stage 1 layout), and hold the sizer's general form of the half circuit to it.
 
 Parts
 -----
@@ -40,12 +40,13 @@ The sizer (lucidband/size.py) chooses the kit devices below and writes their dra
 Testbench
 ---------
 
-benches/yin.sp drives the two halves in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of the bias node finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The drains see the parts that the budget search chose (doc/budget.rst), with stage 2 replaced by a stand-in:
+benches/yin.sp instantiates the stage1 cell, which holds both half circuits with their transformers, input networks, drain spiral and tuning MIMs. It drives the input pins in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of one source on both bias pins finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The cascode gates and the drain spiral's tap are held at the supply. Stage 2 is replaced by a stand-in on each drain, 126 ohm to VSS through the 1.25 pF interstage capacitor. The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out.
 
-- The drain spiral is the chosen centre-tapped octagon (500 um, 12 um wide, 5 um space, two turns, tap at VDD), entered as its model instance with no capacitances, with a 0.075 pF tuning cap_cmim on each drain.
-- Each drain drives 126 ohm to VSS through the 1.25 pF interstage capacitor. The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out, and so is the bottom-plate capacitance of the MIMs, which the amplifier model carries.
+We label the gate, the block node between Cb and the series rppd, and the cascode node of each side in the layout (gp, bp, xp and their n twins). The extraction keeps these names, LVS still passes, and the bench probes the gate directly. The current through the input MIM cannot be probed inside the cell, so the bench drives a second cap_cmim of the same size on its own and multiplies its admittance by the voltage across the cell's input MIM. The gate-to-pin wiring capacitance (3.4 fF) is therefore left out of that current, as the general form leaves it out when it drops the input capacitor. The pin's capacitance to ground then lands on the gate in the general form, which moves only the imaginary part.
 
-The bench prints three figures for each side:
+The extraction holds a few unlabelled nets that meet only capacitors. The bench sets rshunt to 1 Tohm, so the operating point converges without a fallback.
+
+The bench prints these figures:
 
 .. list-table::
    :header-rows: 1
@@ -57,27 +58,63 @@ The bench prints three figures for each side:
    * - re_min_ms
      - stage_yin_low
      - at least 0 mS
-     - least real part of the admittance into the gate from 0.1 to 6 GHz, the current through the input capacitor over the gate voltage
+     - least real part of the admittance into the gate of each side from 0.1 to 6 GHz, the current through the input MIM over the gate voltage
    * - s11_max_db
      - stage1_s11
      - at most -9 dB
-     - greatest reflection at the pin against 50 ohm from 5 to 6 GHz
+     - greatest reflection of each side at its pin against 50 ohm from 5 to 6 GHz
    * - yin_error_pct
      - stage1_yin_error_pct
      - at most 10%
-     - greatest distance between the general form and the simulated pin admittance from 5 to 6 GHz, as a share of the simulated magnitude
+     - greatest distance of each side between the general form and the simulated pin admittance from 5 to 6 GHz, as a share of the simulated magnitude
+   * - gain_min_db
+     - stage1_gain
+     - none (stretch)
+     - least differential voltage gain from the input pins to the drains over 5 to 6 GHz, into the stand-in
+   * - mu_min
+     - stage1_mu
+     - none (stretch)
+     - least Edwards-Sinsky mu of the stage as a differential two-port from the input pins to the drains, 0.1 to 20 GHz
 
-The last figure comes from `python3 -m lucidband.predict yin`, which signoff runs after each corner of the bench. It reads the pin admittance that the bench wrote, builds the general form at the same corner from the sizes, the device tables, the spiral model and fresh runs of the kit's MIM and rppd models, adds the core's wiring capacitors from the netlist that the bench simulated, and prints the distance for each side.
+The reflection, the gain and the pin admittance come from a linear sweep of 51 points that holds both band edges. For mu the bench opens the stand-in (its capacitor is altered to 1e-30 F) and connects 50 ohm from each drain to a source at zero through a 1 F block. One run drives the input and one the drains, both on a linear sweep of 399 points from 0.1 to 20 GHz. The reference impedance is 100 ohm differential at both ports. The post script takes the power waves of both runs, forms S = B A^-1 and reads mu from it with the same functions as the confirmation deck (Two-stage budget).
+
+The last two figures come from `python3 -m lucidband.predict yin`, which signoff runs after each corner of the bench. It reads the pin admittance that the bench wrote, builds the general form at the same corner from the sizes, the device tables, the spiral model and fresh runs of the kit's MIM and rppd models, adds the cell's wiring capacitors from the netlist that the bench simulated, and prints the distance for each side. It then prints mu_min.
 
 What the general form carries
 -----------------------------
 
-The general form (lucidband/sgtxfb.py) is a nodal solution of the half circuit as drawn. It carries xfmr1 as the spiral model's admittance over LA and LB at the corner's temperature and rmetal, with its ladders and capacitances, M1 and its cascode from the device tables at the planned current (gm, gmb, gds, Cgs, Cgd, Csb and Cdb), the 0.5 ohm of source wiring the sizer states, the kit parts by their simulated impedance, the drain load with its tuning MIM, and the core's wiring capacitors. It leaves out the gate wiring resistance of the extracted core, the body effect of the cascode, and a wiring capacitor from one side to another node of the other side (0.03 fF in the present core). M1 is taken at the sizer's cascode node of 0.55 V, while the bench finds 0.597 V at tt, 0.464 V at ss_hot and 0.724 V at ff_cold.
+The general form (lucidband/sgtxfb.py) is a nodal solution of the half circuit as the stage1 cell draws it. It carries xfmr1 as the spiral model's admittance over LA and LB at the corner's temperature and rmetal, with its ladders and capacitances, M1 and its cascode from the device tables at the planned current (gm, gmb, gds, Cgs, Cgd, Csb and Cdb), the 0.5 ohm of source wiring the sizer states, the kit parts by their simulated impedance, the drain load and the cell's wiring capacitors. The spirals take their geometry from the cell's layout code. The drain spiral there has a 60 um lead, where its own section in the sizes has 20 um, and the general form carries its capacitances, as the extraction does.
+
+The wiring capacitors are read from the cell's subcircuit by net name. Each labelled net maps onto a node of the half circuit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Node
+   * - inp, inn
+     - pin
+   * - gp, gn
+     - gate
+   * - bp, bn
+     - block
+   * - lap, lan
+     - LA
+   * - sp, sn
+     - LB and the source of M1
+   * - xp, xn
+     - cascode
+   * - dp, dn
+     - drain
+
+vss, vcas, vdd and the bias pins are AC ground. A capacitor between the same node of the two sides counts twice to ground, and one to another node of the other side is left out and reported. The spirals' own capacitors belong to their model and are skipped. An unlabelled net that meets only capacitors is folded into its neighbours by series combination, which is exact for a capacitor network, and an unlabelled net on a device is refused. The kit's MIM model leaves out the bottom plate, and the extraction gives it as wiring, so the input MIM's plate sits on the pin and Cb's on the block node.
+
+The general form leaves out the gate wiring resistance, the body effect of the cascode and the capacitors to the other side's other nodes (none in the present cell). M1 is taken at the sizer's cascode node of 0.55 V, while the bench finds 0.598 V at tt, 0.465 V at ss_hot and 0.725 V at ff_cold.
 
 Figures
 -------
 
-From the whole `signoff run signoff/ifamp.toml` on the extracted cells of the build that this note's commit makes (spec/values.csv). Both sides read the same to three digits. The cascode node is from `signoff sim signoff/ifamp.toml yin`, which prints it.
+From the whole `signoff run signoff/ifamp.toml` on the build of this note's commit (spec/values.csv). The two sides agree within 0.01 dB and 0.01 percentage points.
 
 .. list-table::
    :header-rows: 1
@@ -86,26 +123,36 @@ From the whole `signoff run signoff/ifamp.toml` on the extracted cells of the bu
      - Least gate conductance (mS)
      - Worst S11 (dB)
      - General form against the bench (%)
-     - Cascode node (V)
+     - Least gain (dB)
+     - Least mu
    * - tt
      - 0.238
-     - -12.86
-     - 5.39
-     - 0.597
+     - -10.22
+     - 6.33
+     - 10.01
+     - 0.989
    * - ss_hot
-     - 0.252
-     - -12.69
-     - 7.28
-     - 0.464
+     - 0.251
+     - -10.17
+     - 8.07
+     - 9.50
+     - 0.991
    * - ff_cold
-     - 0.239
-     - -13.00
-     - 2.52
-     - 0.724
+     - 0.238
+     - -10.24
+     - 3.64
+     - 10.69
+     - 0.984
 
-The gate conductance is least near 0.1 GHz, where the bias resistor sets it. With the core's wiring capacitors left out, the general form missed the extracted bench by 14.2% at tt with the stand-ins of the study point, so those capacitors (about 19 fF from the gate to ground, 32 fF from the source to the cascode node and 10 fF from the gate to the source on each side) are the largest part the prediction needs beyond the schematic.
+stage_yin_low, stage1_s11 and stage1_yin_error_pct are met at every corner. The gate conductance is least near 0.1 GHz, where the bias resistor sets it.
+
+The first run of this bench on the cell read S11 of -8.95 dB and a distance of 24.6% at tt. Our extractor then wrote the kit MOS lines of the cell (64 fingers a side) without pre_layout=0, so the kit model added its own layout allowances to each finger on top of the extracted wiring. signoff's own extraction sets pre_layout=0, and lucidband/extract.py now does the same (tests/test_extract.py).
+
+The reflection on the cell is 2.6 to 2.8 dB worse than on the earlier bench of stage1_core with two separate xfmr1, which read -12.86, -12.69 and -13.00 dB. The cell adds its wiring, the bottom plates of its MIMs (the input MIM's on the pin), a 60 um drain lead and the two drain straps. The budget's S11 margin of 3 dB was meant to hold such a move, and this one leaves 1.2 dB.
+
+stage1_mu is printed, not binding. The stage alone falls below 1 above 14.8 GHz at tt and above 11.9 GHz at ff_cold, least near 20 GHz, where |S22| passes 1 at ff_cold (1.007) and the drains present a negative resistance. The block's stability row, which binds, sees stage 1 loaded by stage 2 and the 4 kohm output shunt at stage 2's output, and the budget's model and confirmation deck give 1.026 or more there. Whether the drains need damping of their own is open for the whole block's sparam bench.
 
 Wrong turns ratio
 -----------------
 
-The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search, and the yin bench then reads S11 of -6.33 dB at tt, -7.13 dB at ss_hot and -5.32 dB at ff_cold in the fault run of the whole sign-off on this note's commit, which fails stage1_s11. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20% (21.3 against 15.0 mS at tt).
+The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search. The stage1 cell takes xfmr1's geometry from the sizes, so the planted tap reaches it. In the fault run of the whole sign-off above, the yin bench reads S11 of -7.15 dB at tt, -8.11 dB at ss_hot and -5.97 dB at ff_cold, which fails stage1_s11, and signoff counts the fault as caught. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20%.

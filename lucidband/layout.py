@@ -283,7 +283,9 @@ def half_core(canvas, sizes, column, outward):
     drain_pad = Box(x0, ring.y2 + RING_MARGIN, x0 + width, ring.y2 + RING_MARGIN + PAD_HEIGHT)
     via_stack(canvas, drain_pad, layers.METAL2, layers.TOPMETAL2)
     canvas.rect(layers.METAL2, Box(x0, m2["drain_bus"].y2 - 100, x0 + width, drain_pad.y1 + 100))
-    pads.update(source=source_pad, drain=drain_pad, ring=ring, middle=m1["activ"].center[1])
+    joint_y = (m1["outline"].y2 + m2["outline"].y1) // 2
+    joint = Box(m1["drain_bus"].x1, joint_y, m1["drain_bus"].x2, joint_y)
+    pads.update(source=source_pad, drain=drain_pad, ring=ring, middle=m1["activ"].center[1], joint=joint)
     return pads
 
 
@@ -304,7 +306,7 @@ def gate_network(canvas, sizes, core, stubs, outward, names):
     rs_x = inner_end - rs_w if outward < 0 else inner_end
     series = rppd(canvas, table["rs_w_um"], table["rs_l_um"], rs_x, 2300)
     via_stack(canvas, Box(la.x1, 300, la.x2, series["ends"][0].y2 - 50), layers.METAL1, layers.TOPMETAL1)
-    via_stack(canvas, Box(rs_x, series["ends"][1].y1, rs_x + rs_w, 6000), layers.METAL1, layers.METAL5)
+    block = via_stack(canvas, Box(rs_x, series["ends"][1].y1, rs_x + rs_w, 6000), layers.METAL1, layers.METAL5)
 
     # TAP TO VSS
     ring = core["ring"]
@@ -347,6 +349,13 @@ def gate_network(canvas, sizes, core, stubs, outward, names):
     via_stack(canvas, bias_pad, layers.METAL1, layers.TOPMETAL2)
     canvas.label(layers.TOPMETAL2, bias_pad.grown(-500), names["bias"])
 
+    # INNER NET NAMES
+    # The extraction keeps these names, so a bench can probe the gate and the general form can
+    # read the wiring capacitors of each node.
+    _text(canvas, layers.TOPMETAL2, gate, names["gate"])
+    _text(canvas, layers.METAL5, block, names["block"])
+    _text(canvas, layers.METAL2, core["joint"], names["cascode"])
+
 
 def stage1(sizes_path, layout=None):
     sizes = read_sizes(sizes_path, STAGE1_SECTIONS)
@@ -364,7 +373,8 @@ def stage1(sizes_path, layout=None):
         lb, _ = stubs[f"xfmr_{side}"]["LB"]
         cores[side] = half_core(canvas, core_sizes, lb.center[0], outward)
         gate_network(canvas, sizes, cores[side], stubs[f"xfmr_{side}"], outward,
-                     {"input": f"in{side}", "bias": f"bias{side}"})
+                     {"input": f"in{side}", "bias": f"bias{side}", "gate": f"g{side}", "block": f"b{side}",
+                      "cascode": f"x{side}"})
 
     # VSS BUS BETWEEN THE RINGS
     left, right = cores["p"]["ring"], cores["n"]["ring"]

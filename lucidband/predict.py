@@ -5,15 +5,20 @@ from pathlib import Path
 
 import numpy as np
 
-from . import sgtxfb
+from . import confirm, sgtxfb
 from .errors import LucidbandError
 from .spec import corners as read_corners
 
 BAND = (5e9, 6e9)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "u": 1e-6, "m": 1e-3, "": 1.0}
-SIDES = {"p": ("gp", "sp", "xp", "dp"), "n": ("gn", "sn", "xn", "dn")}
-HALF_NODES = ("gate", "lb", "cascode", "drain")
-GROUNDS = ("vss", "vcas")
+HALF_NODES = ("pin", "gate", "block", "la", "lb", "cascode", "drain")
+STEMS = ("in", "g", "b", "la", "s", "x", "d")     # net name less its side letter, node by node
+SIDES = {side: tuple(stem + side for stem in STEMS) for side in "pn"}
+GROUNDS = ("vss", "vcas", "vdd", "biasp", "biasn")
+GENERATED = re.compile(r"a_n?\d+_n?\d+#")        # Magic's name for a net without a label
+MODEL = "inductor3"
+PORT_OHM = 50.0                                 # each side of both ports
+MU_SPAN = (0.1e9, 20e9)
 
 
 # NETLIST WIRING
@@ -48,8 +53,74 @@ def subcircuit(text, cell):
     return lines
 
 
-def wiring(text, side, cell="stage1_core"):
-    """Wiring capacitors of one side of the core as (node, node, F) on the half circuit's nodes.
+def capacitors(lines):
+    """Wiring capacitors as (name, net, net, F), nets with their pieces joined.
+
+    A spiral's own capacitors (C<instance>_..., the instance named with or without the X that
+    ngspice needs) belong to its model and are left out.
+    """
+    spirals = set()
+    for line in lines:
+        name = line.split()[0].lower()
+        if MODEL in line.lower().split():
+            spirals.update({name, name[1:]} if name.startswith("x") else {name})
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[0][0].upper() != "C":
+            continue
+        if any(words[0].lower().startswith(f"c{name}_") for name in spirals):
+            continue
+        if len(words) < 4:
+            raise LucidbandError(f"capacitor line {line!r} is garbled")
+        nets = [word.split("__")[0].lower() for word in words[1:3]]
+        found.append((words[0], nets[0], nets[1], number(words[3])))
+    return found
+
+
+def device_nets(lines):
+    """Nets that meet a device other than a capacitor, parameters left out."""
+    nets = set()
+    for line in lines:
+        words = line.lower().split()
+        if words[0][0] == "c":
+            continue
+        nets.update(word.split("__")[0] for word in words[1:] if "=" not in word)
+    return nets
+
+
+def without_floating(found, devices):
+    """Eliminate unlabelled nets that meet only capacitors, exactly as a capacitor network does.
+
+    Magic names such a net a_X_Y#. Each is folded into its neighbours, C_ij gaining
+    C_ik C_jk / sum C_k.
+    """
+    pairs, names = {}, {}
+    for name, first, second, value in found:
+        if first != second:
+            key = tuple(sorted((first, second)))
+            pairs[key] = pairs.get(key, 0.0) + value
+            names.setdefault(key, []).append(name)
+    floating = sorted({net for key in pairs for net in key if GENERATED.fullmatch(net) and net not in devices})
+    for net in floating:
+        around = {}
+        for key in [key for key in pairs if net in key]:
+            other = key[0] if key[1] == net else key[1]
+            around[other] = around.get(other, 0.0) + pairs.pop(key)
+        total = sum(around.values())
+        if total <= 0:
+            continue
+        neighbours = sorted(around)
+        for i, first in enumerate(neighbours):
+            for second in neighbours[i + 1:]:
+                key = tuple(sorted((first, second)))
+                pairs[key] = pairs.get(key, 0.0) + around[first] * around[second] / total
+                names.setdefault(key, []).append(f"through {net}")
+    return [("+".join(names[key]), first, second, value) for key, value in pairs.items() for first, second in [key]]
+
+
+def wiring(text, side, cell="stage1"):
+    """Wiring capacitors of one side of the cell as (node, node, F) on the half circuit's nodes.
 
     Net pieces of an rc extraction are named NET__piece and are summed onto their net. A capacitor
     from one side to the same node of the other side sees twice its voltage under differential drive,
@@ -57,15 +128,13 @@ def wiring(text, side, cell="stage1_core"):
     """
     own = dict(zip(SIDES[side], HALF_NODES))
     other = dict(zip(SIDES["n" if side == "p" else "p"], HALF_NODES))
+    lines = subcircuit(text, cell)
+    devices = device_nets(lines)
+    unnamed = sorted(net for net in devices if GENERATED.fullmatch(net))
+    if unnamed:
+        raise LucidbandError(f"subcircuit {cell} has device nets without a label: {', '.join(unnamed)}")
     found, skipped = {}, 0.0
-    for line in subcircuit(text, cell):
-        words = line.split()
-        if words[0][0].upper() != "C":
-            continue
-        if len(words) < 4:
-            raise LucidbandError(f"capacitor line {line!r} is garbled")
-        nets = [word.split("__")[0].lower() for word in words[1:3]]
-        value = number(words[3])
+    for name, *nets, value in without_floating(capacitors(lines), devices):
         places = []
         for net in nets:
             if net in own:
@@ -75,7 +144,7 @@ def wiring(text, side, cell="stage1_core"):
             elif net in GROUNDS:
                 places.append(("ground", None))
             else:
-                raise LucidbandError(f"capacitor {words[0]} meets net {net}, which is no port or cascode node")
+                raise LucidbandError(f"capacitor {name} meets net {net}, which is no node of the half circuit")
         kinds = sorted(kind for kind, _ in places)
         if "own" not in kinds:
             continue
@@ -145,7 +214,7 @@ def yin(folder, limits, sizes_path):
     frequencies, simulated = read_admittance(folder / "yin.dat")
     cells = folder / "cells.spice"
     if not cells.is_file():
-        raise LucidbandError(f"no cells.spice in {folder}, so the core's wiring is unknown")
+        raise LucidbandError(f"no cells.spice in {folder}, so the cell's wiring is unknown")
     text = cells.read_text()
     results = []
     for side in ("p", "n"):
@@ -154,6 +223,27 @@ def yin(folder, limits, sizes_path):
         predicted = sgtxfb.admittance(circuit, frequencies)
         results.append((side, error_pct(predicted, simulated[side], frequencies), skipped))
     return results
+
+
+# TWO-PORT
+def two_port(folder):
+    """S-parameters of the stage as a differential two-port against 100 ohm at both ports.
+
+    The bench's forward run drives the input pins and its reverse run the drains, each port
+    terminated in 50 ohm a side.
+    """
+    folder = Path(folder)
+    frequencies, forward = confirm.read_ports(folder / "forward.dat")
+    again, reverse = confirm.read_ports(folder / "reverse.dat")
+    if frequencies.shape != again.shape or not np.allclose(frequencies, again):
+        raise LucidbandError("forward.dat and reverse.dat hold different frequencies")
+    impedances = (2 * PORT_OHM, 2 * PORT_OHM)
+    return frequencies, confirm.s_matrix(confirm.differential(forward), confirm.differential(reverse), impedances)
+
+
+def least_mu(folder, span=MU_SPAN):
+    frequencies, s = two_port(folder)
+    return confirm.least_in(frequencies, confirm.edwards_sinsky(s), span)
 
 
 def main(argv=None):
@@ -166,6 +256,7 @@ def main(argv=None):
     for side, value, skipped in yin(options.folder, options.limits, options.sizes):
         print(f"* side {side}: {skipped * 1e15:.2f} fF of wiring to the other side's other nodes left out")
         print(f"yin_error_pct = {value:.4f}")
+    print(f"mu_min = {least_mu(options.folder):.4f}")
     return 0
 
 

@@ -396,9 +396,15 @@ def stage1_parts(table, drain):
 
 
 def stage1_circuit(corner, sizes_path, folder, wiring=()):
-    """The stage 1 half circuit at one corner, from the sizes, the device tables, the spiral model and
-    runs of the kit's MIM and rppd models; wiring adds the core's drawn capacitors."""
-    from . import devices, geometry, layout, passives, size, sizes, spiral
+    """The stage 1 half circuit of the stage1 cell at one corner, from the sizes, the device tables,
+    the spiral model and runs of the kit's MIM and rppd models; wiring adds the cell's drawn
+    capacitors.
+
+    The spirals take their geometry from the cell's layout code, whose drain spiral lead is longer
+    than the one in its sizes section. The kit's MIM model leaves out the bottom plate, which the
+    extraction gives as wiring: the input MIM's plate sits on the pin and Cb's on the block node.
+    """
+    from . import devices, layout, passives, size, sizes, spiral
 
     data = sizes.read(sizes_path)
     core, drawn_input, drain = data["stage1_core"], data["stage1_input"], data["stage1_drain"]
@@ -408,12 +414,12 @@ def stage1_circuit(corner, sizes_path, folder, wiring=()):
     m1 = Device.from_point(table.at_density(current / width, vds, width))
     m2 = Device.from_point(table.at_density(current / core["m2_w_um"], corner.vdd - vds, core["m2_w_um"]))
 
+    # SPIRALS AS THE CELL DRAWS THEM
     rmetal = float(corner.params.get("rmetal", 1.0))
-    transformer = SpiralPorts(spiral.build(layout.transformer(data)), corner.temp, rmetal)
-    shape = geometry.Symmetric(outer=round(drain["outer_um"] * 1000), width=round(drain["width_um"] * 1000),
-                               space=round(drain["space_um"] * 1000), lead=round(drain["lead_um"] * 1000))
+    shapes = layout.stage1_spirals(data)
+    transformer = SpiralPorts(spiral.build(shapes["xfmr"]), corner.temp, rmetal)
     values = passives.characterise(stage1_parts(drawn_input, drain), corner, folder)
-    load = Parallel((SpiralPorts(spiral.build(shape), corner.temp, rmetal, parasitics=False),
+    load = Parallel((SpiralPorts(spiral.build(shapes["drain"]), corner.temp, rmetal),
                      Series((Capacitor(drain["next_c_pf"] * 1e-12), Resistor(drain["next_r_ohm"]))),
                      values["CTUNE"]))
     return HalfCircuit(

@@ -210,7 +210,7 @@ def defined_by(text):
 
 def test_bench_parameters_are_parsed():
     used = used_by_bench()
-    assert {"cin_w", "rbias_l", "load_nr", "load_la", "load_fc", "next_r", "stage1_id"} <= used
+    assert {"cin_w", "cin_l", "next_c", "next_r", "stage1_id"} <= used
 
 
 def test_rendered_parameters_cover_the_bench(stage_input, drain):

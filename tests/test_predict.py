@@ -3,11 +3,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lucidband import predict
+from lucidband import confirm, predict
 from lucidband.errors import LucidbandError
 
 CASES = Path(__file__).parent / "cases"
 NETLIST = CASES / "predict_wiring.spice"
+STAGE1 = CASES / "predict_wiring_stage1.spice"
 ADMITTANCE = CASES / "predict_yin.dat"
 FEMTO = 1e-15
 
@@ -22,6 +23,10 @@ def as_table(capacitors):
 
 def before_ends(line):
     return NETLIST.read_text().replace(".ends stage1_core", f"{line}\n.ends stage1_core")
+
+
+def core_wiring(text, side):
+    return predict.wiring(text, side, cell="stage1_core")
 
 
 # VALUES
@@ -39,7 +44,7 @@ def test_number_refuses_garbled_values(text):
 
 # WIRING
 def test_p_side_sums():
-    capacitors, skipped = predict.wiring(NETLIST.read_text(), "p")
+    capacitors, skipped = core_wiring(NETLIST.read_text(), "p")
     expected = {
         ("gate", None): (2 + 3 + 2 * 0.3) * FEMTO,     # Cw0, Cw1, Cw12 to the mirror gate twice
         ("gate", "lb"): 1.5 * FEMTO,
@@ -53,7 +58,7 @@ def test_p_side_sums():
 
 
 def test_n_side_sums():
-    capacitors, skipped = predict.wiring(NETLIST.read_text(), "n")
+    capacitors, skipped = core_wiring(NETLIST.read_text(), "n")
     expected = {
         ("gate", None): (4 + 2 * 0.3) * FEMTO,
         ("gate", "lb"): 2.5 * FEMTO,
@@ -66,8 +71,8 @@ def test_n_side_sums():
 
 
 def test_sides_differ():
-    p_side = as_table(predict.wiring(NETLIST.read_text(), "p")[0])
-    n_side = as_table(predict.wiring(NETLIST.read_text(), "n")[0])
+    p_side = as_table(core_wiring(NETLIST.read_text(), "p")[0])
+    n_side = as_table(core_wiring(NETLIST.read_text(), "n")[0])
     assert p_side[("gate", None)] > n_side[("gate", None)]
     assert p_side[("drain", None)] > n_side[("drain", None)]
     assert p_side[("gate", "lb")] < n_side[("gate", "lb")]
@@ -75,35 +80,151 @@ def test_sides_differ():
 
 def test_capacitor_on_a_foreign_net_is_refused():
     with pytest.raises(LucidbandError, match="m1_body"):
-        predict.wiring(before_ends("Cw99 gp__a m1_body__3 1f"), "p")
+        core_wiring(before_ends("Cw99 gp__a m1_body__3 1f"), "p")
 
 
 def test_capacitor_line_without_value_is_refused():
     with pytest.raises(LucidbandError, match="garbled"):
-        predict.wiring(before_ends("Cw99 gp__a vss"), "p")
+        core_wiring(before_ends("Cw99 gp__a vss"), "p")
 
 
 def test_capacitor_with_garbled_value_is_refused():
     with pytest.raises(LucidbandError, match="unreadable"):
-        predict.wiring(before_ends("Cw99 gp__a vss 1.2x"), "p")
+        core_wiring(before_ends("Cw99 gp__a vss 1.2x"), "p")
 
 
 def test_netlist_without_the_core_is_refused():
     text = NETLIST.read_text().replace("stage1_core", "stage2_core")
     with pytest.raises(LucidbandError, match="no subcircuit stage1_core"):
-        predict.wiring(text, "p")
+        core_wiring(text, "p")
 
 
 def test_core_without_ends_at_the_end_of_the_file_is_refused():
     text = NETLIST.read_text().split(".ends stage1_core")[0]
     with pytest.raises(LucidbandError, match="no .ends"):
-        predict.wiring(text, "p")
+        core_wiring(text, "p")
 
 
 def test_core_without_ends_before_another_subcircuit_is_refused():
     text = NETLIST.read_text().replace(".ends stage1_core\n", "")
     with pytest.raises(LucidbandError, match="no .ends"):
         predict.subcircuit(text, "stage1_core")
+
+
+# WIRING OF THE STAGE1 CELL
+def test_stage1_p_side_sums():
+    capacitors, skipped = predict.wiring(STAGE1.read_text(), "p")
+    expected = {
+        ("pin", None): 12 * FEMTO,                      # the input MIM's bottom plate sits on the pin
+        ("pin", "gate"): 3.5 * FEMTO,
+        ("block", None): (46 + 2 * 4 / 8) * FEMTO,      # a_n100_200# folded in
+        ("block", "la"): 6 * FEMTO,
+        ("gate", "block"): 2 * 2 / 8 * FEMTO,
+        ("gate", None): (0.4 + 2 * 4 / 8) * FEMTO,      # biasp is AC ground
+        ("gate", "lb"): 9 * FEMTO,
+        ("lb", "cascode"): 31 * FEMTO,
+        ("cascode", None): 9 * FEMTO,
+        ("drain", None): (40 + 2 * 1.5) * FEMTO,        # dp to dn twice
+        ("la", None): 8 * FEMTO,                        # the spiral's own CL1 lines left to its model
+    }
+    assert as_table(capacitors) == pytest.approx(expected, rel=1e-12)
+    assert skipped == pytest.approx(0.5 * FEMTO, rel=1e-12)
+
+
+def test_stage1_n_side_sums():
+    capacitors, skipped = predict.wiring(STAGE1.read_text(), "n")
+    expected = {
+        ("pin", None): 11 * FEMTO,
+        ("pin", "gate"): 3 * FEMTO,
+        ("block", None): (47 + 2 * 2 / 8) * FEMTO,
+        ("gate", "block"): 4 * 2 / 8 * FEMTO,
+        ("gate", None): 4 * 2 / 8 * FEMTO,
+        ("gate", "lb"): 10 * FEMTO,
+        ("drain", None): (2 + 2 * 1.5) * FEMTO,         # vdd is AC ground
+    }
+    assert as_table(capacitors) == pytest.approx(expected, rel=1e-12)
+    assert skipped == pytest.approx(0.5 * FEMTO, rel=1e-12)
+
+
+def test_unlabelled_net_on_a_device_is_refused():
+    text = STAGE1.read_text().replace(".ends", "X99 a_5_6# gp vss rppd l=1u w=1u\n.ends")
+    with pytest.raises(LucidbandError, match="without a label: a_5_6#"):
+        predict.wiring(text, "p")
+
+
+def test_spiral_capacitors_without_their_spiral_are_refused():
+    text = "\n".join(line for line in STAGE1.read_text().splitlines() if not line.startswith("XL1 "))
+    with pytest.raises(LucidbandError, match="l1_sub0"):
+        predict.wiring(text, "p")
+
+
+def test_floating_net_between_two_others_becomes_their_series_capacitance():
+    found = predict.without_floating([("C1", "gp", "a_1_2#", 3e-15), ("C2", "a_1_2#", "vss", 6e-15)], set())
+    assert [(first, second) for _, first, second, _ in found] == [("gp", "vss")]
+    assert found[0][3] == pytest.approx(2e-15, rel=1e-12)
+
+
+# TWO-PORT
+def port_files(folder, matrices, impedance=100.0):
+    """forward.dat and reverse.dat as the bench writes them, for S-parameters given per frequency."""
+    frequencies = np.linspace(0.1e9, 20e9, len(matrices))
+    drives = {"forward": np.array([1.0, 0.2 + 0.1j]), "reverse": np.array([0.1 - 0.05j, 1.0])}
+    root = np.sqrt(impedance)
+    for name, incident in drives.items():
+        columns = {}
+        reflected = np.array([matrix @ incident for matrix in matrices])
+        voltage, current = root * (incident + reflected), (incident - reflected) / root
+        for port, index in (("in", 0), ("out", 1)):
+            columns[f"v{port}p"], columns[f"v{port}n"] = voltage[:, index] / 2, -voltage[:, index] / 2
+            columns[f"i{port}p"], columns[f"i{port}n"] = current[:, index], -current[:, index]
+        header = ["frequency"] + confirm.port_columns()
+        rows = []
+        for row, frequency in enumerate(frequencies):
+            values = [frequency]
+            for vector, _ in confirm.PORT_VECTORS:
+                values += [columns[vector][row].real, columns[vector][row].imag]
+            rows.append(" ".join(f"{value:.12e}" for value in values))
+        (folder / f"{name}.dat").write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
+
+
+HAND = np.array([[0.5, 0.1], [2.0, 0.2]])   # mu = (1 - 0.25) / (|0.2 + 0.1 * 0.5| + 0.2) = 5/3
+PLAIN = np.array([[0.3, 0.05], [1.5, 0.4]])  # mu = 0.91 / (|0.4 - 0.045 * 0.3| + 0.075) = 1.972
+
+
+def test_two_port_recovers_the_s_parameters(tmp_path):
+    port_files(tmp_path, [HAND, PLAIN, HAND])
+    _, s = predict.two_port(tmp_path)
+    assert s == pytest.approx(np.array([HAND, PLAIN, HAND]), abs=1e-9)
+
+
+@pytest.mark.parametrize("matrices", [[HAND, PLAIN, PLAIN], [PLAIN, PLAIN, HAND]], ids=["first", "last"])
+def test_least_mu_is_found_first_or_last(tmp_path, matrices):
+    port_files(tmp_path, matrices)
+    assert predict.least_mu(tmp_path) == pytest.approx(5 / 3, rel=1e-9)
+
+
+def test_two_port_without_the_reverse_run_is_refused(tmp_path):
+    port_files(tmp_path, [HAND, PLAIN])
+    (tmp_path / "reverse.dat").unlink()
+    with pytest.raises(LucidbandError, match="reverse.dat"):
+        predict.two_port(tmp_path)
+
+
+def test_two_port_runs_on_different_sweeps_are_refused(tmp_path):
+    port_files(tmp_path, [HAND, PLAIN])
+    text = (tmp_path / "reverse.dat").read_text().replace("2.000000000000e+10", "1.990000000000e+10")
+    (tmp_path / "reverse.dat").write_text(text)
+    with pytest.raises(LucidbandError, match="different frequencies"):
+        predict.two_port(tmp_path)
+
+
+def test_sweep_short_of_20_ghz_is_refused(tmp_path):
+    port_files(tmp_path, [HAND, PLAIN])
+    for name in ("forward.dat", "reverse.dat"):
+        path = tmp_path / name
+        path.write_text(path.read_text().replace("2.000000000000e+10", "1.990000000000e+10"))
+    with pytest.raises(LucidbandError, match="does not reach"):
+        predict.least_mu(tmp_path)
 
 
 # ADMITTANCE FILE

@@ -6,16 +6,18 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lucidband import extract, layout, ngspice, predict, schematic, sgtxfb, spec
+from lucidband import confirm, extract, layout, ngspice, predict, sgtxfb, spec
 from lucidband.errors import LucidbandError
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/yin.sp"
 SIZES = ROOT / "design/ifamp.sizes.toml"
 PARAMS = ROOT / "design/ifamp.params.sp"
+PORTS = "inp inn biasp biasn dp dn vcas vdd vss"     # the stage1 cell's ports in the sign-off
 CORNERS = {corner.name: corner for corner in spec.corners(ROOT / spec.LIMITS)}
 BAND = np.linspace(5e9, 6e9, 21)
 LOW = np.geomspace(0.1e9, 6e9, 200)
+PLANNED_MA = float(re.search(r"stage1_id = ([0-9.]+)m", PARAMS.read_text()).group(1))
 
 
 def deck(cells_text, corner_name="tt"):
@@ -25,7 +27,7 @@ def deck(cells_text, corner_name="tt"):
     body = [PARAMS.read_text() if line.startswith(".include $ROOT/design/ifamp.params.sp") else line
             for line in BENCH.read_text().splitlines()[1:]]
     return "\n".join([
-        "* yin bench on the core's schematic and the project's extraction of xfmr1",
+        "* yin bench on the project's extraction of the stage1 cell",
         ngspice.model_lines(corner.process).rstrip(),
         f".lib cornerRES.lib res_{corner.res}",
         f".lib cornerCAP.lib cap_{corner.cap}",
@@ -38,13 +40,19 @@ def deck(cells_text, corner_name="tt"):
     ]) + "\n"
 
 
+def in_port_order(text):
+    """The extraction with its subcircuit line in the order of the cell's ports."""
+    header = re.search(r"^\.subckt stage1 (.*)$", text, flags=re.M)
+    assert header and sorted(header.group(1).split()) == sorted(PORTS.split()), "the extraction's ports differ"
+    return text.replace(header.group(0), f".subckt stage1 {PORTS}")
+
+
 @pytest.fixture(scope="module")
 def cells(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
-    core = schematic.netlist(ROOT / "schematics/stage1_core.sch", folder).read_text()
-    layout.main(["--sizes", str(SIZES), "--out", str(folder), "xfmr1"])
-    extract.extract(folder / "xfmr1.gds", "xfmr1", folder / "xfmr1.spice")
-    return core + "\n" + (folder / "xfmr1.spice").read_text()
+    layout.main(["--sizes", str(SIZES), "--out", str(folder), "stage1"])
+    extract.extract(folder / "stage1.gds", "stage1", folder / "stage1.spice")
+    return in_port_order((folder / "stage1.spice").read_text())
 
 
 @pytest.fixture(scope="module")
@@ -55,8 +63,17 @@ def run(cells, tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def circuit(tmp_path_factory):
-    return sgtxfb.stage1_circuit(CORNERS["tt"], SIZES, tmp_path_factory.mktemp("passives"))
+def circuits(cells, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("passives")
+    return {side: sgtxfb.stage1_circuit(CORNERS["tt"], SIZES, folder, predict.wiring(cells, side)[0])
+            for side in "pn"}
+
+
+def read_columns(path, names):
+    lines = Path(path).read_text().split("\n")
+    assert lines[0].split() == ["frequency", *names]
+    data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    return data[:, 0], {name: data[:, 1 + index] for index, name in enumerate(names)}
 
 
 # BENCH FIGURES
@@ -64,13 +81,13 @@ def test_each_side_is_printed(run):
     _, printed = run
     for name in ("re_min_ms", "s11_max_db"):
         assert len(printed[name]) == 2, name
-    assert len(printed["id_ma"]) == 1
+    for name in ("id_ma", "vx_v", "gain_min_db"):
+        assert len(printed[name]) == 1, name
 
 
 def test_bias_search_hits_the_planned_current(run):
     _, printed = run
-    planned = float(re.search(r"stage1_id = ([0-9.]+)m", PARAMS.read_text()).group(1))
-    assert printed["id_ma"][0] == pytest.approx(planned, rel=1e-3)
+    assert printed["id_ma"][0] == pytest.approx(PLANNED_MA, rel=1e-3)
 
 
 def test_sides_agree(run):
@@ -96,27 +113,80 @@ def test_admittance_sweep_holds_both_band_edges(run):
     assert frequencies[-1] == pytest.approx(6e9)
 
 
-def test_least_gate_conductance_matches_the_general_form(run, circuit):
+def test_least_gate_conductance_matches_the_general_form(run, circuits):
     # the bench reads the gate with the input capacitor left out; so does the general form here
     _, printed = run
-    gate = sgtxfb.admittance(sgtxfb.without_input_capacitor(circuit), LOW)
-    predicted = np.min(gate.real) * 1e3
-    for value in printed["re_min_ms"]:
+    for side, value in zip("pn", printed["re_min_ms"]):
+        gate = sgtxfb.admittance(sgtxfb.without_input_capacitor(circuits[side]), LOW)
         assert value > 0
-        assert value == pytest.approx(predicted, rel=0.1)
+        assert value == pytest.approx(np.min(gate.real) * 1e3, rel=0.1)
 
 
-def test_general_form_holds_the_schematic_bench(run, circuit):
+def test_general_form_holds_the_extracted_bench(run, circuits):
     folder, _ = run
     frequencies, admittance = predict.read_admittance(folder / "yin.dat")
-    predicted = sgtxfb.admittance(circuit, frequencies)
     for side in "pn":
+        predicted = sgtxfb.admittance(circuits[side], frequencies)
         assert predict.error_pct(predicted, admittance[side], frequencies) < 10
 
 
 def test_bench_without_the_cells_fails(tmp_path):
     with pytest.raises(LucidbandError, match="ngspice failed"):
         ngspice.run(deck("* no cells"), tmp_path / "run")
+
+
+# GAIN
+def test_gain_matches_a_second_calculation(run):
+    # the differential gain from the voltages the bench wrote, against its own measure
+    folder, printed = run
+    names = [f"{node}_{part}" for node in ("vinp", "vinn", "vdp", "vdn") for part in ("re", "im")]
+    frequencies, columns = read_columns(folder / "gain.dat", names)
+    voltage = {node: columns[f"{node}_re"] + 1j * columns[f"{node}_im"] for node in ("vinp", "vinn", "vdp", "vdn")}
+    gain = 20 * np.log10(np.abs((voltage["vdp"] - voltage["vdn"]) / (voltage["vinp"] - voltage["vinn"])))
+    assert frequencies[0] == pytest.approx(5e9) and frequencies[-1] == pytest.approx(6e9)
+    assert printed["gain_min_db"][0] == pytest.approx(np.min(gain), abs=0.01)
+    assert printed["gain_min_db"][0] > 0
+
+
+# TWO-PORT
+def test_two_port_sweep_holds_both_ends(run):
+    folder, _ = run
+    frequencies, _ = predict.two_port(folder)
+    assert len(frequencies) == 399
+    assert frequencies[0] == pytest.approx(0.1e9)
+    assert frequencies[-1] == pytest.approx(20e9)
+
+
+def test_output_port_is_50_ohm_a_side(run):
+    # the forward run terminates the drains in 50 ohm each, to a source at zero
+    folder, _ = run
+    _, forward = confirm.read_ports(folder / "forward.dat")
+    for side in "pn":
+        assert forward[f"vout{side}"] == pytest.approx(-50 * forward[f"iout{side}"], rel=1e-6, abs=1e-12)
+
+
+def test_mu_matches_a_second_calculation(run):
+    # Y from the two runs, S = (1 - z Y)(1 + z Y)^-1 at 100 ohm, and mu from both of its forms
+    folder, _ = run
+    frequencies, forward = confirm.read_ports(folder / "forward.dat")
+    _, reverse = confirm.read_ports(folder / "reverse.dat")
+    voltages = np.zeros((len(frequencies), 2, 2), dtype=complex)
+    currents = np.zeros_like(voltages)
+    for column, ports in enumerate((forward, reverse)):
+        voltages[:, 0, column] = ports["vinp"] - ports["vinn"]
+        voltages[:, 1, column] = ports["voutp"] - ports["voutn"]
+        currents[:, 0, column] = (ports["iinp"] - ports["iinn"]) / 2
+        currents[:, 1, column] = (ports["ioutp"] - ports["ioutn"]) / 2
+    scaled = 100.0 * currents @ np.linalg.inv(voltages)
+    unit = np.eye(2)[None]
+    s = (unit - scaled) @ np.linalg.inv(unit + scaled)
+    determinant = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    mu = (1 - np.abs(s[:, 0, 0]) ** 2) / (np.abs(s[:, 1, 1] - determinant * np.conj(s[:, 0, 0]))
+                                          + np.abs(s[:, 0, 1] * s[:, 1, 0]))
+    mirrored = (1 - np.abs(s[:, 1, 1]) ** 2) / (np.abs(s[:, 0, 0] - determinant * np.conj(s[:, 1, 1]))
+                                                + np.abs(s[:, 0, 1] * s[:, 1, 0]))
+    assert predict.least_mu(folder) == pytest.approx(np.min(mu), rel=1e-6)
+    assert (np.min(mu) > 1) == (np.min(mirrored) > 1)
 
 
 # WRONG TURNS RATIO
