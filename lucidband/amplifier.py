@@ -358,10 +358,13 @@ def two_port_s(impedance, references):
 
 
 def edwards_sinsky(s):
-    """mu of a two-port from its S-parameters over frequency."""
-    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
-    delta = s11 * s22 - s12 * s21
-    return (1 - np.abs(s11) ** 2) / (np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21))
+    """mu = (1 - |S11|^2) / (|S22 - det(S) conj(S11)| + |S12 S21|) at each frequency."""
+    s = np.asarray(s, dtype=complex)
+    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
+    below = np.abs(s[:, 1, 1] - delta * np.conj(s[:, 0, 0])) + np.abs(s[:, 0, 1] * s[:, 1, 0])
+    if np.any(below == 0) or not np.all(np.isfinite(below)):
+        raise LucidbandError("mu is undefined where S22 and S12 S21 both vanish")
+    return (1 - np.abs(s[:, 0, 0]) ** 2) / below
 
 
 def evaluate(design, data, band=None, wide=None, extra_f=0.0):

@@ -6,7 +6,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 
 from . import extract, layout, ngspice, passives, primitives
-from .amplifier import BAND, BOLTZMANN, LOAD_OHM, SOURCE_OHM, T0, WIDE
+from .amplifier import BAND, BOLTZMANN, LOAD_OHM, SOURCE_OHM, T0, WIDE, edwards_sinsky
 from .errors import LucidbandError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -358,16 +358,6 @@ def s_matrix(forward, reverse, impedances):
     if np.any(np.abs(np.linalg.det(incident)) == 0):
         raise LucidbandError("the two runs do not drive the two ports independently")
     return reflected @ np.linalg.inv(incident)
-
-
-def edwards_sinsky(s):
-    """mu = (1 - |S11|^2) / (|S22 - det(S) conj(S11)| + |S12 S21|) at each frequency."""
-    s = np.asarray(s, dtype=complex)
-    delta = s[:, 0, 0] * s[:, 1, 1] - s[:, 0, 1] * s[:, 1, 0]
-    below = np.abs(s[:, 1, 1] - delta * np.conj(s[:, 0, 0])) + np.abs(s[:, 0, 1] * s[:, 1, 0])
-    if np.any(below == 0) or not np.all(np.isfinite(below)):
-        raise LucidbandError("mu is undefined where S22 and S12 S21 both vanish")
-    return (1 - np.abs(s[:, 0, 0]) ** 2) / below
 
 
 def tone_amplitudes(time, signal, frequencies, start=SETTLE, window=WINDOW, step=STEP):
