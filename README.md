@@ -15,7 +15,7 @@ Four cells are built and pass drc, lvs and pex:
 | drain1 | the stage 1 drain spiral, a centre-tapped octagon, with its bench at three corners | doc/drain1.rst |
 | stage1 | both stage 1 half circuits drawn whole: cascode columns, two transformers, the drain spiral, MIMs and rppds of our own primitives | doc/stage1.rst |
 
-The stage 1 input is measured on these two extracted cells with the kit's MIM and rppd models (benches/yin.sp) and held to the sizer's general form of the source-gate transformer feedback (doc/sgtxfb.rst, doc/stage1_input.rst). The two-stage budget is closed by one search of the sizer's amplifier model over stage 2, the drain spirals and the coupling capacitors at the three corners, and an ngspice deck of the whole amplifier confirms it (doc/budget.rst). The lumped Lange coupler inductance of the next release's quadrature LO is in lucidband/lange.py with its testbench benches/lange.sp.
+The stage 1 input, gain and stability are measured on the extracted stage1 cell (benches/yin.sp), and its input admittance is held to the sizer's general form of the source-gate transformer feedback (doc/sgtxfb.rst, doc/stage1_input.rst). The two-stage budget is closed by one search of the sizer's amplifier model over stage 2, the drain spirals and the coupling capacitors at the three corners, and an ngspice deck of the whole amplifier confirms it (doc/budget.rst). The lumped Lange coupler inductance of the next release's quadrature LO is in lucidband/lange.py with its testbench benches/lange.sp.
 
 Every other part of the block, and every specification row it serves, stands in signoff/pending with its reason.
 
