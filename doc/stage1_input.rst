@@ -144,7 +144,7 @@ From the whole `signoff run signoff/ifamp.toml` on the build of this note's comm
      - 10.69
      - 0.984
 
-stage_yin_low, stage1_s11 and stage1_yin_error_pct are met at every corner. The gate conductance is least near 0.1 GHz, where the bias resistor sets it.
+stage_yin_low, stage1_s11 and stage1_yin_error_pct are met at every corner. The gate conductance is least near 0.1 GHz, where the bias resistor sets it. The sizer's amplifier model of stage 1 alone (lucidband/amplifier.py stage1_gain_db), with the cell's drain spiral and the same stand-in, stays within 1 dB of the bench's gain over the band at tt (tests/test_yin_bench.py).
 
 The first run of this bench on the cell read S11 of -8.95 dB and a distance of 24.6% at tt. Our extractor then wrote the kit MOS lines of the cell (64 fingers a side) without pre_layout=0, so the kit model added its own layout allowances to each finger on top of the extracted wiring. signoff's own extraction sets pre_layout=0, and lucidband/extract.py now does the same (tests/test_extract.py).
 

@@ -420,3 +420,18 @@ def stage2_gate_admittance(design, data, frequency):
     pin = network.names.index("pin")
     through = 1 / data.mim(design.stage2.input_pf)(network.omega)
     return complex(1 / (impedance[0, pin, pin] - through[0]))
+
+
+def stage1_gain_db(design, data, frequencies, drain, load_pf, load_ohm):
+    """Differential gain of stage 1 alone into a stand-in for stage 2's input, an ideal capacitor
+    in series with a resistor on each drain; drain is the drain spiral as the floorplan draws it."""
+    import dataclasses
+
+    network = Network(2 * math.pi * np.asarray(frequencies, dtype=float))
+    stage = dataclasses.replace(design.stage1, drain=drain)
+    node, _ = add_stage(network, data, stage, "1", "pin", design.source_wiring_ohm)
+    network.admittance(node, "next", 1j * network.omega * load_pf * 1e-12)
+    network.admittance("next", None, np.full(network.omega.shape, 1 / load_ohm))
+    impedance = network.impedance()
+    pin, out = network.names.index("pin"), network.names.index(node)
+    return 20 * np.log10(np.abs(impedance[:, out, pin] / impedance[:, pin, pin]))

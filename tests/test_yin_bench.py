@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lucidband import confirm, extract, layout, ngspice, predict, sgtxfb, spec
+from lucidband import amplifier, budget, confirm, devices, extract, layout, ngspice, predict, sgtxfb, sizes, spec
 from lucidband.errors import LucidbandError
 
 ROOT = Path(__file__).parents[1]
@@ -146,6 +146,23 @@ def test_gain_matches_a_second_calculation(run):
     assert frequencies[0] == pytest.approx(5e9) and frequencies[-1] == pytest.approx(6e9)
     assert printed["gain_min_db"][0] == pytest.approx(np.min(gain), abs=0.01)
     assert printed["gain_min_db"][0] > 0
+
+
+def test_amplifier_model_holds_the_stage_gain(run, tmp_path):
+    # the sizer's amplifier model of stage 1 with the cell's drain spiral, into the same stand-in
+    folder, _ = run
+    names = [f"{node}_{part}" for node in ("vinp", "vinn", "vdp", "vdn") for part in ("re", "im")]
+    frequencies, columns = read_columns(folder / "gain.dat", names)
+    voltage = {node: columns[f"{node}_re"] + 1j * columns[f"{node}_im"] for node in ("vinp", "vinn", "vdp", "vdn")}
+    bench = 20 * np.log10(np.abs((voltage["vdp"] - voltage["vdn"]) / (voltage["vinp"] - voltage["vinn"])))
+    data = sizes.read(SIZES)
+    design = budget.design_from_sizes(data)
+    built = devices.ensure_tables([CORNERS["tt"]], ("sg13_lv_nmos",))
+    corner_data = budget.corner_set([CORNERS["tt"]], {"tt": built[0][2]}, tmp_path, design)["tt"]
+    drain = data["stage1_drain"]
+    model = amplifier.stage1_gain_db(design, corner_data, frequencies, layout.stage1_spirals(data)["drain"],
+                                     drain["next_c_pf"], drain["next_r_ohm"])
+    assert np.max(np.abs(model - bench)) <= 1.0
 
 
 # TWO-PORT
