@@ -16,6 +16,18 @@ COLUMN_GAP = 1000   # Metal1 gate bars of the two columns
 STACK_GAP = 600     # Metal1 gate straps of M1 and its cascode
 
 
+def gate_pad(canvas, device, direction):
+    """A Metal1 to TopMetal2 pad beside a device's gate strap, on the side direction points to."""
+    middle = device["activ"].center[1]
+    side = device["gate_sides"][0 if direction < 0 else 1]
+    edge = side.x1 if direction < 0 else side.x2
+    pad_x = edge + direction * 1200
+    pad = Box(pad_x, middle - PAD // 2, pad_x + direction * PAD, middle + PAD // 2)
+    via_stack(canvas, pad, layers.METAL1, layers.TOPMETAL2)
+    canvas.rect(layers.METAL1, Box(edge, middle - 300, pad_x, middle + 300))
+    return pad
+
+
 def cascode_column(canvas, sizes, x0, y0):
     """M1 with its cascode M2 above it, the M1 drain bus joined to the M2 source bus."""
     length, finger = um(sizes["l_um"]), um(sizes["finger_w_um"])
@@ -45,14 +57,7 @@ def stage1_core(sizes_path, layout=None):
     ports = {}
     for name, m1, m2, outward in (("p", left_m1, left_m2, -1), ("n", right_m1, right_m2, 1)):
         activ = m1["activ"]
-        middle = activ.center[1]
-        side = m1["gate_sides"][0 if outward < 0 else 1]
-        edge = side.x1 if outward < 0 else side.x2
-        pad_x = edge + outward * 1200
-        gate_pad = Box(pad_x, middle - PAD // 2, pad_x + outward * PAD, middle + PAD // 2)
-        via_stack(canvas, gate_pad, layers.METAL1, layers.TOPMETAL2)
-        canvas.rect(layers.METAL1, Box(edge, middle - 300, pad_x, middle + 300))
-        ports[f"g{name}"] = gate_pad
+        ports[f"g{name}"] = gate_pad(canvas, m1, outward)
 
         source_pad_top = m1["outline"].y1 - 1200
         source_pad = Box(activ.x1, source_pad_top - PAD_HEIGHT, activ.x2, source_pad_top)
@@ -266,14 +271,7 @@ def half_core(canvas, sizes, column, outward):
 
     pads = {}
     for name, device, direction in (("gate", m1, outward), ("vcas", m2, -outward)):
-        middle = device["activ"].center[1]
-        side = device["gate_sides"][0 if direction < 0 else 1]
-        edge = side.x1 if direction < 0 else side.x2
-        pad_x = edge + direction * 1200
-        pad = Box(pad_x, middle - PAD // 2, pad_x + direction * PAD, middle + PAD // 2)
-        via_stack(canvas, pad, layers.METAL1, layers.TOPMETAL2)
-        canvas.rect(layers.METAL1, Box(edge, middle - 300, pad_x, middle + 300))
-        pads[name] = pad
+        pads[name] = gate_pad(canvas, device, direction)
 
     inner = m1["outline"].union(m2["outline"]).union(pads["gate"]).union(pads["vcas"]).grown(RING_MARGIN)
     ring = tie_ring(canvas, inner, kind="ptap")

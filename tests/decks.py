@@ -19,3 +19,25 @@ def spiral_bench(bench, cells_text, corner_name, title):
         cells,
         *Path(bench).read_text().splitlines()[1:],
     ]) + "\n"
+
+
+def kit_lvs(gds, cell, netlist_text, folder):
+    """The kit's KLayout LVS deck on one cell: its log and the netlist it extracted."""
+    import os
+    import subprocess
+    import sys
+
+    from lucidband.kit import kit_path
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{cell}.cir"
+    netlist.write_text(netlist_text)
+    deck = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
+    done = subprocess.run([sys.executable, str(deck), f"--layout={gds}", f"--netlist={netlist}",
+                           f"--topcell={cell}", f"--run_dir={folder / 'lvs'}"],
+                          capture_output=True, text=True, timeout=300, env=dict(os.environ))
+    log = done.stdout + done.stderr
+    extracted = list((folder / "lvs").glob("*_extracted.cir"))
+    assert len(extracted) == 1, log[-3000:]
+    return log, extracted[0].read_text()

@@ -14,6 +14,8 @@ from lucidband.geometry import snap
 from lucidband.kit import kit_path
 from lucidband.primitives import Box, Canvas
 
+from decks import kit_lvs
+
 MIMS = {"mim_5p": (57.68, 57.68), "mim_small": (9.4, 8.6)}
 RPPDS = {"rppd_wide": (39.99, 0.5), "rppd_long": (1.0, 19.185)}
 TIE_GAP = 3000      # rppd implant to its substrate tie, nm
@@ -59,16 +61,8 @@ def written(canvas, folder):
 # KIT DECKS
 def run_lvs(gds, cell, model, device_line, ports, folder):
     """The kit's LVS deck on one cell: whether it matched, and the parameters of its one device line."""
-    netlist = folder / f"{cell}.cir"
-    netlist.write_text(f".subckt {cell} {ports}\n{device_line}\n.ends\n")
-    deck = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-    done = subprocess.run([sys.executable, str(deck), f"--layout={gds}", f"--netlist={netlist}",
-                           f"--topcell={cell}", f"--run_dir={folder / 'lvs'}"],
-                          capture_output=True, text=True, timeout=300, env=dict(os.environ))
-    log = done.stdout + done.stderr
-    extracted = list((folder / "lvs").glob("*_extracted.cir"))
-    assert len(extracted) == 1, log[-3000:]
-    return "netlists match" in log, extracted_values(extracted[0].read_text(), model)
+    log, extracted = kit_lvs(gds, cell, f".subckt {cell} {ports}\n{device_line}\n.ends\n", folder)
+    return "netlists match" in log, extracted_values(extracted, model)
 
 
 UNITS = {"w": "u", "l": "u", "A": "p", "P": "u", "ps": "u", "b": "", "m": ""}

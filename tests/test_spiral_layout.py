@@ -1,8 +1,5 @@
 import math
-import os
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -10,7 +7,8 @@ import pytest
 
 from lucidband import geometry, layers, layout, primitives
 from lucidband.errors import LucidbandError
-from lucidband.kit import kit_path
+
+from decks import kit_lvs
 
 TAPPED = geometry.Spiral(outer=170000, width=8000, space=5000, quarters=12, tap_q=8)
 SHAPES = {
@@ -105,15 +103,9 @@ def test_path_off_45_degrees_is_refused():
 
 # DECK VALUES
 def run_deck(gds, cell, folder):
-    netlist = folder / f"{cell}.cdl"
-    netlist.write_text(f".subckt {cell} la lb lc\nL1 la lc lb sub! inductor3 w=1u s=1u d=1u nr_r=1\n.ends\n")
-    deck = kit_path("libs.tech", "klayout", "tech", "lvs", "run_lvs.py")
-    done = subprocess.run([sys.executable, str(deck), f"--layout={gds}", f"--netlist={netlist}",
-                           f"--topcell={cell}", f"--run_dir={folder / 'run'}"],
-                          capture_output=True, text=True, timeout=300, env=dict(os.environ))
-    extracted = list((folder / "run").glob("*_extracted.cir"))
-    assert extracted, done.stdout[-2000:] + done.stderr[-2000:]
-    line = next(line for line in extracted[0].read_text().splitlines() if "inductor3" in line)
+    netlist = f".subckt {cell} la lb lc\nL1 la lc lb sub! inductor3 w=1u s=1u d=1u nr_r=1\n.ends\n"
+    _, extracted = kit_lvs(gds, cell, netlist, folder)
+    line = next(line for line in extracted.splitlines() if "inductor3" in line)
     read = dict(re.findall(r"(\w+)=([0-9.eE+-]+)u?", line))
     return {name: float(read[name]) for name in ("w", "s", "d", "nr_r")}
 
