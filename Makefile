@@ -49,6 +49,7 @@ views: sizes-rebuilt netlists gds extracted
 # CHECKS
 rings: gds
 	$(PYTHON) -m lucidband.guardring build/gds/stage1_core.gds --cell stage1_core
+	$(PYTHON) -m lucidband.guardring build/gds/stage1.gds --cell stage1
 
 signoff:
 	$(SIGNOFF) run signoff/ifamp.toml

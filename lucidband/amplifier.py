@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import geometry, passives, spiral
+from . import geometry, passives, sizes, spiral
 from .errors import LucidbandError
 
 BOLTZMANN = 1.380649e-23
@@ -31,6 +31,7 @@ class Stage:
     drain: geometry.Symmetric   # centre-tapped drain spiral, both sides
     tune_pf: float = 0.0        # MIM from each drain to VSS, 0 for none
     vds_v: float = 0.55         # cascode node
+    wiring: tuple = ()          # (node, node or None, F) drawn in the cell, on sizes.WIRING_NODES
 
 
 @dataclass(frozen=True)
@@ -108,12 +109,13 @@ class CornerData:
         resistance = self.mim_resistance
         return lambda omega: 1 / (resistance + 1 / (1j * omega * farad))
 
-    def add_mim(self, network, plus, minus, capacitance_pf):
-        """A MIM between two nodes with its bottom plate's capacitance at minus."""
+    def add_mim(self, network, plus, minus, capacitance_pf, plate=True):
+        """A MIM between two nodes with its bottom plate's capacitance at minus, unless the drawn
+        wiring already holds the plate."""
         network.admittance(plus, minus, self.mim(capacitance_pf)(network.omega), self.kelvin)
-        plate = passives.plate_capacitance(passives.square_mim("C", capacitance_pf)) * 1e-12
-        if minus is not None:
-            network.admittance(minus, None, 1j * network.omega * plate)
+        plate_f = passives.plate_capacitance(passives.square_mim("C", capacitance_pf)) * 1e-12
+        if minus is not None and plate:
+            network.admittance(minus, None, 1j * network.omega * plate_f)
 
 
 REFERENCE_MIM = passives.Mim("REF", 30.0, 30.0)
@@ -280,18 +282,25 @@ def resistor(data, part):
 
 
 # HALF CIRCUIT
-def add_stage(network, data, stage, prefix, feed, wiring_ohm, extra_f=0.0):
+def add_stage(network, data, stage, prefix, feed, wiring_ohm, extra_f=0.0, plate_on_feed=False):
     """One stage half circuit fed from node feed; returns its drain node and what IIP3 needs.
 
     extra_f adds capacitance at the drain, the allowance for routes that no floorplan gives yet.
+    plate_on_feed puts the input MIM's bottom plate on feed rather than on the gate, as the
+    stage 1 cell draws it.
     """
     omega, kelvin = network.omega, data.kelvin
     frequencies = omega / (2 * math.pi)
     gate, block, end_a, end_b, source, cascode, drain = (f"{name}{prefix}" for name in "gbalsxd")
 
     # INPUT
-    data.add_mim(network, feed, gate, stage.input_pf)
-    data.add_mim(network, gate, block, stage.block_pf)
+    # Magic's extraction of the drawn cell holds the bottom plates of the input MIM and Cb.
+    plates = not stage.wiring
+    if plate_on_feed:
+        data.add_mim(network, gate, feed, stage.input_pf, plates)
+    else:
+        data.add_mim(network, feed, gate, stage.input_pf, plates)
+    data.add_mim(network, gate, block, stage.block_pf, plates)
     network.admittance(block, end_a, resistor(data, series_part(stage)).admittance(omega), kelvin)
     network.admittance(gate, None, resistor(data, bias_part(stage)).admittance(omega), kelvin)
 
@@ -327,12 +336,18 @@ def add_stage(network, data, stage, prefix, feed, wiring_ohm, extra_f=0.0):
     if extra_f:
         network.admittance(drain, None, 1j * omega * extra_f)
     device = intercept(data.table, lower["vgs"], stage.vds_v, stage.width_um)
+
+    # DRAWN WIRING
+    nodes = dict(zip(sizes.WIRING_NODES, (feed, gate, block, end_a, end_b, cascode, drain)))
+    for first, second, capacitance in stage.wiring:
+        network.admittance(nodes[first], nodes.get(second), 1j * omega * capacitance)
     return drain, (gate, source, device)
 
 
 def network_of(design, data, frequencies, extra_f=0.0):
     network = Network(2 * math.pi * np.asarray(frequencies, dtype=float))
-    first, control1 = add_stage(network, data, design.stage1, "1", "pin", design.source_wiring_ohm, extra_f)
+    first, control1 = add_stage(network, data, design.stage1, "1", "pin", design.source_wiring_ohm, extra_f,
+                                plate_on_feed=True)
     second, control2 = add_stage(network, data, design.stage2, "2", first, design.source_wiring_ohm, extra_f)
     data.add_mim(network, second, "out", design.output_pf)
     if design.shunt_ohm > 0:
@@ -422,16 +437,22 @@ def stage2_gate_admittance(design, data, frequency):
     return complex(1 / (impedance[0, pin, pin] - through[0]))
 
 
-def stage1_gain_db(design, data, frequencies, drain, load_pf, load_ohm):
-    """Differential gain of stage 1 alone into a stand-in for stage 2's input, an ideal capacitor
-    in series with a resistor on each drain; drain is the drain spiral as the floorplan draws it."""
-    import dataclasses
-
+def _stage1_alone(design, data, frequencies, load_pf, load_ohm):
     network = Network(2 * math.pi * np.asarray(frequencies, dtype=float))
-    stage = dataclasses.replace(design.stage1, drain=drain)
-    node, _ = add_stage(network, data, stage, "1", "pin", design.source_wiring_ohm)
+    node, _ = add_stage(network, data, design.stage1, "1", "pin", design.source_wiring_ohm, plate_on_feed=True)
     network.admittance(node, "next", 1j * network.omega * load_pf * 1e-12)
     network.admittance("next", None, np.full(network.omega.shape, 1 / load_ohm))
-    impedance = network.impedance()
-    pin, out = network.names.index("pin"), network.names.index(node)
+    return network.impedance(), network.names.index("pin"), network.names.index(node)
+
+
+def stage1_gain_db(design, data, frequencies, load_pf, load_ohm):
+    """Differential gain of stage 1 alone into a stand-in for stage 2's input, an ideal capacitor
+    in series with a resistor on each drain."""
+    impedance, pin, out = _stage1_alone(design, data, frequencies, load_pf, load_ohm)
     return 20 * np.log10(np.abs(impedance[:, out, pin] / impedance[:, pin, pin]))
+
+
+def stage1_admittance(design, data, frequencies, load_pf, load_ohm):
+    """Admittance into the input pin of a stage 1 half circuit with the same stand-in."""
+    impedance, pin, _ = _stage1_alone(design, data, frequencies, load_pf, load_ohm)
+    return 1 / impedance[:, pin, pin]

@@ -1,9 +1,10 @@
 import dataclasses
 import functools
+import itertools
 import math
 from dataclasses import dataclass
 
-from . import amplifier, geometry, passives, spiral
+from . import amplifier, geometry, passives, sizes, spiral
 from .amplifier import Design, Stage
 from .errors import LucidbandError
 
@@ -87,45 +88,86 @@ def stage2_width(table, current_ma):
 
 
 # MOVES
-def moves(design, typical):
-    """Neighbours of a design, one knob a step each way, in a fixed order."""
+def _stage_step(name, change):
+    def step(design):
+        return dataclasses.replace(design, **{name: change(getattr(design, name))})
+    return step
+
+
+def steps(typical, route=None):
+    """Every knob's steps as (knob, function from a design to its neighbour), in a fixed order.
+
+    route gives stage 1's drain spiral the leads that the stage 1 floorplan draws for its size.
+    """
     found = []
+
+    def add(knob, step):
+        found.append((knob, step))
+
     for name in ("stage1", "stage2"):
-        stage = getattr(design, name)
+        routed = route if route and name == "stage1" else (lambda shape: shape)
         for delta in (-OUTER_STEP, OUTER_STEP):
-            drain = dataclasses.replace(stage.drain, outer=stage.drain.outer + delta)
-            found.append(dataclasses.replace(design, **{name: dataclasses.replace(stage, drain=drain)}))
+            add(f"{name}.drain.outer", _stage_step(name, lambda stage, delta=delta, routed=routed: dataclasses.replace(
+                stage, drain=routed(dataclasses.replace(stage.drain, outer=stage.drain.outer + delta)))))
         for delta in (-CAPACITANCE_STEP["tune_pf"], CAPACITANCE_STEP["tune_pf"]):
-            tune = round(stage.tune_pf + delta, 4)
-            tune = 0.0 if tune < TUNE_MIN_PF - 1e-9 else tune
-            found.append(dataclasses.replace(design, **{name: dataclasses.replace(stage, tune_pf=tune)}))
+            add(f"{name}.tune_pf", _stage_step(name, lambda stage, delta=delta: dataclasses.replace(
+                stage, tune_pf=_tune(stage.tune_pf + delta))))
         for delta in (-WIDTH_STEP, WIDTH_STEP):
-            drain = dataclasses.replace(stage.drain, width=stage.drain.width + delta)
-            found.append(dataclasses.replace(design, **{name: dataclasses.replace(stage, drain=drain)}))
-    stage = design.stage2
-    for delta in (-OUTER_STEP, OUTER_STEP):
-        shape = dataclasses.replace(stage.transformer, outer=stage.transformer.outer + delta)
-        found.append(dataclasses.replace(design, stage2=dataclasses.replace(stage, transformer=shape)))
-    for delta in (-WIDTH_STEP, WIDTH_STEP):
-        shape = dataclasses.replace(stage.transformer, width=stage.transformer.width + delta)
-        found.append(dataclasses.replace(design, stage2=dataclasses.replace(stage, transformer=shape)))
-    for delta in (-1, 1):
-        shape = dataclasses.replace(stage.transformer, tap_q=stage.transformer.tap_q + delta)
-        found.append(dataclasses.replace(design, stage2=dataclasses.replace(stage, transformer=shape)))
+            add(f"{name}.drain.width", _stage_step(name, lambda stage, delta=delta, routed=routed: dataclasses.replace(
+                stage, drain=routed(dataclasses.replace(stage.drain, width=stage.drain.width + delta)))))
+    for field, deltas in (("outer", (-OUTER_STEP, OUTER_STEP)), ("width", (-WIDTH_STEP, WIDTH_STEP)),
+                          ("tap_q", (-1, 1))):
+        for delta in deltas:
+            add(f"stage2.transformer.{field}", _stage_step("stage2", lambda stage, field=field, delta=delta: (
+                dataclasses.replace(stage, transformer=dataclasses.replace(
+                    stage.transformer, **{field: getattr(stage.transformer, field) + delta})))))
     for delta in (-CAPACITANCE_STEP["input_pf"], CAPACITANCE_STEP["input_pf"]):
-        found.append(dataclasses.replace(design, stage2=dataclasses.replace(
+        add("stage2.input_pf", _stage_step("stage2", lambda stage, delta=delta: dataclasses.replace(
             stage, input_pf=round(stage.input_pf + delta, 4))))
     for delta in (-CURRENT_STEP_MA, CURRENT_STEP_MA):
-        current = round(stage.current_ma + delta, 4)
-        width, fingers = stage2_width(typical, current)
-        found.append(dataclasses.replace(design, stage2=dataclasses.replace(
-            stage, current_ma=current, width_um=width, fingers=fingers)))
+        add("stage2.current_ma", _stage_step("stage2", lambda stage, delta=delta: _current(stage, delta, typical)))
     for delta in (-CAPACITANCE_STEP["output_pf"], CAPACITANCE_STEP["output_pf"]):
-        found.append(dataclasses.replace(design, output_pf=round(design.output_pf + delta, 4)))
+        add("output_pf", lambda design, delta=delta: dataclasses.replace(
+            design, output_pf=round(design.output_pf + delta, 4)))
+    for delta in (-1, 1):
+        add("shunt_ohm", lambda design, delta=delta: _shunt(design, delta))
+    return found
+
+
+def _tune(value):
+    value = round(value, 4)
+    return 0.0 if value < TUNE_MIN_PF - 1e-9 else value
+
+
+def _current(stage, delta, typical):
+    current = round(stage.current_ma + delta, 4)
+    width, fingers = stage2_width(typical, current)
+    return dataclasses.replace(stage, current_ma=current, width_um=width, fingers=fingers)
+
+
+def _shunt(design, delta):
     index = SHUNTS.index(design.shunt_ohm) if design.shunt_ohm in SHUNTS else 0
-    for step in (-1, 1):
-        if 0 <= index + step < len(SHUNTS):
-            found.append(dataclasses.replace(design, shunt_ohm=SHUNTS[index + step]))
+    if not 0 <= index + delta < len(SHUNTS):
+        return design
+    return dataclasses.replace(design, shunt_ohm=SHUNTS[index + delta])
+
+
+def moves(design, typical, route=None):
+    """Neighbours of a design, one knob a step each way, in a fixed order."""
+    found = [step(design) for _, step in steps(typical, route)]
+    return [move for move in found if move != design]
+
+
+def pair_moves(design, typical, route=None):
+    """Neighbours two knobs away, one step on each, in a fixed order."""
+    listed = steps(typical, route)
+    found = []
+    for (first_knob, first), (second_knob, second) in itertools.combinations(listed, 2):
+        if first_knob == second_knob:
+            continue
+        move = second(first(design))
+        if move != design and move not in found:
+            found.append(move)
     return found
 
 
@@ -153,10 +195,10 @@ class Result:
     trail: list
 
 
-def search(start, corners, budget=400):
+def search(start, corners, budget=400, route=None):
     """Coordinate search from start, each step to the best neighbour, until no neighbour improves the
     least scaled margin or the budget of evaluations is spent. corners maps a name to
-    amplifier.CornerData holding every rppd a move can ask for. Deterministic."""
+    amplifier.CornerData holding every rppd a move can ask for; route is as in moves. Deterministic."""
     typical = corners["tt"].table
     count = 0
 
@@ -172,17 +214,22 @@ def search(start, corners, budget=400):
     best_margins, best_figures = judged(start)
     best, trail = start, [(best_margins.score, start)]
     seen = {start}
+    # Single steps first; where none improves, steps on two knobs at once, which leave the ridges
+    # that gain and ripple make together.
     while count < budget:
         improved = False
-        for candidate in moves(best, typical):
-            if count >= budget:
+        for neighbours in (moves, pair_moves):
+            for candidate in neighbours(best, typical, route):
+                if count >= budget:
+                    break
+                if candidate in seen or not allowed(candidate):
+                    continue
+                seen.add(candidate)
+                candidate_margins, candidate_figures = judged(candidate)
+                if candidate_margins.score > best_margins.score + 1e-6:
+                    best, best_margins, best_figures, improved = candidate, candidate_margins, candidate_figures, True
+            if improved:
                 break
-            if candidate in seen or not allowed(candidate):
-                continue
-            seen.add(candidate)
-            candidate_margins, candidate_figures = judged(candidate)
-            if candidate_margins.score > best_margins.score + 1e-6:
-                best, best_margins, best_figures, improved = candidate, candidate_margins, candidate_figures, True
         trail.append((best_margins.score, best))
         if not improved:
             break
@@ -198,9 +245,10 @@ STUDY_DRAIN = geometry.Symmetric(outer=500000, width=12000, space=5000, lead=200
 STUDY_TRANSFORMER = geometry.Spiral(outer=280000, width=10000, space=5000, quarters=16, tap_q=12, lead=20000)
 
 
-def start_design(transformer, core, stage_input, typical):
+def start_design(transformer, core, stage_input, typical, route=None):
+    drain = route(STUDY_DRAIN) if route else STUDY_DRAIN
     first = Stage(transformer, core["m1_w_um"], core["m1_ng"], core["id_ma"], stage_input["cin_pf"],
-                  stage_input["cb_pf"], stage_input["rs_ohm"], stage_input["rbias_ohm"], STUDY_DRAIN, 0.075,
+                  stage_input["cb_pf"], stage_input["rs_ohm"], stage_input["rbias_ohm"], drain, 0.075,
                   core["vds_m1_v"])
     width, fingers = stage2_width(typical, 1.9)
     second = Stage(STUDY_TRANSFORMER, width, fingers, 1.9, 2.0, stage_input["cb_pf"], stage_input["rs_ohm"],
@@ -251,7 +299,8 @@ def design_from_sizes(data):
 
     def symmetric(table):
         return geometry.Symmetric(outer=nm(table["outer_um"]), width=nm(table["width_um"]),
-                                  space=nm(table["space_um"]), lead=nm(table["lead_um"]))
+                                  space=nm(table["space_um"]), lead=nm(table["lead_um"]),
+                                  spread=nm(table.get("spread_um", 0)))
 
     def tapped(table):
         return geometry.Spiral(outer=nm(table["outer_um"]), width=nm(table["width_um"]), space=nm(table["space_um"]),
@@ -259,7 +308,7 @@ def design_from_sizes(data):
 
     first = Stage(tapped(data["xfmr1"]), core["m1_w_um"], core["m1_ng"], core["id_ma"], stage_input["cin_pf"],
                   stage_input["cb_pf"], stage_input["rs_ohm"], stage_input["rbias_ohm"], symmetric(drain1),
-                  drain1["tune_pf"], core["vds_m1_v"])
+                  drain1["tune_pf"], core["vds_m1_v"], sizes.wiring_entries(data["stage1_wiring"]))
     stage2 = Stage(tapped(second), second["m3_w_um"], second["m3_ng"], second["id_ma"], second["input_pf"],
                    second["cb_pf"], second["rs_ohm"], second["rbias_ohm"], symmetric(drain2), drain2["tune_pf"],
                    second["vds_v"])

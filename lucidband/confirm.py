@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from . import extract, layout, ngspice, passives, primitives
+from . import extract, layout, ngspice, passives, primitives, sizes
 from .amplifier import BAND, BOLTZMANN, LOAD_OHM, SOURCE_OHM, T0, WIDE, edwards_sinsky
 from .errors import LucidbandError
 
@@ -57,22 +57,27 @@ def spiral_lines(name, shape, la, lc, lb):
     return ["X" + lines[0], *lines[1:]]
 
 
-def mim_lines(name, capacitance_pf, plus, minus):
+def mim_lines(name, capacitance_pf, plus, minus, plate=True):
     """A square cap_cmim and the capacitance of its bottom plate, which the kit's model leaves out."""
     part = passives.square_mim(name, capacitance_pf)
     lines = [part.instance(plus, minus)]
-    if minus != "vss":
+    if minus != "vss" and plate:
         lines.append(f"C{name}_plate {minus} vss {passives.plate_capacitance(part):.6g}p")
     return lines
 
 
 def half_lines(number, stage, side, driven_from, source_wiring_ohm):
-    """One half circuit of a stage, from its input node to the drain of the cascode."""
+    """One half circuit of a stage, from its input node to the drain of the cascode.
+
+    Stage 1's input MIM has its bottom plate on the input pin, as the stage 1 cell draws it.
+    """
     tag = f"{number}{side}"
     gate, block, winding_a, winding_b = f"g{tag}", f"b{tag}", f"la{tag}", f"lb{tag}"
     source, cascode, drain = f"s{tag}", f"x{tag}", f"d{tag}"
-    lines = [*mim_lines(f"CIN{tag}", stage.input_pf, driven_from, gate),
-             *mim_lines(f"CB{tag}", stage.block_pf, gate, block),
+    input_plates = (gate, driven_from) if number == 1 else (driven_from, gate)
+    plates = not stage.wiring
+    lines = [*mim_lines(f"CIN{tag}", stage.input_pf, *input_plates, plates),
+             *mim_lines(f"CB{tag}", stage.block_pf, gate, block, plates),
              passives.rppd_of_length(f"RS{tag}", stage.series_ohm, 0.5).instance(block, winding_a, "vss"),
              passives.rppd_of_width(f"RB{tag}", stage.bias_ohm, 1.0).instance(gate, f"bias{number}", "vss")]
     lines += spiral_lines(f"T{tag}", stage.transformer, winding_a, "vss", winding_b)
@@ -84,6 +89,9 @@ def half_lines(number, stage, side, driven_from, source_wiring_ohm):
     lines.append(mos(f"MC{tag}", drain, "vdd", cascode, stage))
     if stage.tune_pf > 0:
         lines += mim_lines(f"CT{tag}", stage.tune_pf, drain, "vss")
+    nodes = dict(zip(sizes.WIRING_NODES, (driven_from, gate, block, winding_a, winding_b, cascode, drain)))
+    for index, (first, second, capacitance) in enumerate(stage.wiring):
+        lines.append(f"CW{tag}_{index} {nodes[first]} {nodes.get(second, 'vss')} {capacitance:.6g}")
     return lines
 
 

@@ -6,6 +6,7 @@ with the values the kit's deck reads and the electrical values of our model, plu
 capacitances as explicit capacitors.
 """
 import argparse
+import dataclasses
 import os
 import re
 import subprocess
@@ -65,7 +66,9 @@ def candidates(pins, metal_top2, edge):
     if len(bands) < 2 or bands[1][0] <= bands[0][1]:
         raise LucidbandError("the turns inside an inductor marker show no space between them")
     space = bands[1][0] - bands[0][1]
-    found = [geometry.Symmetric(outer=outer, width=width, space=space, lead=lead)]
+    symmetric = geometry.Symmetric(outer=outer, width=width, space=space, lead=lead)
+    reach = -pins["LA"].center().x
+    found = [symmetric if reach == symmetric.gap else dataclasses.replace(symmetric, spread=reach)]
     quarters = 4 * len(bands)
     found += [geometry.Spiral(outer=outer, width=width, space=space, quarters=quarters, tap_q=tap, lead=lead)
               for tap in range(1, quarters)]
@@ -89,15 +92,18 @@ def read_spirals(cell):
     found = []
     for index, marker in enumerate(markers):
         box = marker.bbox()
-        centre = ((box.left + box.right) // 2, (box.bottom + box.top) // 2)
-        edge = box.width() // 2
-        if box.height() != box.width() or marker.num_points() != 4:
-            raise LucidbandError(f"inductor marker at {centre} is not a square")
+        middle = ((box.left + box.right) // 2, (box.bottom + box.top) // 2)
+        side = box.width() // 2
+        if marker.num_points() != 4 or box.height() < box.width():
+            raise LucidbandError(f"inductor marker at {middle} is not a rectangle at least as tall as it is wide")
         inside = kdb.Region(marker)
 
         # A spiral placed with its pins up is read in the frame that puts them below, LA leftmost.
+        # The spiral's centre lies as far from the edge opposite the pins as from the sides.
+        up = any(polygon.bbox().center().y > middle[1] for polygon in (pin_shapes & inside).each())
+        centre = (middle[0], box.bottom + side if up else box.top - side)
+        edge = box.height() - side
         centred = kdb.Trans(-centre[0], -centre[1])
-        up = any(polygon.bbox().center().y > centre[1] for polygon in (pin_shapes & inside).each())
         frames = [kdb.Trans(kdb.Trans.M0, 0, 0), kdb.Trans(kdb.Trans.R180, 0, 0)] if up else [kdb.Trans()]
         for frame in frames:
             shift = frame * centred
@@ -120,6 +126,8 @@ def read_spirals(cell):
             try:
                 candidate.check()
             except LucidbandError:
+                continue
+            if kdb.Box(*candidate.marker()) != box.transformed(shift):
                 continue
             probe = drawn(candidate)
             probe_marker = region(probe.cell, layers.IND)

@@ -17,6 +17,7 @@ TOPVIA2_STACK = 2000            # square that holds the TopVia2 array at a layer
 WIDE_TOPMETAL2 = 5000           # TM2.bR: above this width, long parallel runs need more space
 WIDE_TOPMETAL2_SPACE = 5000
 TOPMETAL1_SPACE = 1640          # TM1.b
+SPREAD_MARGIN = 10000           # marker beyond the turns or spread pins of a spiral with spread leads
 
 
 def snap(value):
@@ -82,6 +83,20 @@ class Octagonal:
 
     def chamfer(self, turn):
         return snap(CHAMFER * self.half(turn))
+
+    @property
+    def edge(self):
+        """Distance from the centre down to the pin edge of the marker."""
+        return self.outer // 2 + self.lead
+
+    @property
+    def side(self):
+        """Distance from the centre to the other three edges of the marker."""
+        return self.edge
+
+    def marker(self):
+        """The inductor marker as (left, bottom, right, top) about the centre."""
+        return -self.side, -self.edge, self.side, self.side
 
 
 @dataclass(frozen=True)
@@ -259,18 +274,43 @@ class Symmetric(Octagonal):
     The ends LA and LB sit either side of a gap in the bottom flat of the outer turn. The left half
     climbs the outer turn and crosses to the inner turn at the top on TopMetal2; the right half
     crosses back under it on TopMetal1. The centre tap, at the middle of the inner bottom flat,
-    leaves straight down through the gap on TopMetal2.
+    leaves straight down through the gap on TopMetal2. With spread set, LA and LB drop to two widths
+    above the pin edge and run out under the turns to pins that far either side of the centre, and
+    the marker reaches SPREAD_MARGIN beyond the turns or those pins on its other three edges.
     """
     outer: int
     width: int
     space: int
     lead: int = 20000
+    spread: int = 0         # x of the LA and LB pins either side of the centre, 0 for straight leads
 
     def check(self):
         check_trace(self)
         if self.cross + self.width > self.half(1) - self.chamfer(1):
             raise LucidbandError(f"the inner turn of {2 * self.half(1) / 1000:.1f} um is too small for the crossing")
+        if self.spread:
+            if self.spread % GRID or self.spread <= self.gap + self.width + TOPMETAL1_SPACE:
+                raise LucidbandError(f"LA and LB pins {self.spread / 1000:g} um either side of the centre must lie "
+                                     f"on the grid and outside the {self.gap / 1000:g} um ends with a width and "
+                                     "the TopMetal1 space to spare")
+            if self.spread + self.width > self.outer // 2:
+                raise LucidbandError(f"LA and LB pins {self.spread / 1000:g} um out come within a width of the "
+                                     "turns' outer edge, where the deck would find no free edge to read d from")
+            if self.jog_y + self.width // 2 + self.space > -self.outer // 2:
+                raise LucidbandError(f"a lead of {self.lead / 1000:g} um leaves no room to carry the pins "
+                                     "out under the turns")
         return self
+
+    @property
+    def jog_y(self):
+        """Height of the run that carries LA and LB out to their pins, two widths above the pin edge."""
+        return -self.edge + 2 * self.width
+
+    @property
+    def side(self):
+        if not self.spread:
+            return self.edge
+        return max(self.outer // 2, self.spread + self.width // 2) + SPREAD_MARGIN
 
     @property
     def gap(self):
@@ -298,12 +338,19 @@ def symmetric(spiral):
     under = [(-cross, h1), (-half_pitch, h1), (half_pitch, h0), (cross, h0)]
     right = [(cross, h0), (h0 - c0, h0), (h0, h0 - c0), (h0, -h0 + c0), (h0 - c0, -h0), (gap, -h0)]
 
-    edge = spiral.outer // 2 + spiral.lead
+    edge = spiral.edge
+    if spiral.spread:
+        out, jog = spiral.spread, spiral.jog_y
+        lead_a = ((-gap, -h0), (-gap, jog), (-out, jog), (-out, -edge))
+        lead_b = ((gap, -h0), (gap, jog), (out, jog), (out, -edge))
+    else:
+        out = gap
+        lead_a, lead_b = ((-gap, -h0), (-gap, -edge)), ((gap, -h0), (gap, -edge))
     paths = [Path(tuple(left + inner[1:]), w, TOP2, "winding"),
              Path(tuple(under), w, TOP1, "winding"),
              Path(tuple(right), w, TOP2, "winding"),
-             Path(((-gap, -h0), (-gap, -edge)), w, TOP1, "lead_a"),
-             Path(((gap, -h0), (gap, -edge)), w, TOP1, "lead_b"),
+             Path(lead_a, w, TOP1, "lead_a"),
+             Path(lead_b, w, TOP1, "lead_b"),
              Path(((0, -h1), (0, -edge)), w, TOP2, "lead_c")]
     vias = [Via((-gap, -h0), w), Via((gap, -h0), w), Via((-cross, h1), w), Via((cross, h0), w)]
     segments = polyline_segments(left, w, TOP2, "a")
@@ -312,5 +359,5 @@ def symmetric(spiral):
     segments += polyline_segments(right, w, TOP2, "b")
     for path in paths[3:]:
         segments += polyline_segments(path.points, path.width, path.layer, path.part)
-    pins = {"LA": (-gap, -edge), "LC": (0, -edge), "LB": (gap, -edge)}
+    pins = {"LA": (-out, -edge), "LC": (0, -edge), "LB": (out, -edge)}
     return segments, paths, vias, pins

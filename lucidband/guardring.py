@@ -6,8 +6,10 @@ import klayout.db as db
 from . import layers
 from .errors import LucidbandError
 from .gds import load
+from .primitives import MIM
 
 TIE_REACH_UM = 20.0
+SPIRAL_METALS = (layers.TOPMETAL1, layers.TOPMETAL2)   # as the kit's LVS reads an inductor
 
 
 def where(box, dbu):
@@ -28,6 +30,13 @@ def connectivity(layout, cell):
     def make(info, name):
         return l2n.make_layer(layout.layer(*info), name)
 
+    # DEVICES THAT ARE NOT WIRES
+    # Top metal inside the inductor marker is the spiral, a device between its pins, so it is cut
+    # out. The pin stubs outside the marker keep their own nets.
+    inductor = make(layers.IND, "ind")
+    # TopVia1 over the MIM lands on the dielectric, the top plate, not on the Metal5 below it.
+    dielectric = make(MIM, "mim")
+
     # TIE DIFFUSION UP TO TOPMETAL2
     tie = (make(layers.ACTIV, "activ") & make(layers.PSD, "psd")) - make(layers.NWELL, "nwell")
     l2n.register(tie, "tie")
@@ -36,11 +45,17 @@ def connectivity(layout, cell):
     for index, metal in enumerate(layers.METALS):
         name = f"metal{index + 1}"
         conductor = make(metal, name) + make(layers.pin(metal), f"{name}_pin")
+        if metal in SPIRAL_METALS:
+            conductor -= inductor
         l2n.register(conductor, f"{name}_all")
         stack.append(conductor)
         labels.append((conductor, l2n.make_text_layer(layout.layer(*layers.text(metal)), f"{name}_text")))
         if index < len(layers.VIAS):
-            stack.append(make(layers.VIAS[index], f"via{index + 1}"))
+            via = make(layers.VIAS[index], f"via{index + 1}")
+            if layers.VIAS[index] == layers.TOPVIA1:
+                via -= dielectric
+                l2n.register(via, "topvia1_off_mim")
+            stack.append(via)
 
     for lower, upper in zip(stack, stack[1:]):
         l2n.connect(lower)

@@ -106,8 +106,7 @@ def draw_spiral(canvas, spiral):
         primitives.cut_array(canvas, layers.TOPVIA2, square.grown(-primitives.TOPVIA2_ENCLOSURE),
                              primitives.TOPVIA2, primitives.TOPVIA2_SPACE)
 
-    edge = spiral.outer // 2 + spiral.lead
-    marker = canvas.rect(layers.IND, Box(-edge, -edge, edge, edge))
+    marker = canvas.rect(layers.IND, Box(*spiral.marker()))
     layer_of = {"LA": layers.TOPMETAL1, "LB": layers.TOPMETAL1, "LC": layers.TOPMETAL2}
     w = spiral.width
     stubs = {}
@@ -181,7 +180,8 @@ def drain_spiral(sizes, section="stage1_drain"):
     """A centre-tapped drain spiral drawn from its section as sizes.read returns it."""
     table = sizes[section]
     return geometry.Symmetric(outer=um(table["outer_um"]), width=um(table["width_um"]),
-                              space=um(table["space_um"]), lead=um(table["lead_um"])).check()
+                              space=um(table["space_um"]), lead=um(table["lead_um"]),
+                              spread=um(table.get("spread_um", 0))).check()
 
 
 def transformer(sizes):
@@ -203,35 +203,72 @@ drain1 = spiral_cell("drain1", "stage1_drain", drain_spiral)
 
 # STAGE 1
 # Every spiral pin lands on the terminal it meets, so the lead in the spiral model is the whole
-# route. The transformers sit below the two half cores with their pins up, the drain spiral above
-# with its pins down on the tuning MIMs. y = 0 is the pin edge of both transformers.
+# route. The transformers sit below the two half cores with their pins up. The drain spiral sits
+# above with its pins down, and its LA and LB leads run out under the turns to the drain pads.
+# y = 0 is the pin edge of both transformers.
 XFMR_PITCH = 500000     # transformer centre to centre, 150 um of space between their turns
-DRAIN_LEAD = 60000      # sets the space from the drain spiral's turns down to the transformers
-DRAIN_PIN_Y = 65500     # pin edge of the drain spiral
-DRAIN_STRAP = 6000      # TopMetal2 strap from each drain pad to its tuning MIM
+DRAIN_TURNS_Y = 125500  # outer edge of the drain spiral's turns, 148.5 um above the transformers' turns
 VCAS_DECAP_PF = 2.0
 STAGE1_SECTIONS = ("stage1_core", "xfmr1", "stage1_drain", "stage1_input")
 
 
-def stage1_spirals(sizes):
-    """The three spirals of the stage 1 cell, as drawn there, by name."""
-    shape = transformer(sizes)
-    xfmr = geometry.Spiral(outer=shape.outer, width=shape.width, space=shape.space, quarters=shape.quarters,
+def stage1_transformer(shape):
+    """The stage 1 transformer with the shortest lead, as the stage 1 cell draws it."""
+    return geometry.Spiral(outer=shape.outer, width=shape.width, space=shape.space, quarters=shape.quarters,
                            tap_q=shape.tap_q, lead=geometry.Spiral.least_lead(shape.width, shape.space)).check()
+
+
+def _transformer_places(xfmr):
+    edge = xfmr.edge
+    return {"xfmr_p": kdb.Trans(kdb.Trans.M0, -XFMR_PITCH // 2, -edge),
+            "xfmr_n": kdb.Trans(kdb.Trans.R180, XFMR_PITCH // 2, -edge)}
+
+
+def drain_pad_of(core, xfmr_shape):
+    """The n side drain pad of the stage 1 cell, from the core's sizes and the transformer's shape."""
+    canvas = Canvas(new_layout(), "probe")
+    xfmr = stage1_transformer(xfmr_shape)
+    lb, _ = _place_spiral(canvas, "xfmr_n", xfmr, _transformer_places(xfmr)["xfmr_n"])["LB"]
+    return half_core(canvas, core, lb.center[0], 1)["drain"]
+
+
+def drain_route(shape, pad):
+    """The drain spiral as the stage 1 cell draws it, its LA and LB pins on the drain pads.
+
+    The pin goes over the middle of the pad where the turns allow, else a width inside the turns'
+    outer edge. A pin that would overlap the pad by less than half its width gives a spread that
+    fails the spiral's check.
+    """
+    lead = DRAIN_TURNS_Y - pad.y2
+    reach = min(pad.center[0], shape.outer // 2 - shape.width)
+    spread = max(reach, pad.x1)
+    spread = -(-spread // (2 * geometry.GRID)) * 2 * geometry.GRID
+    return geometry.Symmetric(outer=shape.outer, width=shape.width, space=shape.space, lead=lead, spread=spread)
+
+
+def stage1_spirals(sizes):
+    """The three spirals of the stage 1 cell, as drawn there, by name.
+
+    The drain spiral's section must already hold the leads that reach the drain pads, which
+    `lucidband size` writes.
+    """
+    xfmr = stage1_transformer(transformer(sizes))
     drain = drain_spiral(sizes)
-    drain = geometry.Symmetric(outer=drain.outer, width=drain.width, space=drain.space, lead=DRAIN_LEAD).check()
-    return {"xfmr": xfmr, "drain": drain}
+    routed = drain_route(drain, drain_pad_of(sizes["stage1_core"], transformer(sizes)))
+    if drain != routed:
+        raise LucidbandError(f"the stage1_drain section holds {drain}, but the stage 1 floorplan draws {routed}; "
+                             "run lucidband size again")
+    return {"xfmr": xfmr, "drain": routed.check()}
 
 
 def stage1_placements(sizes):
     """Each spiral of the stage 1 cell with the transformation that places it."""
     shapes = stage1_spirals(sizes)
-    edge_x = shapes["xfmr"].outer // 2 + shapes["xfmr"].lead
-    edge_d = shapes["drain"].outer // 2 + shapes["drain"].lead
+    places = _transformer_places(shapes["xfmr"])
     return {
-        "xfmr_p": (shapes["xfmr"], kdb.Trans(kdb.Trans.M0, -XFMR_PITCH // 2, -edge_x)),
-        "xfmr_n": (shapes["xfmr"], kdb.Trans(kdb.Trans.R180, XFMR_PITCH // 2, -edge_x)),
-        "drain": (shapes["drain"], kdb.Trans(0, DRAIN_PIN_Y + edge_d)),
+        "xfmr_p": (shapes["xfmr"], places["xfmr_p"]),
+        "xfmr_n": (shapes["xfmr"], places["xfmr_n"]),
+        "drain": (shapes["drain"], kdb.Trans(0, DRAIN_TURNS_Y + shapes["drain"].outer // 2)),
     }
 
 
@@ -380,41 +417,35 @@ def stage1(sizes_path, layout=None):
     bus = via_stack(canvas, Box(left.x2 - 400, middle - 2000, right.x1 + 400, middle + 2000),
                     layers.METAL1, layers.METAL5)
 
-    # CASCODE GATES AND THEIR DECOUPLING MIM
+    # CASCODE GATES AND THEIR DECOUPLING MIM BELOW THE BUS
     vcas_p, vcas_n = cores["p"]["vcas"], cores["n"]["vcas"]
     vcas_y = vcas_p.center[1]
     canvas.rect(layers.METAL3, Box(vcas_p.x1, vcas_y - 500, vcas_n.x2, vcas_y + 500))
     decap = passives.square_mim("CDEC", VCAS_DECAP_PF)
     side = primitives.mim_size(decap.w_um, decap.l_um)[0]
-    plates = mim(canvas, decap.w_um, decap.l_um, -side // 2, bus.y2 + 500)
-    tap = via_stack(canvas, Box(-side // 2 - 10000, vcas_y - 2000, -side // 2 - 6000, vcas_y + 2000),
-                    layers.METAL3, layers.TOPMETAL1)
-    canvas.rect(layers.TOPMETAL1, Box(tap.x2 - 100, vcas_y - 2000, plates["plus"].x1 + 100, vcas_y + 2000))
+    plates = mim(canvas, decap.w_um, decap.l_um, -side // 2, bus.y1 - 1500 - side)
+    canvas.rect(layers.METAL5, Box(-side // 2, plates["minus"].y2 - 100, side // 2, bus.y1 + 1000))
+    tap = via_stack(canvas, Box(-2000, vcas_y - 2000, 2000, vcas_y + 2000), layers.METAL3, layers.TOPMETAL1)
+    canvas.rect(layers.TOPMETAL1, Box(-2000, plates["plus"].y2 - 100, 2000, tap.y1 + 100))
     canvas.label(layers.TOPMETAL2, vcas_p.grown(-500), "vcas")
 
-    # DRAIN SPIRAL ON THE TUNING MIMS, STRAPPED TO THE DRAIN PADS
+    # TUNING MIMS BESIDE THE DRAIN PADS, ON THE BUS
     tune = passives.square_mim("CTUNE", sizes["stage1_drain"]["tune_pf"])
     tune_side = primitives.mim_size(tune.w_um, tune.l_um)[0]
-    for side, pin, inward in (("p", "LA", 1), ("n", "LB", -1)):
+    for side_name, pin, inward in (("p", "LA", 1), ("n", "LB", -1)):
+        drain_pad, ring = cores[side_name]["drain"], cores[side_name]["ring"]
         stub, _ = stubs["drain"][pin]
-        x = stub.center[0] - tune_side // 2
-        plates_tune = mim(canvas, tune.w_um, tune.l_um, x, DRAIN_PIN_Y - 500 - tune_side)
-        outer = plates_tune["minus"].x1 if inward > 0 else plates_tune["minus"].x2
-        reach = plates["minus"].x1 + 1000 if inward > 0 else plates["minus"].x2 - 1000
-        canvas.rect(layers.METAL5, Box(outer, plates["minus"].y2 - 1000, reach, plates_tune["minus"].y1 + 1000))
-        drain_pad = cores[side]["drain"]
-        column = drain_pad.center[0]
-        top = plates_tune["plus"].y2
-        landing_x = plates_tune["plus"].x1 - 6000 if inward > 0 else plates_tune["plus"].x2 + 6000
-        landing = via_stack(canvas, Box(landing_x, top - DRAIN_STRAP, landing_x - inward * DRAIN_STRAP, top),
-                            layers.TOPMETAL1, layers.TOPMETAL2)
-        plate_edge = plates_tune["plus"].x1 + 100 if inward > 0 else plates_tune["plus"].x2 - 100
-        landing_edge = landing.x2 if inward > 0 else landing.x1
-        canvas.rect(layers.TOPMETAL1, Box(landing_edge, top - DRAIN_STRAP, plate_edge, top))
-        canvas.rect(layers.TOPMETAL2, Box(column - DRAIN_STRAP // 2, drain_pad.y2 - 500,
-                                          column + DRAIN_STRAP // 2, top))
-        canvas.rect(layers.TOPMETAL2, Box(column, top - DRAIN_STRAP, landing.x1 if inward > 0 else landing.x2, top))
-        canvas.label(layers.TOPMETAL2, drain_pad.grown(-500), f"d{side}")
+        if min(stub.x2, drain_pad.x2) - max(stub.x1, drain_pad.x1) < stub.width // 2:
+            raise LucidbandError(f"the drain spiral's {pin} pin misses the {side_name} drain pad")
+        near = ring.x2 + RING_MARGIN if inward > 0 else ring.x1 - RING_MARGIN - tune_side
+        tune_plates = mim(canvas, tune.w_um, tune.l_um, near, bus.y2 - 400)
+        minus = tune_plates["minus"]
+        canvas.rect(layers.METAL5, Box(minus.x1, bus.y1 + 1000, minus.x2, minus.y1 + 100))
+        plus = tune_plates["plus"]
+        canvas.rect(layers.TOPMETAL1, Box(plus.x1, plus.y1 + 100, plus.x2, drain_pad.y2))
+        reach = drain_pad.x2 - 500 if inward > 0 else drain_pad.x1 + 500
+        canvas.rect(layers.TOPMETAL1, Box(min(reach, plus.x1), drain_pad.y1, max(reach, plus.x2), drain_pad.y2))
+        canvas.label(layers.TOPMETAL2, drain_pad.grown(-500), f"d{side_name}")
 
     # NET NAMES ON THE SPIRAL STUBS
     nets = {"xfmr_p": {"LA": "lap", "LB": "sp", "LC": "vss"}, "xfmr_n": {"LA": "lan", "LB": "sn", "LC": "vss"},

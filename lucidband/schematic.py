@@ -77,23 +77,18 @@ PIN_OFFSETS = {
 
 def stage1_spiral_values(sizes):
     """Deck values and model library values of each spiral as the stage 1 cell draws it."""
-    from . import geometry, layout, primitives, spiral
+    from . import layout, primitives, spiral
 
-    # The shapes come from the sizes and the leads the layout chose, not from the layout code.
-    table, drain = sizes["xfmr1"], sizes["stage1_drain"]
-    width, space = primitives.um(table["width_um"]), primitives.um(table["space_um"])
-    xfmr = geometry.Spiral(outer=primitives.um(table["outer_um"]), width=width, space=space,
-                           quarters=table["quarters"], tap_q=table["tap_q"],
-                           lead=geometry.Spiral.least_lead(width, space)).check()
-    load = geometry.Symmetric(outer=primitives.um(drain["outer_um"]), width=primitives.um(drain["width_um"]),
-                              space=primitives.um(drain["space_um"]), lead=layout.DRAIN_LEAD).check()
+    shapes = layout.stage1_spirals(sizes)
+    xfmr, load = shapes["xfmr"], shapes["drain"]
     found = {}
     for name, shape in (("xfmr_p", xfmr), ("xfmr_n", xfmr), ("drain", load)):
         canvas = primitives.Canvas(layout.new_layout(), "probe")
         layout.draw_spiral(canvas, shape)
         deck = layout.deck_values(canvas.cell)
         found[name] = {"w_um": deck["w"], "s_um": deck["s"], "d_um": deck["d"], "nr_r": deck["nr_r"],
-                       "model": spiral.instance_values(shape), "lead_um": shape.lead / 1000}
+                       "model": spiral.instance_values(shape), "lead_um": shape.lead / 1000,
+                       "spread_um": getattr(shape, "spread", 0) / 1000}
     return found
 
 
@@ -145,7 +140,8 @@ def stage1_devices(sizes):
                                    ("d", micron(values["d_um"])), ("nr_r", values["nr_r"]),
                                    ("model", f'"{model}"')],
                         "nets": {"LA": la, "LC": lc, "LB": lb, "SUB": "vss"},
-                        "note": f"{name} ({placement}): leads {values['lead_um']:g} um to the pins"})
+                        "note": f"{name} ({placement}): leads {values['lead_um']:g} um to the pins"
+                                + (f", LA and LB {values['spread_um']:g} um either side" if values["spread_um"] else "")})
     return devices
 
 

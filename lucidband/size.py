@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import functools
 import math
 from pathlib import Path
@@ -32,7 +33,7 @@ XFMR1_MAX_OUTER = 350000
 # STAGE 1 INPUT
 # The input capacitor, Cb with the rppd in series that keeps the gate conductance positive below
 # the band (second review, case 1), and the gate bias resistor.
-CIN_PF = 1.5
+CIN_PF = 4.0
 CB_PF = 5.0
 RS_OHM = 5.0
 RS_L_UM = 0.5
@@ -42,7 +43,9 @@ PASSIVE_TOLERANCE = 0.01
 PASSIVE_RUNS = 4
 
 # TWO-STAGE BUDGET
-BUDGET_EVALUATIONS = 300
+BUDGET_EVALUATIONS = 2000
+WIRING_TOLERANCE_F = 1e-15      # per capacitor, between the floorplan searched on and the one chosen
+WIRING_PASSES = 3
 NEXT_FREQUENCY = 5.5e9      # where the yin bench's stand-in for stage 2's input is read
 
 HEADER = """\
@@ -223,24 +226,62 @@ def spiral_table(shape):
     table = {"outer_um": shape.outer / 1000, "width_um": shape.width / 1000, "space_um": shape.space / 1000}
     if isinstance(shape, geometry.Spiral):
         table.update({"quarters": shape.quarters, "tap_q": shape.tap_q})
+    if getattr(shape, "spread", 0):
+        table["spread_um"] = shape.spread / 1000
     table.update({"lead_um": shape.lead / 1000, "w_um": deck["w"], "s_um": deck["s"], "d_um": deck["d"],
                   "nr_r": deck["nr_r"]})
     table["model"] = {key: float(f"{value:.6g}") for key, value in spiral.instance_values(shape).items()}
     return table
 
 
+def drain1_table(design, typical_data):
+    """The [stage1_drain] section: the drain spiral, its tuning and the stand-in for stage 2's input."""
+    gate = amplifier.stage2_gate_admittance(design, typical_data, NEXT_FREQUENCY)
+    return spiral_table(design.stage1.drain) | {"tune_pf": design.stage1.tune_pf,
+                                                "next_c_pf": design.stage2.input_pf,
+                                                "next_r_ohm": round(1 / gate.real, 2)}
+
+
+def floorplan_wiring(tables, design, typical_data, folder):
+    """Magic's wiring capacitors of the stage1 cell drawn for a design, on the half circuit's nodes
+    and averaged over both sides; tables holds the other stage 1 sections."""
+    from . import extract, predict
+
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    data = dict(tables, stage1_drain=drain1_table(design, typical_data))
+    sizes.write(data, folder / "sizes.toml", "# The stage 1 sections of one design, for its floorplan's wiring\n")
+    layout.write("stage1", folder / "sizes.toml", folder / "stage1.gds")
+    extract.extract(folder / "stage1.gds", "stage1", folder / "stage1.spice")
+    text = (folder / "stage1.spice").read_text()
+    sides = [{(first, second): value for first, second, value in predict.wiring(text, side)[0]} for side in "pn"]
+    pairs = sorted(set(sides[0]) | set(sides[1]), key=str)
+    return tuple((first, second, (sides[0].get((first, second), 0.0) + sides[1].get((first, second), 0.0)) / 2)
+                 for first, second in pairs)
+
+
+def wiring_moved(before, after, tolerance=WIRING_TOLERANCE_F):
+    """True where any capacitor of after differs from before by more than the tolerance."""
+    old = {(first, second): value for first, second, value in before}
+    new = {(first, second): value for first, second, value in after}
+    return any(abs(old.get(key, 0.0) - new.get(key, 0.0)) > tolerance for key in set(old) | set(new))
+
+
+def with_wiring(design, wiring):
+    return dataclasses.replace(design, stage1=dataclasses.replace(design.stage1, wiring=wiring))
+
+
 def design_tables(result, typical_data):
     """The sizes tables of what the budget search chose."""
     design = result.design
     first, second = design.stage1, design.stage2
-    gate = amplifier.stage2_gate_admittance(design, typical_data, NEXT_FREQUENCY)
-    drain1 = spiral_table(first.drain) | {"tune_pf": first.tune_pf, "next_c_pf": second.input_pf,
-                                          "next_r_ohm": round(1 / gate.real, 2)}
+    drain1 = drain1_table(design, typical_data)
     stage2 = spiral_table(second.transformer) | {
         "m3_w_um": second.width_um, "m3_ng": second.fingers, "id_ma": second.current_ma, "input_pf": second.input_pf,
         "cb_pf": second.block_pf, "rs_ohm": second.series_ohm, "rbias_ohm": second.bias_ohm, "vds_v": second.vds_v}
     drain2 = spiral_table(second.drain) | {"tune_pf": second.tune_pf}
-    return {"stage1_drain": drain1, "stage2": stage2, "stage2_drain": drain2,
+    return {"stage1_drain": drain1, "stage1_wiring": sizes.wiring_table(first.wiring),
+            "stage2": stage2, "stage2_drain": drain2,
             "output": {"output_pf": design.output_pf, "shunt_ohm": design.shunt_ohm, "bias_ma": design.bias_ma},
             "budget": budget.budget_table(result)}
 
@@ -273,17 +314,32 @@ def main(argv=None):
     shape, deck, library = size_transformer()
     typical = {corner.name: corner for corner in corners}["tt"]
     stage_input = size_input(typical, Path(options.tables).parent / "size" / "passives")
-    start = budget.start_design(shape, core, stage_input, tables["tt"])
-    corner_data = budget.corner_set(corners, tables, Path(options.tables).parent / "size" / "corners", start)
-    result = budget.search(start, corner_data, BUDGET_EVALUATIONS)
+    route = functools.partial(layout.drain_route, pad=layout.drain_pad_of(core, shape))
+    start = budget.start_design(shape, core, stage_input, tables["tt"], route)
+    work = Path(options.tables).parent / "size"
+    corner_data = budget.corner_set(corners, tables, work / "corners", start)
+    stage1_tables = {"stage1_core": {**core, "corner": predictions},
+                     "xfmr1": transformer_table(shape, deck, library, transformer_predictions(shape, corners)),
+                     "stage1_input": stage_input}
+
+    # SEARCH ON THE FLOORPLAN'S WIRING
+    # The wiring comes from the cell drawn for the design that the search starts from. Where the
+    # chosen design's cell differs by more than WIRING_TOLERANCE_F, the search starts again from it.
+    wiring = floorplan_wiring(stage1_tables, start, corner_data["tt"], work / "floorplan0")
+    for attempt in range(1, WIRING_PASSES + 1):
+        result = budget.search(with_wiring(start, wiring), corner_data, BUDGET_EVALUATIONS, route)
+        drawn = floorplan_wiring(stage1_tables, result.design, corner_data["tt"], work / f"floorplan{attempt}")
+        if not wiring_moved(wiring, drawn):
+            break
+        if attempt == WIRING_PASSES:
+            raise LucidbandError(f"the stage1 cell's wiring still moved after {WIRING_PASSES} searches")
+        start, wiring = result.design, drawn
     if not result.margins.met:
         short = {row: round(value, 3) for row, value in result.margins.values.items() if value < 0}
         raise LucidbandError(f"the budget search ended short of its margins after {result.evaluations} "
                              f"evaluations: {short}")
     chosen = design_tables(result, corner_data["tt"])
-    data = {"stage1_core": {**core, "corner": predictions},
-            "xfmr1": transformer_table(shape, deck, library, transformer_predictions(shape, corners)),
-            "stage1_input": stage_input, **chosen}
+    data = {**stage1_tables, **chosen}
     sizes.write(data, options.out, HEADER)
     sizes.replace_file(options.params, render_params(core, stage_input, chosen["stage1_drain"]))
 

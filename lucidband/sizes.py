@@ -60,7 +60,36 @@ STAGE1_INPUT = {"cin_pf": POSITIVE, "cb_pf": POSITIVE, "rs_ohm": POSITIVE, "rbia
 # The drain spiral and the stand-in for stage 2's input that the stage 1 benches load it with
 DRAIN = {"outer_um": POSITIVE, "width_um": POSITIVE, "space_um": POSITIVE, "lead_um": POSITIVE,
          "w_um": POSITIVE, "s_um": POSITIVE, "d_um": POSITIVE, "nr_r": COUNT, "tune_pf": NUMBER}
-STAGE1_DRAIN = DRAIN | {"next_c_pf": POSITIVE, "next_r_ohm": POSITIVE}
+STAGE1_DRAIN = DRAIN | {"spread_um": POSITIVE, "next_c_pf": POSITIVE, "next_r_ohm": POSITIVE}
+
+# STAGE 1 WIRING
+# Magic's capacitance of the stage1 cell's wiring on the nodes of one half circuit, averaged over
+# the two sides, in fF. A key names two nodes, the second vss for a capacitor to ground.
+WIRING_NODES = ("pin", "gate", "block", "la", "lb", "cascode", "drain")
+
+
+def wiring_keys(values, where):
+    for key in values:
+        parts = key.split("_")
+        if len(parts) != 3 or parts[0] not in WIRING_NODES or parts[1] not in WIRING_NODES + ("vss",) \
+                or parts[2] != "ff" or parts[0] == parts[1]:
+            raise LucidbandError(f"{where} {key} does not name two nodes of the half circuit as node_node_ff")
+
+
+def wiring_table(wiring):
+    """The [stage1_wiring] table of (node, node or None, F) entries."""
+    return {f"{first}_{second or 'vss'}_ff": round(value * 1e15, 3) for first, second, value in wiring
+            if round(value * 1e15, 3) > 0}
+
+
+def wiring_entries(table):
+    """(node, node or None, F) entries of a [stage1_wiring] table."""
+    found = []
+    for key, value in table.items():
+        first, second, _ = key.split("_")
+        found.append((first, None if second == "vss" else second, value * 1e-15))
+    return tuple(found)
+
 
 # STAGE 2 AND OUTPUT
 STAGE2 = XFMR1_GEOMETRY | XFMR1_DECK | {"m3_w_um": POSITIVE, "m3_ng": FINGERS, "id_ma": POSITIVE,
@@ -87,6 +116,7 @@ TABLES = {
     "stage1_input": Table(STAGE1_INPUT),
     "stage1_drain": Table(STAGE1_DRAIN),
     "stage1_drain.model": Table(),
+    "stage1_wiring": Table(open_kind=POSITIVE, rules=(wiring_keys,)),
     "stage2": Table(STAGE2),
     "stage2.model": Table(),
     "stage2_drain": Table(DRAIN),

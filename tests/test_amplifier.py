@@ -1,3 +1,4 @@
+import dataclasses
 import math
 from pathlib import Path
 from types import SimpleNamespace
@@ -5,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from lucidband import amplifier, budget, devices, sizes, spec
+from lucidband import amplifier, budget, devices, layout, passives, primitives, sizes, spec
 from lucidband.errors import LucidbandError
 
 ROOT = Path(__file__).parents[1]
@@ -205,3 +206,83 @@ def test_winding_rule_holds_at_the_band_as_well():
     chosen = geometry.Spiral(outer=280000, width=10000, space=5000, quarters=16, tap_q=12, lead=20000)
     assert not budget.spiral_fits(study)
     assert budget.spiral_fits(chosen)
+
+
+def diagonal_at(stage, data, names, plate_on_feed=True):
+    omega = np.array([2 * math.pi * 5.5e9])
+    network = amplifier.Network(omega)
+    amplifier.add_stage(network, data, stage, "1", "pin", 0.5, plate_on_feed=plate_on_feed)
+    return {name: sum(y[0] for row, column, y in network.stamps if row == column == network.names.index(name))
+            for name in names}, omega[0]
+
+
+def test_stage1_input_plate_sits_on_the_pin(chosen, corners):
+    bare = dataclasses.replace(chosen.stage1, wiring=())
+    on_pin, omega = diagonal_at(bare, corners["tt"], ("pin", "g1"))
+    on_gate, _ = diagonal_at(bare, corners["tt"], ("pin", "g1"), plate_on_feed=False)
+    plate = passives.plate_capacitance(passives.square_mim("C", chosen.stage1.input_pf)) * 1e-12
+    assert on_pin["pin"] - on_gate["pin"] == pytest.approx(1j * omega * plate)
+    assert on_gate["g1"] - on_pin["g1"] == pytest.approx(1j * omega * plate)
+
+
+def test_drawn_wiring_replaces_the_plates(chosen, corners):
+    # the extraction holds the plates of the input MIM and Cb, so the wiring takes their place
+    wired, omega = diagonal_at(chosen.stage1, corners["tt"], ("pin", "b1", "d1"))
+    bare, _ = diagonal_at(dataclasses.replace(chosen.stage1, wiring=()), corners["tt"], ("pin", "b1", "d1"))
+    touching = {name: sum(value for first, second, value in chosen.stage1.wiring if name in (first, second))
+                for name in ("pin", "block", "drain")}
+    plates = {name: passives.plate_capacitance(passives.square_mim("C", value)) * 1e-12
+              for name, value in (("pin", chosen.stage1.input_pf), ("block", chosen.stage1.block_pf))}
+    assert wired["pin"] - bare["pin"] == pytest.approx(1j * omega * (touching["pin"] - plates["pin"]))
+    assert wired["b1"] - bare["b1"] == pytest.approx(1j * omega * (touching["block"] - plates["block"]))
+    assert wired["d1"] - bare["d1"] == pytest.approx(1j * omega * touching["drain"])
+    assert touching["drain"] > 50e-15
+
+
+def test_moves_route_stage1_drain_only(chosen, corners):
+    import dataclasses
+    import functools
+
+    pad = primitives.Box(236560, 19920, 269500, 23920)
+    route = functools.partial(layout.drain_route, pad=pad)
+    typical = corners["tt"].table
+    for move in budget.moves(chosen, typical, route):
+        assert move.stage1.drain == route(move.stage1.drain)
+        assert move.stage2.drain.spread == 0
+    widened = [move for move in budget.moves(chosen, typical, route)
+               if move.stage1.drain.outer == chosen.stage1.drain.outer + budget.OUTER_STEP]
+    assert len(widened) == 1 and widened[0].stage1.drain.spread == 243000
+
+
+DERIVED = {"stage1.drain.spread", "stage1.drain.lead", "stage2.width_um", "stage2.fingers"}
+
+
+def flat(value, prefix=""):
+    if dataclasses.is_dataclass(value):
+        found = {}
+        for field in dataclasses.fields(value):
+            found.update(flat(getattr(value, field.name), f"{prefix}{field.name}."))
+        return found
+    return {prefix.rstrip("."): value}
+
+
+def changed_knobs(design, move):
+    before, after = flat(design), flat(move)
+    return {key for key in before if before[key] != after[key] and key not in DERIVED}
+
+
+def test_pair_moves_step_two_knobs_once_each(chosen, corners):
+    import functools
+
+    typical = corners["tt"].table
+    route = functools.partial(layout.drain_route, pad=primitives.Box(236560, 19920, 269500, 23920))
+    knobs = {knob for knob, _ in budget.steps(typical, route)}
+    singles = budget.moves(chosen, typical, route)
+    pairs = budget.pair_moves(chosen, typical, route)
+    assert all(len(changed_knobs(chosen, move)) == 1 for move in singles)
+    assert len(pairs) == len(set(pairs)) and not set(pairs) & set(singles)
+    assert all(len(changed_knobs(chosen, move)) == 2 for move in pairs)
+    assert {knob for move in pairs for knob in changed_knobs(chosen, move)} == knobs
+    for move in pairs:
+        if "stage1.drain.outer" in changed_knobs(chosen, move):
+            assert move.stage1.drain == route(move.stage1.drain)

@@ -82,7 +82,9 @@ def test_transformer_values_follow_the_drawn_shape(design, typical_deck):
 
 def test_deck_realises_the_passives_and_devices(design, typical_deck):
     lines = set(typical_deck.splitlines())
-    assert passives.square_mim("CIN1p", 1.5).instance("inp", "g1p") in lines
+    assert passives.square_mim("CIN1p", 1.5).instance("g1p", "inp") in lines
+    assert re.search(r"^CCIN1p_plate inp vss ", typical_deck, re.M)
+    assert re.search(r"^CCIN2n_plate g2n vss ", typical_deck, re.M)
     assert passives.square_mim("CIN2n", 2.0).instance("d1n", "g2n") in lines
     assert passives.square_mim("CT1p", 0.075).instance("d1p", "vss") in lines
     assert passives.square_mim("COP", 0.3).instance("d2p", "outp") in lines

@@ -168,7 +168,7 @@ def test_least_outer_size_for_the_crossing():
 
     def fits(outer_um):
         try:
-            layout.drain_spiral({"drain": table | {"outer_um": outer_um}}, "drain")
+            layout.drain_spiral({"drain": table | {"outer_um": outer_um, "spread_um": 0}}, "drain")
         except LucidbandError as error:
             assert "too small for the crossing" in str(error)
             return False

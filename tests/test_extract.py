@@ -1,6 +1,7 @@
 import random
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
 from lucidband import extract, geometry, layers, layout, schematic, primitives
@@ -144,3 +145,30 @@ def test_kit_mos_lines_are_marked_as_extracted_once():
     assert found[2].count("pre_layout=") == 1
     assert "pre_layout" not in found[3] and "pre_layout" not in found[4]
     assert len(found) == len(MAGIC_LINES) - 1
+
+
+# SPREAD LEADS
+SPREAD = geometry.Symmetric(outer=500000, width=12000, space=5000, lead=100000, spread=238000)
+
+
+@pytest.mark.parametrize("trans", [kdb.Trans(0, 0), kdb.Trans(kdb.Trans.M0, 1000, 2000),
+                                   kdb.Trans(kdb.Trans.R180, 5000, 0)])
+def test_spread_spiral_is_read_back_in_each_placement(trans):
+    canvas = primitives.Canvas(layout.new_layout(), "top")
+    stubs = layout._place_spiral(canvas, "drain", SPREAD, trans)
+    for pin, (box, layer) in stubs.items():
+        layout._text(canvas, layer, box, pin.lower())
+    canvas.cell.flatten(True)
+    found = extract.read_spirals(canvas.cell)
+    assert [(spiral.shape, spiral.centre) for spiral in found] == [(SPREAD, (trans.disp.x, trans.disp.y))]
+    assert found[0].nets == {"LA": "la", "LB": "lb", "LC": "lc"}
+
+
+def test_marker_wider_than_tall_is_refused(tmp_path):
+    drawn, cell = load(spiral_cell(SPREAD, tmp_path), "xfmr1")
+    index = drawn.layer(*layers.IND)
+    cell.shapes(index).clear()
+    left, bottom, right, top = SPREAD.marker()
+    cell.shapes(index).insert(kdb.Box(left - 400000, bottom, right + 400000, top))
+    with pytest.raises(LucidbandError, match="at least as tall"):
+        extract.read_spirals(cell)

@@ -1,4 +1,7 @@
 import re
+import subprocess
+import sys
+from pathlib import Path
 
 import klayout.db as db
 import pytest
@@ -6,6 +9,8 @@ import pytest
 from lucidband import guardring, layers
 from lucidband.errors import LucidbandError
 from cases import guard_ring_cases as cases
+
+ROOT = Path(__file__).parents[1]
 
 
 def run(layout, tmp_path, **options):
@@ -18,7 +23,8 @@ def coordinates(finding):
 
 # GENERATOR
 def test_cases_stay_on_grid():
-    for layout in (cases.clean(), cases.gapped(5), cases.gapped(-500), cases.stray(19995), cases.metal2_label(), cases.hierarchy()):
+    for layout in (cases.clean(), cases.gapped(5), cases.gapped(-500), cases.stray(19995), cases.metal2_label(), cases.hierarchy(),
+                   cases.spiral(shift=5), cases.spiral(underpass=True), cases.mim(cut=-415), cases.mim("plus", cut=1000)):
         for cell in layout.each_cell():
             for index in layout.layer_indexes():
                 for shape in cell.shapes(index).each():
@@ -85,6 +91,63 @@ def test_unlabelled_ring_fails(tmp_path):
 def test_ring_without_contacts_fails(tmp_path):
     findings = run(cases.uncontacted(), tmp_path)
     assert len(findings) == 1 and "reaches no net label" in findings[0]
+
+
+# DEVICES BESIDE THE RING
+SPIRAL_METALS = [pytest.param(layers.TOPMETAL1, id="topmetal1"), pytest.param(layers.TOPMETAL2, id="topmetal2")]
+
+
+@pytest.mark.parametrize("metal", SPIRAL_METALS)
+def test_spiral_inside_marker_is_no_short(tmp_path, metal):
+    assert run(cases.spiral(metal), tmp_path) == []
+
+
+@pytest.mark.parametrize("metal", SPIRAL_METALS)
+def test_spiral_without_marker_is_a_short(tmp_path, metal):
+    findings = run(cases.spiral(metal, marker=False), tmp_path)
+    assert len(findings) == 1 and findings[0].endswith("shorts vss to out")
+
+
+def test_spiral_metal_left_outside_marker_is_a_short(tmp_path):
+    findings = run(cases.spiral(shift=5), tmp_path)
+    assert len(findings) == 1 and findings[0].endswith("shorts vss to out")
+
+
+@pytest.mark.parametrize("metal", SPIRAL_METALS)
+def test_metal5_under_spiral_is_a_short(tmp_path, metal):
+    # Only the two top metals are cut inside the marker, as in the kit's LVS deck.
+    findings = run(cases.spiral(metal, underpass=True), tmp_path)
+    assert len(findings) == 1 and findings[0].endswith("shorts vss to out")
+
+
+@pytest.mark.parametrize("plate", ["minus", "plus"])
+def test_mim_plates_are_not_joined(tmp_path, plate):
+    assert run(cases.mim(plate), tmp_path) == []
+
+
+@pytest.mark.parametrize("plate", ["minus", "plus"])
+@pytest.mark.parametrize("cut, short", [(-420, False), (-415, True), (1000, True)])
+def test_mim_plates_joined_by_metal(tmp_path, plate, cut, short):
+    # A TopVia1 wholly over the dielectric is part of the top plate, any part of it off the
+    # dielectric joins Metal5 to TopMetal1.
+    findings = run(cases.mim(plate, cut=cut), tmp_path)
+    if short:
+        assert len(findings) == 1 and findings[0].endswith("shorts vss to out")
+    else:
+        assert findings == []
+
+
+@pytest.fixture(scope="module")
+def stage1_gds(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("stage1")
+    result = subprocess.run([sys.executable, "-m", "lucidband.layout", "--out", str(folder), "stage1"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    return folder / "stage1.gds"
+
+
+def test_stage1_rings_are_clean(stage1_gds):
+    assert guardring.check(stage1_gds, cell="stage1") == []
 
 
 # OTHER TIES NEAR A GATE

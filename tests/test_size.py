@@ -3,10 +3,11 @@ from pathlib import Path
 import pytest
 from scipy.optimize import brentq
 
-from lucidband import devices, size, sizes, spec
+from lucidband import devices, extract, layout, predict, size, sizes, spec
 from lucidband.errors import LucidbandError
 
 CASES = Path(__file__).parent / "cases"
+SIZES = Path(__file__).parents[1] / "design/ifamp.sizes.toml"
 
 
 @pytest.fixture(scope="module")
@@ -134,3 +135,34 @@ def test_bad_limits_file_stops(name, message, tmp_path):
 def test_bad_sizes_file_stops(name, message):
     with pytest.raises(LucidbandError, match=message):
         sizes.read(CASES / name)
+
+
+# FLOORPLAN WIRING
+TOLERANCE = size.WIRING_TOLERANCE_F
+
+
+@pytest.mark.parametrize("before, after, moved", [
+    ((("gate", None, 30e-15),), (("gate", None, 30e-15 + TOLERANCE * 0.99),), False),
+    ((("gate", None, 30e-15),), (("gate", None, 30e-15 + TOLERANCE * 1.01),), True),
+    ((("gate", None, 30e-15 + TOLERANCE * 1.01),), (("gate", None, 30e-15),), True),
+    ((("gate", None, 0.5e-15),), (), False),
+    ((), (("gate", "drain", 2e-15),), True),
+])
+def test_wiring_moves_past_its_tolerance_either_way(before, after, moved):
+    assert size.wiring_moved(before, after) is moved
+
+
+def test_committed_wiring_is_the_drawn_cell(tmp_path):
+    # the wiring the search used, against a new extraction of the stage1 cell drawn from the sizes
+    data = sizes.read(SIZES)
+    layout.write("stage1", SIZES, tmp_path / "stage1.gds")
+    extract.extract(tmp_path / "stage1.gds", "stage1", tmp_path / "stage1.spice")
+    text = (tmp_path / "stage1.spice").read_text()
+    drawn = {}
+    for side in "pn":
+        for first, second, value in predict.wiring(text, side)[0]:
+            drawn[(first, second)] = drawn.get((first, second), 0.0) + value / 2
+    committed = {(first, second): value for first, second, value in sizes.wiring_entries(data["stage1_wiring"])}
+    assert set(committed) == {key for key, value in drawn.items() if round(value * 1e15, 3) > 0}
+    for key, value in committed.items():
+        assert value == pytest.approx(drawn[key], abs=TOLERANCE), key

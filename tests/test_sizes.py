@@ -202,8 +202,8 @@ def test_drain_model_table_is_needed(tmp_path):
 # SECTIONS
 def test_reader_returns_only_the_sections_asked_for(tmp_path):
     assert set(sizes.read(DESIGN)) == set(sizes.SECTIONS)
-    assert set(sizes.SECTIONS) == {"stage1_core", "xfmr1", "stage1_input", "stage1_drain", "stage2", "stage2_drain",
-                                   "output", "budget"}
+    assert set(sizes.SECTIONS) == {"stage1_core", "xfmr1", "stage1_input", "stage1_drain", "stage1_wiring", "stage2",
+                                   "stage2_drain", "output", "budget"}
     assert set(sizes.read(DESIGN, ("xfmr1",))) == {"xfmr1"}
     only_transformer = DESIGN.read_text().split("[xfmr1]", 1)[1]
     path = saved(tmp_path, "[xfmr1]" + only_transformer)
@@ -260,3 +260,41 @@ def test_geometry_part_of_the_transformer_table(tmp_path):
         sizes.render_table("xfmr1", part, keys=sizes.XFMR1_GEOMETRY)
     with pytest.raises(LucidbandError, match=r"\[xfmr1\] has no key w_um"):
         sizes.render_table("xfmr1", sizes.transformer_geometry(shape))
+
+
+# STAGE 1 WIRING
+def with_wiring(text, lines):
+    start = text.index("[stage1_wiring]")
+    end = text.index("\n[", start + 1)
+    return text[:start] + "[stage1_wiring]\n" + "\n".join(lines) + "\n" + text[end:]
+
+
+def test_wiring_reads_back_as_entries():
+    table = sizes.read(DESIGN, ("stage1_wiring",))["stage1_wiring"]
+    entries = sizes.wiring_entries(table)
+    assert ("gate", None, pytest.approx(table["gate_vss_ff"] * 1e-15)) in entries
+    assert sizes.wiring_table(entries) == table
+
+
+def test_wiring_table_leaves_out_empty_capacitors():
+    assert sizes.wiring_table((("gate", "drain", 0.0), ("gate", None, 1e-15))) == {"gate_vss_ff": 1.0}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("gate_source_ff = 1.0", "does not name two nodes"),
+    ("vss_gate_ff = 1.0", "does not name two nodes"),
+    ("gate_gate_ff = 1.0", "does not name two nodes"),
+    ("gate_vss = 1.0", "does not name two nodes"),
+    ("gate_vss_ff = 0.0", "must be a positive number"),
+    ("gate_vss_ff = 'some'", "must be a positive number"),
+])
+def test_bad_wiring_key_or_value_fails(tmp_path, line, message):
+    path = saved(tmp_path, with_wiring(DESIGN.read_text(), [line]))
+    with pytest.raises(LucidbandError, match=message):
+        sizes.read(path, ("stage1_wiring",))
+
+
+def test_empty_wiring_fails(tmp_path):
+    path = saved(tmp_path, with_wiring(DESIGN.read_text(), []))
+    with pytest.raises(LucidbandError, match=r"has no \[stage1_wiring\] table"):
+        sizes.read(path, ("stage1_wiring",))

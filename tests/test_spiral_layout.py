@@ -141,3 +141,63 @@ def test_marker_without_three_pins_is_refused():
     canvas.rect(layers.TOPMETAL2, primitives.Box(-40000, -40000, 40000, -32000))
     with pytest.raises(LucidbandError, match="not 3"):
         layout.deck_values(canvas.cell)
+
+
+# SPREAD LEADS
+WIDE = geometry.Symmetric(outer=500000, width=12000, space=5000, lead=100000, spread=238000)
+
+
+def test_spread_leads_run_out_to_their_pins():
+    segments, _, _, pins = geometry.symmetric(WIDE)
+    lead_a = [segment for segment in segments if segment.part == "lead_a"]
+    assert [segment.start for segment in lead_a] == [(-WIDE.gap, -WIDE.half(0)), (-WIDE.gap, WIDE.jog_y),
+                                                     (-WIDE.spread, WIDE.jog_y)]
+    assert lead_a[-1].end == pins["LA"] == (-WIDE.spread, -WIDE.edge)
+    assert pins["LB"] == (WIDE.spread, -WIDE.edge)
+
+
+def test_spread_leads_leave_the_deck_values_alone():
+    straight = geometry.Symmetric(outer=WIDE.outer, width=WIDE.width, space=WIDE.space, lead=WIDE.lead)
+    assert layout.deck_values(drawn(WIDE).cell) == layout.deck_values(drawn(straight).cell)
+
+
+def test_marker_of_a_spread_spiral():
+    assert geometry.Symmetric(outer=500000, width=12000, space=5000).marker() == (-270000, -270000, 270000, 270000)
+    side = WIDE.outer // 2 + geometry.SPREAD_MARGIN
+    assert WIDE.marker() == (-side, -WIDE.edge, side, side)
+
+
+@pytest.mark.parametrize("spread, fits", [
+    (500000 // 2 - 12000, True), (500000 // 2 - 12000 + 10, False),     # the turns' outer edge
+    (23000 + 12000 + 1650, True), (23000 + 12000 + 1640, False),        # the ends and the TM1 space
+])
+def test_spread_just_inside_and_past_each_bound(spread, fits):
+    shape = geometry.Symmetric(outer=500000, width=12000, space=5000, lead=100000, spread=spread)
+    if fits:
+        shape.check()
+    else:
+        with pytest.raises(LucidbandError):
+            shape.check()
+
+
+@pytest.mark.parametrize("lead, fits", [(2 * 12000 + 6000 + 5000, True), (2 * 12000 + 6000 + 5000 - 5, False)])
+def test_spread_needs_room_under_the_turns(lead, fits):
+    shape = geometry.Symmetric(outer=500000, width=12000, space=5000, lead=lead, spread=238000)
+    if fits:
+        shape.check()
+    else:
+        with pytest.raises(LucidbandError, match="no room"):
+            shape.check()
+
+
+def test_spread_run_adds_less_than_its_own_inductance():
+    """The run under the turns carries the current against the outer turn's bottom flat, so the
+    inductance it adds to path a lies below its own partial inductance, and well above half of it."""
+    from lucidband import spiral
+
+    straight = geometry.Symmetric(outer=WIDE.outer, width=WIDE.width, space=WIDE.space, lead=WIDE.lead)
+    added = spiral.build(WIDE).l_a - spiral.build(straight).l_a
+    run = (WIDE.spread - WIDE.gap) * 1e-9
+    thickness = 3e-6
+    own = 2e-7 * run * (math.log(2 * run / (WIDE.width * 1e-9 + thickness)) + 0.5)
+    assert 0.5 * own < added < own

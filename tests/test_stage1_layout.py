@@ -78,17 +78,63 @@ def test_model_values_as_drawn_equal_the_schematic(built, drawn_spirals):
 
 def test_schematic_states_the_leads_as_drawn(built, sizes):
     _, _, cell = built
-    stated = dict(re.findall(r"T \{(L\d) \(\w+\): leads (\S+) um to the pins\}", schematic.render_stage1(sizes)))
-    assert stated == {found.name: f"{found.shape.lead / 1000:g}" for found in extract.read_spirals(cell)}
+    stated = {name: (lead, spread or "0") for name, lead, spread in re.findall(
+        r"T \{(L\d) \(\w+\): leads (\S+) um to the pins(?:, LA and LB (\S+) um either side)?\}",
+        schematic.render_stage1(sizes))}
+    assert stated == {found.name: (f"{found.shape.lead / 1000:g}", f"{getattr(found.shape, 'spread', 0) / 1000:g}")
+                      for found in extract.read_spirals(cell)}
 
 
-def test_spirals_differ_from_their_own_cells_in_the_lead_only(built, sizes):
+def test_spirals_are_those_of_their_own_cells(built, sizes):
     _, _, cell = built
     shapes = [found.shape for found in extract.read_spirals(cell)]
     xfmr, load_spiral = layout.transformer(sizes), layout.drain_spiral(sizes)
     tap_lead = geometry.Spiral.least_lead(xfmr.width, xfmr.space)
-    assert shapes == [dataclasses.replace(xfmr, lead=tap_lead), dataclasses.replace(xfmr, lead=tap_lead),
-                      dataclasses.replace(load_spiral, lead=layout.DRAIN_LEAD)]
+    assert xfmr.lead == tap_lead
+    assert shapes == [xfmr, xfmr, load_spiral]
+
+
+# DRAIN ROUTE
+def pad_at(x1, x2, top=23920):
+    return primitives.Box(x1, top - 4000, x2, top)
+
+
+def test_drain_pins_land_on_the_drain_pads(built):
+    _, _, cell = built
+    drain = extract.read_spirals(cell)[2]
+    pads = [box for box in region(cell, layers.TOPMETAL2).merged().each()]
+    for pin in ("LA", "LB"):
+        x = drain.centre[0] + (-1 if pin == "LA" else 1) * drain.shape.spread
+        y = drain.centre[1] - drain.shape.edge - layout.PORT_STUB // 2
+        assert any(pad.bbox().contains(kdb.Point(x, y)) and pad.bbox().height() < 10000 for pad in pads), pin
+
+
+@pytest.mark.parametrize("pad, spread", [
+    (pad_at(236560, 269500), 238000),       # the turns stop the pin short of the pad's middle
+    (pad_at(200000, 230000), 215000),       # the pad's middle lies inside the turns
+])
+def test_drain_route_takes_the_nearer_of_pad_and_turns(pad, spread):
+    routed = layout.drain_route(DRAIN, pad)
+    assert (routed.spread, routed.lead) == (spread, layout.DRAIN_TURNS_Y - pad.y2)
+    routed.check()
+
+
+@pytest.mark.parametrize("outer, fits", [(500000, True), (490000, False)])
+def test_drain_route_that_misses_the_pad_fails(outer, fits):
+    routed = layout.drain_route(dataclasses.replace(DRAIN, outer=outer), pad_at(236560, 269500))
+    if fits:
+        routed.check()
+    else:
+        with pytest.raises(LucidbandError, match="within a width of the turns"):
+            routed.check()
+
+
+@pytest.mark.parametrize("change", [{"spread_um": 237.99}, {"lead_um": 60.0}])
+def test_sizes_that_the_floorplan_does_not_draw_fail(sizes, change):
+    data = {name: dict(table) for name, table in sizes.items()}
+    data["stage1_drain"].update(change)
+    with pytest.raises(LucidbandError, match="floorplan draws"):
+        layout.stage1_spirals(data)
 
 
 def test_spiral_pins_meet_the_schematic_nets(built):

@@ -148,21 +148,37 @@ def test_gain_matches_a_second_calculation(run):
     assert printed["gain_min_db"][0] > 0
 
 
-def test_amplifier_model_holds_the_stage_gain(run, tmp_path):
-    # the sizer's amplifier model of stage 1 with the cell's drain spiral, into the same stand-in
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    # the sizer's amplifier model of stage 1, whose drain spiral is the one the cell draws
+    data = sizes.read(SIZES)
+    design = budget.design_from_sizes(data)
+    built = devices.ensure_tables([CORNERS["tt"]], ("sg13_lv_nmos",))
+    corner_data = budget.corner_set([CORNERS["tt"]], {"tt": built[0][2]}, tmp_path_factory.mktemp("model"),
+                                    design)["tt"]
+    drain = data["stage1_drain"]
+    return design, corner_data, (drain["next_c_pf"], drain["next_r_ohm"])
+
+
+def test_amplifier_model_holds_the_stage_gain(run, model):
     folder, _ = run
     names = [f"{node}_{part}" for node in ("vinp", "vinn", "vdp", "vdn") for part in ("re", "im")]
     frequencies, columns = read_columns(folder / "gain.dat", names)
     voltage = {node: columns[f"{node}_re"] + 1j * columns[f"{node}_im"] for node in ("vinp", "vinn", "vdp", "vdn")}
     bench = 20 * np.log10(np.abs((voltage["vdp"] - voltage["vdn"]) / (voltage["vinp"] - voltage["vinn"])))
-    data = sizes.read(SIZES)
-    design = budget.design_from_sizes(data)
-    built = devices.ensure_tables([CORNERS["tt"]], ("sg13_lv_nmos",))
-    corner_data = budget.corner_set([CORNERS["tt"]], {"tt": built[0][2]}, tmp_path, design)["tt"]
-    drain = data["stage1_drain"]
-    model = amplifier.stage1_gain_db(design, corner_data, frequencies, layout.stage1_spirals(data)["drain"],
-                                     drain["next_c_pf"], drain["next_r_ohm"])
-    assert np.max(np.abs(model - bench)) <= 1.0
+    design, corner_data, load = model
+    assert design.stage1.drain == layout.stage1_spirals(sizes.read(SIZES))["drain"]
+    predicted = amplifier.stage1_gain_db(design, corner_data, frequencies, *load)
+    assert np.max(np.abs(predicted - bench)) <= 1.0
+
+
+def test_amplifier_model_holds_the_admittance(run, model):
+    folder, _ = run
+    frequencies, admittance = predict.read_admittance(folder / "yin.dat")
+    design, corner_data, load = model
+    predicted = amplifier.stage1_admittance(design, corner_data, frequencies, *load)
+    for side in "pn":
+        assert predict.error_pct(predicted, admittance[side], frequencies) < 10
 
 
 # TWO-PORT

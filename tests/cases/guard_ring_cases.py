@@ -2,7 +2,7 @@ import random
 
 import klayout.db as db
 
-from lucidband import layers
+from lucidband import layers, primitives
 
 # SIZES IN NM, ALL ON THE 5 NM GRID
 FINGER = 130        # gate length
@@ -15,6 +15,9 @@ VIA = 190
 SELECT = 30         # nSD and pSD past Activ
 BAND = 500          # ring width
 MARGIN = 2000       # device Activ to ring
+TOP_CUTS = {layers.TOPVIA1: 420, layers.TOPVIA2: 900}
+TRACE = 2000        # spiral trace, via stack footprint and straps
+TURN = 10000        # inductor marker side
 
 
 def new(name="top"):
@@ -119,6 +122,21 @@ def tie(cell, x, y, size=1000):
     return activ
 
 
+def stack(cell, box, top, bottom=layers.METAL1):
+    # Metals from bottom to top over one footprint, one cut at each level
+    low, high = layers.METALS.index(bottom), layers.METALS.index(top)
+    for metal in layers.METALS[low: high + 1]:
+        draw(cell, metal, box)
+    for via in layers.VIAS[low: high]:
+        half = TOP_CUTS.get(via, VIA) // 2
+        draw(cell, via, db.Box(box.center(), box.center()).enlarged(half, half))
+
+
+def foot(outer):
+    # Via stack footprint on the right band of the ring, sticking out of it
+    return db.Box(outer.right - 400, 0, outer.right - 400 + TRACE, TRACE)
+
+
 # CASES
 def clean(fingers=4, label="vss"):
     layout, top = new()
@@ -211,6 +229,64 @@ def two_tops():
     ring(top, nmos(top))
     other = layout.create_cell("second")
     ring(other, nmos(other))
+    return layout
+
+
+def spiral(metal=layers.TOPMETAL2, marker=True, shift=0, underpass=False):
+    # An L-shaped turn of top metal under an inductor marker beside the ring. The LA stub runs from a
+    # via stack on the ring and carries the only vss label, and the LB stub leaves through the top
+    # edge on net out. The turn's outer edges lie on the marker's, and shift moves the marker up
+    # and to the left, leaving a sliver of the turn outside it along those edges. An underpass is
+    # a Metal5 route below the turn from one stub to the other.
+    layout, top = new()
+    outer = ring(top, nmos(top), label=None)
+    base = foot(outer)
+    stack(top, base, metal)
+    edge = base.right + 2000
+    draw(top, metal, db.Box(base.left, 0, edge, TRACE))
+    draw(top, metal, db.Box(edge, 0, edge + TURN, TRACE))
+    draw(top, metal, db.Box(edge + TURN - TRACE, 0, edge + TURN, TURN))
+    draw(top, metal, db.Box(edge + TURN - TRACE, TURN, edge + TURN, TURN + TRACE))
+    if marker:
+        draw(top, layers.IND, db.Box(edge - shift, shift, edge + TURN - shift, TURN + shift))
+    pins = {"LA": db.Box(edge, 0, edge + 500, TRACE),
+            "LB": db.Box(edge + TURN - TRACE, TURN - 500, edge + TURN, TURN)}
+    for name, box in pins.items():
+        draw(top, layers.IND_PIN, box)
+        draw(top, layers.IND_TEXT, db.Text(name, db.Trans(box.center() - db.Point())))
+    if underpass:
+        stack(top, db.Box(base.right, 0, edge, TRACE), metal, layers.METAL5)
+        stack(top, db.Box(edge + TURN - TRACE, TURN, edge + TURN, TURN + TRACE), metal, layers.METAL5)
+        draw(top, layers.METAL5, db.Box(base.right, 0, edge + TURN, TRACE))
+        draw(top, layers.METAL5, db.Box(edge + TURN - TRACE, 0, edge + TURN, TURN + TRACE))
+    draw(top, layers.text(metal), db.Text("vss", db.Trans(db.Vector(base.right + 1000, TRACE // 2))))
+    draw(top, layers.text(metal), db.Text("out", db.Trans(db.Vector(edge + TURN - TRACE // 2, TURN + TRACE // 2))))
+    return layout
+
+
+def mim(plate="minus", cut=None):
+    # MIM from the project's own primitive beside the ring. The ring reaches the given plate through a
+    # via stack and a strap, and the other plate is labelled out. Given cut, one more TopVia1 joins
+    # Metal5 to a TopMetal1 tab, cut nm out from the right edge of the dielectric (less than zero
+    # is over it).
+    layout, top = new()
+    outer = ring(top, nmos(top))
+    base = foot(outer)
+    device = primitives.Canvas(layout, "mim")
+    plates = primitives.mim(device, 7, 7, outer.right + 6000, 0)
+    top.insert(db.CellInstArray(device.cell.cell_index(), db.Trans()))
+
+    metal, other = (layers.METAL5, layers.TOPMETAL1) if plate == "minus" else (layers.TOPMETAL1, layers.METAL5)
+    dielectric = plates["mim"]
+    stack(top, base, metal)
+    draw(top, metal, db.Box(base.left, 0, dielectric.x1 + 1000, TRACE))
+    draw(top, layers.text(other), db.Text("out", db.Trans(db.Vector(*dielectric.center))))
+
+    if cut is not None:
+        right, middle = dielectric.x2, dielectric.center[1]
+        draw(top, layers.TOPMETAL1, db.Box(right - 1000, middle - 1000, right + 2000, middle + 1000))
+        draw(top, layers.METAL5, db.Box(right, middle - 1000, right + 2000, middle + 1000))
+        draw(top, layers.TOPVIA1, db.Box(right + cut, middle - 210, right + cut + 420, middle + 210))
     return layout
 
 

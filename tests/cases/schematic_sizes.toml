@@ -59,41 +59,62 @@ rs_l_um = 0.5
 rbias_w_um = 1.0
 rbias_l_um = 19.185
 
+# The drain spiral as the stage 1 floorplan routes it for the core above, from lucidband.size.spiral_table
 [stage1_drain]
-outer_um = 500.0
+outer_um = 520.0
 width_um = 12.0
 space_um = 5.0
-lead_um = 20.0
+spread_um = 248.0
+lead_um = 101.58
 w_um = 12.0
-s_um = 5.0
-d_um = 442.0
+s_um = 4.999
+d_um = 462.002
 nr_r = 2
 tune_pf = 0.075
 next_c_pf = 1.25
 next_r_ohm = 126.17
 
 [stage1_drain.model]
-la = 1.33872e-09
-lb = 1.33878e-09
-k = -0.604075
-ra0 = 1.48562
-ra1 = 6.70096
-la1 = 4.02442e-11
-ra2 = 2.97121
-la2 = 1.01292e-10
-rb0 = 1.58059
-rb1 = 6.62307
-lb1 = 4.07206e-11
-rb2 = 2.90266
-lb2 = 9.84703e-11
-rc0 = 0.0394167
-rc1 = 0.184479
-lc1 = 1.09597e-12
-rc2 = 0.0821683
-lc2 = 2.80719e-12
-fa = 0.0468192
-fb = 0.137752
+la = 1.58312e-09
+lb = 1.58319e-09
+k = -0.498708
+ra0 = 2.00624
+ra1 = 7.96663
+la1 = 5.25123e-11
+ra2 = 3.31782
+la2 = 1.10654e-10
+rb0 = 2.10121
+rb1 = 7.92631
+lb1 = 5.30862e-11
+rb2 = 3.24861
+lb2 = 1.07808e-10
+rc0 = 0.114198
+rc1 = 0.534474
+lc1 = 3.17527e-12
+rc2 = 0.238059
+lc2 = 8.13303e-12
+fa = 0.263889
+fb = 0.32248
 fc = 0.0
+
+# The wiring of the design's own stage1 cell, copied from design/ifamp.sizes.toml
+[stage1_wiring]
+block_la_ff = 6.549
+block_vss_ff = 46.9
+cascode_drain_ff = 31.494
+cascode_vss_ff = 9.815
+drain_vss_ff = 28.645
+gate_block_ff = 6.449
+gate_cascode_ff = 8.408
+gate_la_ff = 0.871
+gate_lb_ff = 9.386
+gate_vss_ff = 34.198
+la_vss_ff = 8.97
+lb_cascode_ff = 31.493
+lb_vss_ff = 16.216
+pin_block_ff = 1.074
+pin_gate_ff = 5.01
+pin_vss_ff = 26.033
 
 [stage2]
 outer_um = 280.0
