@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import confirm, sgtxfb
+from . import confirm, sgtxfb, sizes
 from .errors import LucidbandError
 from .sizes import WIRING_NODES
 from .spec import corners as read_corners
@@ -209,7 +209,16 @@ def corner_from_environment(limits):
     return found[name]
 
 
+def wiring_distance(first, second):
+    """Greatest difference of one capacitor between two wiring lists, in F."""
+    one = {(a, b): value for a, b, value in first}
+    other = {(a, b): value for a, b, value in second}
+    return max((abs(one.get(key, 0.0) - other.get(key, 0.0)) for key in set(one) | set(other)), default=0.0)
+
+
 def yin(folder, limits, sizes_path):
+    """The general form's distance from the bench on each side, with the wiring that the sizer
+    wrote; each side also reports how far the simulated cell's own wiring lies from it."""
     folder = Path(folder)
     corner = corner_from_environment(limits)
     frequencies, simulated = read_admittance(folder / "yin.dat")
@@ -217,12 +226,14 @@ def yin(folder, limits, sizes_path):
     if not cells.is_file():
         raise LucidbandError(f"no cells.spice in {folder}, so the cell's wiring is unknown")
     text = cells.read_text()
+    sized = sizes.wiring_entries(sizes.read(sizes_path, ("stage1_wiring",))["stage1_wiring"])
+    circuit = sgtxfb.stage1_circuit(corner, sizes_path, folder / "passives", sized)
+    predicted = sgtxfb.admittance(circuit, frequencies)
     results = []
     for side in ("p", "n"):
         capacitors, skipped = wiring(text, side)
-        circuit = sgtxfb.stage1_circuit(corner, sizes_path, folder / "passives", capacitors)
-        predicted = sgtxfb.admittance(circuit, frequencies)
-        results.append((side, error_pct(predicted, simulated[side], frequencies), skipped))
+        results.append((side, error_pct(predicted, simulated[side], frequencies), skipped,
+                        wiring_distance(capacitors, sized)))
     return results
 
 
@@ -254,8 +265,9 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/ifamp.limits.toml")
     parser.add_argument("--sizes", default="design/ifamp.sizes.toml")
     options = parser.parse_args(argv)
-    for side, value, skipped in yin(options.folder, options.limits, options.sizes):
-        print(f"* side {side}: {skipped * 1e15:.2f} fF of wiring to the other side's other nodes left out")
+    for side, value, skipped, distance in yin(options.folder, options.limits, options.sizes):
+        print(f"* side {side}: the simulated cell's wiring lies within {distance * 1e15:.2f} fF of the sizes', "
+              f"and {skipped * 1e15:.2f} fF to the other side's other nodes is left out")
         print(f"yin_error_pct = {value:.4f}")
     print(f"mu_min = {least_mu(options.folder):.4f}")
     return 0

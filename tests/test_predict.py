@@ -300,3 +300,15 @@ def test_zero_simulated_admittance_is_refused():
     simulated = np.array([0.015 + 0.005j, 0.0, 0.014 + 0.006j])
     with pytest.raises(LucidbandError, match="zero"):
         predict.error_pct(simulated, simulated, frequencies)
+
+
+# WIRING DISTANCE
+@pytest.mark.parametrize("first, second, distance", [
+    ((("gate", None, 3e-15), ("pin", "gate", 1e-15)), (("gate", None, 2e-15), ("pin", "gate", 1.5e-15)), 1e-15),
+    ((("gate", None, 2e-15), ("pin", "gate", 1.5e-15)), (("gate", None, 3e-15), ("pin", "gate", 1e-15)), 1e-15),
+    ((("gate", None, 3e-15),), (), 3e-15),
+    ((), (("drain", None, 4e-15),), 4e-15),
+    ((), (), 0.0),
+])
+def test_wiring_distance_takes_the_greatest_either_way(first, second, distance):
+    assert predict.wiring_distance(first, second) == pytest.approx(distance, rel=1e-12)
