@@ -1,7 +1,7 @@
 Two-stage budget
 ================
 
-The budget of the IF amplifier is now set by one search over both stages at the real coupling of the spirals, and an ngspice deck of the chosen design confirms it at the three corners. Stage 1 stays as built (stage1_core, xfmr1 and the input parts of doc/stage1_input.rst). The search chooses stage 2, both drain spirals, their tuning, the interstage and output capacitors and the stage 2 current.
+The budget of the IF amplifier is now set by one search over both stages at the real coupling of the spirals, and an ngspice deck of the chosen design confirms it at the three corners. Stage 1 stays as built (stage1_core, xfmr1 and the input parts of doc/stage1_input.rst), and its wiring is that of the drawn stage1 cell (doc/stage1.rst). The search chooses stage 2, both drain spirals, their tuning, the interstage and output capacitors and the stage 2 current.
 
 Chosen design
 -------------
@@ -16,34 +16,36 @@ From design/ifamp.sizes.toml, which `lucidband size` writes with the search (luc
      - Stage 2
    * - transformer
      - xfmr1: 350 um, 12 um wide, three turns, tap at quarter 8
-     - 280 um, 10 um wide, 5 um space, four turns, tap at quarter 12: L_a 3.62 nH (3.88 nH at 5.5 GHz), L_b 0.46 nH, k -0.43, sqrt(L_a / L_b) = 2.81, Q 12.0 and 7.3, self-resonance 17.8 GHz
+     - 270 um, 10 um wide, 5 um space, four turns, tap at quarter 12: L_a 3.42 nH (3.62 nH at 5.5 GHz), L_b 0.43 nH, k -0.42, sqrt(L_a / L_b) = 2.82, Q 12.2 and 7.2, self-resonance 18.7 GHz
    * - M1 and cascode, L = 0.13 um
      - 192 um (64 x 3 um) at 2.373 mA per side
      - 156 um (52 x 3 um) at 1.95 mA per side
    * - input capacitor
-     - 1.5 pF
-     - 1.25 pF from the stage 1 drain (interstage)
+     - 4 pF
+     - 1.0 pF from the stage 1 drain (interstage)
    * - Cb, series rppd, bias rppd
      - 5 pF, 5 ohm, 5 kohm
      - 5 pF, 5 ohm, 5 kohm
    * - drain spiral, both sides
-     - centre-tapped, 500 um, 12 um wide, 5 um space, two turns
-     - the same spiral
+     - centre-tapped, 500 um, 12 um wide, 5 um space, two turns, leads out to the drain pads
+     - centre-tapped, 510 um, 10 um wide, 5 um space, two turns, 20 um leads
    * - tuning MIM per side
      - 0.075 pF
-     - 0.125 pF
+     - 0.075 pF
    * - output
      -
-     - 0.35 pF in series into 100 ohm per side, and a 4 kohm rppd from each output pin to VSS
+     - 0.45 pF in series into 100 ohm per side, and a 4 kohm rppd from each output pin to VSS
 
-Each drain spiral has L_a = L_b = 1.34 nH at DC with k = -0.60, so each side sees 2.15 nH in differential mode, with Q of 10.6 and a self-resonance of 17.3 GHz. All MIMs are square cap_cmim sized from the kit's typical density, the largest being the 5 pF Cb at 57.7 um square.
+The stage 1 drain spiral has L_a = L_b = 1.51 nH at DC with k = -0.49, so each side sees 2.25 nH in differential mode. The stage 2 drain spiral has 1.43 nH with k = -0.62, 2.32 nH a side. All MIMs are square cap_cmim sized from the kit's typical density, the largest being the 5 pF Cb at 57.7 um square.
 
 The supply current at tt is 2 x (2.373 + 1.95) = 8.65 mA for the amplifier and 0.5 mA for the replicas and the DAC, 9.15 mA in all.
 
 The amplifier model
 -------------------
 
-lucidband/amplifier.py solves the nodal equations of one half of the differential amplifier in numpy at every frequency. Each stage is the general form of doc/sgtxfb.rst: the transformer and the drain spiral as the spiral model's admittance matrices at the corner's temperature and rmetal, M1 and its cascode from the device table of the corner at the planned current and a cascode node of 0.55 V, and the MIMs and rppds at the corner. A MIM takes the kit's area density of its corner, which one ngspice run of a 30 um square cap_cmim gives, and each rppd is the impedance that the kit's model gives over the sweep. The kit's cap_cmim model leaves out the capacitance of its Metal5 bottom plate to the substrate, so the model adds it at the MINUS terminal from the kit's Magic extraction rules (7.136 aF/um2 and 27.527 aF/um). The bottom plates face the gate of each input and interstage capacitor, the LA side of each Cb, VSS for the tuning MIMs and the load for the output capacitor. The drain spiral enters as one side of its differential mode, Y11 - Y12 with the tap at AC ground.
+lucidband/amplifier.py solves the nodal equations of one half of the differential amplifier in numpy at every frequency. Each stage is the general form of doc/sgtxfb.rst: the transformer and the drain spiral as the spiral model's admittance matrices at the corner's temperature and rmetal, M1 and its cascode from the device table of the corner at the planned current and a cascode node of 0.55 V, and the MIMs and rppds at the corner. A MIM takes the kit's area density of its corner, which one ngspice run of a 30 um square cap_cmim gives, and each rppd is the impedance that the kit's model gives over the sweep. The kit's cap_cmim model leaves out the capacitance of its Metal5 bottom plate to the substrate, so the model adds it at the MINUS terminal from the kit's Magic extraction rules (7.136 aF/um2 and 27.527 aF/um). The bottom plates face the pin of stage 1's input capacitor and the gate of the interstage capacitor, the LA side of each Cb, VSS for the tuning MIMs and the load for the output capacitor. The drain spiral enters as one side of its differential mode, Y11 - Y12 with the tap at AC ground.
+
+Stage 1 also carries the wiring capacitors of the drawn stage1 cell, from Magic's extraction of the cell that the sizer draws for the design it searches ([stage1_wiring] in the sizes, about 272 fF on one half circuit). They include the bottom plates of the input MIM and Cb, so stage 1 adds no plate of its own for those two. The sizer draws and extracts the cell again for the chosen design, and searches again from it if any capacitor moved by more than 1 fF. tests/test_size.py holds the written wiring to a new extraction of the cell within 1 fF.
 
 - Gain is the load voltage over the pin voltage with 50 ohm at the pin and 100 ohm at the output, which is the differential gain into 200 ohm. S11 is against 50 ohm, the half of the 100 ohm source.
 - The noise model is thermal noise 4 k T Re{Y} of every passive part at the corner's temperature, with the spirals as multiports (4 k T times the Hermitian part of their admittance), and channel noise 4 k T gamma gm with gamma = 1 for M1 and its cascode. Gate resistance noise, induced gate noise and flicker noise are left out. The noise figure takes the source at 290 K, and the load is noiseless.
@@ -53,9 +55,9 @@ lucidband/amplifier.py solves the nodal equations of one half of the differentia
 The search
 ----------
 
-The search starts from the differential study point (stage 2 transformer with four turns, the drain spirals at 500 um, 2 pF between the stages, 0.3 pF at the output) with a 2 kohm output shunt. The study's 290 um transformer reads 4.15 nH at 5.5 GHz in the model, so the search starts at 280 um. It moves one knob a step at a time: the outer size and width of each drain spiral and of the stage 2 transformer, its tap, the tuning of each drain, the interstage and output capacitors, the output shunt, and the stage 2 current with M3 kept at gm/Id = 12. A candidate must keep every winding at or below 4 nH at DC and at 5.5 GHz, each half of a drain spiral counting as one winding, and self-resonant at 12 GHz or above.
+The search starts from the differential study point (stage 2 transformer with four turns, the drain spirals at 500 um, 2 pF between the stages, 0.3 pF at the output) with a 2 kohm output shunt. The study's 290 um transformer reads 4.15 nH at 5.5 GHz in the model, so the search starts at 280 um. It moves one knob a step at a time: the outer size and width of each drain spiral and of the stage 2 transformer, its tap, the tuning of each drain, the interstage and output capacitors, the output shunt, and the stage 2 current with M3 kept at gm/Id = 12. Where no such step improves, it tries every pair of steps on two different knobs, because gain and ripple together form ridges that single steps cannot follow. A candidate must keep every winding at or below 4 nH at DC and at 5.5 GHz, each half of a drain spiral counting as one winding, and self-resonant at 12 GHz or above. Stage 1's drain spiral keeps the leads that the stage 1 floorplan draws to the drain pads for its size, so it cannot go below 500 um.
 
-Each candidate is evaluated at the three corners twice, as drawn and with 30 fF more at each drain, the allowance for routes that no floorplan gives yet (review of the two-stage budget, case 1). The search keeps the candidate that raises the least margin over all six evaluations, each margin divided by its scale, and stops when no move improves or after 300 evaluations. It stopped after 158.
+Each candidate is evaluated at the three corners twice, as drawn and with 30 fF more at each drain, the allowance for the routes that no floorplan gives yet, from each drain to the next stage or the output (review of the two-stage budget, case 1). The search keeps the candidate that raises the least margin over all six evaluations, each margin divided by its scale, and stops when no move improves or after 2000 evaluations. It stopped after 868.
 
 .. list-table:: Margins the search holds
    :header-rows: 1
@@ -65,13 +67,13 @@ Each candidate is evaluated at the three corners twice, as drawn and with 30 fF 
      - Reason
    * - gain
      - at least 16.5 dB at every corner
-     - the model is held to the deck within 1 dB, and the route inductance is not in it yet
+     - the model is held to the deck within 1 dB, and stage 2's routes are not drawn yet
    * - ripple
      - at most 1.5 dB
      - the deck has read up to 0.2 dB more ripple than the model
    * - S11
      - at most -12 dB
-     - Yin is held to within 10%, and the routes move the match
+     - Yin is held to within 10% of the deck and of the stage 1 bench
    * - noise figure
      - at most 4.5 dB
      - the noise model's gamma is a round figure
@@ -85,12 +87,12 @@ Each candidate is evaluated at the three corners twice, as drawn and with 30 fF 
      - at most 9.2 mA at tt with the bias share
      - every mismatch sample must stay below 10 mA
 
-The search closed at a least scaled margin of 0.052. With the route allowance, gain (16.55 dB against 16.5) and ripple (1.474 dB against 1.5) bind together. A ceiling of 9.0 mA on the current, which the review of the two-stage budget asked for (case 5), left the search at a least gain 0.2 dB and a ripple 0.1 dB short of their margins, so the ceiling stays at 9.2 mA.
+The search closed at a least scaled margin of 0.118. With the route allowance, mu (1.029 against 1.02), ripple (1.44 dB against 1.5, at ss_hot) and gain (16.62 dB against 16.5, at ss_hot) bind. Before the cell's wiring entered the model, a ceiling of 9.0 mA on the current, which the review of the two-stage budget asked for (case 5), left the search at a least gain 0.2 dB and a ripple 0.1 dB short of their margins, so the ceiling stays at 9.2 mA.
 
 Figures per corner
 ------------------
 
-The model column is `lucidband size` on this note's commit (design/ifamp.sizes.toml, [budget.corner.*]). The deck column is lucidband/confirm.py on the same design, a deck of both halves with the kit's transistors, cap_cmim and rppd, every spiral as its model-library instance with its substrate networks and overlap capacitors, and ideal bias found by a DC sweep. `python -m lucidband.budget --confirm` prints both columns, and tests/test_budget_confirm.py runs the same deck.
+The model column is `lucidband size` on commit 9c4d28c (design/ifamp.sizes.toml, [budget.corner.*]). The deck column is lucidband/confirm.py on the same design, a deck of both halves with the kit's transistors, cap_cmim and rppd, every spiral as its model-library instance with its substrate networks and overlap capacitors, and ideal bias found by a DC sweep. `python -m lucidband.budget --confirm` prints both columns, and tests/test_budget_confirm.py runs the same deck.
 
 .. list-table::
    :header-rows: 1
@@ -102,51 +104,51 @@ The model column is `lucidband size` on this note's commit (design/ifamp.sizes.t
      - ff_cold model / deck
    * - least gain (dB)
      - at least 15
-     - 18.26 / 18.23
-     - 17.07 / 16.95
-     - 19.69 / 19.76
+     - 18.16 / 18.15
+     - 16.91 / 16.87
+     - 19.78 / 19.82
    * - ripple (dB)
      - at most 2
-     - 1.08 / 0.93
-     - 0.86 / 0.84
-     - 1.47 / 1.24
+     - 1.26 / 1.07
+     - 1.12 / 0.99
+     - 1.43 / 1.21
    * - worst S11 (dB)
      - at most -9
-     - -13.39 / -12.87
-     - -13.11 / -12.57
-     - -13.43 / -13.07
+     - -13.38 / -12.95
+     - -12.84 / -12.39
+     - -13.97 / -13.62
    * - worst NF (dB)
      - at most 6
-     - 3.02 / 2.79
-     - 3.63 / 3.37
-     - 2.35 / 2.11
+     - 3.18 / 2.94
+     - 3.83 / 3.56
+     - 2.45 / 2.22
    * - IIP3 (dBm)
      - at least -15
-     - -6.59 / -5.08
-     - -5.16 / -4.67
-     - -7.26 / -5.37
+     - -7.07 / -6.20
+     - -5.52 / -5.23
+     - -7.84 / -6.93
    * - least mu, 0.1 to 20 GHz
      - at least 1
-     - 1.028 / 1.031
-     - 1.026 / 1.028
-     - 1.029 / 1.033
+     - 1.037 / 1.042
+     - 1.036 / 1.039
+     - 1.037 / 1.043
    * - supply current (mA)
      - at most 10
      - 9.15 / 9.15
      - 9.15 / 9.15
      - 9.15 / 9.15
 
-The deck's current is the 8.646 mA it draws plus the same 0.5 mA of bias share. The deck carries the bottom-plate capacitors as explicit elements, and neither column holds the route allowance. Over 5 to 6 GHz the model's gain stays within 0.27 to 0.37 dB of the deck and its Yin within 2.4 to 3.9% at the three corners (tests/test_budget_confirm.py, which holds 1 dB and 10%). The IIP3 estimate lies 0.5 to 1.9 dB below the deck, on the safe side. The deck's IIP3 and noise figure rest on two hand checks in tests/test_confirm.py: a cubic nonlinearity whose intercept is known in closed form and a matched resistive pad whose noise figure equals its loss.
+The deck's current is the 8.646 mA it draws plus the same 0.5 mA of bias share. The deck carries the bottom-plate capacitors and stage 1's wiring capacitors as explicit elements, and neither column holds the route allowance. Over 5 to 6 GHz the model's gain stays within 0.32 to 0.39 dB of the deck and its Yin within 2.4 to 3.8% at the three corners (tests/test_budget_confirm.py, which holds 1 dB and 10%). The IIP3 estimate lies 0.3 to 0.9 dB below the deck, on the safe side. The deck's IIP3 and noise figure rest on two hand checks in tests/test_confirm.py: a cubic nonlinearity whose intercept is known in closed form and a matched resistive pad whose noise figure equals its loss.
 
 Speed
 -----
 
-`python -m lucidband.budget --speed 4` times the same four candidates (the chosen design and its first three neighbours) at the three corners, the model with empty spiral caches and the deck with every analysis. On one thread it gave 14.8 candidates a second for the model and 0.076 for the deck, a ratio of 194. The two-tone transient takes most of each deck's 4 to 7 s. The search evaluates each candidate twice, as drawn and with the route allowance.
+`python -m lucidband.budget --speed 4` times the same four candidates (the chosen design and its first three neighbours) at the three corners, the model with empty spiral caches and the deck with every analysis. On one thread it gave 28.7 candidates a second for the model and 0.081 for the deck, a ratio of 354. The two-tone transient takes most of each deck's 4 to 7 s. The search evaluates each candidate twice, as drawn and with the route allowance.
 
 What is left out
 ----------------
 
-- The routes between the spirals and the devices, which the floorplan of the stage 1 cell must carry as segments. Until then only their capacitance enters, as the 30 fF allowance at each drain.
-- The wiring capacitance of the cores, which the model does not yet estimate from geometry (review of the stage 1 input changes, case 2).
+- The routes of stage 2 and of the path from each drain to the next stage, which no floorplan draws yet. Only their capacitance enters, as the 30 fF allowance at each drain.
+- The wiring of stage 2's core, which has no layout yet. Stage 1's wiring comes from its drawn cell.
 - The real bias network. Both the model and the deck take the planned currents, with the cascode gates at VDD.
 - The cascode node per corner. The model reads both stages at 0.55 V.

@@ -93,8 +93,8 @@ A second reading of the plan raised three cases, found by reading alone. Each wa
    * - 2
      - Lead inductance is in no model
      - medium
-     - A 100 um lead on TopMetal2 is about 68 pH by Grover's formula. With leads in the source and tap paths the reflection moves by up to 0.14 and Yin by 18 to 25% at 5.5 GHz, and both the prediction and the extraction would miss it. The spiral geometry module now carries the leads from the winding to the pins as segments of each spiral, so the model, the schematic values and the extraction all hold them. The floorplan must put the device terminals and the common VSS point at the pins, or lengthen the leads to reach them, and keep the tap lead short because it counts about twice as much as the source lead.
-     - lucidband/geometry.py and tests/test_spiral.py for the leads in the model; spec:s11 and spec:yin_prediction, whose pending reasons name the case, for the floorplan (build step 4).
+     - A 100 um lead on TopMetal2 is about 68 pH by Grover's formula. With leads in the source and tap paths the reflection moves by up to 0.14 and Yin by 18 to 25% at 5.5 GHz, and both the prediction and the extraction would miss it. The spiral geometry module now carries the leads from the winding to the pins as segments of each spiral, so the model, the schematic values and the extraction all hold them. The floorplan must put the device terminals and the common VSS point at the pins, or lengthen the leads to reach them, and keep the tap lead short because it counts about twice as much as the source lead. The stage1 cell does so: the transformers' pins land on the source pads, the series rppds and the vss pads with the least tap lead (23 um), and the drain spiral's leads run out to pins on the drain pads (doc/stage1.rst). Stage 2 is not drawn yet.
+     - lucidband/geometry.py and tests/test_spiral.py for the leads in the model; tests/test_stage1_layout.py for the stage1 cell (every pin on its terminal); spec:s11 and spec:yin_prediction, whose pending reasons name the case, for stage 2 (build step 4).
    * - 3
      - The replica's cascode is forced into triode
      - high
@@ -148,8 +148,8 @@ The changes listed in doc/plan_changes.rst were read against the specification a
    * - 7
      - Long RF routes between 350 um spirals are in no model
      - low
-     - Routes of 100 to 200 um add 0.07 to 0.16 nH, which moves the stage 1 transconductance by up to 0.6 dB. The floorplan must keep the routes short or carry them as segments, the same rule as case 2 of the second review. Not built yet.
-     - spec:s11 and spec:yin_prediction, pending (build step 4).
+     - Routes of 100 to 200 um add 0.07 to 0.16 nH, which moves the stage 1 transconductance by up to 0.6 dB. The floorplan must keep the routes short or carry them as segments, the same rule as case 2 of the second review. Fixed in stage 1: the drain spiral's leads reach the drain pads as segments of its model (238 um out and 101.6 um down), in place of the 262 um TopMetal2 straps of the first stage1 cell, which no model held. Not built yet for stage 2.
+     - tests/test_stage1_layout.py and the yin bench on the extracted stage1 cell; spec:s11 and spec:yin_prediction, pending (build step 4).
 
 Review of the stage 1 input changes
 -----------------------------------
@@ -169,17 +169,17 @@ The changes of the stage 1 input work (the last section of doc/plan_changes.rst)
      - The first planted tap failed S11 by losing the coupling
      - high
      - The first patch named tap 6, whose windings couple by only -0.074, so the input conductance fell (7.2 mS against 14.5 mS at tt in the reviewer's run) instead of rising as a low ratio makes it. Whether it failed at all depended on about 0.6 nH of tap lead. The reviewer also found that at k = -0.56 the match depends on n on both sides of its best point near 1.75 (n = 1.32 fails only at ff_cold, by 0.28 dB, and n = 2.5 fails at ss_hot with -8.7 dB), so the plan's statement that S11 barely depends on n above 1.5 does not hold. Fixed: the fault names tap 5 (sqrt(L_a / L_b) = 0.73, k = -0.35), whose gate conductance at 5.5 GHz rises to 21.3 mS against 15.0 mS at tt in the general form. The budget search of build step 3 must hold S11 over its choice of ratio at every corner.
-     - [[fault]] wrong_turns_ratio against stage1_s11 (-7.15, -8.11 and -5.97 dB at tt, ss_hot and ff_cold in the fault run on the stage1 cell) and tests/test_yin_bench.py, which also requires the planted windings to couple by more than 0.3 and the gate conductance to rise by more than 20%.
+     - [[fault]] wrong_turns_ratio against stage1_s11 (-6.76, -7.48 and -5.85 dB at tt, ss_hot and ff_cold in the fault run on the stage1 cell at commit 9c4d28c) and tests/test_yin_bench.py, which also requires the planted windings to couple by more than 0.3 and the gate conductance to rise by more than 20%.
    * - 2
      - The prediction reads the core's wiring capacitors from the netlist it is held to
      - medium
-     - Without them the general form misses the extracted bench by 14.2% at tt, so stage1_yin_error_pct passes only with the extraction's capacitors back-annotated, and the sizer has no such figures before a layout exists. Not fixed yet: the sizer must estimate the wiring capacitance of each cell from its own drawn geometry with the kit's area and perimeter coefficients, held to Magic within a stated share, before the stage 1 cell is drawn. The row's description says where its capacitors come from.
-     - stage1_yin_error_pct as it stands. The estimate is open for the stage 1 cell (build step 3, third part).
+     - Without them the general form misses the extracted bench by 14.2% at tt, so stage1_yin_error_pct passed only with the extraction's capacitors back-annotated, and the sizer had no such figures before a layout existed. Fixed for stage 1 in another way than the case asked: the sizer draws the stage1 cell itself for the design it searches, extracts it with Magic and writes the wiring of one half circuit into the sizes ([stage1_wiring]). Its amplifier model and the general form of the yin bench both take the wiring from there, and the post script reports how far the simulated cell's wiring lies from it (0.07 fF at tt). No estimate from geometry alone was built, because the sizer can draw and extract the cell in about 5 s. Stage 2 has no cell yet.
+     - stage1_yin_error_pct (6.65, 8.35 and 3.95% on the extracted stage1 cell), tests/test_size.py (the written wiring within 1 fF of a new extraction of the cell) and tests/test_yin_bench.py (the amplifier model within 10% and 1 dB of the bench at tt).
    * - 3
      - The prediction margin was given at tt only
      - medium
      - The yin bench and the general form run at every corner, each with the corner's MIM and rppd models, rmetal, temperature and device table. No change was needed.
-     - stage1_yin_error_pct at the three corners: 6.33%, 8.07% and 3.64% on the extracted stage1 cell (doc/stage1_input.rst).
+     - stage1_yin_error_pct at the three corners: 6.65%, 8.35% and 3.95% on the extracted stage1 cell (doc/stage1_input.rst).
    * - 4
      - The 5 ohm rppd in series with Cb had no stated purpose
      - low
@@ -203,12 +203,12 @@ The changes of the two-stage budget (the last section of doc/plan_changes.rst, i
    * - 1
      - The ripple margin is smaller than the parasitics the budget left out
      - high
-     - The kit's cap_cmim model leaves out its Metal5 bottom plate (about 23 fF on a 3.75 pF MIM), and a 200 um route to a drain spiral adds about 20 fF. In the reviewer's stand-in the plates raised the worst ripple from 1.15 to 1.70 dB and plates with 20 fF per drain to 2.46 dB, and 25 fF per drain adds 0.63 dB at ff_cold. Fixed: the model and the confirmation deck carry every bottom plate from the kit's Magic extraction rules, with the plate of each MIM on a stated side, and the search holds every row also with 30 fF more at each drain. The chosen design reads 1.47 dB of ripple at ff_cold with that allowance. Not fixed yet: the route inductance, which the floorplan of the stage 1 cell must carry as segments.
+     - The kit's cap_cmim model leaves out its Metal5 bottom plate (about 23 fF on a 3.75 pF MIM), and a 200 um route to a drain spiral adds about 20 fF. In the reviewer's stand-in the plates raised the worst ripple from 1.15 to 1.70 dB and plates with 20 fF per drain to 2.46 dB, and 25 fF per drain adds 0.63 dB at ff_cold. Fixed: the model and the confirmation deck carry every bottom plate from the kit's Magic extraction rules, with the plate of each MIM on a stated side, and the search holds every row also with 30 fF more at each drain. The chosen design reads 1.44 dB of ripple at ss_hot with that allowance. Stage 1's own routes are now carried as segments and its wiring enters the model from the drawn cell. Not fixed yet: the routes of stage 2 and between the stages.
      - design/ifamp.sizes.toml [budget] (margins over both evaluations), tests/test_budget_confirm.py (the deck with the plates meets every margin at the three corners).
    * - 2
      - The stability row cannot see a common-mode oscillation
      - high
-     - The cascode gates of each stage share one decoupled node, a virtual ground in differential mode, so sparam.mu_min sees no inductance in its decoupling. With 0.2 nH in that path the reviewer's common-mode mu fell to 0.80 to 0.91 at 20 GHz and -0.77 at 22 GHz. 50 ohm gate stoppers cured that case but took the differential mu at ff_cold to 1.018. Not fixed yet: the cascode gate's decoupling is drawn with the stage 1 cell, and the whole block's sparam bench (build step 4) must add a common-mode stability row from 0.1 to 40 GHz with the decoupling's loop inductance, and a start-up transient with a common-mode kick.
+     - The cascode gates of each stage share one decoupled node, a virtual ground in differential mode, so sparam.mu_min sees no inductance in its decoupling. With 0.2 nH in that path the reviewer's common-mode mu fell to 0.80 to 0.91 at 20 GHz and -0.77 at 22 GHz. 50 ohm gate stoppers cured that case but took the differential mu at ff_cold to 1.018. Not fixed yet: the cascode gate's decoupling is drawn in the stage 1 cell (a 2 pF MIM below the vss bus, joined to the vcas line by a 4 um TopMetal1 strap), and the whole block's sparam bench (build step 4) must add a common-mode stability row from 0.1 to 40 GHz with the decoupling's loop inductance, and a start-up transient with a common-mode kick.
      - Open, named in the pending reason of spec:stability.
    * - 3
      - The breakdown claim holds only near the test level

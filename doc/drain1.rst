@@ -20,7 +20,7 @@ The stage 1 drain spiral (cell drain1) is the differential load of the stage 1 c
 Geometry
 --------
 
-The budget search chose the geometry (see the note Two-stage budget, section Chosen design), and the sizer writes it to the [stage1_drain] table with the values the kit's LVS deck reads and the model library values. The tap sits at the middle of the inner bottom flat, so the spiral has no tap position to choose.
+The budget search chose the geometry (see the note Two-stage budget, section Chosen design), and the sizer writes it to the [stage1_drain] table with the values the kit's LVS deck reads and the model library values. The tap sits at the middle of the inner bottom flat, so the spiral has no tap position to choose. The leads are those of the stage1 cell (see the note Stage 1 layout, section Floorplan): LA and LB drop from the turns and run out under them to pins over the two drain pads, so drain1 characterises the spiral exactly as stage 1 uses it.
 
 .. list-table::
    :header-rows: 1
@@ -34,16 +34,16 @@ The budget search chose the geometry (see the note Two-stage budget, section Cho
      - 12 um
      - 5 um
      - 2, crossing at the top
-     - 20 um to the pins
+     - 101.58 um down to the pins, LA and LB 238 um either side of the centre
 
-The kit's LVS deck reads it as w = 12 um, s = 5 um, d = 442 um and nr_r = 2. tests/test_drain_bench.py holds the four values predicted from the drawn cell to the table. A ptap ring on vss is placed 10 um outside the inductor marker, as for xfmr1.
+The kit's LVS deck reads it as w = 12 um, s = 5 um, d = 442 um and nr_r = 2. The leads run on TopMetal1 and stay within the extent of the turns, so they leave the four values as they are with straight leads. tests/test_drain_bench.py holds the four values predicted from the drawn cell to the table. The marker reaches 10 um beyond the turns on its sides and top and down to the pins below. A ptap ring on vss is placed 10 um outside it, as for xfmr1.
 
-The model gives each half 1.339 nH at DC with k = -0.604 between the halves, so a side driven in antiphase sees L (1 - k), about 2.15 nH at DC.
+The model gives each half 1.509 nH at DC with k = -0.493 between the halves, so a side driven in antiphase sees L (1 - k), about 2.25 nH at DC. With straight 20 um leads the halves were 1.339 nH with k = -0.604. The runs under the turns add inductance to each half that couples little to the other half, so the coupling falls.
 
 Figures at 5.5 GHz
 ------------------
 
-The bench drives LA and LB in antiphase with the tap grounded and reads the inductance and Q of each side, then drives each half with the other end open. The model column is lucidband/spiral.py with its capacitances, where a side in antiphase is 1 / (Y11 - Y12) of its port admittance. The bench column is benches/drain.sp on the extracted drain1, from `make views` and then `signoff sim signoff/ifamp.toml drain --corner CORNER` on the build of this note's commit. Each cell gives the LA side, then the LB side.
+The bench drives LA and LB in antiphase with the tap grounded and reads the inductance and Q of each side, then drives each half with the other end open. The model column is lucidband/spiral.py with its capacitances, where a side in antiphase is 1 / (Y11 - Y12) of its port admittance. The bench column is benches/drain.sp on the extracted drain1, from `signoff run signoff/ifamp.toml` on the build of commit 9c4d28c. Each cell gives the LA side, then the LB side.
 
 .. list-table::
    :header-rows: 1
@@ -54,24 +54,24 @@ The bench drives LA and LB in antiphase with the tap grounded and reads the indu
      - Half with the other end open, model / bench (nH)
      - Self-resonance in antiphase, model / bench (GHz)
    * - tt
-     - 2.321, 2.332 / 2.335, 2.337
-     - 15.6, 14.9 / 15.3, 15.1
-     - 1.398, 1.400 / 1.403, 1.406
-     - 17.3, 17.3 / 17.0, 17.0
+     - 2.418, 2.426 / 2.431, 2.434
+     - 13.5, 13.1 / 13.3, 13.2
+     - 1.562, 1.564 / 1.569, 1.571
+     - 17.9, 17.9 / 17.6, 17.6
    * - ss_hot
-     - 2.351, 2.360 / 2.365, 2.366
-     - 13.5, 12.5 / 13.0, 12.8
-     - 1.426, 1.428 / 1.432, 1.433
-     - 17.3, 17.2 / 16.9, 16.9
+     - 2.449, 2.455 / 2.462, 2.463
+     - 11.5, 11.0 / 11.3, 11.1
+     - 1.592, 1.594 / 1.599, 1.601
+     - 17.8, 17.8 / 17.5, 17.5
    * - ff_cold
-     - 2.283, 2.297 / 2.298, 2.300
-     - 20.0, 19.5 / 19.7, 19.6
-     - 1.363, 1.366 / 1.368, 1.371
-     - 17.4, 17.4 / 17.1, 17.1
+     - 2.377, 2.387 / 2.391, 2.393
+     - 17.2, 16.9 / 17.0, 16.9
+     - 1.522, 1.524 / 1.528, 1.531
+     - 18.0, 18.0 / 17.7, 17.7
 
-Each half self-resonates within 0.01 GHz of the antiphase figure in the bench. Every half stays far below the 4 nH limit and every self-resonance above 12 GHz, at all three corners. The bench reads the self-resonance about 0.3 GHz lower than the model because the extracted cell adds Magic's wiring capacitance of the pin stubs (1.5 fF on each drain end). With those three capacitors taken out, the bench gives 17.3 GHz at tt, as the model does.
+Each half self-resonates within 0.03 GHz of the antiphase figure in the bench. Every half stays far below the 4 nH limit and every self-resonance above 12 GHz, at all three corners. The bench reads the self-resonance about 0.3 GHz lower than the model because the extracted cell adds Magic's wiring capacitance of the pin stubs. The longer leads cost about 2 of Q against the straight 20 um leads (15.3 at tt on the earlier bench), because their resistance adds to each side.
 
-The LB side carries the TopMetal1 underpass, and the model gives it about 4% less Q than the LA side. In the bench the two sides differ by about 1%. These are predictions of a lumped model, not measured inductor data.
+The LB side carries the TopMetal1 underpass, and the model gives it about 3% less Q than the LA side. In the bench the two sides differ by about 1%. These are predictions of a lumped model, not measured inductor data.
 
 Checks
 ------

@@ -51,3 +51,16 @@ The search of doc/budget.rst replaced the budget table of the plan with its own 
 - The least gain is 17.07 dB at ss_hot in the model and 16.95 dB in the deck, where the plan expected 17.2 dB, and 16.55 dB in the model with the route allowance. The greatest ripple is 1.47 dB at ff_cold in the model and 1.24 dB in the deck. Over the corners S11 is -12.6 dB or lower, the noise figure 3.6 dB or lower and IIP3 -7.3 dBm or higher in both.
 - The search holds stated margins over the limits (gain 1.5 dB, ripple 0.5 dB, S11 3 dB, noise figure 1.5 dB, IIP3 3 dB, mu 0.02, current 0.8 mA under the limit) and writes its figures per corner into design/ifamp.sizes.toml.
 - The stand-in for stage 2's input in the stage 1 yin bench is now the chosen interstage capacitor (1.25 pF) with 126 ohm, the real part of the chosen stage 2's gate admittance at 5.5 GHz and tt in the model.
+
+Changes from the stage 1 layout
+===============================
+
+Drawing stage 1 whole (doc/stage1.rst) moved these points. The figures come from `lucidband size`, `lucidband budget --confirm` and the yin bench on the extracted stage1 cell at commit 9c4d28c.
+
+- The drain spiral's LA and LB leads drop straight from the turns and then run out under them on TopMetal1 to pins over the two drain pads, 238 um either side of the centre and 101.6 um below the turns. The route from each drain to its spiral is therefore part of the spiral's segments, so the model, the schematic and the extraction all carry it, and no strap joins a drain to its load. Each half of the spiral reads 1.51 nH with k = -0.49 in the model (1.34 nH and -0.60 with straight 20 um leads). The drain spiral cell drain1 now draws the same spiral with the same leads.
+- The drain pads fix the spread, so the drain spiral cannot be smaller than 500 um while its pins stay within the turns' extent. The budget search holds every stage 1 drain spiral it tries to the leads that the floorplan gives it.
+- The sizer draws the stage1 cell for the design it starts from, extracts it with Magic, and adds the wiring capacitance of one half circuit (averaged over both sides) to its amplifier model and to the confirmation deck. The extraction then holds the bottom plates of the input MIM and Cb, so the model adds no plate of its own for them. The sizer draws the cell again for the chosen design and searches once more if any capacitor moved by more than 1 fF. With this wiring the model's Yin stays within 6.7, 8.4 and 4.0% of the bench at tt, ss_hot and ff_cold, and its stage gain within 0.15, 0.11 and 0.21 dB. Without it, the model read S11 3.2 dB better than the bench.
+- The input capacitor is 4 pF, where the budget's study point had 1.5 pF. With the cell's wiring, 1.5 pF left the stage at -10.2 dB of S11, because the input reads about 64 - j26 ohm and the series capacitor adds to the negative reactance. A scan of the general form with the cell's wiring gave -10.7, -11.8, -12.5, -13.0, -13.7 and -14.1 dB at tt for 1.5, 2, 2.5, 3, 4 and 5 pF. At 1.5 pF the budget search could not meet its S11 margin. At 4 pF the bench reads -12.7, -12.2 and -13.3 dB at the three corners.
+- With the wiring in the model, single steps of the budget search stopped 0.06 dB short of the gain margin and 0.02 dB short of the ripple margin, both with the route allowance. Where no single step improves the least margin, the search now also tries every pair of steps on two different knobs. It stopped after 868 evaluations at a least scaled margin of 0.118.
+- The chosen design keeps stage 1 and its 500 um drain spiral tuned by 0.075 pF. Stage 2 now has a 270 um transformer (four turns, tap at quarter 12), a 510 um drain spiral 10 um wide tuned by 0.075 pF, a 1.0 pF interstage capacitor and M3 of 156 um at 1.95 mA. The output has 0.45 pF and the 4 kohm shunt. The supply current stays at 9.15 mA.
+- The vcas decoupling MIM is now below the vss bus between the transformers, and each tuning MIM sits beside its drain pad on the bus, because the drain spiral's marker now reaches down to the pads.

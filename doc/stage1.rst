@@ -6,13 +6,14 @@ The stage 1 cell (stage1) holds both half circuits of the first stage as the yin
 Floorplan
 ---------
 
-Each spiral's pins sit on one horizontal edge, and each lead runs straight from the turns to its pin. We therefore place each spiral so that its pins land on the terminals they meet. In this layout the lead is the entire route, and the spiral model, the schematic and the extraction all include it. Nothing is drawn between a pin and its terminal.
+Each spiral's pins sit on one horizontal edge, and each lead runs from the turns to its pin. We therefore place each spiral so that its pins land on the terminals they meet. In this layout the lead is the entire route, and the spiral model, the schematic and the extraction all include it. Nothing is drawn between a pin and its terminal.
 
 - The two transformers are placed below the cell's devices with their pins up. The p side is a mirror of xfmr1 in x and the n side is xfmr1 turned by 180 degrees, so the two sides mirror each other. LB lands on the source pad of M1, LA on a via stack on the lower head of the series rppd, and LC on a vss pad tied to the ring.
-- The drain spiral is placed above with its pins down. LA and LB land on the top plates of the tuning MIMs, and LC carries the vdd port.
+- The drain spiral is placed above with its pins down. Its LA and LB leads drop from the turns and then run out under them on TopMetal1, two widths above the pin edge, to pins over the two drain pads. LC carries the vdd port between them.
 - Each cascode column (M1 below its cascode) has its own closed ptap ring on vss. The source pad sits just below the ring and the drain pad just above it. The gate network (Cb, input MIM, bias rppd) sits on the outer side of each ring, and a Metal1 to Metal5 vss bus joins the two rings.
+- Each tuning MIM sits just inside its ring, beside the drain pad, with its bottom plate on the vss bus and its top plate joined to the drain pad on TopMetal1. The vcas decoupling MIM sits below the bus, between the transformers.
 
-We do not place stage1_core as one instance. Its source pads are 35.7 um apart, while the LB pins of two 350 um transformers must be at least 350 um apart, and every lead is vertical. The columns are drawn by the same cascode_column code as stage1_core, so the devices are the same. The drain spiral's LA and LB are 46 um apart, which cannot reach both drains at that spacing. Its pins therefore land on the tuning MIMs between the columns. Each drain pad is joined to its tuning MIM by a TopMetal2 strap, 6 um wide, that rises 41.6 um and then runs 220.5 um. This strap is the only long device-to-MIM wire in the cell.
+We do not place stage1_core as one instance. Its source pads are 35.7 um apart, while the LB pins of two 350 um transformers must be at least 350 um apart, and every lead is vertical. The columns are drawn by the same cascode_column code as stage1_core, so the devices are the same. The ends of the drain spiral are 46 um apart, so straight leads could not reach both drains. Its leads are carried out to the drain pads instead, 238 um either side of the centre, which is as far as they can go while the pins stay a width inside the turns' outer edge. The kit's deck reads d from the extent of the metal in the marker, so pins outside the turns would change d. Each pin overlaps its drain pad by 7.4 um of its 12 um width. A drain pad further out would need a drain spiral larger than 500 um, and the budget search holds the drain spiral to this rule.
 
 Spacing and leads
 -----------------
@@ -34,12 +35,12 @@ Spacing and leads
      - 23 um (xfmr1)
    * - drain (L3)
      - centre (0, 375.5) um, pins down
-     - 60 um
-     - 20 um (drain1)
+     - 101.58 um, LA and LB out to 238 um either side
+     - the same (drain1)
 
-The turns of the two transformers are 150 um apart (0.43 of their outer size). The turns of the drain spiral are 148.5 um above those of the transformers. The drain lead is set by that spacing, and the transformer lead cannot be any shorter. The spiral model ignores coupling between spirals. tests/test_stage1_layout.py holds every pair to at least 0.4 of the smaller outer size.
+The turns of the two transformers are 150 um apart (0.43 of their outer size). The turns of the drain spiral are 148.5 um above those of the transformers, and its pins are at the top of the drain pads, which sets the lead. The spiral model ignores coupling between spirals. tests/test_stage1_layout.py holds every pair to at least 0.4 of the smaller outer size.
 
-With a 60 um lead the model gives each half of the drain spiral 1.371 nH with k = -0.583 (1.339 nH and -0.604 in drain1), so a side in antiphase is about 2.17 nH at DC. The transformers keep the values of xfmr1. These are the values that `lucidband schematic` writes into schematics/stage1.sch, from the same geometry, deck and model code as xfmr1 and drain1.
+With these leads the model gives each half of the drain spiral 1.509 nH with k = -0.493, so a side in antiphase is about 2.25 nH at DC. The transformers keep the values of xfmr1. These are the values that `lucidband schematic` writes into schematics/stage1.sch, from the same geometry, deck and model code as xfmr1 and drain1.
 
 Ports
 -----
@@ -62,7 +63,7 @@ Ports
    * - vss
      - rings, transformer taps, MIM bottom plates
 
-The input MIMs have their top plate on the gate, so both MIMs at the gate share their TopMetal1. The schematic orders their terminals to match. The amplifier model and the confirmation deck of doc/budget.rst put the input MIM's bottom plate on the gate instead. The general form of the stage 1 bench follows this cell (doc/stage1_input.rst), and the amplifier model must follow it too.
+The input MIMs have their top plate on the gate, so both MIMs at the gate share their TopMetal1. The schematic orders their terminals to match. The general form of the stage 1 bench (doc/stage1_input.rst), the amplifier model and the confirmation deck of doc/budget.rst all put the input MIM's bottom plate on the pin, as this cell does.
 
 Extraction
 ----------
@@ -72,18 +73,19 @@ stage1 is one of the cells with its own extraction (Makefile SPIRAL_CELLS). Magi
 In the netlist that `make extracted` writes, the extraction carries:
 
 - the three spirals with their leads, from the model as drawn
-- Magic's capacitance of all metal outside the markers, about 451 fF in total. The largest parts are 41 fF from each drain to vss (pad, strap and landing), 31 fF from each drain to its cascode node, and 123 fF on vcas, of which 83 fF is to vss.
+- Magic's capacitance of all metal outside the markers, about 647 fF in total. On each side the largest parts are 46 fF from the block node to vss (mostly Cb's bottom plate), 31 fF from the source to the cascode node and 31 fF from the cascode node to the drain along the device buses, 32 fF from the gate to vss, 26 fF from the input pin to vss (the input MIM's bottom plate) and 29 fF from the drain to vss and vcas (pad, pin stub and tuning MIM's top plate). The vcas net holds 124 fF, of which 82 fF is to vss.
+
+The sizer reads these capacitors from its own extraction of the cell, averaged over both sides, and its amplifier model carries them (the note Two-stage budget, section The amplifier model).
 
 The extraction leaves out:
 
-- the resistance and inductance of every wire outside the markers, most notably the two drain straps (262 um of TopMetal2 each)
+- the resistance and inductance of every wire outside the markers, of which the longest are the vss bus between the rings and the vcas line beside it, both on AC ground
 - coupling between spirals, and between spiral metal and the wiring beside it, because Magic sees no spiral metal
 
 Checks
 ------
 
-- `signoff run signoff/ifamp.toml --only drc,lvs,pex` passes drc, lvs and pex for stage1, which includes LU.b. It reports 969,024 um2 of area (stage1.area_um2) and 1,593 fF of wiring (stage1.wiring_fF, spiral capacitors included).
+- `signoff run signoff/ifamp.toml` passes drc, lvs and pex for stage1, which includes LU.b, on commit 9c4d28c. It reports 924,224 um2 of area (stage1.area_um2) and 1,665 fF of wiring (stage1.wiring_fF, spiral capacitors included).
 - `make views xcheck` holds the three extracted inductor3 lines to the schematic's within 1%.
-- tests/test_stage1_layout.py holds the deck values and model values of each spiral as drawn to the schematic's. It also checks that each pin meets its schematic net, that every pin other than the vdd port lands on a via stack or MIM, that every port is labelled once, that no kit cell is present, and the spiral spacing.
-
-The project's own guard-ring rule (lucidband.guardring) cannot judge this cell. Its connectivity joins the three terminals of each spiral through their metal and the two plates of each MIM through its cuts, so it reports both rings as shorted to the other nets. `make rings` still checks stage1_core only, and the kit's LU.b and LVS cover this cell.
+- tests/test_stage1_layout.py holds the deck values and model values of each spiral as drawn to the schematic's. It also checks that each pin meets its schematic net, that every pin other than the vdd port lands on a via stack or MIM, that the drain spiral's pins stand on the drain pads, that every port is labelled once, that no kit cell is present, and the spiral spacing.
+- `make rings` runs the project's own guard-ring rule (lucidband.guardring) on stage1 as well as on stage1_core. The rule cuts the top metals inside each inductor marker and does not join a MIM's plates through the TopVia1 cuts on its dielectric, as the kit's LVS treats both as devices. Both rings of stage1 are closed and on vss.

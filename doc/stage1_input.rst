@@ -17,10 +17,10 @@ The sizer (lucidband/size.py) chooses the kit devices below and writes their dra
      - Drawn size
      - Reason
    * - input capacitor
-     - 1.5 pF
+     - 4 pF
      - cap_cmim
-     - 31.57 x 31.57 um
-     - the study point of the budget
+     - 51.585 x 51.585 um
+     - cancels most of the input's capacitive reactance on the drawn cell (see Figures)
    * - Cb
      - 5 pF
      - cap_cmim
@@ -40,9 +40,9 @@ The sizer (lucidband/size.py) chooses the kit devices below and writes their dra
 Testbench
 ---------
 
-benches/yin.sp instantiates the stage1 cell, which holds both half circuits with their transformers, input networks, drain spiral and tuning MIMs. It drives the input pins in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of one source on both bias pins finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The cascode gates and the drain spiral's tap are held at the supply. Stage 2 is replaced by a stand-in on each drain, 126 ohm to VSS through the 1.25 pF interstage capacitor. The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out.
+benches/yin.sp instantiates the stage1 cell, which holds both half circuits with their transformers, input networks, drain spiral and tuning MIMs. It drives the input pins in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of one source on both bias pins finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The cascode gates and the drain spiral's tap are held at the supply. Stage 2 is replaced by a stand-in on each drain, 127 ohm to VSS through the 1.0 pF interstage capacitor. The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out.
 
-We label the gate, the block node between Cb and the series rppd, and the cascode node of each side in the layout (gp, bp, xp and their n twins). The extraction keeps these names, LVS still passes, and the bench probes the gate directly. The current through the input MIM cannot be probed inside the cell, so the bench drives a second cap_cmim of the same size on its own and multiplies its admittance by the voltage across the cell's input MIM. The gate-to-pin wiring capacitance (3.4 fF) is therefore left out of that current, as the general form leaves it out when it drops the input capacitor. The pin's capacitance to ground then lands on the gate in the general form, which moves only the imaginary part.
+We label the gate, the block node between Cb and the series rppd, and the cascode node of each side in the layout (gp, bp, xp and their n twins). The extraction keeps these names, LVS still passes, and the bench probes the gate directly. The current through the input MIM cannot be probed inside the cell, so the bench drives a second cap_cmim of the same size on its own and multiplies its admittance by the voltage across the cell's input MIM. The gate-to-pin wiring capacitance (5.0 fF) is therefore left out of that current, as the general form leaves it out when it drops the input capacitor. The pin's capacitance to ground then lands on the gate in the general form, which moves only the imaginary part.
 
 The extraction holds a few unlabelled nets that meet only capacitors. The bench sets rshunt to 1 Tohm, so the operating point converges without a fallback.
 
@@ -78,14 +78,14 @@ The bench prints these figures:
 
 The reflection, the gain and the pin admittance come from a linear sweep of 51 points that holds both band edges. For mu the bench opens the stand-in (its capacitor is altered to 1e-30 F) and connects 50 ohm from each drain to a source at zero through a 1 F block. One run drives the input and one the drains, both on a linear sweep of 399 points from 0.1 to 20 GHz. The reference impedance is 100 ohm differential at both ports. The post script takes the power waves of both runs, forms S = B A^-1 and reads mu from it with the same functions as the confirmation deck (Two-stage budget).
 
-The last two figures come from `python3 -m lucidband.predict yin`, which signoff runs after each corner of the bench. It reads the pin admittance that the bench wrote, builds the general form at the same corner from the sizes, the device tables, the spiral model and fresh runs of the kit's MIM and rppd models, adds the cell's wiring capacitors from the netlist that the bench simulated, and prints the distance for each side. It then prints mu_min.
+The last two figures come from `python3 -m lucidband.predict yin`, which signoff runs after each corner of the bench. It reads the pin admittance that the bench wrote, builds the general form at the same corner from the sizes, the device tables, the spiral model and fresh runs of the kit's MIM and rppd models, adds the cell's wiring capacitors that the sizer wrote into the sizes ([stage1_wiring]), and prints the distance for each side. For each side it also prints how far the wiring of the netlist that the bench simulated lies from the sizes' wiring (0.07 fF at tt). It then prints mu_min.
 
 What the general form carries
 -----------------------------
 
-The general form (lucidband/sgtxfb.py) is a nodal solution of the half circuit as the stage1 cell draws it. It carries xfmr1 as the spiral model's admittance over LA and LB at the corner's temperature and rmetal, with its ladders and capacitances, M1 and its cascode from the device tables at the planned current (gm, gmb, gds, Cgs, Cgd, Csb and Cdb), the 0.5 ohm of source wiring the sizer states, the kit parts by their simulated impedance, the drain load and the cell's wiring capacitors. The spirals take their geometry from the cell's layout code. The drain spiral there has a 60 um lead, where its own section in the sizes has 20 um, and the general form carries its capacitances, as the extraction does.
+The general form (lucidband/sgtxfb.py) is a nodal solution of the half circuit as the stage1 cell draws it. It carries xfmr1 as the spiral model's admittance over LA and LB at the corner's temperature and rmetal, with its ladders and capacitances, M1 and its cascode from the device tables at the planned current (gm, gmb, gds, Cgs, Cgd, Csb and Cdb), the 0.5 ohm of source wiring the sizer states, the kit parts by their simulated impedance, the drain load and the cell's wiring capacitors. The spirals take their geometry from the sizes as the cell draws them, the drain spiral with its leads out to the drain pads, and the general form carries their capacitances, as the extraction does.
 
-The wiring capacitors are read from the cell's subcircuit by net name. Each labelled net maps onto a node of the half circuit:
+The sizer reads the wiring capacitors from its own extraction of the cell by net name, the same way as the post script reads the simulated netlist. Each labelled net maps onto a node of the half circuit:
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ The general form leaves out the gate wiring resistance, the body effect of the c
 Figures
 -------
 
-From the whole `signoff run signoff/ifamp.toml` on the build of this note's commit (spec/values.csv). The two sides agree within 0.01 dB and 0.01 percentage points.
+From `signoff sim signoff/ifamp.toml yin --corner CORNER` on the build of commit 555d15f. The other figures are the same as in the whole `signoff run signoff/ifamp.toml` on commit 9c4d28c, where the general form still read the wiring of the simulated netlist (6.64, 8.33 and 3.93%). The two sides agree within 0.02 dB and 0.05 percentage points.
 
 .. list-table::
    :header-rows: 1
@@ -127,32 +127,34 @@ From the whole `signoff run signoff/ifamp.toml` on the build of this note's comm
      - Least mu
    * - tt
      - 0.238
-     - -10.22
-     - 6.33
-     - 10.01
+     - -12.67
+     - 6.65
+     - 10.68
      - 0.989
    * - ss_hot
      - 0.251
-     - -10.17
-     - 8.07
-     - 9.50
+     - -12.22
+     - 8.35
+     - 10.08
      - 0.991
    * - ff_cold
      - 0.238
-     - -10.24
-     - 3.64
-     - 10.69
-     - 0.984
+     - -13.26
+     - 3.95
+     - 11.46
+     - 0.983
 
-stage_yin_low, stage1_s11 and stage1_yin_error_pct are met at every corner. The gate conductance is least near 0.1 GHz, where the bias resistor sets it. The sizer's amplifier model of stage 1 alone (lucidband/amplifier.py stage1_gain_db), with the cell's drain spiral and the same stand-in, stays within 1 dB of the bench's gain over the band at tt (tests/test_yin_bench.py).
+stage_yin_low, stage1_s11 and stage1_yin_error_pct are met at every corner. The gate conductance is least near 0.1 GHz, where the bias resistor sets it.
+
+The sizer's amplifier model of stage 1 alone (lucidband/amplifier.py, stage1_admittance and stage1_gain_db), with the cell's drain spiral, the cell's wiring from the sizes and the same stand-in, stays within 6.7, 8.4 and 4.0% of the bench's pin admittance and within 0.15, 0.11 and 0.21 dB of its gain at tt, ss_hot and ff_cold (a script over the three bench runs above). tests/test_yin_bench.py holds both at tt to 10% and 1 dB.
 
 The first run of this bench on the cell read S11 of -8.95 dB and a distance of 24.6% at tt. Our extractor then wrote the kit MOS lines of the cell (64 fingers a side) without pre_layout=0, so the kit model added its own layout allowances to each finger on top of the extracted wiring. signoff's own extraction sets pre_layout=0, and lucidband/extract.py now does the same (tests/test_extract.py).
 
-The reflection on the cell is 2.6 to 2.8 dB worse than on the earlier bench of stage1_core with two separate xfmr1, which read -12.86, -12.69 and -13.00 dB. The cell adds its wiring, the bottom plates of its MIMs (the input MIM's on the pin), a 60 um drain lead and the two drain straps. The budget's S11 margin of 3 dB was meant to hold such a move, and this one leaves 1.2 dB.
+With the 1.5 pF input capacitor of the budget's study point the cell read -10.22, -10.17 and -10.24 dB, 2.6 to 2.8 dB worse than the earlier bench of stage1_core with two separate xfmr1. The cell adds its wiring, about 270 fF on each half circuit, most of it on the gate, the block node and the pin. The input then reads about 64 - j26 ohm in the band, and the series input capacitor adds to the negative reactance. The general form with the cell's wiring gave -10.7, -11.8, -12.5, -13.0, -13.7 and -14.1 dB at tt for 1.5, 2, 2.5, 3, 4 and 5 pF, with the wiring of the 1.5 pF cell. We chose 4 pF, which leaves the budget's S11 margin met with the wiring in the model. A larger MIM gains under 0.5 dB more.
 
-stage1_mu is printed, not binding. The stage alone falls below 1 above 14.8 GHz at tt and above 11.9 GHz at ff_cold, least near 20 GHz, where |S22| passes 1 at ff_cold (1.007) and the drains present a negative resistance. The block's stability row, which binds, sees stage 1 loaded by stage 2 and the 4 kohm output shunt at stage 2's output, and the budget's model and confirmation deck give 1.026 or more there. Whether the drains need damping of their own is open for the whole block's sparam bench.
+stage1_mu is printed, not binding. The stage alone falls below 1 above about 12 to 15 GHz, least near 20 GHz, where the drains present a negative resistance. The block's stability row, which binds, sees stage 1 loaded by stage 2 and the 4 kohm output shunt at stage 2's output, and the budget's model and confirmation deck give 1.036 or more there. Whether the drains need damping of their own is open for the whole block's sparam bench.
 
 Wrong turns ratio
 -----------------
 
-The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search. The stage1 cell takes xfmr1's geometry from the sizes, so the planted tap reaches it. In the fault run of the whole sign-off above, the yin bench reads S11 of -7.15 dB at tt, -8.11 dB at ss_hot and -5.97 dB at ff_cold, which fails stage1_s11, and signoff counts the fault as caught. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20%.
+The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search. The stage1 cell takes xfmr1's geometry from the sizes, so the planted tap reaches it. In the fault run of the whole sign-off above, the yin bench reads S11 of -6.76 dB at tt, -7.48 dB at ss_hot and -5.85 dB at ff_cold, which fails stage1_s11, and signoff counts the fault as caught. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20%.

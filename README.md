@@ -26,7 +26,7 @@ make          # size the core, build every view, sign off
 make test     # unit tests, views, the guard-ring rule, then sign-off
 ```
 
-`lucidband budget --confirm` prints the model's figures of the sized design beside the confirmation deck's, and `lucidband budget --speed N` times both on N candidates. `lucidband predict yin` holds the general form to a run of the yin bench; signoff runs it after each corner. `.ci/run` does what CI does: it makes a venv in .venv, installs the package and any missing Debian package, and calls `make test`. Other targets are `make tables` (device tables into build/tables), `make size` (design/ifamp.sizes.toml and design/ifamp.params.sp, about a minute with the transformer search, the runs that size the stage 1 MIMs and rppds, and the budget search), `make views` (schematics, netlists, GDS and the own extraction of spiral cells into build/), `make xcheck` (each extraction against its schematic) and `make signoff`.
+`lucidband budget --confirm` prints the model's figures of the sized design beside the confirmation deck's, and `lucidband budget --speed N` times both on N candidates. `lucidband predict yin` holds the general form to a run of the yin bench; signoff runs it after each corner. `.ci/run` does what CI does: it makes a venv in .venv, installs the package and any missing Debian package, and calls `make test`. Other targets are `make tables` (device tables into build/tables), `make size` (design/ifamp.sizes.toml and design/ifamp.params.sp, about two minutes with the transformer search, the runs that size the stage 1 MIMs and rppds, the stage1 cell drawn and extracted for its wiring, and the budget search), `make views` (schematics, netlists, GDS and the own extraction of spiral cells into build/), `make xcheck` (each extraction against its schematic), `make rings` (the project's guard-ring rule on stage1_core and stage1) and `make signoff`.
 
 ## Sign-off
 
