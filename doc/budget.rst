@@ -45,7 +45,7 @@ The amplifier model
 
 lucidband/amplifier.py solves the nodal equations of one half of the differential amplifier in numpy at every frequency. Each stage is the general form of doc/sgtxfb.rst: the transformer and the drain spiral as the spiral model's admittance matrices at the corner's temperature and rmetal, M1 and its cascode from the device table of the corner at the planned current and a cascode node of 0.55 V, and the MIMs and rppds at the corner. A MIM takes the kit's area density of its corner, which one ngspice run of a 30 um square cap_cmim gives, and each rppd is the impedance that the kit's model gives over the sweep. The kit's cap_cmim model leaves out the capacitance of its Metal5 bottom plate to the substrate, so the model adds it at the MINUS terminal from the kit's Magic extraction rules (7.136 aF/um2 and 27.527 aF/um). The bottom plates face the pin of stage 1's input capacitor and the gate of the interstage capacitor, the LA side of each Cb, VSS for the tuning MIMs and the load for the output capacitor. The drain spiral enters as one side of its differential mode, Y11 - Y12 with the tap at AC ground.
 
-Stage 1 also carries the wiring capacitors of the drawn stage1 cell, from Magic's extraction of the cell that the sizer draws for the design it searches ([stage1_wiring] in the sizes, about 272 fF on one half circuit). They include the bottom plates of the input MIM and Cb, so stage 1 adds no plate of its own for those two. The sizer draws and extracts the cell again for the chosen design, and searches again from it if any capacitor moved by more than 1 fF. tests/test_size.py holds the written wiring to a new extraction of the cell within 1 fF.
+Stage 1 also carries the wiring capacitors of the drawn stage1 cell, from Magic's extraction of the cell that the sizer draws for the design it searches ([stage1_wiring] in the sizes, about 272 fF on one half circuit). They include the bottom plates of the input MIM and Cb, so stage 1 adds no plate of its own for those two. The sizer draws and extracts the cell again for the chosen design, and searches again from it if any capacitor moved by more than 1 fF, at most three times before it stops with an error. For the chosen design the second drawing moved no capacitor by more than 1 fF. tests/test_size.py holds the written wiring to a new extraction of the cell within 1 fF.
 
 - Gain is the load voltage over the pin voltage with 50 ohm at the pin and 100 ohm at the output, which is the differential gain into 200 ohm. S11 is against 50 ohm, the half of the 100 ohm source.
 - The noise model is thermal noise 4 k T Re{Y} of every passive part at the corner's temperature, with the spirals as multiports (4 k T times the Hermitian part of their admittance), and channel noise 4 k T gamma gm with gamma = 1 for M1 and its cascode. Gate resistance noise, induced gate noise and flicker noise are left out. The noise figure takes the source at 290 K, and the load is noiseless.
@@ -87,7 +87,7 @@ Each candidate is evaluated at the three corners twice, as drawn and with 30 fF 
      - at most 9.2 mA at tt with the bias share
      - every mismatch sample must stay below 10 mA
 
-The search closed at a least scaled margin of 0.118. With the route allowance, mu (1.029 against 1.02), ripple (1.44 dB against 1.5, at ss_hot) and gain (16.62 dB against 16.5, at ss_hot) bind. Before the cell's wiring entered the model, a ceiling of 9.0 mA on the current, which the review of the two-stage budget asked for (case 5), left the search at a least gain 0.2 dB and a ripple 0.1 dB short of their margins, so the ceiling stays at 9.2 mA.
+Each margin is divided by its scale before the least is taken: 1 dB for gain, S11, noise figure and IIP3, 0.5 dB for ripple, 0.02 for mu and 0.2 mA for the current. The search closed at a least scaled margin of 0.118. With the route allowance, ripple (1.44 dB against 1.5 at ss_hot, 0.118 scaled) and gain (16.62 dB against 16.5 at ss_hot, 0.123 scaled) bind, and mu keeps 0.009 over 1.02. Before the cell's wiring entered the model, a ceiling of 9.0 mA on the current, which the review of the two-stage budget asked for (case 5), left the search at a least gain 0.2 dB and a ripple 0.1 dB short of their margins, so the ceiling stays at 9.2 mA.
 
 Figures per corner
 ------------------
@@ -137,6 +137,8 @@ The model column is `lucidband size` on commit 9c4d28c (design/ifamp.sizes.toml,
      - 9.15 / 9.15
      - 9.15 / 9.15
      - 9.15 / 9.15
+
+With the 30 fF route allowance at each drain the model reads, at tt, ss_hot and ff_cold: least gain 18.16, 16.62 and 20.02 dB, ripple 1.32, 1.44 and 1.30 dB, worst S11 -13.49, -12.94 and -14.08 dB, worst noise figure 3.21, 3.88 and 2.48 dB, IIP3 -7.09, -5.52 and -7.86 dBm, and least mu 1.030, 1.029 and 1.030.
 
 The deck's current is the 8.646 mA it draws plus the same 0.5 mA of bias share. The deck carries the bottom-plate capacitors and stage 1's wiring capacitors as explicit elements, and neither column holds the route allowance. Over 5 to 6 GHz the model's gain stays within 0.32 to 0.39 dB of the deck and its Yin within 2.4 to 3.8% at the three corners (tests/test_budget_confirm.py, which holds 1 dB and 10%). The IIP3 estimate lies 0.3 to 0.9 dB below the deck, on the safe side. The deck's IIP3 and noise figure rest on two hand checks in tests/test_confirm.py: a cubic nonlinearity whose intercept is known in closed form and a matched resistive pad whose noise figure equals its loss.
 

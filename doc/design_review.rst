@@ -230,3 +230,63 @@ The changes of the two-stage budget (the last section of doc/plan_changes.rst, i
      - low
      - The stage 2 gate winding of 3.62 nH at DC is about 3.95 nH at 5.5 GHz, and a drain spiral is 4.4 nH from LA to LB. Fixed: the search holds every winding at or below 4 nH at DC and at 5.5 GHz in the model, and each half of a centre-tapped spiral counts as one winding. The study's 290 um stage 2 transformer reads 4.15 nH at 5.5 GHz and is refused, so the search starts at 280 um (3.88 nH).
      - lucidband/budget.py spiral_fits, tests/test_amplifier.py.
+
+Review of the stage 1 layout changes
+------------------------------------
+
+The changes of the stage 1 layout (the last section of doc/plan_changes.rst) were read against the specification and the plan by a reviewer who had only those documents. The reviewer ran a stage 1 half circuit in ngspice with the kit's transistors at 192 um and 2.37 mA, the extracted xfmr1 values as ideal coupled windings with loss from their Q, the 4 pF input MIM, Cb with its rppd, the bias rppd and an ideal drain tank, and added route inductances to it. The reviewer found sound: carrying the drain routes as segments of the drain spiral, the wiring from the drawn cell in the model without counting the MIM plates twice, the 4 pF input capacitor (noise figure unchanged in that run, 2,640 um2 against the kit's 5,625 um2), the pair steps of the search while they stay bounded and deterministic, moving the tuning and decoupling MIMs out of the marker, the resistance of the TopMetal1 leads (about 0.5 ohm), the 9.15 mA supply and the cascode node of about 0.6 V at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 30
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The vss path between the two transformer taps is in no model
+     - high
+     - In differential mode the whole tap current of each side flows to the other tap. The taps are 590 um apart and meet only through the 4 um vss bus between the rings, about 0.26 nH a side as straight bars along the drawn path. The extraction holds no wire inductance, so no bench sees it. On the extracted stage1 cell with 0.26 nH inserted between each tap and vss, the yin bench reads S11 of -9.83, -9.51 and -10.26 dB and a stage gain 1.5 to 1.7 dB lower at tt, ss_hot and ff_cold (a probe run of this review). The reviewer's half circuit lost about 2 dB of S11 per 0.1 nH. Not fixed: the floorplan must join both taps at one point, for example with the transformers turned so that their pin edges face each other across the 150 um between them, and carry what remains as segments.
+     - tests/test_yin_bench.py test_stage_holds_its_rows_with_the_route_inductance, a listed miss, and the pending reasons of spec:s11 and spec:gain.
+   * - 2
+     - The cascode gates reach their decoupling through a long line
+     - high
+     - Each cascode gate reaches the 2 pF MIM at the centre through 232 um of 1 um Metal3, about 0.29 nH. In the reviewer's two-port 0.25 nH took the least mu to 0.71 and |S22| to 1.22 near 20 GHz. On the extracted cell with 0.29 nH in each gate path the stage's least mu falls from 0.99 to 0.52, 0.55 and 0.46 at tt, ss_hot and ff_cold (probe run). Not fixed: each cascode gate needs its own decoupling beside it with a short return, and the vcas line must not form a resonance with it. The same holds for stage 2.
+     - The same listed miss (mu at ss_hot), and the pending reason of spec:stability.
+   * - 3
+     - Stage 2's drain spiral is modelled with leads its floorplan will not have
+     - medium
+     - On stage 1 the leads took the differential inductance from 2.14 to 2.25 nH a side, about 19 fF of tank capacitance, most of the 30 fF allowance. Not fixed: stage 2 has no floorplan yet. When it is drawn its leads must enter the search as stage 1's do.
+     - spec:gain and spec:ripple, pending (build step 4).
+   * - 4
+     - The model ignores the coupling between spirals
+     - medium
+     - The reviewer's filament estimate gives k of about -0.01 between the drain spiral and a transformer, and -0.014 between the two transformers, a feedback of a few tenths of a dB with unknown phase. The spirals keep 0.4 of the smaller outer size apart (tests/test_stage1_layout.py). Not fixed: the mutual inductance between the segments of neighbouring spirals is not yet computed.
+     - Open.
+   * - 5
+     - Little margin on the Yin prediction
+     - medium
+     - The general form and the amplifier model are within 8.4% of the bench at ss_hot against the 10% limit. The reviewer found that the cascode node does not explain it (0.47% of |Yin|). The imaginary part differs by about 1 mS, some 30 fF at the input. Not fixed: the cause is still to be found.
+     - stage1_yin_error_pct at the three corners.
+   * - 6
+     - TopMetal1 leads under TopMetal2 turns
+     - low
+     - The sideways runs of the drain spiral's leads lie 77.6 um below the turns and cross no turn, so there is no such overlap. The self-resonance of drain1 on its bench is 17.5 to 17.7 GHz (doc/drain1.rst).
+     - drain_srf on drain1.
+   * - 7
+     - The drain spiral's longer marker and LVS
+     - low
+     - drain1 and stage1 pass lvs and the kit deck reads d = 442 um as before, because the pins stay a width inside the turns' extent.
+     - `signoff run signoff/ifamp.toml` on commit 9c4d28c, tests/test_spiral_layout.py (deck values with and without spread).
+   * - 8
+     - Records not rerun after the changes
+     - low
+     - The fault run was repeated with the 4 pF input MIM (-6.76, -7.48 and -5.85 dB), and the yin bench's stand-in is the chosen 1.0 pF with 129 ohm (design/ifamp.params.sp).
+     - [[fault]] wrong_turns_ratio.
+   * - 9
+     - Whole-block figures and the search's terms
+     - low
+     - doc/budget.rst gives the figures per corner with and without the allowance, defines the scaled margin, and states the bound of three searches on a moved wiring.
+     - design/ifamp.sizes.toml [budget].

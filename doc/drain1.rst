@@ -20,7 +20,7 @@ The stage 1 drain spiral (cell drain1) is the differential load of the stage 1 c
 Geometry
 --------
 
-The budget search chose the geometry (see the note Two-stage budget, section Chosen design), and the sizer writes it to the [stage1_drain] table with the values the kit's LVS deck reads and the model library values. The tap sits at the middle of the inner bottom flat, so the spiral has no tap position to choose. The leads are those of the stage1 cell (see the note Stage 1 layout, section Floorplan): LA and LB drop from the turns and run out under them to pins over the two drain pads, so drain1 characterises the spiral exactly as stage 1 uses it.
+The budget search chose the geometry (see the note Two-stage budget, section Chosen design), and the sizer writes it to the [stage1_drain] table with the values the kit's LVS deck reads and the model library values. The tap sits at the middle of the inner bottom flat, so the spiral has no tap position to choose. The leads are those of the stage1 cell (see the note Stage 1 layout, section Floorplan): LA and LB drop from the turns and then run sideways, 77.6 um below the turns, to pins over the two drain pads, so drain1 characterises the spiral exactly as stage 1 uses it.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ The budget search chose the geometry (see the note Two-stage budget, section Cho
 
 The kit's LVS deck reads it as w = 12 um, s = 5 um, d = 442 um and nr_r = 2. The leads run on TopMetal1 and stay within the extent of the turns, so they leave the four values as they are with straight leads. tests/test_drain_bench.py holds the four values predicted from the drawn cell to the table. The marker reaches 10 um beyond the turns on its sides and top and down to the pins below. A ptap ring on vss is placed 10 um outside it, as for xfmr1.
 
-The model gives each half 1.509 nH at DC with k = -0.493 between the halves, so a side driven in antiphase sees L (1 - k), about 2.25 nH at DC. With straight 20 um leads the halves were 1.339 nH with k = -0.604. The runs under the turns add inductance to each half that couples little to the other half, so the coupling falls.
+The model gives each half 1.509 nH at DC with k = -0.493 between the halves, so a side driven in antiphase sees L (1 - k), about 2.25 nH at DC. With straight 20 um leads the halves were 1.339 nH with k = -0.604. The sideways runs add inductance to each half that couples little to the other half, so the coupling falls.
 
 Figures at 5.5 GHz
 ------------------

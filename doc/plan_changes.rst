@@ -57,7 +57,7 @@ Changes from the stage 1 layout
 
 Drawing stage 1 whole (doc/stage1.rst) moved these points. The figures come from `lucidband size`, `lucidband budget --confirm` and the yin bench on the extracted stage1 cell at commit 9c4d28c.
 
-- The drain spiral's LA and LB leads drop straight from the turns and then run out under them on TopMetal1 to pins over the two drain pads, 238 um either side of the centre and 101.6 um below the turns. The route from each drain to its spiral is therefore part of the spiral's segments, so the model, the schematic and the extraction all carry it, and no strap joins a drain to its load. Each half of the spiral reads 1.51 nH with k = -0.49 in the model (1.34 nH and -0.60 with straight 20 um leads). The drain spiral cell drain1 now draws the same spiral with the same leads.
+- The drain spiral's LA and LB leads drop straight from the turns and then run sideways on TopMetal1, 77.6 um below the turns and clear of them, to pins over the two drain pads, 238 um either side of the centre and 101.6 um below the turns. The route from each drain to its spiral is therefore part of the spiral's segments, so the model, the schematic and the extraction all carry it, and no strap joins a drain to its load. Each half of the spiral reads 1.51 nH with k = -0.49 in the model (1.34 nH and -0.60 with straight 20 um leads). The drain spiral cell drain1 now draws the same spiral with the same leads.
 - The drain pads fix the spread, so the drain spiral cannot be smaller than 500 um while its pins stay within the turns' extent. The budget search holds every stage 1 drain spiral it tries to the leads that the floorplan gives it.
 - The sizer draws the stage1 cell for the design it starts from, extracts it with Magic, and adds the wiring capacitance of one half circuit (averaged over both sides) to its amplifier model and to the confirmation deck. The extraction then holds the bottom plates of the input MIM and Cb, so the model adds no plate of its own for them. The sizer draws the cell again for the chosen design and searches once more if any capacitor moved by more than 1 fF. With this wiring the model's Yin stays within 6.7, 8.4 and 4.0% of the bench at tt, ss_hot and ff_cold, and its stage gain within 0.15, 0.11 and 0.21 dB. Without it, the model read S11 3.2 dB better than the bench.
 - The input capacitor is 4 pF, where the budget's study point had 1.5 pF. With the cell's wiring, 1.5 pF left the stage at -10.2 dB of S11, because the input reads about 64 - j26 ohm and the series capacitor adds to the negative reactance. A scan of the general form with the cell's wiring gave -10.7, -11.8, -12.5, -13.0, -13.7 and -14.1 dB at tt for 1.5, 2, 2.5, 3, 4 and 5 pF. At 1.5 pF the budget search could not meet its S11 margin. At 4 pF the bench reads -12.7, -12.2 and -13.3 dB at the three corners.

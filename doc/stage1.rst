@@ -9,7 +9,7 @@ Floorplan
 Each spiral's pins sit on one horizontal edge, and each lead runs from the turns to its pin. We therefore place each spiral so that its pins land on the terminals they meet. In this layout the lead is the entire route, and the spiral model, the schematic and the extraction all include it. Nothing is drawn between a pin and its terminal.
 
 - The two transformers are placed below the cell's devices with their pins up. The p side is a mirror of xfmr1 in x and the n side is xfmr1 turned by 180 degrees, so the two sides mirror each other. LB lands on the source pad of M1, LA on a via stack on the lower head of the series rppd, and LC on a vss pad tied to the ring.
-- The drain spiral is placed above with its pins down. Its LA and LB leads drop from the turns and then run out under them on TopMetal1, two widths above the pin edge, to pins over the two drain pads. LC carries the vdd port between them.
+- The drain spiral is placed above with its pins down. Its LA and LB leads drop from the turns and then run sideways on TopMetal1, two widths above the pin edge and 77.6 um below the turns, to pins over the two drain pads. LC carries the vdd port between them.
 - Each cascode column (M1 below its cascode) has its own closed ptap ring on vss. The source pad sits just below the ring and the drain pad just above it. The gate network (Cb, input MIM, bias rppd) sits on the outer side of each ring, and a Metal1 to Metal5 vss bus joins the two rings.
 - Each tuning MIM sits just inside its ring, beside the drain pad, with its bottom plate on the vss bus and its top plate joined to the drain pad on TopMetal1. The vcas decoupling MIM sits below the bus, between the transformers.
 
@@ -79,7 +79,7 @@ The sizer reads these capacitors from its own extraction of the cell, averaged o
 
 The extraction leaves out:
 
-- the resistance and inductance of every wire outside the markers, of which the longest are the vss bus between the rings and the vcas line beside it, both on AC ground
+- the resistance and inductance of every wire outside the markers. Two of them carry RF current that no model holds: the vss bus that joins the two transformer taps, 590 um apart, which closes the differential loop, and the 1 um Metal3 vcas line from each cascode gate to the decoupling MIM at the centre. As straight bars along the drawn paths they are about 0.26 and 0.29 nH a side. Inserted into the extracted cell they take the stage to S11 of -9.03 dB and a least mu of 0.45 at ss_hot (tests/test_yin_bench.py, a listed miss, and the note Design review, section Review of the stage 1 layout changes). The floorplan must join the taps at one point and decouple each cascode gate beside it.
 - coupling between spirals, and between spiral metal and the wiring beside it, because Magic sees no spiral metal
 
 Checks

@@ -275,7 +275,7 @@ class Symmetric(Octagonal):
     climbs the outer turn and crosses to the inner turn at the top on TopMetal2; the right half
     crosses back under it on TopMetal1. The centre tap, at the middle of the inner bottom flat,
     leaves straight down through the gap on TopMetal2. With spread set, LA and LB drop to two widths
-    above the pin edge and run out under the turns to pins that far either side of the centre, and
+    above the pin edge and run sideways below the turns to pins that far either side of the centre, and
     the marker reaches SPREAD_MARGIN beyond the turns or those pins on its other three edges.
     """
     outer: int
@@ -298,7 +298,7 @@ class Symmetric(Octagonal):
                                      "turns' outer edge, where the deck would find no free edge to read d from")
             if self.jog_y + self.width // 2 + self.space > -self.outer // 2:
                 raise LucidbandError(f"a lead of {self.lead / 1000:g} um leaves no room to carry the pins "
-                                     "out under the turns")
+                                     "out below the turns")
         return self
 
     @property

@@ -204,7 +204,7 @@ drain1 = spiral_cell("drain1", "stage1_drain", drain_spiral)
 # STAGE 1
 # Every spiral pin lands on the terminal it meets, so the lead in the spiral model is the whole
 # route. The transformers sit below the two half cores with their pins up. The drain spiral sits
-# above with its pins down, and its LA and LB leads run out under the turns to the drain pads.
+# above with its pins down, and its LA and LB leads run sideways below the turns to the drain pads.
 # y = 0 is the pin edge of both transformers.
 XFMR_PITCH = 500000     # transformer centre to centre, 150 um of space between their turns
 DRAIN_TURNS_Y = 125500  # outer edge of the drain spiral's turns, 148.5 um above the transformers' turns
