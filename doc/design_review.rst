@@ -253,7 +253,7 @@ The changes of the stage 1 layout (the last section of doc/plan_changes.rst) wer
    * - 2
      - The cascode gates reach their decoupling through a long line
      - high
-     - Each cascode gate reaches the 2 pF MIM at the centre through 232 um of 1 um Metal3, about 0.29 nH. In the reviewer's two-port 0.25 nH took the least mu to 0.71 and |S22| to 1.22 near 20 GHz. On the extracted cell with 0.29 nH in each gate path the stage's least mu falls from 0.99 to 0.52, 0.55 and 0.46 at tt, ss_hot and ff_cold (probe run). Not fixed. A trial layout gave each cascode gate its own MIM beside its pad (75 by 7 um, 0.79 pF) and reached the shared vcas node through a 400 ohm rppd. It passed drc and lvs, and with the estimated 11 pH left between each gate and its MIM the stage's least mu came to 1.009 at tt and 1.006 at ff_cold, on the sizes of commit 4efa329. A MIM alone with the line still in place made it worse (mu of -0.12 with 1 pF), because it resonates with the line, so the rppd is needed. The trial did not land. With the network added to the amplifier model and the general form, the sizer chose a lighter interstage load (0.25 pF), the stage's gain rose to 14.4 dB at tt, and both models missed the bench's Yin by 10.1, 11.2 and 7.8% at tt, ss_hot and ff_cold, against 10% for the row. The device tables carry Cgs and Cgd from the gate's charge only, and the form matched the bench only with a third to a half of the gate network's admittance, which points to the drain's transcapacitance to the gate, which the tables leave out. The fix must add that term to the tables and both models before the layout change can land. The same holds for stage 2.
+     - Each cascode gate reaches the 2 pF MIM at the centre through 232 um of 1 um Metal3, about 0.29 nH. In the reviewer's two-port 0.25 nH took the least mu to 0.71 and |S22| to 1.22 near 20 GHz. On the extracted cell with 0.29 nH in each gate path the stage's least mu falls from 0.99 to 0.52, 0.55 and 0.46 at tt, ss_hot and ff_cold (probe run). Not fixed. A trial layout gave each cascode gate its own MIM beside its pad (75 by 7 um, 0.79 pF) and reached the shared vcas node through a 400 ohm rppd. It passed drc and lvs, and with the estimated 11 pH left between each gate and its MIM the stage's least mu came to 1.009 at tt and 1.006 at ff_cold, on the sizes of commit 4efa329. A MIM alone with the line still in place made it worse (mu of -0.12 with 1 pF), because it resonates with the line, so the rppd is needed. The trial did not land. With the network added to the amplifier model and the general form, the sizer chose a lighter interstage load (0.25 pF), the stage's gain rose to 14.4 dB at tt, and both models missed the bench's Yin by 10.1, 11.2 and 7.8% at tt, ss_hot and ff_cold, against 10% for the row. The device tables carry Cgs and Cgd from the gate's charge only, and the form matched the bench only with a third to a half of the gate network's admittance, and no part of either model accounts for that. A trial that added the drain's transcapacitance to the gate (Cdg - Cgd from the kit's PSP operating point, about 20 fF for each device) to both models moved the general form's distance on the committed cell from 6.65 to 7.98% at tt, and to 5.37% with the opposite sign, so it does not explain the miss, and it was not kept. The cause must be found and the models made to follow a cascode gate that is not at AC ground before the layout change can land. The same holds for stage 2.
      - The same listed miss (mu at ss_hot), and the pending reason of spec:stability.
    * - 3
      - Stage 2's drain spiral is modelled with leads its floorplan will not have
