@@ -62,7 +62,7 @@ Inside that sign-off, drc took 47 s, lvs 60 s, pex 33 s, spec 102 s (the core, t
 
 The unit tests then outgrew their budget, so they now run on one worker per core (pytest-xdist, each test module on one worker, with the device tables built before the workers start). The run of commit f780c7f, which adds the stage 1 cell, was again held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, with another job on the other cores: venv 64 s, make unit 139 s (764 tests), make views 69 s, make rings 3 s, make xcheck 24 s and make signoff 266 s (drc 75 s, lvs 73 s, pex 56 s, spec 109 s, faults 156 s), 565 s in all. The run of commit 4a000be, with the stage 1 bench on the stage1 cell, took 618 s the same way: venv 149 s, make unit 165 s (781 tests), make views 71 s, make rings 4 s, make xcheck 22 s and make signoff 206 s (drc 79 s, lvs 77 s, pex 47 s, spec 91 s, faults 113 s). A stray earlier run shared its two cores during the venv and unit steps.
 
-The run of commit 4efa329, with the drain spiral's leads out to the drain pads, the stage1 cell drawn and extracted inside the sizer and the pair steps of the budget search, was held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, with the lead engineer's own runs on the same cores for part of it: venv 44 s, make unit 171 s (845 tests passed and 3 listed misses), make views 94 s, make rings 4 s (stage1_core and stage1), make xcheck 16 s and make signoff 135 s (drc 45 s, lvs 45 s, pex 32 s, spec 60 s, faults 74 s), 464 s in all. The sizer now takes about 100 s on one core, because it draws and extracts the stage1 cell twice and its search ran 868 evaluations. It runs once in make views and once in the unit tests.
+The run of commit 4efa329, with the drain spiral's leads out to the drain pads, the stage1 cell drawn and extracted inside the sizer and the pair steps of the budget search, was held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, with other runs sharing the same cores for part of it: venv 44 s, make unit 171 s (845 tests passed and 3 listed misses), make views 94 s, make rings 4 s (stage1_core and stage1), make xcheck 16 s and make signoff 135 s (drc 45 s, lvs 45 s, pex 32 s, spec 60 s, faults 74 s), 464 s in all. The sizer now takes about 100 s on one core, because it draws and extracts the stage1 cell twice and its search ran 868 evaluations. It runs once in make views and once in the unit tests.
 
 In the first runs, drc took 21 s, lvs 11 s, pex 13 s, spec 50 s (the core and transformer benches at three corners) and faults 28 s. The unit tests spend most of their time in three runs of the kit's LVS deck on spirals and in the transformer search, which also takes about 20 s of make views.
 

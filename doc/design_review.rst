@@ -263,7 +263,7 @@ The changes of the stage 1 layout (the last section of doc/plan_changes.rst) wer
    * - 4
      - The model ignores the coupling between spirals
      - medium
-     - The reviewer's filament estimate gives k of about -0.01 between the drain spiral and a transformer, and -0.014 between the two transformers, a feedback of a few tenths of a dB with unknown phase. The spirals keep 0.4 of the smaller outer size apart (tests/test_stage1_layout.py). Not fixed: the mutual inductance between the segments of neighbouring spirals is not yet computed.
+     - The reviewer's filament estimate gives k of about -0.01 between the drain spiral and a transformer, and -0.014 between the two transformers, a feedback of a few tenths of a dB with unknown phase. The spirals keep 0.4 of the smaller outer size apart (tests/test_stage1_layout.py). Not fixed. A trial computed the mutual inductance between the paths of two placed spirals from the partial inductances of their segments. Between the open paths the leads dominate: for two 300 um spirals 10 mm apart it gave +14 fH against the -1.6 fH of two closed dipole loops, so a coupling figure needs the return path of each loop, and the trial was not kept.
      - Open.
    * - 5
      - Little margin on the Yin prediction
