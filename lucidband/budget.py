@@ -107,14 +107,14 @@ def steps(typical, route=None):
     for name in ("stage1", "stage2"):
         routed = route if route and name == "stage1" else (lambda shape: shape)
         for delta in (-OUTER_STEP, OUTER_STEP):
-            add(f"{name}.drain.outer", _stage_step(name, lambda stage, delta=delta, routed=routed: dataclasses.replace(
-                stage, drain=routed(dataclasses.replace(stage.drain, outer=stage.drain.outer + delta)))))
+            add(f"{name}.drain.outer", _stage_step(name, lambda stage, delta=delta, routed=routed: _drained(
+                stage, routed(dataclasses.replace(stage.drain, outer=stage.drain.outer + delta)))))
         for delta in (-CAPACITANCE_STEP["tune_pf"], CAPACITANCE_STEP["tune_pf"]):
             add(f"{name}.tune_pf", _stage_step(name, lambda stage, delta=delta: dataclasses.replace(
-                stage, tune_pf=_tune(stage.tune_pf + delta))))
+                stage, tune_pf=_tune(stage.tune_pf, delta))))
         for delta in (-WIDTH_STEP, WIDTH_STEP):
-            add(f"{name}.drain.width", _stage_step(name, lambda stage, delta=delta, routed=routed: dataclasses.replace(
-                stage, drain=routed(dataclasses.replace(stage.drain, width=stage.drain.width + delta)))))
+            add(f"{name}.drain.width", _stage_step(name, lambda stage, delta=delta, routed=routed: _drained(
+                stage, routed(dataclasses.replace(stage.drain, width=stage.drain.width + delta)))))
     for field, deltas in (("outer", (-OUTER_STEP, OUTER_STEP)), ("width", (-WIDTH_STEP, WIDTH_STEP)),
                           ("tap_q", (-1, 1))):
         for delta in deltas:
@@ -134,9 +134,17 @@ def steps(typical, route=None):
     return found
 
 
-def _tune(value):
-    value = round(value, 4)
-    return 0.0 if value < TUNE_MIN_PF - 1e-9 else value
+def _drained(stage, shape):
+    """The stage with its drain spiral replaced, or as it was where the floorplan has no room."""
+    return stage if shape is None else dataclasses.replace(stage, drain=shape)
+
+
+def _tune(value, delta):
+    """One tuning step: from no MIM up to the least MIM, and below the least MIM to none."""
+    if value == 0 and delta > 0:
+        return TUNE_MIN_PF
+    stepped = round(value + delta, 4)
+    return 0.0 if stepped < TUNE_MIN_PF - 1e-9 else stepped
 
 
 def _current(stage, delta, typical):
@@ -159,8 +167,9 @@ def moves(design, typical, route=None):
 
 
 def pair_moves(design, typical, route=None):
-    """Neighbours two knobs away, one step on each, in a fixed order."""
-    listed = steps(typical, route)
+    """Neighbours two knobs away, one step on each, in a fixed order. A step that leaves the design
+    as it is (a knob at the end of its range) takes part in no pair."""
+    listed = [(knob, step) for knob, step in steps(typical, route) if step(design) != design]
     found = []
     for (first_knob, first), (second_knob, second) in itertools.combinations(listed, 2):
         if first_knob == second_knob:

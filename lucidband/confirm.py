@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from . import extract, layout, ngspice, passives, primitives, sizes
+from . import devices, extract, layout, ngspice, passives, primitives, sizes
 from .amplifier import BAND, BOLTZMANN, LOAD_OHM, SOURCE_OHM, T0, WIDE, edwards_sinsky
 from .errors import LucidbandError
 
@@ -38,8 +38,10 @@ LIBRARY_CORNERS = ("typ", "bcs", "wcs")
 
 # NETLIST
 def mos(name, drain, gate, source, stage):
-    return (f"X{name} {drain} {gate} {source} vss sg13_lv_nmos w={stage.width_um:g}u l=0.13u "
-            f"ng={stage.fingers}")
+    """The device as its fingers are drawn and extracted, which the device tables also take."""
+    finger = stage.width_um / stage.fingers
+    return (f"X{name} {drain} {gate} {source} vss sg13_lv_nmos w={finger:g}u l=0.13u {devices.REFERENCE_LAYOUT} "
+            f"m={stage.fingers}")
 
 
 @functools.lru_cache(maxsize=None)

@@ -20,13 +20,14 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 WORKERS = 2
 
 # REFERENCE DEVICE
-# Sixty fingers of 3 um, close to the stage 1 core. Each overlap capacitance of the kit
-# model (source and drain) holds about 0.6 fF per device that does not scale with the
-# finger count, so a 10-finger reference reads Cgg about 3 % high at 60 fingers.
-# Capacitances of devices far from 60 fingers carry that offset. Currents and gm scale exactly.
-REFERENCE_W_UM = 180.0
-REFERENCE_NG = 60
+# One 3 um finger as the layout draws it and as the project's extraction instantiates it:
+# diffusion shared on both sides (Magic reads ad = as = 0.57 pm2 and pd = ps = 3.38 um) and
+# pre_layout = 0, because the extraction carries the wiring that pre_layout = 1 allows for.
+# The kit's 60-finger instance with pre_layout = 1 read Cgd about 15% below the drawn fingers,
+# which put the stage 1 input prediction 3 to 5 points further from the bench on the cell.
+REFERENCE_W_UM = 3.0
 REFERENCE_L_UM = 0.13
+REFERENCE_LAYOUT = "ad=0.57p pd=3.38u as=0.57p ps=3.38u pre_layout=0"
 
 # GRID
 VGS_STEP = 0.01
@@ -125,7 +126,7 @@ def deck(device, corner):
             ".options reltol=1e-6 abstol=1e-13\n"
             "Vg g 0 0\n"
             "Vd d 0 0\n"
-            f"XM1 d g 0 0 {device} w={REFERENCE_W_UM:g}u l={REFERENCE_L_UM:g}u ng={REFERENCE_NG}\n"
+            f"XM1 d g 0 0 {device} w={REFERENCE_W_UM:g}u l={REFERENCE_L_UM:g}u {REFERENCE_LAYOUT}\n"
             ".control\n"
             f"save v(g) v(d) {vectors}\n"
             f"dc Vg {gate} Vd {drain}\n"
@@ -296,7 +297,7 @@ def write_table(path, device, corner, key, kit, columns):
         "device": device,
         "corner": corner_record(corner),
         "kit": kit,
-        "reference": {"w_um": REFERENCE_W_UM, "ng": REFERENCE_NG, "l_um": REFERENCE_L_UM},
+        "reference": {"w_um": REFERENCE_W_UM, "l_um": REFERENCE_L_UM, "layout": REFERENCE_LAYOUT},
         "grid": {"vgs": vgs_grid(), "vds": vds_grid(), "layout": "columns[name][vds index][vgs index]"},
         "units": UNITS,
         "digest": columns_digest(stored),

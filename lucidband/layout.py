@@ -232,8 +232,27 @@ def drain_pad_of(core, xfmr_shape):
     return half_core(canvas, core, lb.center[0], 1)["drain"]
 
 
-def drain_route(shape, pad):
-    """The drain spiral as the stage 1 cell draws it, its LA and LB pins on the drain pads.
+def drain_clearance(sizes):
+    """How far the drain spiral's marker may reach either side of the centre: up to the nearest
+    part of a gate network above the drain pads, less a micron. sizes holds the stage 1 core,
+    transformer and input sections."""
+    canvas = Canvas(new_layout(), "probe")
+    xfmr = stage1_transformer(transformer(sizes))
+    stubs = _place_spiral(canvas, "xfmr_n", xfmr, _transformer_places(xfmr)["xfmr_n"])
+    core = half_core(canvas, sizes["stage1_core"], stubs["LB"][0].center[0], 1)
+    before = {index: canvas.cell.shapes(index).size() for index in canvas.layout.layer_indexes()}
+    gate_network(canvas, sizes, core, stubs, 1, {"input": "inn", "bias": "biasn", "gate": "gn", "block": "bn",
+                                                 "cascode": "xn"})
+    lefts = []
+    for index in canvas.layout.layer_indexes():
+        shapes = list(canvas.cell.shapes(index).each())[before.get(index, 0):]
+        lefts += [shape.bbox().left for shape in shapes if shape.bbox().top > core["drain"].y2]
+    return min(lefts) - 1000
+
+
+def drain_route(shape, pad, clearance=None):
+    """The drain spiral as the stage 1 cell draws it, its LA and LB pins on the drain pads, or None
+    where its marker would reach past the clearance.
 
     The pin goes over the middle of the pad where the turns allow, else a width inside the turns'
     outer edge. A pin that would overlap the pad by less than half its width gives a spread that
@@ -243,7 +262,10 @@ def drain_route(shape, pad):
     reach = min(pad.center[0], shape.outer // 2 - shape.width)
     spread = max(reach, pad.x1)
     spread = -(-spread // (2 * geometry.GRID)) * 2 * geometry.GRID
-    return geometry.Symmetric(outer=shape.outer, width=shape.width, space=shape.space, lead=lead, spread=spread)
+    routed = geometry.Symmetric(outer=shape.outer, width=shape.width, space=shape.space, lead=lead, spread=spread)
+    if clearance is not None and routed.side > clearance:
+        return None
+    return routed
 
 
 def stage1_spirals(sizes):
@@ -254,7 +276,10 @@ def stage1_spirals(sizes):
     """
     xfmr = stage1_transformer(transformer(sizes))
     drain = drain_spiral(sizes)
-    routed = drain_route(drain, drain_pad_of(sizes["stage1_core"], transformer(sizes)))
+    routed = drain_route(drain, drain_pad_of(sizes["stage1_core"], transformer(sizes)), drain_clearance(sizes))
+    if routed is None:
+        raise LucidbandError(f"a drain spiral of {drain.outer / 1000:g} um reaches into the gate networks of the "
+                             "stage 1 floorplan")
     if drain != routed:
         raise LucidbandError(f"the stage1_drain section holds {drain}, but the stage 1 floorplan draws {routed}; "
                              "run lucidband size again")
@@ -430,13 +455,17 @@ def stage1(sizes_path, layout=None):
     canvas.label(layers.TOPMETAL2, vcas_p.grown(-500), "vcas")
 
     # TUNING MIMS BESIDE THE DRAIN PADS, ON THE BUS
-    tune = passives.square_mim("CTUNE", sizes["stage1_drain"]["tune_pf"])
-    tune_side = primitives.mim_size(tune.w_um, tune.l_um)[0]
+    tune_pf = sizes["stage1_drain"]["tune_pf"]
     for side_name, pin, inward in (("p", "LA", 1), ("n", "LB", -1)):
         drain_pad, ring = cores[side_name]["drain"], cores[side_name]["ring"]
         stub, _ = stubs["drain"][pin]
         if min(stub.x2, drain_pad.x2) - max(stub.x1, drain_pad.x1) < stub.width // 2:
             raise LucidbandError(f"the drain spiral's {pin} pin misses the {side_name} drain pad")
+        canvas.label(layers.TOPMETAL2, drain_pad.grown(-500), f"d{side_name}")
+        if not tune_pf:
+            continue
+        tune = passives.square_mim("CTUNE", tune_pf)
+        tune_side = primitives.mim_size(tune.w_um, tune.l_um)[0]
         near = ring.x2 + RING_MARGIN if inward > 0 else ring.x1 - RING_MARGIN - tune_side
         tune_plates = mim(canvas, tune.w_um, tune.l_um, near, bus.y2 - 400)
         minus = tune_plates["minus"]
@@ -445,7 +474,6 @@ def stage1(sizes_path, layout=None):
         canvas.rect(layers.TOPMETAL1, Box(plus.x1, plus.y1 + 100, plus.x2, drain_pad.y2))
         reach = drain_pad.x2 - 500 if inward > 0 else drain_pad.x1 + 500
         canvas.rect(layers.TOPMETAL1, Box(min(reach, plus.x1), drain_pad.y1, max(reach, plus.x2), drain_pad.y2))
-        canvas.label(layers.TOPMETAL2, drain_pad.grown(-500), f"d{side_name}")
 
     # NET NAMES ON THE SPIRAL STUBS
     nets = {"xfmr_p": {"LA": "lap", "LB": "sp", "LC": "vss"}, "xfmr_n": {"LA": "lan", "LB": "sn", "LC": "vss"},

@@ -128,8 +128,9 @@ def stage1_devices(sizes):
             _rppd(f"Rs{side}", parts["rs_w_um"], parts["rs_l_um"], f"b{side}", f"la{side}"),
             _rppd(f"Rb{side}", parts["rbias_w_um"], parts["rbias_l_um"], f"g{side}", f"bias{side}"),
         ]
-        tune = passives.square_mim("CTUNE", sizes["stage1_drain"]["tune_pf"])
-        devices.append(_mim(f"Ctune{side}", tune.w_um, tune.l_um, f"d{side}", "vss"))
+        if sizes["stage1_drain"]["tune_pf"]:
+            tune = passives.square_mim("CTUNE", sizes["stage1_drain"]["tune_pf"])
+            devices.append(_mim(f"Ctune{side}", tune.w_um, tune.l_um, f"d{side}", "vss"))
     decap = passives.square_mim("CDEC", layout.VCAS_DECAP_PF)
     devices.append(_mim("Cdec", decap.w_um, decap.l_um, "vcas", "vss"))
     for placement, values in stage1_spiral_values(sizes).items():

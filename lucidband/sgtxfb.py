@@ -388,11 +388,13 @@ def stage1_parts(table, drain):
     """The kit devices of the stage 1 input and drain as the sizes file draws them."""
     from . import passives
 
-    return [passives.Mim("CIN", table["cin_w_um"], table["cin_l_um"]),
-            passives.Mim("CB", table["cb_w_um"], table["cb_l_um"]),
-            passives.Rppd("RS", table["rs_w_um"], table["rs_l_um"]),
-            passives.Rppd("RBIAS", table["rbias_w_um"], table["rbias_l_um"]),
-            passives.square_mim("CTUNE", drain["tune_pf"])]
+    parts = [passives.Mim("CIN", table["cin_w_um"], table["cin_l_um"]),
+             passives.Mim("CB", table["cb_w_um"], table["cb_l_um"]),
+             passives.Rppd("RS", table["rs_w_um"], table["rs_l_um"]),
+             passives.Rppd("RBIAS", table["rbias_w_um"], table["rbias_l_um"])]
+    if drain["tune_pf"]:
+        parts.append(passives.square_mim("CTUNE", drain["tune_pf"]))
+    return parts
 
 
 def stage1_circuit(corner, sizes_path, folder, wiring=()):
@@ -421,7 +423,7 @@ def stage1_circuit(corner, sizes_path, folder, wiring=()):
     values = passives.characterise(stage1_parts(drawn_input, drain), corner, folder)
     load = Parallel((SpiralPorts(spiral.build(shapes["drain"]), corner.temp, rmetal),
                      Series((Capacitor(drain["next_c_pf"] * 1e-12), Resistor(drain["next_r_ohm"]))),
-                     values["CTUNE"]))
+                     *([values["CTUNE"]] if "CTUNE" in values else [])))
     return HalfCircuit(
         transformer=transformer, m1=m1, cascode=m2, load=load,
         input_capacitor=values["CIN"], block=values["CB"], series=values["RS"], bias=values["RBIAS"],

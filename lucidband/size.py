@@ -314,7 +314,9 @@ def main(argv=None):
     shape, deck, library = size_transformer()
     typical = {corner.name: corner for corner in corners}["tt"]
     stage_input = size_input(typical, Path(options.tables).parent / "size" / "passives")
-    route = functools.partial(layout.drain_route, pad=layout.drain_pad_of(core, shape))
+    floor = {"stage1_core": core, "xfmr1": sizes.transformer_geometry(shape), "stage1_input": stage_input}
+    route = functools.partial(layout.drain_route, pad=layout.drain_pad_of(core, shape),
+                              clearance=layout.drain_clearance(floor))
     start = budget.start_design(shape, core, stage_input, tables["tt"], route)
     work = Path(options.tables).parent / "size"
     corner_data = budget.corner_set(corners, tables, work / "corners", start)

@@ -251,7 +251,21 @@ def test_moves_route_stage1_drain_only(chosen, corners):
         assert move.stage2.drain.spread == 0
     widened = [move for move in budget.moves(chosen, typical, route)
                if move.stage1.drain.outer == chosen.stage1.drain.outer + budget.OUTER_STEP]
-    assert len(widened) == 1 and widened[0].stage1.drain.spread == 243000
+    turns = (chosen.stage1.drain.outer + budget.OUTER_STEP) // 2 - chosen.stage1.drain.width
+    assert len(widened) == 1 and widened[0].stage1.drain.spread == min(253030, turns)
+
+
+@pytest.mark.parametrize("room, widens", [(0, True), (-5000, False)])
+def test_moves_leave_out_a_drain_spiral_the_floorplan_has_no_room_for(chosen, corners, room, widens):
+    import dataclasses
+    import functools
+
+    pad = primitives.Box(236560, 19920, 269500, 23920)
+    wider = layout.drain_route(dataclasses.replace(chosen.stage1.drain, outer=chosen.stage1.drain.outer
+                                                   + budget.OUTER_STEP), pad)
+    route = functools.partial(layout.drain_route, pad=pad, clearance=wider.side + room)
+    outers = {move.stage1.drain.outer for move in budget.moves(chosen, corners["tt"].table, route)}
+    assert (chosen.stage1.drain.outer + budget.OUTER_STEP in outers) is widens
 
 
 DERIVED = {"stage1.drain.spread", "stage1.drain.lead", "stage2.width_um", "stage2.fingers"}
@@ -286,3 +300,9 @@ def test_pair_moves_step_two_knobs_once_each(chosen, corners):
     for move in pairs:
         if "stage1.drain.outer" in changed_knobs(chosen, move):
             assert move.stage1.drain == route(move.stage1.drain)
+
+
+@pytest.mark.parametrize("value, delta, stepped", [(0.0, 0.025, budget.TUNE_MIN_PF), (0.0, -0.025, 0.0),
+                                                  (0.075, -0.025, 0.0), (0.1, -0.025, 0.075), (0.075, 0.025, 0.1)])
+def test_tuning_steps_between_no_mim_and_the_least_mim(value, delta, stepped):
+    assert budget._tune(value, delta) == pytest.approx(stepped)

@@ -90,8 +90,8 @@ def test_deck_realises_the_passives_and_devices(design, typical_deck):
     assert passives.square_mim("COP", 0.3).instance("d2p", "outp") in lines
     assert passives.rppd_of_length("RS2p", 5.0, 0.5).instance("b2p", "la2p", "vss") in lines
     assert passives.rppd_of_width("RB1n", 5000.0, 1.0).instance("g1n", "bias1", "vss") in lines
-    assert "XMA1p x1p g1p s1p vss sg13_lv_nmos w=192u l=0.13u ng=64" in lines
-    assert "XMC2n d2n vdd x2n vss sg13_lv_nmos w=180u l=0.13u ng=60" in lines
+    assert "XMA1p x1p g1p s1p vss sg13_lv_nmos w=3u l=0.13u ad=0.57p pd=3.38u as=0.57p ps=3.38u pre_layout=0 m=64" in lines
+    assert "XMC2n d2n vdd x2n vss sg13_lv_nmos w=3u l=0.13u ad=0.57p pd=3.38u as=0.57p ps=3.38u pre_layout=0 m=60" in lines
     assert len(instances(typical_deck, "cap_cmim")) == 14
 
 
@@ -102,7 +102,7 @@ def test_untuned_stage_and_no_source_wiring(design):
     assert not re.search(r"^XCT1", text, re.M)
     assert re.search(r"^XCT2p ", text, re.M)
     assert not re.search(r"^RW", text, re.M)
-    assert "XMA1p x1p g1p lb1p vss sg13_lv_nmos w=192u l=0.13u ng=64" in text.splitlines()
+    assert "XMA1p x1p g1p lb1p vss sg13_lv_nmos w=3u l=0.13u ad=0.57p pd=3.38u as=0.57p ps=3.38u pre_layout=0 m=64" in text.splitlines()
 
 
 def test_output_shunt(design, typical_deck):

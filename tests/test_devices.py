@@ -29,7 +29,7 @@ CHECK_DECK = """* {device} check at |Vgs| 0.6 V and |Vds| 0.6 V
 .options reltol=1e-6 abstol=1e-15
 Vgate g 0 dc {gate} ac 1
 Vdrain d 0 dc {gate}
-XM1 d g 0 0 {device} w={w}u l=0.13u ng={ng}
+XM1 d g 0 0 {device} w={w}u l=0.13u {layout}
 .control
 dc Vgate {low} {high} {step}
 let drain = abs(i(Vdrain))
@@ -49,7 +49,7 @@ def test_table_point_matches_separate_deck(device, sign, tmp_path):
     table, _ = devices.ensure_table(device, corner("tt"))
     deck = CHECK_DECK.format(device=device, gate=f"{0.6 * sign:g}", low=f"{0.595 * sign:g}",
                              high=f"{0.605 * sign:g}", step=f"{0.005 * sign:g}",
-                             w=f"{devices.REFERENCE_W_UM:g}", ng=devices.REFERENCE_NG)
+                             w=f"{devices.REFERENCE_W_UM:g}", layout=devices.REFERENCE_LAYOUT)
     found = ngspice.run(deck, tmp_path / "check")
     point = table.at(0.6, 0.6)
     assert point["id"] == pytest.approx(found["check_id"], rel=0.02)

@@ -146,11 +146,13 @@ def test_deck_values_as_drawn_match_the_table(built):
 
 def test_cell_is_drawn_from_the_table(tmp_path):
     path = tmp_path / "sizes.toml"
-    path.write_text(table_text(outer_um="510.0"))
+    path.write_text(table_text(outer_um="560.0"))
     drawn = layout.new_layout()
     values = layout.deck_values(layout.drain1(path, drawn))
+    table = sizes.read(SIZES, ("stage1_drain",))["stage1_drain"]
     canvas = primitives.Canvas(layout.new_layout(), "probe")
-    layout.draw_spiral(canvas, geometry.Symmetric(outer=510000, width=12000, space=5000, lead=20000))
+    layout.draw_spiral(canvas, geometry.Symmetric(outer=560000, width=primitives.um(table["width_um"]),
+                                                  space=primitives.um(table["space_um"]), lead=20000))
     assert values == layout.deck_values(canvas.cell)
     assert values["d"] > sizes.read(SIZES, ("stage1_drain",))["stage1_drain"]["d_um"] + 9
 

@@ -61,40 +61,40 @@ rbias_l_um = 19.185
 
 # The drain spiral as the stage 1 floorplan routes it for the core above, from lucidband.size.spiral_table
 [stage1_drain]
-outer_um = 520.0
+outer_um = 516.0
 width_um = 12.0
 space_um = 5.0
-spread_um = 248.0
+spread_um = 246.0
 lead_um = 101.58
 w_um = 12.0
 s_um = 4.999
-d_um = 462.002
+d_um = 458.002
 nr_r = 2
 tune_pf = 0.075
 next_c_pf = 1.25
 next_r_ohm = 126.17
 
 [stage1_drain.model]
-la = 1.58312e-09
-lb = 1.58319e-09
-k = -0.498708
-ra0 = 2.00624
-ra1 = 7.96663
-la1 = 5.25123e-11
-ra2 = 3.31782
-la2 = 1.10654e-10
-rb0 = 2.10121
-rb1 = 7.92631
-lb1 = 5.30862e-11
-rb2 = 3.24861
-lb2 = 1.07808e-10
+la = 1.56825e-09
+lb = 1.56831e-09
+k = -0.497687
+ra0 = 1.99109
+ra1 = 7.90325
+la1 = 5.21021e-11
+ra2 = 3.29097
+la2 = 1.09754e-10
+rb0 = 2.08606
+rb1 = 7.86301
+lb1 = 5.26761e-11
+rb2 = 3.22177
+lb2 = 1.06908e-10
 rc0 = 0.114198
 rc1 = 0.534474
 lc1 = 3.17527e-12
 rc2 = 0.238059
 lc2 = 8.13303e-12
-fa = 0.263889
-fb = 0.32248
+fa = 0.264391
+fb = 0.323385
 fc = 0.0
 
 # The wiring of the design's own stage1 cell, copied from design/ifamp.sizes.toml
