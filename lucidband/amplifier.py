@@ -32,6 +32,7 @@ class Stage:
     tune_pf: float = 0.0        # MIM from each drain to VSS, 0 for none
     vds_v: float = 0.55         # cascode node
     wiring: tuple = ()          # (node, node or None, F) drawn in the cell, on sizes.WIRING_NODES
+    cascode_gate: bool = False  # the cascode gate's own MIM and rppd of the stage 1 cell, else AC ground
 
 
 @dataclass(frozen=True)
@@ -104,7 +105,10 @@ class CornerData:
 
     def mim(self, capacitance_pf):
         """Admittance function of the square MIM that holds capacitance_pf at tt."""
-        part = passives.square_mim("C", capacitance_pf)
+        return self.mim_of(passives.square_mim("C", capacitance_pf))
+
+    def mim_of(self, part):
+        """Admittance function of a drawn MIM at this corner."""
         farad = (self.mim_area * part.w_um * part.l_um + passives.MIM_EDGE * 2 * (part.w_um + part.l_um)) * 1e-12
         resistance = self.mim_resistance
         return lambda omega: 1 / (resistance + 1 / (1j * omega * farad))
@@ -267,6 +271,7 @@ def resistors(design):
     found = {}
     parts = [series_part(stage) for stage in (design.stage1, design.stage2)]
     parts += [bias_part(stage) for stage in (design.stage1, design.stage2)]
+    parts += [passives.CASCODE_RPPD for stage in (design.stage1, design.stage2) if stage.cascode_gate]
     if design.shunt_ohm > 0:
         parts.append(shunt_part(design))
     for part in parts:
@@ -320,12 +325,19 @@ def add_stage(network, data, stage, prefix, feed, wiring_ohm, extra_f=0.0, plate
     network.admittance(cascode, None, 1j * omega * lower["cdb"])
     network.current_noise(cascode, source, 4 * BOLTZMANN * kelvin * GAMMA * lower["gm"])
 
-    # CASCODE, GATE AT AC GROUND
+    # CASCODE, GATE AT AC GROUND OR THROUGH ITS OWN MIM AND RPPD
     upper = data.table.at_density(current / stage.width_um, data.corner.vdd - stage.vds_v, stage.width_um)
-    network.transconductance(cascode, drain, None, cascode, upper["gm"] + upper["gmb"])
+    upper_gate = f"c{prefix}" if stage.cascode_gate else None
+    if upper_gate:
+        network.admittance(upper_gate, None, data.mim_of(passives.CASCODE_MIM)(omega), kelvin)
+        network.admittance(upper_gate, None, resistor(data, passives.CASCODE_RPPD).admittance(omega), kelvin)
+    network.transconductance(cascode, drain, upper_gate, cascode, upper["gm"])
+    network.transconductance(cascode, drain, None, cascode, upper["gmb"])
     network.admittance(drain, cascode, upper["gds"])
-    network.admittance(cascode, None, 1j * omega * (upper["cgs"] + upper["csb"]))
-    network.admittance(drain, None, 1j * omega * (upper["cgd"] + upper["cdb"]))
+    network.admittance(cascode, upper_gate, 1j * omega * upper["cgs"])
+    network.admittance(cascode, None, 1j * omega * upper["csb"])
+    network.admittance(drain, upper_gate, 1j * omega * upper["cgd"])
+    network.admittance(drain, None, 1j * omega * upper["cdb"])
     network.current_noise(drain, cascode, 4 * BOLTZMANN * kelvin * GAMMA * upper["gm"])
 
     # DRAIN SPIRAL, ONE SIDE IN DIFFERENTIAL MODE, AND TUNING
@@ -338,7 +350,7 @@ def add_stage(network, data, stage, prefix, feed, wiring_ohm, extra_f=0.0, plate
     device = intercept(data.table, lower["vgs"], stage.vds_v, stage.width_um)
 
     # DRAWN WIRING
-    nodes = dict(zip(sizes.WIRING_NODES, (feed, gate, block, end_a, end_b, cascode, drain)))
+    nodes = dict(zip(sizes.WIRING_NODES, (feed, gate, block, end_a, end_b, cascode, drain, upper_gate)))
     for first, second, capacitance in stage.wiring:
         network.admittance(nodes[first], nodes.get(second), 1j * omega * capacitance)
     return drain, (gate, source, device)

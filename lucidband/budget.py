@@ -258,7 +258,7 @@ def start_design(transformer, core, stage_input, typical, route=None):
     drain = route(STUDY_DRAIN) if route else STUDY_DRAIN
     first = Stage(transformer, core["m1_w_um"], core["m1_ng"], core["id_ma"], stage_input["cin_pf"],
                   stage_input["cb_pf"], stage_input["rs_ohm"], stage_input["rbias_ohm"], drain, 0.075,
-                  core["vds_m1_v"])
+                  core["vds_m1_v"], cascode_gate=True)
     width, fingers = stage2_width(typical, 1.9)
     second = Stage(STUDY_TRANSFORMER, width, fingers, 1.9, 2.0, stage_input["cb_pf"], stage_input["rs_ohm"],
                    stage_input["rbias_ohm"], STUDY_DRAIN, 0.1, core["vds_m1_v"])
@@ -317,7 +317,8 @@ def design_from_sizes(data):
 
     first = Stage(tapped(data["xfmr1"]), core["m1_w_um"], core["m1_ng"], core["id_ma"], stage_input["cin_pf"],
                   stage_input["cb_pf"], stage_input["rs_ohm"], stage_input["rbias_ohm"], symmetric(drain1),
-                  drain1["tune_pf"], core["vds_m1_v"], sizes.wiring_entries(data["stage1_wiring"]))
+                  drain1["tune_pf"], core["vds_m1_v"], sizes.wiring_entries(data["stage1_wiring"]),
+                  cascode_gate=True)
     stage2 = Stage(tapped(second), second["m3_w_um"], second["m3_ng"], second["id_ma"], second["input_pf"],
                    second["cb_pf"], second["rs_ohm"], second["rbias_ohm"], symmetric(drain2), drain2["tune_pf"],
                    second["vds_v"])

@@ -88,10 +88,15 @@ def half_lines(number, stage, side, driven_from, source_wiring_ohm):
     else:
         source = winding_b
     lines.append(mos(f"MA{tag}", cascode, gate, source, stage))
-    lines.append(mos(f"MC{tag}", drain, "vdd", cascode, stage))
+    upper_gate = f"vc{tag}" if stage.cascode_gate else "vdd"
+    lines.append(mos(f"MC{tag}", drain, upper_gate, cascode, stage))
+    if stage.cascode_gate:
+        local, damping = passives.CASCODE_MIM, passives.CASCODE_RPPD
+        lines += [passives.Mim(f"CVC{tag}", local.w_um, local.l_um).instance(upper_gate, "vss"),
+                  passives.Rppd(f"RVC{tag}", damping.w_um, damping.l_um).instance(upper_gate, "vdd", "vss")]
     if stage.tune_pf > 0:
         lines += mim_lines(f"CT{tag}", stage.tune_pf, drain, "vss")
-    nodes = dict(zip(sizes.WIRING_NODES, (driven_from, gate, block, winding_a, winding_b, cascode, drain)))
+    nodes = dict(zip(sizes.WIRING_NODES, (driven_from, gate, block, winding_a, winding_b, cascode, drain, upper_gate)))
     for index, (first, second, capacitance) in enumerate(stage.wiring):
         lines.append(f"CW{tag}_{index} {nodes[first]} {nodes.get(second, 'vss')} {capacitance:.6g}")
     return lines

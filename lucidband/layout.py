@@ -417,6 +417,50 @@ def gate_network(canvas, sizes, core, stubs, outward, names):
     _text(canvas, layers.METAL2, core["joint"], names["cascode"])
 
 
+def cascode_gates(canvas, cores, bus, tune_reach):
+    """Each cascode gate's own decoupling MIM and damping rppd, and the shared vcas line between them.
+
+    tune_reach is how far the tuning MIM beside each ring reaches inward. Returns the box of the
+    shared Metal3 line, which runs between the two rppds across the centre.
+    """
+    local_mim, damping = passives.CASCODE_MIM, passives.CASCODE_RPPD
+    local = primitives.mim_size(local_mim.w_um, local_mim.l_um)
+    rppd_w, rppd_l = primitives.rppd_size(damping.w_um, damping.l_um)
+    line_y = cores["p"]["vcas"].center[1]
+    body_y = line_y + 1600
+    heads = {}
+    for side, inward in (("p", 1), ("n", -1)):
+        pad, ring = cores[side]["vcas"], cores[side]["ring"]
+        edge = ring.x2 if inward > 0 else ring.x1
+
+        def span(near, far):
+            return (edge + near, edge + far) if inward > 0 else (edge - far, edge - near)
+
+        # GATE LINE TO THE LOCAL MIM
+        via_x = span(RING_MARGIN + tune_reach + 2000, RING_MARGIN + tune_reach + 5000)
+        via = via_stack(canvas, Box(via_x[0], line_y - 2000, via_x[1], line_y + 2000), layers.METAL3,
+                        layers.TOPMETAL1)
+        mim_x = span(RING_MARGIN + tune_reach + 6600, RING_MARGIN + tune_reach + 6600 + local[0])
+        plates = mim(canvas, local_mim.w_um, local_mim.l_um, mim_x[0], bus.y2 - 400)
+        canvas.rect(layers.TOPMETAL1, Box(min(via.x1, plates["plus"].x1), via.y1,
+                                          max(via.x2, plates["plus"].x2), via.y2))
+
+        # DAMPING RPPD BEYOND THE MIM
+        rppd_x = span(RING_MARGIN + tune_reach + local[0] + 10000, RING_MARGIN + tune_reach + local[0] + 10000 + rppd_w)
+        resistor = rppd(canvas, damping.w_um, damping.l_um, rppd_x[0], body_y)
+        low, high = resistor["ends"]
+        low_stack = via_stack(canvas, Box(rppd_x[0], line_y - 500, rppd_x[1], low.y2), layers.METAL1, layers.METAL3)
+        gate_end = pad.x1 if inward > 0 else pad.x2
+        canvas.rect(layers.METAL3, Box(min(gate_end, low_stack.x1), line_y - 500,
+                                       max(gate_end, low_stack.x2), line_y + 500))
+        heads[side] = via_stack(canvas, Box(rppd_x[0], high.y1, rppd_x[1], high.y2 + 2300),
+                                layers.METAL1, layers.METAL3)
+        _text(canvas, layers.METAL3, Box(gate_end - 500, line_y - 500, gate_end + 500, line_y + 500), f"vc{side}")
+
+    top = heads["p"].y2
+    return canvas.rect(layers.METAL3, Box(heads["p"].x1, top - 2000, heads["n"].x2, top))
+
+
 def stage1(sizes_path, layout=None):
     sizes = read_sizes(sizes_path, STAGE1_SECTIONS)
     layout = layout or new_layout()
@@ -442,17 +486,21 @@ def stage1(sizes_path, layout=None):
     bus = via_stack(canvas, Box(left.x2 - 400, middle - 2000, right.x1 + 400, middle + 2000),
                     layers.METAL1, layers.METAL5)
 
-    # CASCODE GATES AND THEIR DECOUPLING MIM BELOW THE BUS
-    vcas_p, vcas_n = cores["p"]["vcas"], cores["n"]["vcas"]
-    vcas_y = vcas_p.center[1]
-    canvas.rect(layers.METAL3, Box(vcas_p.x1, vcas_y - 500, vcas_n.x2, vcas_y + 500))
+    # SHARED VCAS NODE AND ITS DECOUPLING MIM BELOW THE BUS
+    vcas_y = cores["p"]["vcas"].center[1]
     decap = passives.square_mim("CDEC", VCAS_DECAP_PF)
     side = primitives.mim_size(decap.w_um, decap.l_um)[0]
     plates = mim(canvas, decap.w_um, decap.l_um, -side // 2, bus.y1 - 1500 - side)
     canvas.rect(layers.METAL5, Box(-side // 2, plates["minus"].y2 - 100, side // 2, bus.y1 + 1000))
-    tap = via_stack(canvas, Box(-2000, vcas_y - 2000, 2000, vcas_y + 2000), layers.METAL3, layers.TOPMETAL1)
-    canvas.rect(layers.TOPMETAL1, Box(-2000, plates["plus"].y2 - 100, 2000, tap.y1 + 100))
-    canvas.label(layers.TOPMETAL2, vcas_p.grown(-500), "vcas")
+    tune_reach = 0
+    if sizes["stage1_drain"]["tune_pf"]:
+        tune = passives.square_mim("CTUNE", sizes["stage1_drain"]["tune_pf"])
+        tune_reach = primitives.mim_size(tune.w_um, tune.l_um)[0] + primitives.METAL5_OVER_MIM
+    shared = cascode_gates(canvas, cores, bus, tune_reach)
+    # The tap stands beside the drain spiral's vdd stub, not under it.
+    tap = via_stack(canvas, Box(9000, shared.y1, 13000, shared.y2), layers.METAL3, layers.TOPMETAL1)
+    canvas.rect(layers.TOPMETAL1, Box(9000, plates["plus"].y2 - 100, 13000, tap.y1 + 100))
+    canvas.label(layers.METAL3, Box(-1000, shared.y1 + 200, 1000, shared.y2 - 200), "vcas")
 
     # TUNING MIMS BESIDE THE DRAIN PADS, ON THE BUS
     tune_pf = sizes["stage1_drain"]["tune_pf"]

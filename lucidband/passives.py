@@ -99,6 +99,14 @@ def rppd_of_width(name, resistance, w_um):
     return Rppd(name, w_um, on_grid(length))
 
 
+# STAGE 1 CASCODE GATES
+# Each cascode gate has its own MIM to VSS beside it and reaches the shared vcas node through a
+# damping rppd, because a line between the two gates would leave each of them far from its AC
+# ground (review of the stage 1 layout changes, case 2).
+CASCODE_MIM = Mim("CVC", 150.0, 7.0)
+CASCODE_RPPD = rppd_of_width("RVC", 400.0, 2.0)
+
+
 # CHARACTERISATION
 @dataclass(frozen=True, eq=False)
 class Measured:

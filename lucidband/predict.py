@@ -13,7 +13,7 @@ from .spec import corners as read_corners
 BAND = (5e9, 6e9)
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "a": 1e-18, "u": 1e-6, "m": 1e-3, "": 1.0}
 HALF_NODES = WIRING_NODES
-STEMS = ("in", "g", "b", "la", "s", "x", "d")     # net name less its side letter, node by node
+STEMS = ("in", "g", "b", "la", "s", "x", "d", "vc")     # net name less its side letter, node by node
 SIDES = {side: tuple(stem + side for stem in STEMS) for side in "pn"}
 GROUNDS = ("vss", "vcas", "vdd", "biasp", "biasn")
 GENERATED = re.compile(r"a_n?\d+_n?\d+#")        # Magic's name for a net without a label

@@ -122,7 +122,7 @@ def stage1_devices(sizes):
     for side in ("p", "n"):
         devices += [
             _nmos(f"M1{side}", core, "m1", f"x{side}", f"g{side}", f"s{side}"),
-            _nmos(f"M2{side}", core, "m2", f"d{side}", "vcas", f"x{side}"),
+            _nmos(f"M2{side}", core, "m2", f"d{side}", f"vc{side}", f"x{side}"),
             _mim(f"Cin{side}", parts["cin_w_um"], parts["cin_l_um"], f"g{side}", f"in{side}"),
             _mim(f"Cb{side}", parts["cb_w_um"], parts["cb_l_um"], f"g{side}", f"b{side}"),
             _rppd(f"Rs{side}", parts["rs_w_um"], parts["rs_l_um"], f"b{side}", f"la{side}"),
@@ -131,6 +131,9 @@ def stage1_devices(sizes):
         if sizes["stage1_drain"]["tune_pf"]:
             tune = passives.square_mim("CTUNE", sizes["stage1_drain"]["tune_pf"])
             devices.append(_mim(f"Ctune{side}", tune.w_um, tune.l_um, f"d{side}", "vss"))
+        local, damping = passives.CASCODE_MIM, passives.CASCODE_RPPD
+        devices += [_mim(f"Cvc{side}", local.w_um, local.l_um, f"vc{side}", "vss"),
+                    _rppd(f"Rvc{side}", damping.w_um, damping.l_um, f"vc{side}", "vcas")]
     decap = passives.square_mim("CDEC", layout.VCAS_DECAP_PF)
     devices.append(_mim("Cdec", decap.w_um, decap.l_um, "vcas", "vss"))
     for placement, values in stage1_spiral_values(sizes).items():

@@ -185,7 +185,7 @@ Gm S 0 G S g_m
 # The half circuit as drawn, solved by nodal analysis at every frequency. VSS, the tap, the bias
 # node and the cascode gate are AC ground. A series part left out is a short and a shunt part
 # left out is open, so the same solver serves the reduced circuit of the derivation.
-NODES = ("pin", "gate", "block", "la", "lb", "source", "cascode", "drain")
+NODES = ("pin", "gate", "block", "la", "lb", "source", "cascode", "drain", "cgate")
 
 
 @dataclass(frozen=True)
@@ -250,6 +250,7 @@ class HalfCircuit:
     bias: object = None             # gate to the bias node
     source_wiring: object = None    # LB to the source of M1
     wiring: tuple = ()              # (node, node or None, capacitance) of the drawn wiring
+    cascode_gate: object = None     # admittance(omega) from the cascode gate to AC ground, None for a short
 
 
 def _places(shorts, grounded):
@@ -280,6 +281,7 @@ def admittance(circuit, frequencies):
               ("block", "la", circuit.series), ("lb", "source", circuit.source_wiring))
     shorts = [(first, second) for first, second, part in series if part is None]
     grounded = () if circuit.cascode is not None else ("cascode", "drain")
+    grounded += ("cgate",) if circuit.cascode_gate is None else ()
     place, count = _places(shorts, grounded)
     place[None] = count
     matrix = np.zeros((len(omega), count + 1, count + 1), dtype=complex)
@@ -323,16 +325,21 @@ def admittance(circuit, frequencies):
     between("source", None, 1j * omega * m1.csb)
     between("cascode", None, 1j * omega * m1.cdb)
 
-    # CASCODE, GATE AT AC GROUND
+    # CASCODE, GATE AT AC GROUND OR THROUGH ITS OWN NETWORK
     if circuit.cascode is not None:
         m2 = circuit.cascode
         if circuit.load is None:
             raise LucidbandError("a cascoded half circuit needs a drain load")
-        drawn("cascode", "drain", None, "cascode", m2.gm + m2.gmb)
+        drawn("cascode", "drain", "cgate", "cascode", m2.gm)
+        drawn("cascode", "drain", None, "cascode", m2.gmb)
         between("drain", "cascode", m2.gds)
-        between("cascode", None, 1j * omega * (m2.cgs + m2.csb))
-        between("drain", None, 1j * omega * (m2.cgd + m2.cdb))
+        between("cascode", "cgate", 1j * omega * m2.cgs)
+        between("cascode", None, 1j * omega * m2.csb)
+        between("drain", "cgate", 1j * omega * m2.cgd)
+        between("drain", None, 1j * omega * m2.cdb)
         between("drain", None, circuit.load.admittance(omega))
+        if circuit.cascode_gate is not None:
+            between("cgate", None, circuit.cascode_gate.admittance(omega))
 
     # DRIVE AT THE PIN
     reduced = matrix[:, :count, :count]
@@ -391,7 +398,8 @@ def stage1_parts(table, drain):
     parts = [passives.Mim("CIN", table["cin_w_um"], table["cin_l_um"]),
              passives.Mim("CB", table["cb_w_um"], table["cb_l_um"]),
              passives.Rppd("RS", table["rs_w_um"], table["rs_l_um"]),
-             passives.Rppd("RBIAS", table["rbias_w_um"], table["rbias_l_um"])]
+             passives.Rppd("RBIAS", table["rbias_w_um"], table["rbias_l_um"]),
+             passives.CASCODE_MIM, passives.CASCODE_RPPD]
     if drain["tune_pf"]:
         parts.append(passives.square_mim("CTUNE", drain["tune_pf"]))
     return parts
@@ -427,4 +435,5 @@ def stage1_circuit(corner, sizes_path, folder, wiring=()):
     return HalfCircuit(
         transformer=transformer, m1=m1, cascode=m2, load=load,
         input_capacitor=values["CIN"], block=values["CB"], series=values["RS"], bias=values["RBIAS"],
-        source_wiring=Resistor(size.SOURCE_WIRING_OHM), wiring=tuple(wiring))
+        source_wiring=Resistor(size.SOURCE_WIRING_OHM), wiring=tuple(wiring),
+        cascode_gate=Parallel((values["CVC"], values["RVC"])))

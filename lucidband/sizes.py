@@ -65,7 +65,7 @@ STAGE1_DRAIN = DRAIN | {"spread_um": POSITIVE, "next_c_pf": POSITIVE, "next_r_oh
 # STAGE 1 WIRING
 # Magic's capacitance of the stage1 cell's wiring on the nodes of one half circuit, averaged over
 # the two sides, in fF. A key names two nodes, the second vss for a capacitor to ground.
-WIRING_NODES = ("pin", "gate", "block", "la", "lb", "cascode", "drain")
+WIRING_NODES = ("pin", "gate", "block", "la", "lb", "cascode", "drain", "cgate")
 
 
 def wiring_keys(values, where):

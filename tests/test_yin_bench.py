@@ -256,66 +256,70 @@ def test_wrong_turns_ratio_fails_s11_with_margin(tmp_path, corner_name):
 # ROUTE INDUCTANCE
 # The extraction holds no wire inductance. Two routes of the cell carry RF current that no spiral
 # model holds: the vss path between the transformer taps, which closes the differential loop, and
-# the vcas line from each cascode gate to the decoupling MIM at the centre. Each is estimated here
-# as straight bars along the drawn path from a tap or gate to the line of symmetry.
+# the Metal3 line from each cascode gate to its own decoupling MIM. Each is estimated here as
+# straight bars along the drawn path, from a tap to the line of symmetry and from a gate pad to the
+# via stack that lands on its MIM.
 def route_inductances():
-    from lucidband import primitives, spiral
+    from lucidband import passives, primitives, spiral
 
     data = sizes.read(SIZES)
     canvas = primitives.Canvas(layout.new_layout(), "probe")
-    shapes = layout.stage1_placements(data)
-    shape, trans = shapes["xfmr_n"]
-    tap, _ = layout._place_spiral(canvas, "xfmr_n", shape, trans)["LC"]
-    lb, _ = layout._place_spiral(canvas, "xfmr_n2", shape, trans)["LB"]
+    shape, trans = layout.stage1_placements(data)["xfmr_n"]
+    stubs = layout._place_spiral(canvas, "xfmr_n", shape, trans)
+    tap, lb = stubs["LC"][0], stubs["LB"][0]
     core = layout.half_core(canvas, data["stage1_core"], lb.center[0], 1)
     ring, vcas = core["ring"], core["vcas"]
+    reach = 0
+    if data["stage1_drain"]["tune_pf"]:
+        tune = passives.square_mim("CTUNE", data["stage1_drain"]["tune_pf"])
+        reach = primitives.mim_size(tune.w_um, tune.l_um)[0] + primitives.METAL5_OVER_MIM
+    via_x = ring.x1 - layout.RING_MARGIN - reach - 3500
     stack = spiral.read_stack()
-    height = stack.top("Metal5") - stack.bottom("Metal1")
     tap_path = (spiral.bar_inductance((tap.x1 - ring.x2) * 1e-9, 3e-6, stack.top("Metal1") - stack.bottom("Metal1"))
                 + spiral.bar_inductance(ring.width * 1e-9, 0.4e-6, 0.42e-6)
-                + spiral.bar_inductance(ring.x1 * 1e-9, 4e-6, height))
-    vcas_path = spiral.bar_inductance(vcas.center[0] * 1e-9, 1e-6, stack.top("Metal3") - stack.bottom("Metal3"))
-    return tap_path, vcas_path
+                + spiral.bar_inductance(ring.x1 * 1e-9, 4e-6, stack.top("Metal5") - stack.bottom("Metal1")))
+    gate_path = spiral.bar_inductance((vcas.center[0] - via_x) * 1e-9, 1e-6,
+                                      stack.top("Metal3") - stack.bottom("Metal3"))
+    return tap_path, gate_path
 
 
-def with_routes(cells_text, tap_h, vcas_h):
+def with_routes(cells_text, tap_h, gate_h):
     lines = []
     for line in cells_text.splitlines():
         words = line.split()
         if words and words[0] in ("L1", "L2"):
             words[2] = "tapp" if words[0] == "L1" else "tapn"
-        elif words and words[0].startswith("X") and "sg13_lv_nmos" in words and words[2] == "vcas":
-            words[2] = "vcasp" if words[1].endswith("p") else "vcasn"
+        elif words and words[0].startswith("X") and "sg13_lv_nmos" in words and words[2] in ("vcp", "vcn"):
+            words[2] = "gate" + words[2][-1]
         if line.startswith(".ends"):
             lines += [f"lroute_tapp tapp vss {tap_h:.4g}", f"lroute_tapn tapn vss {tap_h:.4g}",
-                      f"lroute_vcasp vcasp vcas {vcas_h:.4g}", f"lroute_vcasn vcasn vcas {vcas_h:.4g}"]
+                      f"lroute_gatep gatep vcp {gate_h:.4g}", f"lroute_gaten gaten vcn {gate_h:.4g}"]
         lines.append(" ".join(words) if words else line)
     return "\n".join(lines)
 
 
 def test_route_estimates_are_of_the_drawn_paths():
-    tap_h, vcas_h = route_inductances()
+    tap_h, gate_h = route_inductances()
     assert 150e-12 < tap_h < 400e-12
-    assert 150e-12 < vcas_h < 400e-12
+    assert 2e-12 < gate_h < 30e-12
 
 
 def test_routes_are_inserted_once_a_side(cells):
-    text = with_routes(cells, 1e-10, 2e-10)
+    text = with_routes(cells, 1e-10, 2e-11)
     assert sum(line.startswith("lroute_") for line in text.splitlines()) == 4
     assert re.search(r"^L1 lap tapp sp ", text, re.M) and re.search(r"^L2 lan tapn sn ", text, re.M)
-    assert not re.search(r"sg13_lv_nmos", "\n".join(line for line in text.splitlines() if " vcas " in line))
+    gates = [line.split()[2] for line in text.splitlines() if "sg13_lv_nmos" in line.split()]
+    assert gates.count("gatep") == gates.count("gaten") > 0 and "vcp" not in gates and "vcn" not in gates
 
 
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the taps of the two transformers are 590 um apart and meet only through the 4 um vss bus, and each "
-    "cascode gate reaches the decoupling MIM through 232 um of 1 um Metal3; with the estimated 0.26 nH and "
-    "0.29 nH a side the stage reads S11 of -9.03 dB and a least mu of 0.45 at ss_hot, against -12.22 dB "
-    "and 0.99 without them; the floorplan must join the taps at one point and decouple each cascode gate "
-    "beside it"))
+    "the taps of the two transformers are 590 um apart and meet only through the 4 um vss bus; with the "
+    "estimated 0.26 nH a side in that path the stage reads S11 of -9.77 dB, 1.5 dB less gain and a least mu "
+    "of 0.988 at ss_hot, against -11.96 dB and 1.001 without it; the floorplan must join the taps at one point"))
 def test_stage_holds_its_rows_with_the_route_inductance(cells, tmp_path):
-    tap_h, vcas_h = route_inductances()
+    tap_h, gate_h = route_inductances()
     folder = tmp_path / "ss_hot"
-    ngspice.run(deck(with_routes(cells, tap_h, vcas_h), "ss_hot"), folder)
+    ngspice.run(deck(with_routes(cells, tap_h, gate_h), "ss_hot"), folder)
     printed = ngspice.parse_series((folder / "run.out").read_text())
     mu = predict.least_mu(folder)
     assert max(printed["s11_max_db"]) <= -9 and mu >= 1
