@@ -174,12 +174,12 @@ The changes of the stage 1 input work (the last section of doc/plan_changes.rst)
      - The prediction reads the core's wiring capacitors from the netlist it is held to
      - medium
      - Without them the general form misses the extracted bench by 14.2% at tt, so stage1_yin_error_pct passed only with the extraction's capacitors back-annotated, and the sizer had no such figures before a layout existed. Fixed for stage 1 in another way than the case asked: the sizer draws the stage1 cell itself for the design it searches, extracts it with Magic and writes the wiring of one half circuit into the sizes ([stage1_wiring]). Its amplifier model and the general form of the yin bench both take the wiring from there, and the post script reports how far the simulated cell's wiring lies from it (0.07 fF at tt). No estimate from geometry alone was built, because the sizer can draw and extract the cell in about 5 s. Stage 2 has no cell yet.
-     - stage1_yin_error_pct (6.65, 8.35 and 3.95% on the extracted stage1 cell), tests/test_size.py (the written wiring within 1 fF of a new extraction of the cell) and tests/test_yin_bench.py (the amplifier model within 10% and 1 dB of the bench at tt).
+     - stage1_yin_error_pct (3.17, 3.60 and 2.31% on the extracted stage1 cell at commit 578ec8f), tests/test_size.py (the written wiring within 1 fF of a new extraction of the cell) and tests/test_yin_bench.py (the amplifier model within 10% and 1 dB of the bench at tt).
    * - 3
      - The prediction margin was given at tt only
      - medium
      - The yin bench and the general form run at every corner, each with the corner's MIM and rppd models, rmetal, temperature and device table. No change was needed.
-     - stage1_yin_error_pct at the three corners: 6.65%, 8.35% and 3.95% on the extracted stage1 cell (doc/stage1_input.rst).
+     - stage1_yin_error_pct at the three corners: 3.17%, 3.60% and 2.31% on the extracted stage1 cell (doc/stage1_input.rst).
    * - 4
      - The 5 ohm rppd in series with Cb had no stated purpose
      - low
@@ -234,7 +234,7 @@ The changes of the two-stage budget (the last section of doc/plan_changes.rst, i
 Review of the stage 1 layout changes
 ------------------------------------
 
-The changes of the stage 1 layout (the last section of doc/plan_changes.rst) were read against the specification and the plan by a reviewer who had only those documents. The reviewer ran a stage 1 half circuit in ngspice with the kit's transistors at 192 um and 2.37 mA, the extracted xfmr1 values as ideal coupled windings with loss from their Q, the 4 pF input MIM, Cb with its rppd, the bias rppd and an ideal drain tank, and added route inductances to it. The reviewer found sound: carrying the drain routes as segments of the drain spiral, the wiring from the drawn cell in the model without counting the MIM plates twice, the 4 pF input capacitor (noise figure unchanged in that run, 2,640 um2 against the kit's 5,625 um2), the pair steps of the search while they stay bounded and deterministic, moving the tuning and decoupling MIMs out of the marker, the resistance of the TopMetal1 leads (about 0.5 ohm), the 9.15 mA supply and the cascode node of about 0.6 V at tt.
+The changes of the stage 1 layout (the last section of doc/plan_changes.rst, in its first form at commit 9c4d28c, before the cascode gate network and the finger tables) were read against the specification and the plan by a reviewer who had only those documents. The reviewer ran a stage 1 half circuit in ngspice with the kit's transistors at 192 um and 2.37 mA, the extracted xfmr1 values as ideal coupled windings with loss from their Q, the 4 pF input MIM, Cb with its rppd, the bias rppd and an ideal drain tank, and added route inductances to it. The reviewer found sound: carrying the drain routes as segments of the drain spiral, the wiring from the drawn cell in the model without counting the MIM plates twice, the 4 pF input capacitor (noise figure unchanged in that run, 2,640 um2 against the kit's 5,625 um2), the pair steps of the search while they stay bounded and deterministic, moving the tuning and decoupling MIMs out of the marker, the resistance of the TopMetal1 leads (about 0.5 ohm), the 9.15 mA supply and the cascode node of about 0.6 V at tt.
 
 .. list-table::
    :header-rows: 1
@@ -248,13 +248,13 @@ The changes of the stage 1 layout (the last section of doc/plan_changes.rst) wer
    * - 1
      - The vss path between the two transformer taps is in no model
      - high
-     - In differential mode the whole tap current of each side flows to the other tap. The taps are 590 um apart and meet only through the 4 um vss bus between the rings, about 0.26 nH a side as straight bars along the drawn path. The extraction holds no wire inductance, so no bench sees it. On the extracted stage1 cell with 0.26 nH inserted between each tap and vss, the yin bench reads S11 of -9.83, -9.51 and -10.26 dB and a stage gain 1.5 to 1.7 dB lower at tt, ss_hot and ff_cold (a probe run of this review). The reviewer's half circuit lost about 2 dB of S11 per 0.1 nH. Not fixed: the floorplan must join both taps at one point, for example with the transformers turned so that their pin edges face each other across the 150 um between them, and carry what remains as segments.
+     - In differential mode the whole tap current of each side flows to the other tap. The taps are 590 um apart and meet only through the 4 um vss bus between the rings, about 0.26 nH a side as straight bars along the drawn path. The extraction holds no wire inductance, so no bench sees it. On the extracted stage1 cell of commit 578ec8f with 0.26 nH inserted between each tap and vss, the yin bench reads S11 of -10.18, -9.77 and -10.82 dB and a stage gain 1.5 to 1.7 dB lower at tt, ss_hot and ff_cold (a probe run). The reviewer's half circuit lost about 2 dB of S11 per 0.1 nH. Not fixed: the floorplan must join both taps at one point, for example with the transformers turned so that their pin edges face each other across the 150 um between them, and carry what remains as segments.
      - tests/test_yin_bench.py test_stage_holds_its_rows_with_the_route_inductance, a listed miss, and the pending reasons of spec:s11 and spec:gain.
    * - 2
      - The cascode gates reach their decoupling through a long line
      - high
-     - Each cascode gate reaches the 2 pF MIM at the centre through 232 um of 1 um Metal3, about 0.29 nH. In the reviewer's two-port 0.25 nH took the least mu to 0.71 and |S22| to 1.22 near 20 GHz. On the extracted cell with 0.29 nH in each gate path the stage's least mu falls from 0.99 to 0.52, 0.55 and 0.46 at tt, ss_hot and ff_cold (probe run). Not fixed. A trial layout gave each cascode gate its own MIM beside its pad (75 by 7 um, 0.79 pF) and reached the shared vcas node through a 400 ohm rppd. It passed drc and lvs, and with the estimated 11 pH left between each gate and its MIM the stage's least mu came to 1.009 at tt and 1.006 at ff_cold, on the sizes of commit 4efa329. A MIM alone with the line still in place made it worse (mu of -0.12 with 1 pF), because it resonates with the line, so the rppd is needed. The trial did not land. With the network added to the amplifier model and the general form, the sizer chose a lighter interstage load (0.25 pF), the stage's gain rose to 14.4 dB at tt, and both models missed the bench's Yin by 10.1, 11.2 and 7.8% at tt, ss_hot and ff_cold, against 10% for the row. The device tables carry Cgs and Cgd from the gate's charge only, and the form matched the bench only with a third to a half of the gate network's admittance, and no part of either model accounts for that. A trial that added the drain's transcapacitance to the gate (Cdg - Cgd from the kit's PSP operating point, about 20 fF for each device) to both models moved the general form's distance on the committed cell from 6.65 to 7.98% at tt, and to 5.37% with the opposite sign, so it does not explain the miss, and it was not kept. The cause must be found and the models made to follow a cascode gate that is not at AC ground before the layout change can land. The same holds for stage 2.
-     - The same listed miss (mu at ss_hot), and the pending reason of spec:stability.
+     - Each cascode gate reached the 2 pF MIM at the centre through 232 um of 1 um Metal3, about 0.29 nH. In the reviewer's two-port 0.25 nH took the least mu to 0.71 and |S22| to 1.22 near 20 GHz. On the extracted cell with 0.29 nH in each gate path the stage's least mu fell from 0.99 to 0.52, 0.55 and 0.46 at tt, ss_hot and ff_cold (probe run). A MIM beside each gate alone made it worse (mu of -0.12 with 1 pF), because it resonates with the line. Fixed: each cascode gate has its own 1.6 pF MIM beside its pad, 12 um of Metal3 away (about 4 pH), and reaches the shared vcas line through a 400 ohm rppd, which damps the line. The amplifier model, the general form and the confirmation deck carry this network. The stage alone now reads mu of 1.002, 1.004 and 0.997, and 1.000, 1.001 and 0.994 with the 4 pH in place. A first trial of the network missed the Yin row (10 to 11%), because the device tables then read Cgd 15% low (case 5). A trial that added the transcapacitance Cdg - Cgd to the models did not explain that miss and was not kept. Stage 2 must be decoupled the same way.
+     - stage1_mu at the three corners, and the listed miss in tests/test_yin_bench.py, which inserts the estimated gate-line inductance.
    * - 3
      - Stage 2's drain spiral is modelled with leads its floorplan will not have
      - medium
@@ -268,12 +268,12 @@ The changes of the stage 1 layout (the last section of doc/plan_changes.rst) wer
    * - 5
      - Little margin on the Yin prediction
      - medium
-     - The general form and the amplifier model are within 8.4% of the bench at ss_hot against the 10% limit. The reviewer found that the cascode node does not explain it (0.47% of |Yin|). The imaginary part differs by about 1 mS, some 30 fF at the input. Not fixed: the cause is still to be found.
-     - stage1_yin_error_pct at the three corners.
+     - The general form and the amplifier model were within 8.4% of the bench at ss_hot against the 10% limit. The reviewer found that the cascode node does not explain it (0.47% of |Yin|). Fixed: the device tables were made from the kit's 60-finger instance with pre_layout = 1, while the extracted cell holds 64 separate fingers with their drawn junction areas and pre_layout = 0, whose Cgd reads about 15% higher (92.5 against 78.8 fF for M1 at tt). The tables are now made from one drawn finger, and the confirmation deck draws its devices the same way. The distance fell to 3.17, 3.60 and 2.31%.
+     - stage1_yin_error_pct at the three corners, tests/test_budget_confirm.py.
    * - 6
      - TopMetal1 leads under TopMetal2 turns
      - low
-     - The sideways runs of the drain spiral's leads lie 77.6 um below the turns and cross no turn, so there is no such overlap. The self-resonance of drain1 on its bench is 17.5 to 17.7 GHz (doc/drain1.rst).
+     - The sideways runs of the drain spiral's leads lie 73.6 um below the turns and cross no turn, so there is no such overlap. The self-resonance of drain1 on its bench is 17.5 to 17.7 GHz (doc/drain1.rst).
      - drain_srf on drain1.
    * - 7
      - The drain spiral's longer marker and LVS
@@ -283,7 +283,7 @@ The changes of the stage 1 layout (the last section of doc/plan_changes.rst) wer
    * - 8
      - Records not rerun after the changes
      - low
-     - The fault run was repeated with the 4 pF input MIM (-6.76, -7.48 and -5.85 dB), and the yin bench's stand-in is the chosen 1.0 pF with 129 ohm (design/ifamp.params.sp).
+     - The fault run was repeated on the chosen design of commit 578ec8f (-6.92, -7.64 and -6.01 dB), and the yin bench's stand-in is its chosen 0.5 pF with 124 ohm (design/ifamp.params.sp).
      - [[fault]] wrong_turns_ratio.
    * - 9
      - Whole-block figures and the search's terms

@@ -20,7 +20,7 @@ The stage 1 drain spiral (cell drain1) is the differential load of the stage 1 c
 Geometry
 --------
 
-The budget search chose the geometry (see the note Two-stage budget, section Chosen design), and the sizer writes it to the [stage1_drain] table with the values the kit's LVS deck reads and the model library values. The tap sits at the middle of the inner bottom flat, so the spiral has no tap position to choose. The leads are those of the stage1 cell (see the note Stage 1 layout, section Floorplan): LA and LB drop from the turns and then run sideways, 77.6 um below the turns, to pins over the two drain pads, so drain1 characterises the spiral exactly as stage 1 uses it.
+The budget search chose the geometry (see the note Two-stage budget, section Chosen design), and the sizer writes it to the [stage1_drain] table with the values the kit's LVS deck reads and the model library values. The tap sits at the middle of the inner bottom flat, so the spiral has no tap position to choose. The leads are those of the stage1 cell (see the note Stage 1 layout, section Floorplan): LA and LB drop from the turns and then run sideways, 73.6 um below the turns, to pins over the two drain pads, so drain1 characterises the spiral exactly as stage 1 uses it.
 
 .. list-table::
    :header-rows: 1
@@ -30,20 +30,20 @@ The budget search chose the geometry (see the note Two-stage budget, section Cho
      - Space
      - Turns
      - Leads
-   * - 500 um
-     - 12 um
+   * - 510 um
+     - 14 um
      - 5 um
      - 2, crossing at the top
-     - 101.58 um down to the pins, LA and LB 238 um either side of the centre
+     - 101.58 um down to the pins, LA and LB 241 um either side of the centre
 
-The kit's LVS deck reads it as w = 12 um, s = 5 um, d = 442 um and nr_r = 2. The leads run on TopMetal1 and stay within the extent of the turns, so they leave the four values as they are with straight leads. tests/test_drain_bench.py holds the four values predicted from the drawn cell to the table. The marker reaches 10 um beyond the turns on its sides and top and down to the pins below. A ptap ring on vss is placed 10 um outside it, as for xfmr1.
+The kit's LVS deck reads it as w = 14 um, s = 4.999 um, d = 444.002 um and nr_r = 2. The leads run on TopMetal1 and stay within the extent of the turns, so they leave the four values as they are with straight leads. tests/test_drain_bench.py holds the four values predicted from the drawn cell to the table. The marker reaches 10 um beyond the turns on its sides and top and down to the pins below. A ptap ring on vss is placed 10 um outside it, as for xfmr1.
 
-The model gives each half 1.509 nH at DC with k = -0.493 between the halves, so a side driven in antiphase sees L (1 - k), about 2.25 nH at DC. With straight 20 um leads the halves were 1.339 nH with k = -0.604. The sideways runs add inductance to each half that couples little to the other half, so the coupling falls.
+The model gives each half 1.484 nH at DC with k = -0.487 between the halves, so a side driven in antiphase sees L (1 - k), about 2.21 nH at DC. The 500 um, 12 um wide spiral of the first budget, with straight 20 um leads, had 1.339 nH halves with k = -0.604. The sideways runs add inductance to each half that couples little to the other half, so the coupling falls.
 
 Figures at 5.5 GHz
 ------------------
 
-The bench drives LA and LB in antiphase with the tap grounded and reads the inductance and Q of each side, then drives each half with the other end open. The model column is lucidband/spiral.py with its capacitances, where a side in antiphase is 1 / (Y11 - Y12) of its port admittance. The bench column is benches/drain.sp on the extracted drain1, from `signoff run signoff/ifamp.toml` on the build of commit 9c4d28c. Each cell gives the LA side, then the LB side.
+The bench drives LA and LB in antiphase with the tap grounded and reads the inductance and Q of each side, then drives each half with the other end open. The model column is lucidband/spiral.py with its capacitances, where a side in antiphase is 1 / (Y11 - Y12) of its port admittance. The bench column is benches/drain.sp on the extracted drain1, from `signoff run signoff/ifamp.toml` on the build of commit 578ec8f. Each cell gives the LA side, then the LB side.
 
 .. list-table::
    :header-rows: 1
@@ -54,24 +54,24 @@ The bench drives LA and LB in antiphase with the tap grounded and reads the indu
      - Half with the other end open, model / bench (nH)
      - Self-resonance in antiphase, model / bench (GHz)
    * - tt
-     - 2.418, 2.426 / 2.431, 2.434
-     - 13.5, 13.1 / 13.3, 13.2
-     - 1.562, 1.564 / 1.569, 1.571
-     - 17.9, 17.9 / 17.6, 17.6
+     - 2.388, 2.396 / 2.402, 2.404
+     - 14.4, 14.1 / 14.3, 14.1
+     - 1.551, 1.553 / 1.558, 1.560
+     - 17.5, 17.5 / 17.1, 17.1
    * - ss_hot
-     - 2.449, 2.455 / 2.462, 2.463
-     - 11.5, 11.0 / 11.3, 11.1
-     - 1.592, 1.594 / 1.599, 1.601
-     - 17.8, 17.8 / 17.5, 17.5
+     - 2.415, 2.421 / 2.429, 2.430
+     - 12.4, 11.9 / 12.2, 12.0
+     - 1.577, 1.579 / 1.585, 1.586
+     - 17.4, 17.4 / 17.1, 17.1
    * - ff_cold
-     - 2.377, 2.387 / 2.391, 2.393
-     - 17.2, 16.9 / 17.0, 16.9
-     - 1.522, 1.524 / 1.528, 1.531
-     - 18.0, 18.0 / 17.7, 17.7
+     - 2.352, 2.362 / 2.367, 2.369
+     - 18.2, 17.9 / 18.0, 17.9
+     - 1.516, 1.518 / 1.523, 1.526
+     - 17.6, 17.6 / 17.2, 17.2
 
-Each half self-resonates within 0.03 GHz of the antiphase figure in the bench. Every half stays far below the 4 nH limit and every self-resonance above 12 GHz, at all three corners. The bench reads the self-resonance about 0.3 GHz lower than the model because the extracted cell adds Magic's wiring capacitance of the pin stubs. The longer leads cost about 2 of Q against the straight 20 um leads (15.3 at tt on the earlier bench), because their resistance adds to each side.
+Each half self-resonates within 0.03 GHz of the antiphase figure in the bench. Every half stays far below the 4 nH limit and every self-resonance above 12 GHz, at all three corners. The bench reads the self-resonance about 0.4 GHz lower than the model because the extracted cell adds Magic's wiring capacitance of the pin stubs. The earlier 500 um spiral with straight 20 um leads read a Q of 15.3 at tt on its bench. The longer leads add their resistance to each side, and the wider trace gives some of it back.
 
-The LB side carries the TopMetal1 underpass, and the model gives it about 3% less Q than the LA side. In the bench the two sides differ by about 1%. These are predictions of a lumped model, not measured inductor data.
+The LB side carries the TopMetal1 underpass, and the model gives it about 2% less Q than the LA side. In the bench the two sides differ by about 1%. These are predictions of a lumped model, not measured inductor data.
 
 Checks
 ------

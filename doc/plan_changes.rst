@@ -55,12 +55,15 @@ The search of doc/budget.rst replaced the budget table of the plan with its own 
 Changes from the stage 1 layout
 ===============================
 
-Drawing stage 1 whole (doc/stage1.rst) moved these points. The figures come from `lucidband size`, `lucidband budget --confirm` and the yin bench on the extracted stage1 cell at commit 9c4d28c.
+Drawing stage 1 whole (doc/stage1.rst) moved these points. The figures come from `lucidband size`, `lucidband budget --confirm` and the yin bench on the extracted stage1 cell at commit 578ec8f, unless a step names another.
 
-- The drain spiral's LA and LB leads drop straight from the turns and then run sideways on TopMetal1, 77.6 um below the turns and clear of them, to pins over the two drain pads, 238 um either side of the centre and 101.6 um below the turns. The route from each drain to its spiral is therefore part of the spiral's segments, so the model, the schematic and the extraction all carry it, and no strap joins a drain to its load. Each half of the spiral reads 1.51 nH with k = -0.49 in the model (1.34 nH and -0.60 with straight 20 um leads). The drain spiral cell drain1 now draws the same spiral with the same leads.
-- The drain pads fix the spread, so the drain spiral cannot be smaller than 500 um while its pins stay within the turns' extent. The budget search holds every stage 1 drain spiral it tries to the leads that the floorplan gives it.
-- The sizer draws the stage1 cell for the design it starts from, extracts it with Magic, and adds the wiring capacitance of one half circuit (averaged over both sides) to its amplifier model and to the confirmation deck. The extraction then holds the bottom plates of the input MIM and Cb, so the model adds no plate of its own for them. The sizer draws the cell again for the chosen design and searches once more if any capacitor moved by more than 1 fF. With this wiring the model's Yin stays within 6.7, 8.4 and 4.0% of the bench at tt, ss_hot and ff_cold, and its stage gain within 0.15, 0.11 and 0.21 dB. Without it, the model read S11 3.2 dB better than the bench.
-- The input capacitor is 4 pF, where the budget's study point had 1.5 pF. With the cell's wiring, 1.5 pF left the stage at -10.2 dB of S11, because the input reads about 64 - j26 ohm and the series capacitor adds to the negative reactance. A scan of the general form with the cell's wiring gave -10.7, -11.8, -12.5, -13.0, -13.7 and -14.1 dB at tt for 1.5, 2, 2.5, 3, 4 and 5 pF. At 1.5 pF the budget search could not meet its S11 margin. At 4 pF the bench reads -12.7, -12.2 and -13.3 dB at the three corners.
-- With the wiring in the model, single steps of the budget search stopped 0.06 dB short of the gain margin and 0.02 dB short of the ripple margin, both with the route allowance. Where no single step improves the least margin, the search now also tries every pair of steps on two different knobs. It stopped after 868 evaluations at a least scaled margin of 0.118.
-- The chosen design keeps stage 1 and its 500 um drain spiral tuned by 0.075 pF. Stage 2 now has a 270 um transformer (four turns, tap at quarter 12), a 510 um drain spiral 10 um wide tuned by 0.075 pF, a 1.0 pF interstage capacitor and M3 of 156 um at 1.95 mA. The output has 0.45 pF and the 4 kohm shunt. The supply current stays at 9.15 mA.
-- The vcas decoupling MIM is now below the vss bus between the transformers, and each tuning MIM sits beside its drain pad on the bus, because the drain spiral's marker now reaches down to the pads.
+- The drain spiral's LA and LB leads drop straight from the turns and then run sideways on TopMetal1, 73.6 um below the turns and clear of them, to pins over the two drain pads, 241 um either side of the centre and 101.6 um below the turns. The route from each drain to its spiral is therefore part of the spiral's segments, so the model, the schematic and the extraction all carry it, and no strap joins a drain to its load. The chosen 510 um spiral, 14 um wide, reads 1.48 nH a half with k = -0.49 in the model. The drain spiral cell drain1 draws the same spiral with the same leads.
+- The drain pads fix the spread, so the drain spiral cannot be smaller than about 500 um while its pins stay within the turns' extent, and its marker must stay clear of the gate networks, which holds it to 530 um. The budget search holds every stage 1 drain spiral it tries to these rules.
+- The sizer draws the stage1 cell for the design it starts from, extracts it with Magic, and adds the wiring capacitance of one half circuit (averaged over both sides) to its amplifier model and to the confirmation deck. The extraction then holds the bottom plates of the input MIM and Cb, so the model adds no plate of its own for them. The sizer draws the cell again for the chosen design and searches again from it if any capacitor moved by more than 1 fF, at most three times. Without the wiring, the model read S11 3.2 dB better than the bench (commit 9c4d28c).
+- The input capacitor is 4 pF, where the budget's study point had 1.5 pF. With the cell's wiring, 1.5 pF left the stage at -10.2 dB of S11, because the input reads about 64 - j26 ohm and the series capacitor adds to the negative reactance. A scan of the general form with the cell's wiring gave -10.7, -11.8, -12.5, -13.0, -13.7 and -14.1 dB at tt for 1.5, 2, 2.5, 3, 4 and 5 pF (commit 9c4d28c). At 1.5 pF the budget search could not meet its S11 margin.
+- The device tables are made from one 3 um finger with its drawn junction areas and pre_layout = 0, as the extraction holds the devices. The kit's 60-finger instance with pre_layout = 1 read Cgd about 15% lower, and with it the general form stood 6.65, 8.35 and 3.95% from the bench. Now the general form and the amplifier model stand 3.17, 3.60 and 2.31% from it, and the model's stage gain within 0.07 dB.
+- Each cascode gate of stage 1 has its own 1.6 pF MIM beside its pad and reaches the shared vcas line through a 400 ohm rppd. A line of 232 um from each gate to one decoupling MIM left about 0.29 nH between the gate and its AC ground, which took the stage's mu to about 0.5 in a probe run. The models and the confirmation deck carry the network, and the stage alone reads mu of 1.002, 1.004 and 0.997.
+- Where no single step improves the least margin, the budget search also tries every pair of steps on two different knobs, because gain and ripple form ridges that single steps cannot follow. A tuning step now leads from no MIM to the least MIM, where it stuck at none before. The search stopped after 504 of its 2000 evaluations at a least scaled margin of 0.27.
+- The chosen design has no tuning MIM on stage 1 and a 510 um, 14 um wide drain spiral. Stage 2 has a 270 um transformer (four turns, tap at quarter 12), a 530 um drain spiral 12 um wide tuned by 0.1 pF, a 0.5 pF interstage capacitor and M3 of 156 um at 1.95 mA. The output has 0.4 pF and a 2 kohm shunt. The supply current stays at 9.15 mA.
+- The vcas decoupling MIM is now below the vss bus between the transformers, and a tuning MIM, where there is one, sits beside its drain pad on the bus, because the drain spiral's marker now reaches down to the pads.
+- The vss path between the two transformer taps, about 0.26 nH a side along the 4 um bus, is in no model and no extraction. The floorplan does not yet put the common VSS point at the taps (the note Design review, section Review of the stage 1 layout changes, case 1).

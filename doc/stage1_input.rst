@@ -40,7 +40,7 @@ The sizer (lucidband/size.py) chooses the kit devices below and writes their dra
 Testbench
 ---------
 
-benches/yin.sp instantiates the stage1 cell, which holds both half circuits with their transformers, input networks, drain spiral and tuning MIMs. It drives the input pins in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of one source on both bias pins finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The cascode gates and the drain spiral's tap are held at the supply. Stage 2 is replaced by a stand-in on each drain, 129 ohm to VSS through the 1.0 pF interstage capacitor. The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out.
+benches/yin.sp instantiates the stage1 cell, which holds both half circuits with their transformers, input networks, drain spiral and tuning MIMs. It drives the input pins in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of one source on both bias pins finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The cascode gates and the drain spiral's tap are held at the supply. Stage 2 is replaced by a stand-in on each drain, 124 ohm to VSS through the 0.5 pF interstage capacitor. The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out.
 
 We label the gate, the block node between Cb and the series rppd, and the cascode node of each side in the layout (gp, bp, xp and their n twins). The extraction keeps these names, LVS still passes, and the bench probes the gate directly. The current through the input MIM cannot be probed inside the cell, so the bench drives a second cap_cmim of the same size on its own and multiplies its admittance by the voltage across the cell's input MIM. The gate-to-pin wiring capacitance (5.0 fF) is therefore left out of that current, as the general form leaves it out when it drops the input capacitor. The pin's capacitance to ground then lands on the gate in the general form, which moves only the imaginary part.
 
@@ -83,7 +83,7 @@ The last two figures come from `python3 -m lucidband.predict yin`, which signoff
 What the general form carries
 -----------------------------
 
-The general form (lucidband/sgtxfb.py) is a nodal solution of the half circuit as the stage1 cell draws it. It carries xfmr1 as the spiral model's admittance over LA and LB at the corner's temperature and rmetal, with its ladders and capacitances, M1 and its cascode from the device tables at the planned current (gm, gmb, gds, Cgs, Cgd, Csb and Cdb), the 0.5 ohm of source wiring the sizer states, the kit parts by their simulated impedance, the drain load and the cell's wiring capacitors. The spirals take their geometry from the sizes as the cell draws them, the drain spiral with its leads out to the drain pads, and the general form carries their capacitances, as the extraction does.
+The general form (lucidband/sgtxfb.py) is a nodal solution of the half circuit as the stage1 cell draws it. It carries xfmr1 as the spiral model's admittance over LA and LB at the corner's temperature and rmetal, with its ladders and capacitances, M1 and its cascode from the device tables at the planned current (gm, gmb, gds, Cgs, Cgd, Csb and Cdb), the cascode's gate through its own MIM and damping rppd to AC ground, the 0.5 ohm of source wiring the sizer states, the kit parts by their simulated impedance, the drain load and the cell's wiring capacitors. The spirals take their geometry from the sizes as the cell draws them, the drain spiral with its leads out to the drain pads, and the general form carries their capacitances, as the extraction does.
 
 The sizer reads the wiring capacitors from its own extraction of the cell by net name, the same way as the post script reads the simulated netlist. Each labelled net maps onto a node of the half circuit:
 
@@ -106,6 +106,8 @@ The sizer reads the wiring capacitors from its own extraction of the cell by net
      - cascode
    * - dp, dn
      - drain
+   * - vcp, vcn
+     - cascode gate
 
 vss, vcas, vdd and the bias pins are AC ground. A capacitor between the same node of the two sides counts twice to ground, and one to another node of the other side is left out and reported. The spirals' own capacitors belong to their model and are skipped. An unlabelled net that meets only capacitors is folded into its neighbours by series combination, which is exact for a capacitor network, and an unlabelled net on a device is refused. The kit's MIM model leaves out the bottom plate, and the extraction gives it as wiring, so the input MIM's plate sits on the pin and Cb's on the block node.
 
@@ -114,7 +116,7 @@ The general form leaves out the gate wiring resistance, the body effect of the c
 Figures
 -------
 
-From `signoff sim signoff/ifamp.toml yin --corner CORNER` on the build of commit 555d15f. The other figures are the same as in the whole `signoff run signoff/ifamp.toml` on commit 9c4d28c, where the general form still read the wiring of the simulated netlist (6.64, 8.33 and 3.93%). The two sides agree within 0.02 dB and 0.05 percentage points.
+From the whole `signoff run signoff/ifamp.toml` on the build of commit 578ec8f (spec/values.csv). The two sides agree within 0.02 dB and 0.05 percentage points.
 
 .. list-table::
    :header-rows: 1
@@ -126,35 +128,37 @@ From `signoff sim signoff/ifamp.toml yin --corner CORNER` on the build of commit
      - Least gain (dB)
      - Least mu
    * - tt
-     - 0.238
-     - -12.67
-     - 6.65
-     - 10.68
-     - 0.989
+     - 0.237
+     - -12.28
+     - 3.17
+     - 10.74
+     - 1.002
    * - ss_hot
-     - 0.251
-     - -12.22
-     - 8.35
-     - 10.08
-     - 0.991
+     - 0.250
+     - -11.96
+     - 3.60
+     - 10.13
+     - 1.004
    * - ff_cold
-     - 0.238
-     - -13.26
-     - 3.95
-     - 11.46
-     - 0.983
+     - 0.237
+     - -12.65
+     - 2.31
+     - 11.54
+     - 0.997
 
 stage_yin_low, stage1_s11 and stage1_yin_error_pct are met at every corner. The gate conductance is least near 0.1 GHz, where the bias resistor sets it.
 
-The sizer's amplifier model of stage 1 alone (lucidband/amplifier.py, stage1_admittance and stage1_gain_db), with the cell's drain spiral, the cell's wiring from the sizes and the same stand-in, stays within 6.7, 8.4 and 4.0% of the bench's pin admittance and within 0.15, 0.11 and 0.21 dB of its gain at tt, ss_hot and ff_cold (a script over the three bench runs above). tests/test_yin_bench.py holds both at tt to 10% and 1 dB.
+The sizer's amplifier model of stage 1 alone (lucidband/amplifier.py, stage1_admittance and stage1_gain_db), with the cell's drain spiral, the cell's wiring from the sizes and the same stand-in, stays within 3.2, 3.6 and 2.3% of the bench's pin admittance and within 0.07, 0.07 and 0.05 dB of its gain at tt, ss_hot and ff_cold (a script over `signoff sim signoff/ifamp.toml yin` at the three corners on the build of commit 578ec8f). tests/test_yin_bench.py holds both at tt to 10% and 1 dB.
 
 The first run of this bench on the cell read S11 of -8.95 dB and a distance of 24.6% at tt. Our extractor then wrote the kit MOS lines of the cell (64 fingers a side) without pre_layout=0, so the kit model added its own layout allowances to each finger on top of the extracted wiring. signoff's own extraction sets pre_layout=0, and lucidband/extract.py now does the same (tests/test_extract.py).
 
 With the 1.5 pF input capacitor of the budget's study point the cell read -10.22, -10.17 and -10.24 dB, 2.6 to 2.8 dB worse than the earlier bench of stage1_core with two separate xfmr1. The cell adds its wiring, about 270 fF on each half circuit, most of it on the gate, the block node and the pin. The input then reads about 64 - j26 ohm in the band, and the series input capacitor adds to the negative reactance. The general form with the cell's wiring gave -10.7, -11.8, -12.5, -13.0, -13.7 and -14.1 dB at tt for 1.5, 2, 2.5, 3, 4 and 5 pF, with the wiring of the 1.5 pF cell. We chose 4 pF, which leaves the budget's S11 margin met with the wiring in the model. A larger MIM gains under 0.5 dB more.
 
-stage1_mu is printed, not binding. The stage alone falls below 1 above about 12 to 15 GHz, least near 20 GHz, where the drains present a negative resistance. The block's stability row, which binds, sees stage 1 loaded by stage 2 and the 4 kohm output shunt at stage 2's output, and the budget's model and confirmation deck give 1.036 or more there. Whether the drains need damping of their own is open for the whole block's sparam bench.
+stage1_mu is printed, not binding. With each cascode gate decoupled beside it and damped by its rppd (doc/stage1.rst) the stage alone reads 1.002 and 1.004 at tt and ss_hot and 0.997 at ff_cold, where it falls below 1 near 20 GHz. With the cascode gates on the shared line alone it read 0.989, 0.991 and 0.983 without the line's inductance. The block's stability row, which binds, sees stage 1 loaded by stage 2 and the output shunt, and the budget's model and confirmation deck give 1.037 or more there.
+
+The device tables were first made from the kit's 60-finger instance with pre_layout = 1. The extracted cell holds 64 separate fingers with their drawn junction areas and pre_layout = 0, whose Cgd reads about 15% higher (92.5 against 78.8 fF for M1 at tt). With those tables the general form stood 6.65, 8.35 and 3.95% from the bench. The tables are now made from one drawn finger, and the distance fell to the figures above.
 
 Wrong turns ratio
 -----------------
 
-The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search. The stage1 cell takes xfmr1's geometry from the sizes, so the planted tap reaches it. In the fault run of the whole sign-off above, the yin bench reads S11 of -6.76 dB at tt, -7.48 dB at ss_hot and -5.85 dB at ff_cold, which fails stage1_s11, and signoff counts the fault as caught. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20%.
+The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search. The stage1 cell takes xfmr1's geometry from the sizes, so the planted tap reaches it. In the fault run of the whole sign-off above, the yin bench reads S11 of -6.92 dB at tt, -7.64 dB at ss_hot and -6.01 dB at ff_cold, which fails stage1_s11, and signoff counts the fault as caught. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20%.
