@@ -64,6 +64,8 @@ The unit tests then outgrew their budget, so they now run on one worker per core
 
 The run of commit 4efa329, with the drain spiral's leads out to the drain pads, the stage1 cell drawn and extracted inside the sizer and the pair steps of the budget search, was held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME, with other runs sharing the same cores for part of it: venv 44 s, make unit 171 s (845 tests passed and 3 listed misses), make views 94 s, make rings 4 s (stage1_core and stage1), make xcheck 16 s and make signoff 135 s (drc 45 s, lvs 45 s, pex 32 s, spec 60 s, faults 74 s), 464 s in all. The sizer now takes about 100 s on one core, because it draws and extracts the stage1 cell twice and its search ran 868 evaluations. It runs once in make views and once in the unit tests.
 
+The run of commit 2bf362d, with the device tables from one drawn finger, the cascode gate network and the search that now stops after 504 evaluations, was held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME while other runs shared the machine: venv 39 s, make unit 226 s (852 tests passed and 3 listed misses), make views 219 s, make rings 3 s, make xcheck 17 s and make signoff 147 s (drc 27 s, lvs 43 s, pex 23 s, spec 60 s, faults 86 s), 652 s in all. The sizer, run once in make views and once in the unit tests, now takes the largest share: two drawings and extractions of the stage1 cell and the budget search on one core.
+
 In the first runs, drc took 21 s, lvs 11 s, pex 13 s, spec 50 s (the core and transformer benches at three corners) and faults 28 s. The unit tests spend most of their time in three runs of the kit's LVS deck on spirals and in the transformer search, which also takes about 20 s of make views.
 
 Two stalls were found on the way and fixed at their cause.

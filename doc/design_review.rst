@@ -290,3 +290,58 @@ The changes of the stage 1 layout (the last section of doc/plan_changes.rst, in 
      - low
      - doc/budget.rst gives the figures per corner with and without the allowance, defines the scaled margin, and states the bound of three searches on a moved wiring.
      - design/ifamp.sizes.toml [budget].
+
+Review of the cascode gate network and the finger tables
+--------------------------------------------------------
+
+The newest points of the stage 1 layout changes (the device tables from one drawn finger, the cascode gate network, the pair and tuning steps of the search and the chosen design of commit 578ec8f) were read against the specification and the plan by a second reviewer who had only those documents. The reviewer ran a device deck of M1 in four forms and a stand-in of the stage 1 half circuit in ngspice with the kit's transistors, ideal MIMs and rppds and ideal coupled windings at the extracted xfmr1 values. The reviewer found sound: the per-gate MIM and rppd topology (mu of 1.000 or more with an ideal return), the rppd's noise (its corner with 1.6 pF is near 250 MHz), tables made in the form the extraction holds, the pair steps, the step from no tuning MIM to the least one, and that the cascode isolates Yin from the interstage value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 30
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The local MIM's return inductance sets the stage's mu
+     - high
+     - In the reviewer's stand-in the least mu was 0.998, 0.861 and 0.694 with 0.1, 0.2 and 0.29 nH in series with each gate MIM, and the 400 ohm rppd gave no damping there. A 20 ohm rppd in series with each gate MIM gave 1.047 or more from 12 to 20 GHz with 0.2 nH, at 0.2 dB of S21 and 1 dB of S11. In the cell the MIM's bottom plate lies on the vss bus beside its own ring, so its return runs through the ring and the tap of its own half, not between the halves; its inductance is not yet estimated. Not fixed: the series rppd and an estimate of the return path are the next step for the stage, whose own mu is 0.997 at ff_cold.
+     - stage1_mu (printed), spec:stability, pending.
+   * - 2
+     - The chosen design's figures and the scaled margin
+     - medium
+     - doc/budget.rst lists the model's and the deck's figures per corner for every row, with and without the route allowance, and defines the scaled margin: each row's margin divided by its scale (1 dB for gain, S11, noise figure and IIP3, 0.5 dB for ripple, 0.02 for mu, 0.2 mA for the current), the least of them taken. The 0.27 of the chosen design is the current's 0.054 mA under 9.2 mA. The last section of doc/plan_changes.rst now points there.
+     - design/ifamp.sizes.toml [budget].
+   * - 3
+     - The tables hold only while the extraction keeps the fingers apart
+     - medium
+     - The kit's fringe term is divided by the finger count, so one 64-finger instance at pre_layout = 0 reads Cgd of 54.4 fF against 92.0 fF for 64 single fingers. Fixed: a test holds every transistor of the extracted stage1 cell to one 3 um finger with pre_layout = 0, and most of them to the inner finger's junction areas that the tables take.
+     - tests/test_yin_bench.py test_extracted_devices_are_the_fingers_the_tables_are_made_from.
+   * - 4
+     - pre_layout = 0 assumes Magic holds the gate-to-contact capacitance
+     - medium
+     - With pre_layout = 1 the single finger reads Cgd 115.7 fF against 92.0 fF, and the reviewer's stand-in lost 1.0 dB of S21 and 1.5 dB of S11. The 3.2 to 3.6% agreement of the models with the bench rests on the same device cards on both sides, so it shows consistency, not accuracy. signoff's own extraction also sets pre_layout = 0. Not fixed: Magic's capacitance of one drawn finger has not been compared with the kit's pre_layout allowance, and the confirmation deck has not been run with pre_layout = 1 as a sensitivity case.
+     - Open.
+   * - 5
+     - Parasitics alone set the stage 1 tank
+     - medium
+     - With no tuning MIM on stage 1, the device and wiring capacitance set the tank's centre, and each of the finger junctions and the 30 fF allowance moves it by about 4%. The tables take the inner finger's junction areas as Magic reads them (ad = as = 0.57 pm2, pd = ps = 3.38 um). The layout keeps the place for a tuning MIM beside each drain pad, which the search can take again. Not fixed: gain and ripple have not been run with those shifts.
+     - spec:gain and spec:ripple, pending.
+   * - 6
+     - Common mode is not covered by the mu row
+     - medium
+     - The pair has no tail, and the cascode gates share vcas through 400 ohm a side in common mode. Not fixed, the same case as case 2 of the review of the two-stage budget.
+     - Open, in the pending reason of spec:stability.
+   * - 7
+     - The stage 2 stand-in in the stage 1 bench
+     - low
+     - The bench uses the chosen 0.5 pF with 124 ohm (design/ifamp.params.sp). The reviewer found that 0.5 against 1.25 pF moves Yin by at most 1.4%.
+     - stage1_yin_error_pct.
+   * - 8
+     - The 2 kohm output shunt
+     - low
+     - The search chose 2 kohm, which costs at most 0.42 dB of gain, about 0.2 dB more than 4 kohm, for mu of 1.037 or more over the sweep. No change.
+     - spec:gain and spec:stability, pending.

@@ -64,6 +64,7 @@ Drawing stage 1 whole (doc/stage1.rst) moved these points. The figures come from
 - The device tables are made from one 3 um finger with its drawn junction areas and pre_layout = 0, as the extraction holds the devices. The kit's 60-finger instance with pre_layout = 1 read Cgd about 15% lower, and with it the general form stood 6.65, 8.35 and 3.95% from the bench. Now the general form and the amplifier model stand 3.17, 3.60 and 2.31% from it, and the model's stage gain within 0.07 dB.
 - Each cascode gate of stage 1 has its own 1.6 pF MIM beside its pad and reaches the shared vcas line through a 400 ohm rppd. A line of 232 um from each gate to one decoupling MIM left about 0.29 nH between the gate and its AC ground, which took the stage's mu to about 0.5 in a probe run. The models and the confirmation deck carry the network, and the stage alone reads mu of 1.002, 1.004 and 0.997.
 - Where no single step improves the least margin, the budget search also tries every pair of steps on two different knobs, because gain and ripple form ridges that single steps cannot follow. A tuning step now leads from no MIM to the least MIM, where it stuck at none before. The search stopped after 504 of its 2000 evaluations at a least scaled margin of 0.27.
-- The chosen design has no tuning MIM on stage 1 and a 510 um, 14 um wide drain spiral. Stage 2 has a 270 um transformer (four turns, tap at quarter 12), a 530 um drain spiral 12 um wide tuned by 0.1 pF, a 0.5 pF interstage capacitor and M3 of 156 um at 1.95 mA. The output has 0.4 pF and a 2 kohm shunt. The supply current stays at 9.15 mA.
+- doc/budget.rst lists the chosen design's figures per corner, from the model and the confirmation deck, with and without the route allowance. The least scaled margin is the least of each row's margin divided by its scale (1 dB for gain, S11, noise figure and IIP3, 0.5 dB for ripple, 0.02 for mu, 0.2 mA for the current), here the current's 0.054 mA under 9.2 mA.
+- The chosen design has no tuning MIM on stage 1 and a 510 um, 14 um wide drain spiral. Stage 2 has a 270 um transformer (four turns, tap at quarter 12), a 530 um drain spiral 12 um wide tuned by 0.1 pF, a 0.5 pF interstage capacitor and M3 of 156 um at 1.95 mA. The output has 0.4 pF and a 2 kohm shunt, which the search chose for mu at 0.2 dB more loss than 4 kohm. The supply current stays at 9.15 mA. The stand-in for stage 2's input in the stage 1 yin bench is 0.5 pF with 124 ohm.
 - The vcas decoupling MIM is now below the vss bus between the transformers, and a tuning MIM, where there is one, sits beside its drain pad on the bus, because the drain spiral's marker now reaches down to the pads.
 - The vss path between the two transformer taps, about 0.26 nH a side along the 4 um bus, is in no model and no extraction. The floorplan does not yet put the common VSS point at the taps (the note Design review, section Review of the stage 1 layout changes, case 1).

@@ -323,3 +323,18 @@ def test_stage_holds_its_rows_with_the_route_inductance(cells, tmp_path):
     printed = ngspice.parse_series((folder / "run.out").read_text())
     mu = predict.least_mu(folder)
     assert max(printed["s11_max_db"]) <= -9 and mu >= 1
+
+
+# DEVICES AS THE TABLES TAKE THEM
+def test_extracted_devices_are_the_fingers_the_tables_are_made_from(cells):
+    # The device tables hold one drawn finger; merging fingers into one multi-finger line
+    # would move Cgd by the kit's per-device fringe and leave the tables wrong.
+    lines = [line.split() for line in cells.splitlines() if "sg13_lv_nmos" in line.split()]
+    assert len(lines) == 4 * 64
+    reference = dict(word.split("=") for word in devices.REFERENCE_LAYOUT.split())
+    for words in lines:
+        values = dict(word.split("=") for word in words if "=" in word)
+        assert values["w"] == f"{devices.REFERENCE_W_UM:g}u" and "ng" not in values and "m" not in values
+        assert values["pre_layout"] == reference["pre_layout"]
+    inner = [words for words in lines if f"ad={reference['ad']}" in words]
+    assert len(inner) > len(lines) / 2
