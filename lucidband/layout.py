@@ -224,22 +224,24 @@ def _transformer_places(xfmr):
             "xfmr_n": kdb.Trans(kdb.Trans.R180, XFMR_PITCH // 2, -edge)}
 
 
-def drain_pad_of(core, xfmr_shape):
-    """The n side drain pad of the stage 1 cell, from the core's sizes and the transformer's shape."""
+def _n_side(core_sizes, xfmr_shape):
+    """A probe canvas with the n side transformer and half core as the stage 1 cell places them."""
     canvas = Canvas(new_layout(), "probe")
     xfmr = stage1_transformer(xfmr_shape)
-    lb, _ = _place_spiral(canvas, "xfmr_n", xfmr, _transformer_places(xfmr)["xfmr_n"])["LB"]
-    return half_core(canvas, core, lb.center[0], 1)["drain"]
+    stubs = _place_spiral(canvas, "xfmr_n", xfmr, _transformer_places(xfmr)["xfmr_n"])
+    return canvas, stubs, half_core(canvas, core_sizes, stubs["LB"][0].center[0], 1)
+
+
+def drain_pad_of(core, xfmr_shape):
+    """The n side drain pad of the stage 1 cell, from the core's sizes and the transformer's shape."""
+    return _n_side(core, xfmr_shape)[2]["drain"]
 
 
 def drain_clearance(sizes):
     """How far the drain spiral's marker may reach either side of the centre: up to the nearest
     part of a gate network above the drain pads, less a micron. sizes holds the stage 1 core,
     transformer and input sections."""
-    canvas = Canvas(new_layout(), "probe")
-    xfmr = stage1_transformer(transformer(sizes))
-    stubs = _place_spiral(canvas, "xfmr_n", xfmr, _transformer_places(xfmr)["xfmr_n"])
-    core = half_core(canvas, sizes["stage1_core"], stubs["LB"][0].center[0], 1)
+    canvas, stubs, core = _n_side(sizes["stage1_core"], transformer(sizes))
     before = {index: canvas.cell.shapes(index).size() for index in canvas.layout.layer_indexes()}
     gate_network(canvas, sizes, core, stubs, 1, {"input": "inn", "bias": "biasn", "gate": "gn", "block": "bn",
                                                  "cascode": "xn"})
@@ -487,33 +489,28 @@ def stage1(sizes_path, layout=None):
                     layers.METAL1, layers.METAL5)
 
     # SHARED VCAS NODE AND ITS DECOUPLING MIM BELOW THE BUS
-    vcas_y = cores["p"]["vcas"].center[1]
     decap = passives.square_mim("CDEC", VCAS_DECAP_PF)
     side = primitives.mim_size(decap.w_um, decap.l_um)[0]
     plates = mim(canvas, decap.w_um, decap.l_um, -side // 2, bus.y1 - 1500 - side)
     canvas.rect(layers.METAL5, Box(-side // 2, plates["minus"].y2 - 100, side // 2, bus.y1 + 1000))
-    tune_reach = 0
-    if sizes["stage1_drain"]["tune_pf"]:
-        tune = passives.square_mim("CTUNE", sizes["stage1_drain"]["tune_pf"])
-        tune_reach = primitives.mim_size(tune.w_um, tune.l_um)[0] + primitives.METAL5_OVER_MIM
-    shared = cascode_gates(canvas, cores, bus, tune_reach)
+    tune_pf = sizes["stage1_drain"]["tune_pf"]
+    tune = passives.square_mim("CTUNE", tune_pf) if tune_pf else None
+    tune_side = primitives.mim_size(tune.w_um, tune.l_um)[0] if tune else 0
+    shared = cascode_gates(canvas, cores, bus, tune_side + primitives.METAL5_OVER_MIM if tune else 0)
     # The tap stands beside the drain spiral's vdd stub, not under it.
     tap = via_stack(canvas, Box(9000, shared.y1, 13000, shared.y2), layers.METAL3, layers.TOPMETAL1)
     canvas.rect(layers.TOPMETAL1, Box(9000, plates["plus"].y2 - 100, 13000, tap.y1 + 100))
     canvas.label(layers.METAL3, Box(-1000, shared.y1 + 200, 1000, shared.y2 - 200), "vcas")
 
     # TUNING MIMS BESIDE THE DRAIN PADS, ON THE BUS
-    tune_pf = sizes["stage1_drain"]["tune_pf"]
     for side_name, pin, inward in (("p", "LA", 1), ("n", "LB", -1)):
         drain_pad, ring = cores[side_name]["drain"], cores[side_name]["ring"]
         stub, _ = stubs["drain"][pin]
         if min(stub.x2, drain_pad.x2) - max(stub.x1, drain_pad.x1) < stub.width // 2:
             raise LucidbandError(f"the drain spiral's {pin} pin misses the {side_name} drain pad")
         canvas.label(layers.TOPMETAL2, drain_pad.grown(-500), f"d{side_name}")
-        if not tune_pf:
+        if not tune:
             continue
-        tune = passives.square_mim("CTUNE", tune_pf)
-        tune_side = primitives.mim_size(tune.w_um, tune.l_um)[0]
         near = ring.x2 + RING_MARGIN if inward > 0 else ring.x1 - RING_MARGIN - tune_side
         tune_plates = mim(canvas, tune.w_um, tune.l_um, near, bus.y2 - 400)
         minus = tune_plates["minus"]

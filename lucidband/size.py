@@ -245,7 +245,7 @@ def drain1_table(design, typical_data):
 def floorplan_wiring(tables, design, typical_data, folder):
     """Magic's wiring capacitors of the stage1 cell drawn for a design, on the half circuit's nodes
     and averaged over both sides; tables holds the other stage 1 sections."""
-    from . import extract, predict
+    from . import extract
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -253,8 +253,22 @@ def floorplan_wiring(tables, design, typical_data, folder):
     sizes.write(data, folder / "sizes.toml", "# The stage 1 sections of one design, for its floorplan's wiring\n")
     layout.write("stage1", folder / "sizes.toml", folder / "stage1.gds")
     extract.extract(folder / "stage1.gds", "stage1", folder / "stage1.spice")
-    text = (folder / "stage1.spice").read_text()
-    sides = [{(first, second): value for first, second, value in predict.wiring(text, side)[0]} for side in "pn"]
+    return half_circuit_wiring((folder / "stage1.spice").read_text())
+
+
+def half_circuit_wiring(text, tolerance=WIRING_TOLERANCE_F):
+    """The wiring capacitors of one half circuit of an extracted stage1 cell, averaged over both
+    sides. A side that leaves out more than the tolerance, on the other side's other nodes where the
+    half circuit has no place for it, fails."""
+    from . import predict
+
+    sides = []
+    for side in "pn":
+        found, skipped = predict.wiring(text, side)
+        if skipped > tolerance:
+            raise LucidbandError(f"side {side} of the stage1 cell leaves {skipped * 1e15:.2f} fF to the other "
+                                 "side's other nodes out of the half circuit")
+        sides.append({(first, second): value for first, second, value in found})
     pairs = sorted(set(sides[0]) | set(sides[1]), key=str)
     return tuple((first, second, (sides[0].get((first, second), 0.0) + sides[1].get((first, second), 0.0)) / 2)
                  for first, second in pairs)
@@ -262,9 +276,9 @@ def floorplan_wiring(tables, design, typical_data, folder):
 
 def wiring_moved(before, after, tolerance=WIRING_TOLERANCE_F):
     """True where any capacitor of after differs from before by more than the tolerance."""
-    old = {(first, second): value for first, second, value in before}
-    new = {(first, second): value for first, second, value in after}
-    return any(abs(old.get(key, 0.0) - new.get(key, 0.0)) > tolerance for key in set(old) | set(new))
+    from . import predict
+
+    return predict.wiring_distance(before, after) > tolerance
 
 
 def with_wiring(design, wiring):

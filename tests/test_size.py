@@ -157,12 +157,36 @@ def test_committed_wiring_is_the_drawn_cell(tmp_path):
     data = sizes.read(SIZES)
     layout.write("stage1", SIZES, tmp_path / "stage1.gds")
     extract.extract(tmp_path / "stage1.gds", "stage1", tmp_path / "stage1.spice")
-    text = (tmp_path / "stage1.spice").read_text()
-    drawn = {}
-    for side in "pn":
-        for first, second, value in predict.wiring(text, side)[0]:
-            drawn[(first, second)] = drawn.get((first, second), 0.0) + value / 2
+    drawn = {(first, second): value
+             for first, second, value in size.half_circuit_wiring((tmp_path / "stage1.spice").read_text())}
     committed = {(first, second): value for first, second, value in sizes.wiring_entries(data["stage1_wiring"])}
     assert set(committed) == {key for key, value in drawn.items() if round(value * 1e15, 3) > 0}
     for key, value in committed.items():
         assert value == pytest.approx(drawn[key], abs=TOLERANCE), key
+
+
+STAGE1_CASE = CASES / "predict_wiring_stage1.spice"
+
+
+def test_half_circuit_wiring_is_the_mean_of_both_sides():
+    text = STAGE1_CASE.read_text()
+    sides = [{(a, b): value for a, b, value in predict.wiring(text, side)[0]} for side in "pn"]
+    found = {(a, b): value for a, b, value in size.half_circuit_wiring(text)}
+    assert set(found) == set(sides[0]) | set(sides[1])
+    for key, value in found.items():
+        assert value == pytest.approx((sides[0].get(key, 0.0) + sides[1].get(key, 0.0)) / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("tolerance, fails", [(0.49e-15, True), (0.51e-15, False)])
+def test_wiring_left_out_just_past_the_tolerance_fails(tolerance, fails):
+    # each side of the case leaves 0.5 fF on the other side's other nodes
+    if fails:
+        with pytest.raises(LucidbandError, match="leaves 0.50 fF"):
+            size.half_circuit_wiring(STAGE1_CASE.read_text(), tolerance)
+    else:
+        assert size.half_circuit_wiring(STAGE1_CASE.read_text(), tolerance)
+
+
+def test_garbled_extraction_fails():
+    with pytest.raises(LucidbandError):
+        size.half_circuit_wiring("* no subcircuit here\n")
