@@ -271,7 +271,8 @@ def resistors(design):
     found = {}
     parts = [series_part(stage) for stage in (design.stage1, design.stage2)]
     parts += [bias_part(stage) for stage in (design.stage1, design.stage2)]
-    parts += [passives.CASCODE_RPPD for stage in (design.stage1, design.stage2) if stage.cascode_gate]
+    parts += [part for stage in (design.stage1, design.stage2) if stage.cascode_gate
+              for part in (passives.CASCODE_RPPD, passives.CASCODE_DAMPING)]
     if design.shunt_ohm > 0:
         parts.append(shunt_part(design))
     for part in parts:
@@ -325,11 +326,13 @@ def add_stage(network, data, stage, prefix, feed, wiring_ohm, extra_f=0.0, plate
     network.admittance(cascode, None, 1j * omega * lower["cdb"])
     network.current_noise(cascode, source, 4 * BOLTZMANN * kelvin * GAMMA * lower["gm"])
 
-    # CASCODE, GATE AT AC GROUND OR THROUGH ITS OWN MIM AND RPPD
+    # CASCODE, GATE AT AC GROUND OR THROUGH ITS OWN DAMPED MIM AND FEED RPPD
     upper = data.table.at_density(current / stage.width_um, data.corner.vdd - stage.vds_v, stage.width_um)
     upper_gate = f"c{prefix}" if stage.cascode_gate else None
     if upper_gate:
-        network.admittance(upper_gate, None, data.mim_of(passives.CASCODE_MIM)(omega), kelvin)
+        network.admittance(upper_gate, f"m{prefix}", resistor(data, passives.CASCODE_DAMPING).admittance(omega),
+                           kelvin)
+        network.admittance(f"m{prefix}", None, data.mim_of(passives.CASCODE_MIM)(omega), kelvin)
         network.admittance(upper_gate, None, resistor(data, passives.CASCODE_RPPD).admittance(omega), kelvin)
     network.transconductance(cascode, drain, upper_gate, cascode, upper["gm"])
     network.transconductance(cascode, drain, None, cascode, upper["gmb"])

@@ -91,9 +91,10 @@ def half_lines(number, stage, side, driven_from, source_wiring_ohm):
     upper_gate = f"vc{tag}" if stage.cascode_gate else "vdd"
     lines.append(mos(f"MC{tag}", drain, upper_gate, cascode, stage))
     if stage.cascode_gate:
-        local, damping = passives.CASCODE_MIM, passives.CASCODE_RPPD
-        lines += [passives.Mim(f"CVC{tag}", local.w_um, local.l_um).instance(upper_gate, "vss"),
-                  passives.Rppd(f"RVC{tag}", damping.w_um, damping.l_um).instance(upper_gate, "vdd", "vss")]
+        local, damping, feed = passives.CASCODE_MIM, passives.CASCODE_DAMPING, passives.CASCODE_RPPD
+        lines += [passives.Rppd(f"RVD{tag}", damping.w_um, damping.l_um).instance(upper_gate, f"vm{tag}", "vss"),
+                  passives.Mim(f"CVC{tag}", local.w_um, local.l_um).instance(f"vm{tag}", "vss"),
+                  passives.Rppd(f"RVC{tag}", feed.w_um, feed.l_um).instance(upper_gate, "vdd", "vss")]
     if stage.tune_pf > 0:
         lines += mim_lines(f"CT{tag}", stage.tune_pf, drain, "vss")
     nodes = dict(zip(sizes.WIRING_NODES, (driven_from, gate, block, winding_a, winding_b, cascode, drain, upper_gate)))

@@ -420,14 +420,16 @@ def gate_network(canvas, sizes, core, stubs, outward, names):
 
 
 def cascode_gates(canvas, cores, bus, tune_reach):
-    """Each cascode gate's own decoupling MIM and damping rppd, and the shared vcas line between them.
+    """Each cascode gate's own decoupling MIM, reached through a short damping rppd, and the rppd from
+    the gate to the shared vcas line between them.
 
     tune_reach is how far the tuning MIM beside each ring reaches inward. Returns the box of the
     shared Metal3 line, which runs between the two rppds across the centre.
     """
-    local_mim, damping = passives.CASCODE_MIM, passives.CASCODE_RPPD
+    local_mim, damping, feed = passives.CASCODE_MIM, passives.CASCODE_DAMPING, passives.CASCODE_RPPD
     local = primitives.mim_size(local_mim.w_um, local_mim.l_um)
-    rppd_w, rppd_l = primitives.rppd_size(damping.w_um, damping.l_um)
+    damping_w, _ = primitives.rppd_size(damping.w_um, damping.l_um)
+    feed_w, _ = primitives.rppd_size(feed.w_um, feed.l_um)
     line_y = cores["p"]["vcas"].center[1]
     body_y = line_y + 1600
     heads = {}
@@ -438,24 +440,35 @@ def cascode_gates(canvas, cores, bus, tune_reach):
         def span(near, far):
             return (edge + near, edge + far) if inward > 0 else (edge - far, edge - near)
 
-        # GATE LINE TO THE LOCAL MIM
-        via_x = span(RING_MARGIN + tune_reach + 2000, RING_MARGIN + tune_reach + 5000)
-        via = via_stack(canvas, Box(via_x[0], line_y - 2000, via_x[1], line_y + 2000), layers.METAL3,
-                        layers.TOPMETAL1)
-        mim_x = span(RING_MARGIN + tune_reach + 6600, RING_MARGIN + tune_reach + 6600 + local[0])
-        plates = mim(canvas, local_mim.w_um, local_mim.l_um, mim_x[0], bus.y2 - 400)
-        canvas.rect(layers.TOPMETAL1, Box(min(via.x1, plates["plus"].x1), via.y1,
-                                          max(via.x2, plates["plus"].x2), via.y2))
-
-        # DAMPING RPPD BEYOND THE MIM
-        rppd_x = span(RING_MARGIN + tune_reach + local[0] + 10000, RING_MARGIN + tune_reach + local[0] + 10000 + rppd_w)
-        resistor = rppd(canvas, damping.w_um, damping.l_um, rppd_x[0], body_y)
+        # DAMPING RPPD ABOVE THE GATE LINE, ITS UPPER HEAD ON TOPMETAL1 TO THE MIM
+        near = RING_MARGIN + tune_reach + 2000
+        damping_x = span(near, near + damping_w)
+        resistor = rppd(canvas, damping.w_um, damping.l_um, damping_x[0], body_y)
         low, high = resistor["ends"]
-        low_stack = via_stack(canvas, Box(rppd_x[0], line_y - 500, rppd_x[1], low.y2), layers.METAL1, layers.METAL3)
+        via_stack(canvas, Box(damping_x[0], line_y - 500, damping_x[1], low.y2), layers.METAL1, layers.METAL3)
+        top = via_stack(canvas, Box(damping_x[0], high.y1, damping_x[1], high.y2 + 2300), layers.METAL1,
+                        layers.TOPMETAL1)
+        mim_near = near + damping_w + 2600
+        mim_x = span(mim_near, mim_near + local[0])
+        plates = mim(canvas, local_mim.w_um, local_mim.l_um, mim_x[0], bus.y2 - 400)
+        # The bar joins the plate from above, whatever the rppd's height.
+        plus = plates["plus"]
+        near_edge = plus.x1 if inward > 0 else plus.x2
+        reach = near_edge + inward * 2000
+        canvas.rect(layers.TOPMETAL1, Box(min(top.x1, reach), top.y1, max(top.x2, reach), top.y2))
+        canvas.rect(layers.TOPMETAL1, Box(min(near_edge, reach), plus.y2 - 2000, max(near_edge, reach), top.y2))
+        _text(canvas, layers.TOPMETAL1, top, f"vm{side}")
+
+        # FEED RPPD BEYOND THE MIM
+        feed_near = mim_near + local[0] + 3400
+        feed_x = span(feed_near, feed_near + feed_w)
+        resistor = rppd(canvas, feed.w_um, feed.l_um, feed_x[0], body_y)
+        low, high = resistor["ends"]
+        low_stack = via_stack(canvas, Box(feed_x[0], line_y - 500, feed_x[1], low.y2), layers.METAL1, layers.METAL3)
         gate_end = pad.x1 if inward > 0 else pad.x2
         canvas.rect(layers.METAL3, Box(min(gate_end, low_stack.x1), line_y - 500,
                                        max(gate_end, low_stack.x2), line_y + 500))
-        heads[side] = via_stack(canvas, Box(rppd_x[0], high.y1, rppd_x[1], high.y2 + 2300),
+        heads[side] = via_stack(canvas, Box(feed_x[0], high.y1, feed_x[1], high.y2 + 2300),
                                 layers.METAL1, layers.METAL3)
         _text(canvas, layers.METAL3, Box(gate_end - 500, line_y - 500, gate_end + 500, line_y + 500), f"vc{side}")
 

@@ -16,6 +16,9 @@ HALF_NODES = WIRING_NODES
 STEMS = ("in", "g", "b", "la", "s", "x", "d", "vc")     # net name less its side letter, node by node
 SIDES = {side: tuple(stem + side for stem in STEMS) for side in "pn"}
 GROUNDS = ("vss", "vcas", "vdd", "biasp", "biasn")
+# The top plate of each cascode gate's MIM is counted to vss. Magic finds little there beyond the
+# bar's own capacitance to vss, beside the 1.6 pF, and a few fF to the gate across the damping rppd.
+DECOUPLED = ("vmp", "vmn")
 GENERATED = re.compile(r"a_n?\d+_n?\d+#")        # Magic's name for a net without a label
 MODEL = "inductor3"
 PORT_OHM = 50.0                                 # each side of both ports
@@ -142,7 +145,7 @@ def wiring(text, side, cell="stage1"):
                 places.append(("own", own[net]))
             elif net in other:
                 places.append(("other", other[net]))
-            elif net in GROUNDS:
+            elif net in GROUNDS or net in DECOUPLED:
                 places.append(("ground", None))
             else:
                 raise LucidbandError(f"capacitor {name} meets net {net}, which is no node of the half circuit")

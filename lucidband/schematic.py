@@ -131,9 +131,10 @@ def stage1_devices(sizes):
         if sizes["stage1_drain"]["tune_pf"]:
             tune = passives.square_mim("CTUNE", sizes["stage1_drain"]["tune_pf"])
             devices.append(_mim(f"Ctune{side}", tune.w_um, tune.l_um, f"d{side}", "vss"))
-        local, damping = passives.CASCODE_MIM, passives.CASCODE_RPPD
-        devices += [_mim(f"Cvc{side}", local.w_um, local.l_um, f"vc{side}", "vss"),
-                    _rppd(f"Rvc{side}", damping.w_um, damping.l_um, f"vc{side}", "vcas")]
+        local, damping, feed = passives.CASCODE_MIM, passives.CASCODE_DAMPING, passives.CASCODE_RPPD
+        devices += [_rppd(f"Rvd{side}", damping.w_um, damping.l_um, f"vc{side}", f"vm{side}"),
+                    _mim(f"Cvc{side}", local.w_um, local.l_um, f"vm{side}", "vss"),
+                    _rppd(f"Rvc{side}", feed.w_um, feed.l_um, f"vc{side}", "vcas")]
     decap = passives.square_mim("CDEC", layout.VCAS_DECAP_PF)
     devices.append(_mim("Cdec", decap.w_um, decap.l_um, "vcas", "vss"))
     for placement, values in stage1_spiral_values(sizes).items():

@@ -399,7 +399,7 @@ def stage1_parts(table, drain):
              passives.Mim("CB", table["cb_w_um"], table["cb_l_um"]),
              passives.Rppd("RS", table["rs_w_um"], table["rs_l_um"]),
              passives.Rppd("RBIAS", table["rbias_w_um"], table["rbias_l_um"]),
-             passives.CASCODE_MIM, passives.CASCODE_RPPD]
+             passives.CASCODE_MIM, passives.CASCODE_RPPD, passives.CASCODE_DAMPING]
     if drain["tune_pf"]:
         parts.append(passives.square_mim("CTUNE", drain["tune_pf"]))
     return parts
@@ -436,4 +436,4 @@ def stage1_circuit(corner, sizes_path, folder, wiring=()):
         transformer=transformer, m1=m1, cascode=m2, load=load,
         input_capacitor=values["CIN"], block=values["CB"], series=values["RS"], bias=values["RBIAS"],
         source_wiring=Resistor(size.SOURCE_WIRING_OHM), wiring=tuple(wiring),
-        cascode_gate=Parallel((values["CVC"], values["RVC"])))
+        cascode_gate=Parallel((Series((values["RVD"], values["CVC"])), values["RVC"])))

@@ -176,9 +176,9 @@ def test_least_outer_size_for_the_crossing():
             return False
         return True
 
-    sizes_um = [round(200 + index * 0.01, 2) for index in range(6000)]
+    sizes_um = [round(50 + index * 0.01, 2) for index in range(25000)]
     least = next(outer for outer in sizes_um if fits(outer))
-    assert 200 < least < 260
+    assert 50 < least < table["outer_um"]
     assert not fits(round(least - 0.01, 2))
 
 

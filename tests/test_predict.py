@@ -83,6 +83,15 @@ def test_capacitor_on_a_foreign_net_is_refused():
         core_wiring(before_ends("Cw99 gp__a m1_body__3 1f"), "p")
 
 
+def test_capacitor_to_a_cascode_mim_plate_counts_to_vss():
+    base = as_table(core_wiring(NETLIST.read_text(), "p")[0])
+    added = as_table(core_wiring(before_ends("Cw98 gp__a vmp 0.5f\nCw99 vmn dp 0.25f"), "p")[0])
+    # the p gate takes the capacitor to its own side's plate once; the n side's plate to the p drain
+    # is also to vss, once, not twice as a capacitor to the p drain's own mirror would count
+    assert added[("gate", None)] - base[("gate", None)] == pytest.approx(0.5 * FEMTO, rel=1e-9)
+    assert added[("drain", None)] - base[("drain", None)] == pytest.approx(0.25 * FEMTO, rel=1e-9)
+
+
 def test_capacitor_line_without_value_is_refused():
     with pytest.raises(LucidbandError, match="garbled"):
         core_wiring(before_ends("Cw99 gp__a vss"), "p")

@@ -253,12 +253,31 @@ def test_wrong_turns_ratio_fails_s11_with_margin(tmp_path, corner_name):
     assert conductance["planted"] > 1.2 * conductance["sized"]
 
 
+# CASCODE GATE NETWORK
+def test_cascode_gate_network_is_the_damped_mim_beside_the_feed(circuits):
+    # a hand calculation from the drawn sizes: the damping rppd in series with the MIM, the feed
+    # rppd beside them; a parallel damping rppd or a lost MIM is off by far more than 5%
+    from lucidband import passives
+
+    omega = 2 * np.pi * 5.5e9
+    damping = passives.rppd_resistance(passives.CASCODE_DAMPING.w_um, passives.CASCODE_DAMPING.l_um)
+    feed = passives.rppd_resistance(passives.CASCODE_RPPD.w_um, passives.CASCODE_RPPD.l_um)
+    capacitance = passives.mim_capacitance(passives.CASCODE_MIM.w_um, passives.CASCODE_MIM.l_um) * 1e-12
+    hand = 1 / (damping + 1 / (1j * omega * capacitance)) + 1 / feed
+    modelled = circuits["p"].cascode_gate.admittance(omega)
+    assert abs(modelled - hand) < 0.05 * abs(hand)
+    assert 8 < damping < 12 and 1.5e-12 < capacitance < 1.7e-12
+
+
 # ROUTE INDUCTANCE
-# The extraction holds no wire inductance. Two routes of the cell carry RF current that no spiral
-# model holds: the vss path between the transformer taps, which closes the differential loop, and
-# the Metal3 line from each cascode gate to its own decoupling MIM. Each is estimated here as
-# straight bars along the drawn path, from a tap to the line of symmetry and from a gate pad to the
-# via stack that lands on its MIM.
+# The extraction holds no wire inductance. Three routes of the cell carry RF current that no spiral
+# model holds: the vss path between the transformer taps, which closes the differential loop, the
+# Metal3 line from each cascode gate to the damping rppd of its own MIM, and the vss path from that
+# MIM back to its transformer's tap. Each is estimated here as straight bars along the drawn path:
+# from a tap to the line of symmetry, from a gate pad to the middle of the via stack on the rppd's
+# lower head, and from the MIM's near end along the bus, across the ring and the strap to the tap pad.
+# Under the MIM the bus runs beneath the plate that carries the same current the other way, so that
+# stretch is left out.
 def route_inductances():
     from lucidband import passives, primitives, spiral
 
@@ -273,17 +292,21 @@ def route_inductances():
     if data["stage1_drain"]["tune_pf"]:
         tune = passives.square_mim("CTUNE", data["stage1_drain"]["tune_pf"])
         reach = primitives.mim_size(tune.w_um, tune.l_um)[0] + primitives.METAL5_OVER_MIM
-    via_x = ring.x1 - layout.RING_MARGIN - reach - 3500
+    damping_w, _ = primitives.rppd_size(passives.CASCODE_DAMPING.w_um, passives.CASCODE_DAMPING.l_um)
+    via_x = ring.x1 - layout.RING_MARGIN - reach - 2000 - damping_w // 2
+    mim_near = layout.RING_MARGIN + reach + 2000 + damping_w + 2600
     stack = spiral.read_stack()
-    tap_path = (spiral.bar_inductance((tap.x1 - ring.x2) * 1e-9, 3e-6, stack.top("Metal1") - stack.bottom("Metal1"))
-                + spiral.bar_inductance(ring.width * 1e-9, 0.4e-6, 0.42e-6)
-                + spiral.bar_inductance(ring.x1 * 1e-9, 4e-6, stack.top("Metal5") - stack.bottom("Metal1")))
+    bus = stack.top("Metal5") - stack.bottom("Metal1")
+    strap = spiral.bar_inductance((tap.x1 - ring.x2) * 1e-9, 3e-6, stack.top("Metal1") - stack.bottom("Metal1"))
+    across = spiral.bar_inductance(ring.width * 1e-9, 0.4e-6, 0.42e-6)
+    tap_path = strap + across + spiral.bar_inductance(ring.x1 * 1e-9, 4e-6, bus)
     gate_path = spiral.bar_inductance((vcas.center[0] - via_x) * 1e-9, 1e-6,
                                       stack.top("Metal3") - stack.bottom("Metal3"))
-    return tap_path, gate_path
+    mim_path = spiral.bar_inductance(mim_near * 1e-9, 4e-6, bus) + across + strap
+    return tap_path, gate_path, mim_path
 
 
-def with_routes(cells_text, tap_h, gate_h):
+def with_routes(cells_text, tap_h, gate_h, mim_h):
     lines = []
     for line in cells_text.splitlines():
         words = line.split()
@@ -291,38 +314,57 @@ def with_routes(cells_text, tap_h, gate_h):
             words[2] = "tapp" if words[0] == "L1" else "tapn"
         elif words and words[0].startswith("X") and "sg13_lv_nmos" in words and words[2] in ("vcp", "vcn"):
             words[2] = "gate" + words[2][-1]
+        elif words and "cap_cmim" in words and words[1] in ("vmp", "vmn") and words[2] == "vss":
+            words[2] = "return" + words[1][-1]
         if line.startswith(".ends"):
             lines += [f"lroute_tapp tapp vss {tap_h:.4g}", f"lroute_tapn tapn vss {tap_h:.4g}",
-                      f"lroute_gatep gatep vcp {gate_h:.4g}", f"lroute_gaten gaten vcn {gate_h:.4g}"]
+                      f"lroute_gatep gatep vcp {gate_h:.4g}", f"lroute_gaten gaten vcn {gate_h:.4g}",
+                      f"lroute_returnp returnp vss {mim_h:.4g}", f"lroute_returnn returnn vss {mim_h:.4g}"]
         lines.append(" ".join(words) if words else line)
     return "\n".join(lines)
 
 
 def test_route_estimates_are_of_the_drawn_paths():
-    tap_h, gate_h = route_inductances()
+    tap_h, gate_h, mim_h = route_inductances()
     assert 150e-12 < tap_h < 400e-12
     assert 2e-12 < gate_h < 30e-12
+    assert 20e-12 < mim_h < 100e-12
 
 
 def test_routes_are_inserted_once_a_side(cells):
-    text = with_routes(cells, 1e-10, 2e-11)
-    assert sum(line.startswith("lroute_") for line in text.splitlines()) == 4
+    text = with_routes(cells, 1e-10, 2e-11, 5e-11)
+    assert sum(line.startswith("lroute_") for line in text.splitlines()) == 6
     assert re.search(r"^L1 lap tapp sp ", text, re.M) and re.search(r"^L2 lan tapn sn ", text, re.M)
     gates = [line.split()[2] for line in text.splitlines() if "sg13_lv_nmos" in line.split()]
     assert gates.count("gatep") == gates.count("gaten") > 0 and "vcp" not in gates and "vcn" not in gates
+    plates = [line.split()[1:3] for line in text.splitlines() if "cap_cmim" in line.split()]
+    assert ["vmp", "returnp"] in plates and ["vmn", "returnn"] in plates
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the taps of the two transformers are 590 um apart and meet only through the 4 um vss bus; with the "
-    "estimated 0.26 nH a side in that path the stage reads S11 of -9.77 dB, 1.5 dB less gain and a least mu "
-    "of 0.988 at ss_hot, against -11.96 dB and 1.001 without it; the floorplan must join the taps at one point"))
-def test_stage_holds_its_rows_with_the_route_inductance(cells, tmp_path):
-    tap_h, gate_h = route_inductances()
-    folder = tmp_path / "ss_hot"
-    ngspice.run(deck(with_routes(cells, tap_h, gate_h), "ss_hot"), folder)
+# The taps of the two transformers are 590 um apart and meet only through the 4 um vss bus, about
+# 0.26 nH a side, which no model or extraction holds, and the cascode gate MIMs return to the taps
+# through the bus and the ring. With all three routes in place the stage must still hold its rows at
+# the corners of the least S11 and the least mu.
+@pytest.mark.parametrize("corner_name", ["ss_hot", "ff_cold"])
+def test_stage_holds_its_rows_with_the_route_inductance(cells, tmp_path, corner_name):
+    folder = tmp_path / corner_name
+    ngspice.run(deck(with_routes(cells, *route_inductances()), corner_name), folder)
     printed = ngspice.parse_series((folder / "run.out").read_text())
-    mu = predict.least_mu(folder)
-    assert max(printed["s11_max_db"]) <= -9 and mu >= 1
+    assert max(printed["s11_max_db"]) <= -9 and predict.least_mu(folder) >= 1
+
+
+# THE KIT'S LAYOUT ALLOWANCE
+# The extraction's fingers take pre_layout = 0, because Magic holds the wiring between gate and
+# contacts. Magic reads 8.4 fF from gate to drain and 9.4 fF from gate to source for the 64 fingers of
+# M1, while the kit's pre_layout = 1 adds 23.9 and 44.3 fF. With pre_layout = 1 on top of Magic's
+# wiring, which counts that part twice and so bounds it, the stage must still hold its rows.
+@pytest.mark.parametrize("corner_name", ["ss_hot", "ff_cold"])
+def test_stage_holds_its_rows_with_the_kits_layout_allowance(cells, tmp_path, corner_name):
+    assert cells.count("pre_layout=0") == 4 * 64
+    folder = tmp_path / corner_name
+    ngspice.run(deck(cells.replace("pre_layout=0", "pre_layout=1"), corner_name), folder)
+    printed = ngspice.parse_series((folder / "run.out").read_text())
+    assert max(printed["s11_max_db"]) <= -9 and predict.least_mu(folder) >= 1
 
 
 # DEVICES AS THE TABLES TAKE THEM
