@@ -345,3 +345,63 @@ The newest points of the stage 1 layout changes (the device tables from one draw
      - low
      - The search chose 2 kohm, which costs at most 0.42 dB of gain, about 0.2 dB more than 4 kohm, for mu of 1.037 or more over the sweep. No change.
      - spec:gain and spec:stability, pending.
+
+Review of the damped cascode gate MIMs
+--------------------------------------
+
+The change that put a damping rppd in series with each cascode gate MIM (the last section of doc/plan_changes.rst, in its first form with the commit not yet named) was read against the specification and the plan by a reviewer who had only those documents. The reviewer ran DC runs of the kit's rppd and transistors and a stand-in of the stage 1 half circuit in ngspice from 0.1 to 20 GHz, with the kit's transistors, xfmr1 as ideal coupled windings with loss from its Q, an ideal drain tank and the cascode gate network with an inserted return inductance. The stand-in read S11 about 4 dB better than the project's bench, so only its trends count. The reviewer found sound: damping the MIM by a series resistor, its noise (0.03 to 0.04 dB at tt in the stand-in), choosing the value by the search's margins, and running the tap path as a probe.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 30
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The vss path between the taps uses up the S11 and gain margins
+     - high
+     - The stage's S11 moves about 0.8 dB per 0.1 nH of tap path at ss_hot, and 1.7 to 1.9 dB of stage gain goes with the estimated 0.26 nH. If that loss carries into the block, its least gain falls from 17.07 to about 15.2 dB. Not fixed. The taps lie on the pin edges of two transformers whose turns keep 150 um apart. Widening the bus helps only logarithmically, and a TopMetal2 strap from tap to tap would meet the source pads' via stacks. The kit's deck reads a turned spiral (plan changes, last section), so the pin edges could face each other, but the cores would then sit at the transformers' mid-height and the drain spiral's leads would run about 300 um along the transformers' inner turns, a coupling that no model holds. With all three estimated routes the stage reads S11 of -9.69 dB at ss_hot. Stage 2's floorplan must bring its taps together from the start.
+     - tests/test_yin_bench.py test_stage_holds_its_rows_with_the_route_inductance at ss_hot and ff_cold, and the pending reasons of spec:s11 and spec:gain.
+   * - 2
+     - The damping value is chosen against a return inductance that was never estimated
+     - high
+     - The reviewer's stand-in read a least mu of 1.013, 0.997 and 0.945 with 10 ohm and 0.1, 0.2 and 0.3 nH at ff_cold, and 1.062, 1.056 and 1.021 with 20 ohm. Fixed in part: the return path is now estimated as straight bars, about 0.07 nH, and the stage reads 1.011 or more with it, the tap path and the gate line in place. 15 ohm read 1.027 or more, but left the confirmation deck's S11 at -11.83 dB at ss_hot, and -11.94 dB with 5 pF at the input, above the -12 dB that tests/test_budget_confirm.py holds the deck to, so 10 ohm stays. The reviewer's MIM from gate to gate needs both gates close together, while here they are about 460 um apart, the 0.29 nH line of case 2 of the review of the stage 1 layout changes.
+     - tests/test_yin_bench.py test_route_estimates_are_of_the_drawn_paths and test_stage_holds_its_rows_with_the_route_inductance.
+   * - 3
+     - Common-mode stability is not checked
+     - high
+     - The pair has no tail, and inductance shared by both halves counts twice in common mode. In the reviewer's common-mode stand-in, with assumed shared returns of 0.1 to 0.2 nH, 10 ohm read a least mu of 0.912 at ff_cold, 20 ohm 1.034 and 30 ohm 1.060, and the shared return of the gate MIMs drove it. Not fixed: the shared returns are set by the block's supply and ground network off the cell, which build step 4 draws. A common-mode bench belongs to the whole block.
+     - Open, in the pending reason of spec:stability.
+   * - 4
+     - Sign-off cannot see any wire inductance
+     - medium
+     - Magic extracts R and C only, so the sign-off rows pass without the tap path and the MIM's return. Not fixed: the project's tests insert the estimates into the extracted cell, but the signed-off figures leave them out.
+     - tests/test_yin_bench.py, listed here.
+   * - 5
+     - The MIM's top plate counted to vss
+     - low
+     - The stated reason was wrong: the plate lies 10 ohm from the gate and one MIM from vss. Magic finds only its bar's capacitance to vss and 3 fF to its gate across the rppd, and none to the drain, so the count changes nothing the model reads. The comment now says so.
+     - tests/test_predict.py test_capacitor_to_a_cascode_mim_plate_counts_to_vss.
+   * - 6
+     - The 10 ohm rppd at the corners
+     - low
+     - The reviewer's kit runs read 10.00, 10.53 and 9.51 ohm at tt, ss_hot and ff_cold, and about a third of it is the heads. The amplifier model and the confirmation deck take the kit's value at each corner, and the yin bench holds the drawn rppd. No change.
+     - stage1_mu at the three corners.
+   * - 7
+     - Noise of the damping rppd
+     - low
+     - 0.03 to 0.04 dB at tt in the reviewer's stand-in. The model's noise figure is 4.00 dB at ss_hot. No change.
+     - spec:nf, pending.
+   * - 8
+     - Turned spirals and the kit's deck
+     - medium
+     - Tried on xfmr1 only, at five orientations. The deck's terminal order on a turned spiral may come from a tie-break. No floorplan uses a turned spiral, and the project's extractor refuses one (tests/test_stage1_layout.py). Before any does, the deck must be run on every placed orientation of every spiral.
+     - Open.
+   * - 9
+     - Placeholders and missing block figures
+     - medium
+     - The commit is now named, doc/budget.rst gives the block's figures per corner from the model and the deck with and without the route allowance, and the probe configurations are stated. Stage 2's cascode gates are AC ground in the model until stage 2 is drawn. The 4 kohm output shunt gives a least mu of 1.032 over 0.1 to 20 GHz in the model.
+     - doc/budget.rst.

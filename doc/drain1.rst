@@ -30,20 +30,20 @@ The budget search chose the geometry (see the note Two-stage budget, section Cho
      - Space
      - Turns
      - Leads
-   * - 510 um
-     - 14 um
+   * - 530 um
+     - 10 um
      - 5 um
      - 2, crossing at the top
-     - 101.58 um down to the pins, LA and LB 241 um either side of the centre
+     - 101.58 um down to the pins, LA and LB 253 um either side of the centre
 
-The kit's LVS deck reads it as w = 14 um, s = 4.999 um, d = 444.002 um and nr_r = 2. The leads run on TopMetal1 and stay within the extent of the turns, so they leave the four values as they are with straight leads. tests/test_drain_bench.py holds the four values predicted from the drawn cell to the table. The marker reaches 10 um beyond the turns on its sides and top and down to the pins below. A ptap ring on vss is placed 10 um outside it, as for xfmr1.
+The kit's LVS deck reads it as w = 9.998 um, s = 5.0 um, d = 480.008 um and nr_r = 2. The leads run on TopMetal1 and stay within the extent of the turns, so they leave the four values as they are with straight leads. tests/test_drain_bench.py holds the four values predicted from the drawn cell to the table. The marker reaches 10 um beyond the turns on its sides and top and down to the pins below. A ptap ring on vss is placed 10 um outside it, as for xfmr1.
 
-The model gives each half 1.484 nH at DC with k = -0.487 between the halves, so a side driven in antiphase sees L (1 - k), about 2.21 nH at DC. The 500 um, 12 um wide spiral of the first budget, with straight 20 um leads, had 1.339 nH halves with k = -0.604. The sideways runs add inductance to each half that couples little to the other half, so the coupling falls.
+The model gives each half 1.691 nH at DC with k = -0.510 between the halves, so a side driven in antiphase sees L (1 - k), about 2.55 nH at DC. The 500 um, 12 um wide spiral of the first budget, with straight 20 um leads, had 1.339 nH halves with k = -0.604. The sideways runs add inductance to each half that couples little to the other half, so the coupling falls.
 
 Figures at 5.5 GHz
 ------------------
 
-The bench drives LA and LB in antiphase with the tap grounded and reads the inductance and Q of each side, then drives each half with the other end open. The model column is lucidband/spiral.py with its capacitances, where a side in antiphase is 1 / (Y11 - Y12) of its port admittance. The bench column is benches/drain.sp on the extracted drain1, from `signoff run signoff/ifamp.toml` on the build of commit 578ec8f. Each cell gives the LA side, then the LB side.
+The bench drives LA and LB in antiphase with the tap grounded and reads the inductance and Q of each side, then drives each half with the other end open. The model column is lucidband/spiral.py with its capacitances, where a side in antiphase is 1 / (Y11 - Y12) of its port admittance. The bench column is benches/drain.sp on the extracted drain1, from `signoff run signoff/ifamp.toml` on the build of commit 20d1315. Each cell gives the LA side, then the LB side.
 
 .. list-table::
    :header-rows: 1
@@ -54,22 +54,22 @@ The bench drives LA and LB in antiphase with the tap grounded and reads the indu
      - Half with the other end open, model / bench (nH)
      - Self-resonance in antiphase, model / bench (GHz)
    * - tt
-     - 2.388, 2.396 / 2.402, 2.404
-     - 14.4, 14.1 / 14.3, 14.1
-     - 1.551, 1.553 / 1.558, 1.560
-     - 17.5, 17.5 / 17.1, 17.1
+     - 2.775, 2.784 / 2.790, 2.792
+     - 11.9, 11.5 / 11.7, 11.6
+     - 1.763, 1.765 / 1.770, 1.772
+     - 16.7, 16.7 / 16.4, 16.4
    * - ss_hot
-     - 2.415, 2.421 / 2.429, 2.430
-     - 12.4, 11.9 / 12.2, 12.0
-     - 1.577, 1.579 / 1.585, 1.586
-     - 17.4, 17.4 / 17.1, 17.1
+     - 2.815, 2.823 / 2.830, 2.832
+     - 10.1, 9.6 / 9.9, 9.7
+     - 1.802, 1.803 / 1.810, 1.811
+     - 16.6, 16.6 / 16.3, 16.3
    * - ff_cold
-     - 2.352, 2.362 / 2.367, 2.369
-     - 18.2, 17.9 / 18.0, 17.9
-     - 1.516, 1.518 / 1.523, 1.526
-     - 17.6, 17.6 / 17.2, 17.2
+     - 2.721, 2.731 / 2.736, 2.739
+     - 15.2, 14.9 / 15.0, 14.9
+     - 1.711, 1.713 / 1.718, 1.720
+     - 16.8, 16.8 / 16.5, 16.5
 
-Each half self-resonates within 0.03 GHz of the antiphase figure in the bench. Every half stays far below the 4 nH limit and every self-resonance above 12 GHz, at all three corners. The bench reads the self-resonance about 0.4 GHz lower than the model because the extracted cell adds Magic's wiring capacitance of the pin stubs. The earlier 500 um spiral with straight 20 um leads read a Q of 15.3 at tt on its bench. The longer leads add their resistance to each side, and the wider trace gives some of it back.
+Each half self-resonates within 0.02 GHz of the antiphase figure in the bench. Every half stays far below the 4 nH limit and every self-resonance above 12 GHz, at all three corners. The bench reads the self-resonance about 0.3 GHz lower than the model because the extracted cell adds Magic's wiring capacitance of the pin stubs. The 10 um trace of this spiral reads a Q of 11.7 at tt on its bench, against 14.3 for the 14 um trace of the earlier 510 um spiral with the same kind of leads.
 
 The LB side carries the TopMetal1 underpass, and the model gives it about 2% less Q than the LA side. In the bench the two sides differ by about 1%. These are predictions of a lumped model, not measured inductor data.
 

@@ -68,3 +68,18 @@ Drawing stage 1 whole (doc/stage1.rst) moved these points. The figures come from
 - The chosen design has no tuning MIM on stage 1 and a 510 um, 14 um wide drain spiral. Stage 2 has a 270 um transformer (four turns, tap at quarter 12), a 530 um drain spiral 12 um wide tuned by 0.1 pF, a 0.5 pF interstage capacitor and M3 of 156 um at 1.95 mA. The output has 0.4 pF and a 2 kohm shunt, which the search chose for mu at 0.2 dB more loss than 4 kohm. The supply current stays at 9.15 mA. The stand-in for stage 2's input in the stage 1 yin bench is 0.5 pF with 124 ohm.
 - The vcas decoupling MIM is now below the vss bus between the transformers, and a tuning MIM, where there is one, sits beside its drain pad on the bus, because the drain spiral's marker now reaches down to the pads.
 - The vss path between the two transformer taps, about 0.26 nH a side along the 4 um bus, is in no model and no extraction. The floorplan does not yet put the common VSS point at the taps (the note Design review, section Review of the stage 1 layout changes, case 1).
+
+Changes from the damped cascode gate MIMs
+=========================================
+
+The stage 1 cell's cascode gates were decoupled by MIMs that nothing damped. These points moved when a damping rppd joined each of them. The figures come from `lucidband size`, `lucidband budget --confirm`, `signoff run signoff/ifamp.toml` and probe runs of the yin bench on the extracted stage1 cell at commit 20d1315, unless a step names another.
+
+- Each cascode gate now reaches its own 1.6 pF MIM through a 10 ohm rppd (20 by 0.5 um) in series, and the shared vcas line through the 400 ohm rppd as before. Without the damping, the stage alone read a least mu of 0.996 at ff_cold, and 0.93 with 0.1 nH in the MIM's return path (probe runs on commit 578ec8f).
+- The MIM's return path to its transformer's tap, along the bus, across the ring and over the strap, is about 0.07 nH as straight bars, leaving out the stretch under the MIM. With it, the tap path and the gate line inserted, the stage reads a least mu of 1.019, 1.021 and 1.011 at tt, ss_hot and ff_cold.
+- 15 ohm (22 by 1 um) gave a least mu of 1.027 with the same three routes, but the confirmation deck then read S11 of -11.83 dB at ss_hot, and -11.94 dB with a 5 pF input capacitor, against the search's -12 dB, so 10 ohm stays. 20 ohm left the search short of its S11, gain and ripple margins by 0.16, 0.18 and 0.09 dB.
+- The MIM's top plate is a net of its own (vmp, vmn). The sizer counts wiring capacitors to it to vss. Magic finds only its bar's capacitance to vss and 3 fF to its gate across the rppd.
+- The budget search chose again: a 530 um, 10 um wide stage 1 drain spiral (1.69 nH a half at DC, k = -0.51), a 260 um stage 2 transformer, M3 at 1.9 mA, a 530 um, 14 um wide stage 2 drain spiral tuned by 0.075 pF, and 0.45 pF at the output with a 4 kohm shunt. The supply current at tt is 9.05 mA. The search stopped after 330 evaluations at a least scaled margin of 0.27, set by S11 and ripple together. The deck's S11 at ss_hot is -12.002 dB.
+- The stage alone reads mu of 1.049, 1.051 and 1.040, S11 of -12.04, -11.73 and -12.37 dB and a gain of 11.66, 10.96 and 12.52 dB at tt, ss_hot and ff_cold.
+- With the estimated 0.26 nH a side in the vss path between the transformer taps, the stage now holds its rows: S11 of -10.10, -9.69 and -10.71 dB with all three routes, at 1.7 to 1.9 dB less gain. The path is still in no model or extraction.
+- With the kit's pre_layout = 1 allowance on every finger on top of Magic's wiring, which counts the gate-to-contact capacitance twice and so bounds it, the stage reads S11 of -10.61, -10.64 and -10.45 dB and 0.25 to 0.35 dB less gain. For the 64 fingers of M1, Magic reads 8.4 fF from gate to drain and 9.4 fF from gate to source, and the kit's allowance adds 23.9 and 44.3 fF at tt (an operating-point run of one finger at 0.546 V and 0.55 V).
+- The kit's LVS deck reads xfmr1 turned by 90, 180 and 270 degrees and mirrored about either diagonal with the same w, s, d and nr_r as upright, with the tap in the middle of its terminals (probe runs of run_lvs.py). The project's extractor does not read a spiral turned on its side, and no floorplan uses one.

@@ -108,6 +108,8 @@ The sizer reads the wiring capacitors from its own extraction of the cell by net
      - drain
    * - vcp, vcn
      - cascode gate
+   * - vmp, vmn
+     - top plate of the cascode gate's MIM, counted to vss
 
 vss, vcas, vdd and the bias pins are AC ground. A capacitor between the same node of the two sides counts twice to ground, and one to another node of the other side is left out and reported. The spirals' own capacitors belong to their model and are skipped. An unlabelled net that meets only capacitors is folded into its neighbours by series combination, which is exact for a capacitor network, and an unlabelled net on a device is refused. The kit's MIM model leaves out the bottom plate, and the extraction gives it as wiring, so the input MIM's plate sits on the pin and Cb's on the block node.
 
@@ -116,7 +118,7 @@ The general form leaves out the gate wiring resistance, the body effect of the c
 Figures
 -------
 
-From the whole `signoff run signoff/ifamp.toml` on the build of commit 578ec8f (spec/values.csv). The two sides agree within 0.02 dB and 0.05 percentage points.
+From the whole `signoff run signoff/ifamp.toml` on the build of commit 20d1315 (spec/values.csv). The two sides agree within 0.02 dB and 0.04 percentage points.
 
 .. list-table::
    :header-rows: 1
@@ -128,37 +130,37 @@ From the whole `signoff run signoff/ifamp.toml` on the build of commit 578ec8f (
      - Least gain (dB)
      - Least mu
    * - tt
-     - 0.237
-     - -12.28
-     - 3.17
-     - 10.74
-     - 1.002
+     - 0.236
+     - -12.04
+     - 3.25
+     - 11.66
+     - 1.049
    * - ss_hot
      - 0.250
-     - -11.96
-     - 3.60
-     - 10.13
-     - 1.004
+     - -11.73
+     - 3.66
+     - 10.96
+     - 1.051
    * - ff_cold
      - 0.237
-     - -12.65
-     - 2.31
-     - 11.54
-     - 0.997
+     - -12.37
+     - 2.42
+     - 12.52
+     - 1.040
 
 stage_yin_low, stage1_s11 and stage1_yin_error_pct are met at every corner. The gate conductance is least near 0.1 GHz, where the bias resistor sets it.
 
-The sizer's amplifier model of stage 1 alone (lucidband/amplifier.py, stage1_admittance and stage1_gain_db), with the cell's drain spiral, the cell's wiring from the sizes and the same stand-in, stays within 3.2, 3.6 and 2.3% of the bench's pin admittance and within 0.07, 0.07 and 0.05 dB of its gain at tt, ss_hot and ff_cold (a script over `signoff sim signoff/ifamp.toml yin` at the three corners on the build of commit 578ec8f). tests/test_yin_bench.py holds both at tt to 10% and 1 dB.
+The sizer's amplifier model of stage 1 alone (lucidband/amplifier.py, stage1_admittance and stage1_gain_db), with the cell's drain spiral, the cell's wiring from the sizes and the same stand-in, stays within 3.25, 3.66 and 2.42% of the bench's pin admittance and within 0.10, 0.08 and 0.10 dB of its gain at tt, ss_hot and ff_cold (a script over yin bench runs of the extracted cell of commit 20d1315 at the three corners). tests/test_yin_bench.py holds both at tt to 10% and 1 dB.
 
 The first run of this bench on the cell read S11 of -8.95 dB and a distance of 24.6% at tt. Our extractor then wrote the kit MOS lines of the cell (64 fingers a side) without pre_layout=0, so the kit model added its own layout allowances to each finger on top of the extracted wiring. signoff's own extraction sets pre_layout=0, and lucidband/extract.py now does the same (tests/test_extract.py).
 
 With the 1.5 pF input capacitor of the budget's study point the cell read -10.22, -10.17 and -10.24 dB, 2.6 to 2.8 dB worse than the earlier bench of stage1_core with two separate xfmr1. The cell adds its wiring, about 270 fF on each half circuit, most of it on the gate, the block node and the pin. The input then reads about 64 - j26 ohm in the band, and the series input capacitor adds to the negative reactance. The general form with the cell's wiring gave -10.7, -11.8, -12.5, -13.0, -13.7 and -14.1 dB at tt for 1.5, 2, 2.5, 3, 4 and 5 pF, with the wiring of the 1.5 pF cell. We chose 4 pF, which leaves the budget's S11 margin met with the wiring in the model. A larger MIM gains under 0.5 dB more.
 
-stage1_mu is printed, not binding. With each cascode gate decoupled beside it and damped by its rppd (doc/stage1.rst) the stage alone reads 1.002 and 1.004 at tt and ss_hot and 0.997 at ff_cold, where it falls below 1 near 20 GHz. With the cascode gates on the shared line alone it read 0.989, 0.991 and 0.983 without the line's inductance. The block's stability row, which binds, sees stage 1 loaded by stage 2 and the output shunt, and the budget's model and confirmation deck give 1.037 or more there.
+stage1_mu is printed, not binding. With each cascode gate decoupled beside it through a 10 ohm rppd (doc/stage1.rst) the stage alone reads 1.049, 1.051 and 1.040 at tt, ss_hot and ff_cold. Without the 10 ohm it read 1.002, 1.004 and 0.997, falling below 1 near 20 GHz at ff_cold, and 0.93 at every corner with 0.1 nH in the MIM's return path (probe runs on commit 578ec8f). With the cascode gates on the shared line alone it read 0.989, 0.991 and 0.983 without the line's inductance. The block's stability row, which binds, sees stage 1 loaded by stage 2 and the output shunt, and the budget's model and confirmation deck give 1.032 or more there.
 
 The device tables were first made from the kit's 60-finger instance with pre_layout = 1. The extracted cell holds 64 separate fingers with their drawn junction areas and pre_layout = 0, whose Cgd reads about 15% higher (92.5 against 78.8 fF for M1 at tt). With those tables the general form stood 6.65, 8.35 and 3.95% from the bench. The tables are now made from one drawn finger, and the distance fell to the figures above.
 
 Wrong turns ratio
 -----------------
 
-The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search. The stage1 cell takes xfmr1's geometry from the sizes, so the planted tap reaches it. In the fault run of the whole sign-off above, the yin bench reads S11 of -6.92 dB at tt, -7.64 dB at ss_hot and -6.01 dB at ff_cold, which fails stage1_s11, and signoff counts the fault as caught. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20%.
+The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search. The stage1 cell takes xfmr1's geometry from the sizes, so the planted tap reaches it. In the fault run of the whole sign-off above, the yin bench reads S11 of -6.99 dB at tt, -7.71 dB at ss_hot and -6.07 dB at ff_cold, which fails stage1_s11, and signoff counts the fault as caught. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20%.
