@@ -419,6 +419,19 @@ def gate_network(canvas, sizes, core, stubs, outward, names):
     _text(canvas, layers.METAL2, core["joint"], names["cascode"])
 
 
+def cascode_gate_spans(tune_reach):
+    """How far the damping rppd, the MIM and the feed rppd of each cascode gate lie from the ring's
+    inner edge, as (near, far) in nm."""
+    local = primitives.mim_size(passives.CASCODE_MIM.w_um, passives.CASCODE_MIM.l_um)[0]
+    damping = primitives.rppd_size(passives.CASCODE_DAMPING.w_um, passives.CASCODE_DAMPING.l_um)[0]
+    feed = primitives.rppd_size(passives.CASCODE_RPPD.w_um, passives.CASCODE_RPPD.l_um)[0]
+    near = RING_MARGIN + tune_reach + 2000
+    mim_near = near + damping + 2600
+    feed_near = mim_near + local + 3400
+    return {"damping": (near, near + damping), "mim": (mim_near, mim_near + local),
+            "feed": (feed_near, feed_near + feed)}
+
+
 def cascode_gates(canvas, cores, bus, tune_reach):
     """Each cascode gate's own decoupling MIM, reached through a short damping rppd, and the rppd from
     the gate to the shared vcas line between them.
@@ -427,9 +440,7 @@ def cascode_gates(canvas, cores, bus, tune_reach):
     shared Metal3 line, which runs between the two rppds across the centre.
     """
     local_mim, damping, feed = passives.CASCODE_MIM, passives.CASCODE_DAMPING, passives.CASCODE_RPPD
-    local = primitives.mim_size(local_mim.w_um, local_mim.l_um)
-    damping_w, _ = primitives.rppd_size(damping.w_um, damping.l_um)
-    feed_w, _ = primitives.rppd_size(feed.w_um, feed.l_um)
+    spans = cascode_gate_spans(tune_reach)
     line_y = cores["p"]["vcas"].center[1]
     body_y = line_y + 1600
     heads = {}
@@ -441,15 +452,13 @@ def cascode_gates(canvas, cores, bus, tune_reach):
             return (edge + near, edge + far) if inward > 0 else (edge - far, edge - near)
 
         # DAMPING RPPD ABOVE THE GATE LINE, ITS UPPER HEAD ON TOPMETAL1 TO THE MIM
-        near = RING_MARGIN + tune_reach + 2000
-        damping_x = span(near, near + damping_w)
+        damping_x = span(*spans["damping"])
         resistor = rppd(canvas, damping.w_um, damping.l_um, damping_x[0], body_y)
         low, high = resistor["ends"]
         via_stack(canvas, Box(damping_x[0], line_y - 500, damping_x[1], low.y2), layers.METAL1, layers.METAL3)
         top = via_stack(canvas, Box(damping_x[0], high.y1, damping_x[1], high.y2 + 2300), layers.METAL1,
                         layers.TOPMETAL1)
-        mim_near = near + damping_w + 2600
-        mim_x = span(mim_near, mim_near + local[0])
+        mim_x = span(*spans["mim"])
         plates = mim(canvas, local_mim.w_um, local_mim.l_um, mim_x[0], bus.y2 - 400)
         # The bar joins the plate from above, whatever the rppd's height.
         plus = plates["plus"]
@@ -460,8 +469,7 @@ def cascode_gates(canvas, cores, bus, tune_reach):
         _text(canvas, layers.TOPMETAL1, top, f"vm{side}")
 
         # FEED RPPD BEYOND THE MIM
-        feed_near = mim_near + local[0] + 3400
-        feed_x = span(feed_near, feed_near + feed_w)
+        feed_x = span(*spans["feed"])
         resistor = rppd(canvas, feed.w_um, feed.l_um, feed_x[0], body_y)
         low, high = resistor["ends"]
         low_stack = via_stack(canvas, Box(feed_x[0], line_y - 500, feed_x[1], low.y2), layers.METAL1, layers.METAL3)

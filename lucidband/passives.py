@@ -101,10 +101,10 @@ def rppd_of_width(name, resistance, w_um):
 
 # STAGE 1 CASCODE GATES
 # Each cascode gate has its own MIM to VSS beside it and reaches the shared vcas node through a
-# damping rppd, because a line between the two gates would leave each of them far from its AC
-# ground (review of the stage 1 layout changes, case 2).
-# The MIM reaches its gate through a short wide rppd, which damps the MIM against the inductance of
-# its own return (review of the cascode gate network and the finger tables, case 1).
+# 400 ohm feed rppd, because a line between the two gates would leave each of them far from its AC
+# ground (review of the stage 1 layout changes, case 2). The MIM hangs on its gate through a short
+# wide rppd, which damps it against the inductance of its own return to the tap (review of the
+# cascode gate network and the finger tables, case 1).
 CASCODE_MIM = Mim("CVC", 150.0, 7.0)
 CASCODE_RPPD = rppd_of_width("RVC", 400.0, 2.0)
 CASCODE_DAMPING = rppd_of_length("RVD", 10.0, 0.5)

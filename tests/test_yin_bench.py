@@ -3,6 +3,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import klayout.db as kdb
 import numpy as np
 import pytest
 
@@ -278,6 +279,16 @@ def test_cascode_gate_network_is_the_damped_mim_beside_the_feed(circuits):
 # lower head, and from the MIM's near end along the bus, across the ring and the strap to the tap pad.
 # Under the MIM the bus runs beneath the plate that carries the same current the other way, so that
 # stretch is left out.
+def tune_reach(data):
+    """How far the tuning MIM beside each ring reaches inward, as the stage1 cell draws it."""
+    from lucidband import passives, primitives
+
+    if not data["stage1_drain"]["tune_pf"]:
+        return 0
+    tune = passives.square_mim("CTUNE", data["stage1_drain"]["tune_pf"])
+    return primitives.mim_size(tune.w_um, tune.l_um)[0] + primitives.METAL5_OVER_MIM
+
+
 def route_inductances():
     from lucidband import passives, primitives, spiral
 
@@ -288,13 +299,9 @@ def route_inductances():
     tap, lb = stubs["LC"][0], stubs["LB"][0]
     core = layout.half_core(canvas, data["stage1_core"], lb.center[0], 1)
     ring, vcas = core["ring"], core["vcas"]
-    reach = 0
-    if data["stage1_drain"]["tune_pf"]:
-        tune = passives.square_mim("CTUNE", data["stage1_drain"]["tune_pf"])
-        reach = primitives.mim_size(tune.w_um, tune.l_um)[0] + primitives.METAL5_OVER_MIM
-    damping_w, _ = primitives.rppd_size(passives.CASCODE_DAMPING.w_um, passives.CASCODE_DAMPING.l_um)
-    via_x = ring.x1 - layout.RING_MARGIN - reach - 2000 - damping_w // 2
-    mim_near = layout.RING_MARGIN + reach + 2000 + damping_w + 2600
+    spans = layout.cascode_gate_spans(tune_reach(data))
+    via_x = ring.x1 - sum(spans["damping"]) // 2
+    mim_near = spans["mim"][0]
     stack = spiral.read_stack()
     bus = stack.top("Metal5") - stack.bottom("Metal1")
     strap = spiral.bar_inductance((tap.x1 - ring.x2) * 1e-9, 3e-6, stack.top("Metal1") - stack.bottom("Metal1"))
@@ -304,6 +311,26 @@ def route_inductances():
                                       stack.top("Metal3") - stack.bottom("Metal3"))
     mim_path = spiral.bar_inductance(mim_near * 1e-9, 4e-6, bus) + across + strap
     return tap_path, gate_path, mim_path
+
+
+def test_cascode_gate_mims_stand_where_the_estimate_takes_them(tmp_path):
+    from lucidband import passives, primitives
+
+    data = sizes.read(SIZES)
+    layout.main(["--sizes", str(SIZES), "--out", str(tmp_path), "stage1"])
+    drawn = kdb.Layout()
+    drawn.read(str(tmp_path / "stage1.gds"))
+    cell = drawn.cell("stage1")
+    local = primitives.mim_size(passives.CASCODE_MIM.w_um, passives.CASCODE_MIM.l_um)[0]
+    mims = [polygon.bbox() for polygon in kdb.Region(cell.begin_shapes_rec(drawn.layer(*primitives.MIM))).each()
+            if polygon.bbox().width() == local]
+    canvas = primitives.Canvas(layout.new_layout(), "probe")
+    shape, trans = layout.stage1_placements(data)["xfmr_n"]
+    stubs = layout._place_spiral(canvas, "xfmr_n", shape, trans)
+    ring = layout.half_core(canvas, data["stage1_core"], stubs["LB"][0].center[0], 1)["ring"]
+    near = layout.cascode_gate_spans(tune_reach(data))["mim"][0]
+    assert sorted(box.right for box in mims if box.right > 0) == [ring.x1 - near]
+    assert sorted(box.left for box in mims if box.left < 0) == [-(ring.x1 - near)]
 
 
 def with_routes(cells_text, tap_h, gate_h, mim_h):
