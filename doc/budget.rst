@@ -48,7 +48,7 @@ The amplifier model
 
 lucidband/amplifier.py solves the nodal equations of one half of the differential amplifier in numpy at every frequency. Each stage is the general form of doc/sgtxfb.rst: the transformer and the drain spiral as the spiral model's admittance matrices at the corner's temperature and rmetal, M1 and its cascode from the device table of the corner at the planned current and a cascode node of 0.55 V, and the MIMs and rppds at the corner. The device tables are made from one 3 um finger as the layout draws it and the extraction holds it (drawn junction areas and pre_layout = 0), because the kit's multi-finger instance reads Cgd about 15% lower than the drawn fingers. Stage 1's cascode gate reaches AC ground through its own MIM with the damping rppd in series, and through the feed rppd, as the stage1 cell draws them. A MIM takes the kit's area density of its corner, which one ngspice run of a 30 um square cap_cmim gives, and each rppd is the impedance that the kit's model gives over the sweep. The kit's cap_cmim model leaves out the capacitance of its Metal5 bottom plate to the substrate, so the model adds it at the MINUS terminal from the kit's Magic extraction rules (7.136 aF/um2 and 27.527 aF/um). The bottom plates face the pin of stage 1's input capacitor and the gate of the interstage capacitor, the LA side of each Cb, VSS for the tuning MIMs and the load for the output capacitor. The drain spiral enters as one side of its differential mode, Y11 - Y12 with the tap at AC ground.
 
-Stage 1 also carries the wiring capacitors of the drawn stage1 cell, from Magic's extraction of the cell that the sizer draws for the design it searches ([stage1_wiring] in the sizes, about 316 fF on one half circuit, its cascode gate node included; a capacitor to the top plate of the cascode gate's MIM counts to VSS). They include the bottom plates of the input MIM and Cb, so stage 1 adds no plate of its own for those two. The sizer draws and extracts the cell again for the chosen design, and searches again from it if any capacitor moved by more than 1 fF, at most three times before it stops with an error. For the chosen design the second drawing moved no capacitor by more than 1 fF. tests/test_size.py holds the written wiring to a new extraction of the cell within 1 fF.
+Stage 1 also carries the wiring capacitors of the drawn stage1 cell, from Magic's extraction of the cell that the sizer draws for the design it searches ([stage1_wiring] in the sizes, about 316 fF on one half circuit, its cascode gate node included; a capacitor to the top plate of the cascode gate's MIM counts to VSS). They include the bottom plates of the input MIM and Cb, so stage 1 adds no plate of its own for those two. The sizer draws and extracts the cell again for the chosen design, and searches again from it if any capacitor moved by more than 1 fF, at most three times before it stops with an error. For the design of commit 20d1315 the cell drawn after the first search differed by more than 1 fF from the starting one, and the cell drawn after the second search, which started from the first one's design and wiring, did not. tests/test_size.py holds the written wiring to a new extraction of the cell within 1 fF.
 
 - Gain is the load voltage over the pin voltage with 50 ohm at the pin and 100 ohm at the output, which is the differential gain into 200 ohm. S11 is against 50 ohm, the half of the 100 ohm source.
 - The noise model is thermal noise 4 k T Re{Y} of every passive part at the corner's temperature, with the spirals as multiports (4 k T times the Hermitian part of their admittance), and channel noise 4 k T gamma gm with gamma = 1 for M1 and its cascode. Gate resistance noise, induced gate noise and flicker noise are left out. The noise figure takes the source at 290 K, and the load is noiseless.
