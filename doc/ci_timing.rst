@@ -66,7 +66,7 @@ The run of commit 4efa329, with the drain spiral's leads out to the drain pads, 
 
 The run of commit 2bf362d, with the device tables from one drawn finger, the cascode gate network and the search that now stops after 504 evaluations, was held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME while other runs shared the machine: venv 39 s, make unit 226 s (852 tests passed and 3 listed misses), make views 219 s, make rings 3 s, make xcheck 17 s and make signoff 147 s (drc 27 s, lvs 43 s, pex 23 s, spec 60 s, faults 86 s), 652 s in all. The sizer, run once in make views and once in the unit tests, now takes the largest share: two drawings and extractions of the stage1 cell and the budget search on one core.
 
-The run of commit 33ae530, with the damped cascode gate MIMs, the design the search chose with them after 330 evaluations and the route and layout-allowance probes in the unit tests, was held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME: venv 51 s, make unit 370 s (863 tests passed and 2 listed misses), make views 227 s, make rings 3 s, make xcheck 16 s and make signoff 152 s (drc 51 s, lvs 59 s, pex 21 s, spec 71 s, faults 80 s), 819 s in all. The unit tests had grown past their 4 minutes again. The sizer, which now searches twice because the chosen design's cell moves the wiring, took 220 s of one core inside them, while make views runs it again for signoff's rebuilt check. The unit tests now read the committed sizing output instead, which that check holds to the fresh run.
+The run of commit 33ae530, with the damped cascode gate MIMs, the design the search chose with them after 330 evaluations and the route and layout-allowance probes in the unit tests, was held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME: venv 51 s, make unit 370 s (863 tests passed and 2 listed misses), make views 227 s, make rings 3 s, make xcheck 16 s and make signoff 152 s (drc 51 s, lvs 59 s, pex 21 s, spec 71 s, faults 80 s), 819 s in all. The unit tests had grown past their 4 minutes again. The sizer, which now searches twice because the chosen design's cell moves the wiring, took 220 s of one core inside them, while make views runs it again for signoff's rebuilt check. The unit tests now read the committed sizing output instead, which that check holds to the fresh run. The run of commit b933e7d, held to two cores the same way, then took 574 s: venv 49 s, make unit 105 s (864 tests passed and 2 listed misses), make views 246 s, make rings 4 s, make xcheck 17 s and make signoff 153 s (drc 26 s, lvs 40 s, pex 43 s, spec 59 s, faults 93 s). make views is now the longest step, because the sizer in it draws and extracts the stage1 cell three times and searches twice on one core.
 
 In the first runs, drc took 21 s, lvs 11 s, pex 13 s, spec 50 s (the core and transformer benches at three corners) and faults 28 s. The unit tests spend most of their time in three runs of the kit's LVS deck on spirals and in the transformer search, which also takes about 20 s of make views.
 
