@@ -32,7 +32,7 @@ class Stage:
     tune_pf: float = 0.0        # MIM from each drain to VSS, 0 for none
     vds_v: float = 0.55         # cascode node
     wiring: tuple = ()          # (node, node or None, F) drawn in the cell, on sizes.WIRING_NODES
-    cascode_gate: bool = False  # the cascode gate's own MIM and rppd of the stage 1 cell, else AC ground
+    cascode_gate: bool = False  # the stage 1 cell's damped MIM and feed rppd on the cascode gate, else AC ground
 
 
 @dataclass(frozen=True)

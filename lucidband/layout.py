@@ -419,28 +419,37 @@ def gate_network(canvas, sizes, core, stubs, outward, names):
     _text(canvas, layers.METAL2, core["joint"], names["cascode"])
 
 
-def cascode_gate_spans(tune_reach):
+def tune_reach(sizes):
+    """How far the tuning MIM beside each ring reaches inward from it, 0 where there is none."""
+    tune_pf = sizes["stage1_drain"]["tune_pf"]
+    if not tune_pf:
+        return 0
+    tune = passives.square_mim("CTUNE", tune_pf)
+    return primitives.mim_size(tune.w_um, tune.l_um)[0] + primitives.METAL5_OVER_MIM
+
+
+def cascode_gate_spans(reach):
     """How far the damping rppd, the MIM and the feed rppd of each cascode gate lie from the ring's
-    inner edge, as (near, far) in nm."""
+    inner edge, as (near, far) in nm, beyond a tuning MIM that reaches reach inward."""
     local = primitives.mim_size(passives.CASCODE_MIM.w_um, passives.CASCODE_MIM.l_um)[0]
     damping = primitives.rppd_size(passives.CASCODE_DAMPING.w_um, passives.CASCODE_DAMPING.l_um)[0]
     feed = primitives.rppd_size(passives.CASCODE_RPPD.w_um, passives.CASCODE_RPPD.l_um)[0]
-    near = RING_MARGIN + tune_reach + 2000
+    near = RING_MARGIN + reach + 2000
     mim_near = near + damping + 2600
     feed_near = mim_near + local + 3400
     return {"damping": (near, near + damping), "mim": (mim_near, mim_near + local),
             "feed": (feed_near, feed_near + feed)}
 
 
-def cascode_gates(canvas, cores, bus, tune_reach):
+def cascode_gates(canvas, cores, bus, reach):
     """Each cascode gate's own decoupling MIM, reached through a short damping rppd, and the rppd from
     the gate to the shared vcas line between them.
 
-    tune_reach is how far the tuning MIM beside each ring reaches inward. Returns the box of the
+    reach is how far the tuning MIM beside each ring reaches inward. Returns the box of the
     shared Metal3 line, which runs between the two rppds across the centre.
     """
     local_mim, damping, feed = passives.CASCODE_MIM, passives.CASCODE_DAMPING, passives.CASCODE_RPPD
-    spans = cascode_gate_spans(tune_reach)
+    spans = cascode_gate_spans(reach)
     line_y = cores["p"]["vcas"].center[1]
     body_y = line_y + 1600
     heads = {}
@@ -517,7 +526,7 @@ def stage1(sizes_path, layout=None):
     tune_pf = sizes["stage1_drain"]["tune_pf"]
     tune = passives.square_mim("CTUNE", tune_pf) if tune_pf else None
     tune_side = primitives.mim_size(tune.w_um, tune.l_um)[0] if tune else 0
-    shared = cascode_gates(canvas, cores, bus, tune_side + primitives.METAL5_OVER_MIM if tune else 0)
+    shared = cascode_gates(canvas, cores, bus, tune_reach(sizes))
     # The tap stands beside the drain spiral's vdd stub, not under it.
     tap = via_stack(canvas, Box(9000, shared.y1, 13000, shared.y2), layers.METAL3, layers.TOPMETAL1)
     canvas.rect(layers.TOPMETAL1, Box(9000, plates["plus"].y2 - 100, 13000, tap.y1 + 100))

@@ -182,9 +182,10 @@ Gm S 0 G S g_m
 
 
 # GENERAL FORM
-# The half circuit as drawn, solved by nodal analysis at every frequency. VSS, the tap, the bias
-# node and the cascode gate are AC ground. A series part left out is a short and a shunt part
-# left out is open, so the same solver serves the reduced circuit of the derivation.
+# The half circuit as drawn, solved by nodal analysis at every frequency. VSS, the tap and the bias
+# node are AC ground, and so is the cascode gate unless the circuit gives its network. A series part
+# left out is a short and a shunt part left out is open, so the same solver serves the reduced
+# circuit of the derivation.
 NODES = ("pin", "gate", "block", "la", "lb", "source", "cascode", "drain", "cgate")
 
 

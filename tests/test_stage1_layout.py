@@ -381,3 +381,14 @@ def test_a_missing_section_leaves_no_cell(section, tmp_path):
     with pytest.raises(LucidbandError):
         layout.main(["--sizes", str(trimmed), "--out", str(tmp_path), "stage1"])
     assert not (tmp_path / "stage1.gds").exists()
+
+
+@pytest.mark.parametrize("tune_pf, side_um", [(0.0, 0.0), (0.075, None)])
+def test_tune_reach_is_the_tuning_mim_and_its_plate_margin(tune_pf, side_um):
+    from lucidband import passives
+
+    reach = layout.tune_reach({"stage1_drain": {"tune_pf": tune_pf}})
+    if side_um is None:
+        tune = passives.square_mim("CTUNE", tune_pf)
+        side_um = primitives.mim_size(tune.w_um, tune.l_um)[0] / 1000 + 0.6
+    assert reach == pytest.approx(side_um * 1000)

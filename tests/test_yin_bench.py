@@ -279,18 +279,8 @@ def test_cascode_gate_network_is_the_damped_mim_beside_the_feed(circuits):
 # lower head, and from the MIM's near end along the bus, across the ring and the strap to the tap pad.
 # Under the MIM the bus runs beneath the plate that carries the same current the other way, so that
 # stretch is left out.
-def tune_reach(data):
-    """How far the tuning MIM beside each ring reaches inward, as the stage1 cell draws it."""
-    from lucidband import passives, primitives
-
-    if not data["stage1_drain"]["tune_pf"]:
-        return 0
-    tune = passives.square_mim("CTUNE", data["stage1_drain"]["tune_pf"])
-    return primitives.mim_size(tune.w_um, tune.l_um)[0] + primitives.METAL5_OVER_MIM
-
-
 def route_inductances():
-    from lucidband import passives, primitives, spiral
+    from lucidband import primitives, spiral
 
     data = sizes.read(SIZES)
     canvas = primitives.Canvas(layout.new_layout(), "probe")
@@ -299,7 +289,7 @@ def route_inductances():
     tap, lb = stubs["LC"][0], stubs["LB"][0]
     core = layout.half_core(canvas, data["stage1_core"], lb.center[0], 1)
     ring, vcas = core["ring"], core["vcas"]
-    spans = layout.cascode_gate_spans(tune_reach(data))
+    spans = layout.cascode_gate_spans(layout.tune_reach(data))
     via_x = ring.x1 - sum(spans["damping"]) // 2
     mim_near = spans["mim"][0]
     stack = spiral.read_stack()
@@ -328,7 +318,7 @@ def test_cascode_gate_mims_stand_where_the_estimate_takes_them(tmp_path):
     shape, trans = layout.stage1_placements(data)["xfmr_n"]
     stubs = layout._place_spiral(canvas, "xfmr_n", shape, trans)
     ring = layout.half_core(canvas, data["stage1_core"], stubs["LB"][0].center[0], 1)["ring"]
-    near = layout.cascode_gate_spans(tune_reach(data))["mim"][0]
+    near = layout.cascode_gate_spans(layout.tune_reach(data))["mim"][0]
     assert sorted(box.right for box in mims if box.right > 0) == [ring.x1 - near]
     assert sorted(box.left for box in mims if box.left < 0) == [-(ring.x1 - near)]
 
