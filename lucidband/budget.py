@@ -108,13 +108,14 @@ def steps(typical, route=None):
         routed = route if route and name == "stage1" else (lambda shape: shape)
         for delta in (-OUTER_STEP, OUTER_STEP):
             add(f"{name}.drain.outer", _stage_step(name, lambda stage, delta=delta, routed=routed: _drained(
-                stage, routed(dataclasses.replace(stage.drain, outer=stage.drain.outer + delta)))))
-        for delta in (-CAPACITANCE_STEP["tune_pf"], CAPACITANCE_STEP["tune_pf"]):
+                stage, routed(dataclasses.replace(geometry.base(stage.drain), outer=stage.drain.outer + delta)))))
+        # The stage 1 floorplan has no place for a tuning MIM, whose return would not close at the taps.
+        for delta in (-CAPACITANCE_STEP["tune_pf"], CAPACITANCE_STEP["tune_pf"]) if name == "stage2" else ():
             add(f"{name}.tune_pf", _stage_step(name, lambda stage, delta=delta: dataclasses.replace(
                 stage, tune_pf=_tune(stage.tune_pf, delta))))
         for delta in (-WIDTH_STEP, WIDTH_STEP):
             add(f"{name}.drain.width", _stage_step(name, lambda stage, delta=delta, routed=routed: _drained(
-                stage, routed(dataclasses.replace(stage.drain, width=stage.drain.width + delta)))))
+                stage, routed(dataclasses.replace(geometry.base(stage.drain), width=stage.drain.width + delta)))))
     for field, deltas in (("outer", (-OUTER_STEP, OUTER_STEP)), ("width", (-WIDTH_STEP, WIDTH_STEP)),
                           ("tap_q", (-1, 1))):
         for delta in deltas:
@@ -257,7 +258,7 @@ STUDY_TRANSFORMER = geometry.Spiral(outer=280000, width=10000, space=5000, quart
 def start_design(transformer, core, stage_input, typical, route=None):
     drain = route(STUDY_DRAIN) if route else STUDY_DRAIN
     first = Stage(transformer, core["m1_w_um"], core["m1_ng"], core["id_ma"], stage_input["cin_pf"],
-                  stage_input["cb_pf"], stage_input["rs_ohm"], stage_input["rbias_ohm"], drain, 0.075,
+                  stage_input["cb_pf"], stage_input["rs_ohm"], stage_input["rbias_ohm"], drain, 0.0,
                   core["vds_m1_v"], cascode_gate=True)
     width, fingers = stage2_width(typical, 1.9)
     second = Stage(STUDY_TRANSFORMER, width, fingers, 1.9, 2.0, stage_input["cb_pf"], stage_input["rs_ohm"],
@@ -302,7 +303,7 @@ def nm(value_um):
 
 
 def design_from_sizes(data):
-    """The Design that a sizes file holds, stage 1 from its own tables."""
+    """The Design that a sizes file holds, stage 1's spirals with the routes its cell draws."""
     core, stage_input, drain1 = data["stage1_core"], data["stage1_input"], data["stage1_drain"]
     second, drain2, output = data["stage2"], data["stage2_drain"], data["output"]
 
@@ -315,8 +316,11 @@ def design_from_sizes(data):
         return geometry.Spiral(outer=nm(table["outer_um"]), width=nm(table["width_um"]), space=nm(table["space_um"]),
                                quarters=table["quarters"], tap_q=table["tap_q"], lead=nm(table["lead_um"]))
 
-    first = Stage(tapped(data["xfmr1"]), core["m1_w_um"], core["m1_ng"], core["id_ma"], stage_input["cin_pf"],
-                  stage_input["cb_pf"], stage_input["rs_ohm"], stage_input["rbias_ohm"], symmetric(drain1),
+    from . import layout
+
+    drawn = layout.stage1_spirals(data)
+    first = Stage(drawn["xfmr"], core["m1_w_um"], core["m1_ng"], core["id_ma"], stage_input["cin_pf"],
+                  stage_input["cb_pf"], stage_input["rs_ohm"], stage_input["rbias_ohm"], drawn["drain"],
                   drain1["tune_pf"], core["vds_m1_v"], sizes.wiring_entries(data["stage1_wiring"]),
                   cascode_gate=True)
     stage2 = Stage(tapped(second), second["m3_w_um"], second["m3_ng"], second["id_ma"], second["input_pf"],

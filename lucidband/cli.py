@@ -14,6 +14,7 @@ COMMANDS = {
     "budget": ("budget", "time the amplifier model against the confirmation deck on the same candidates"),
     "predict": ("predict", "hold the sizer's prediction to a bench's run (yin: the stage 1 input admittance)"),
     "extract": ("extract", "extract a cell that holds spirals, or check an extraction against its schematic"),
+    "coupled": ("coupled", "write an extracted cell's spirals out as paths coupled by their mutual inductance"),
 }
 
 

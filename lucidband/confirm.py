@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import CubicSpline
 
-from . import devices, extract, layout, ngspice, passives, primitives, sizes
+from . import devices, extract, geometry, layout, ngspice, passives, primitives, sizes
 from .amplifier import BAND, BOLTZMANN, LOAD_OHM, SOURCE_OHM, T0, WIDE, edwards_sinsky
 from .errors import LucidbandError
 
@@ -48,7 +48,7 @@ def mos(name, drain, gate, source, stage):
 def deck_values(shape):
     """w, s, d and nr_r as the kit's LVS deck reads the spiral drawn from shape."""
     canvas = primitives.Canvas(layout.new_layout(), "probe")
-    layout.draw_spiral(canvas, shape)
+    layout.draw_spiral(canvas, geometry.base(shape))
     return layout.deck_values(canvas.cell)
 
 

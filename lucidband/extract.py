@@ -16,7 +16,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from . import geometry, layers, layout, primitives, spiral as model
+from . import geometry, layers, layout, primitives, routes, spiral as model
 from .errors import LucidbandError
 from .gds import load
 from .kit import KIT, kit_path, pdk_root, require_tool
@@ -33,6 +33,7 @@ class Found:
     shape: object               # geometry.Spiral or geometry.Symmetric
     deck: dict                  # w, s, d, nr_r as the kit's deck reads them
     nets: dict                  # LA, LB, LC -> net name on the stub outside the marker
+    frame: object = None        # klayout.db.Trans from the cell's frame to the spiral's own
 
 
 # READING THE LAYOUT
@@ -81,6 +82,24 @@ def drawn(shape):
     return canvas
 
 
+# Orientations that bring a spiral's pins to the bottom edge, in the two handednesses, by the
+# marker edge that holds the pins.
+FRAMES = {"bottom": (kdb.Trans.R0, kdb.Trans.M90), "top": (kdb.Trans.M0, kdb.Trans.R180),
+          "left": (kdb.Trans.R90, kdb.Trans.M45), "right": (kdb.Trans.R270, kdb.Trans.M135)}
+
+
+def pin_edge(box, pins):
+    """The marker edge that every inductor pin touches."""
+    touching = {"bottom": all(pin.bottom == box.bottom for pin in pins),
+                "top": all(pin.top == box.top for pin in pins),
+                "left": all(pin.left == box.left for pin in pins),
+                "right": all(pin.right == box.right for pin in pins)}
+    edges = [name for name, held in touching.items() if held]
+    if len(edges) != 1:
+        raise LucidbandError(f"the inductor pins of the marker at {box.center()} do not stand on one edge of it")
+    return edges[0]
+
+
 def read_spirals(cell):
     """Every spiral in a flat cell, with the geometry that draws exactly its metal."""
     markers = list(region(cell, layers.IND).merged().each())
@@ -92,29 +111,33 @@ def read_spirals(cell):
     found = []
     for index, marker in enumerate(markers):
         box = marker.bbox()
-        middle = ((box.left + box.right) // 2, (box.bottom + box.top) // 2)
-        side = box.width() // 2
-        if marker.num_points() != 4 or box.height() < box.width():
-            raise LucidbandError(f"inductor marker at {middle} is not a rectangle at least as tall as it is wide")
+        if marker.num_points() != 4:
+            raise LucidbandError(f"inductor marker at {box.center()} is not a rectangle")
         inside = kdb.Region(marker)
+        own_pins = [polygon.bbox() for polygon in (pin_shapes & inside).each()]
+        if not own_pins:
+            raise LucidbandError(f"inductor marker at {box.center()} holds no inductor pin")
 
-        # A spiral placed with its pins up is read in the frame that puts them below, LA leftmost.
-        # The spiral's centre lies as far from the edge opposite the pins as from the sides.
-        up = any(polygon.bbox().center().y > middle[1] for polygon in (pin_shapes & inside).each())
-        centre = (middle[0], box.bottom + side if up else box.top - side)
-        edge = box.height() - side
+        # The spiral's centre lies as far from the edge opposite the pins as from the sides, and
+        # the spiral is read in the frame that puts its pins below, LA leftmost.
+        edge_name = pin_edge(box, own_pins)
+        across = box.width() if edge_name in ("bottom", "top") else box.height()
+        side = across // 2
+        along = box.height() if edge_name in ("bottom", "top") else box.width()
+        edge = along - side
+        middle = box.center()
+        centre = {"bottom": (middle.x, box.top - side), "top": (middle.x, box.bottom + side),
+                  "left": (box.right - side, middle.y), "right": (box.left + side, middle.y)}[edge_name]
         centred = kdb.Trans(-centre[0], -centre[1])
-        frames = [kdb.Trans(kdb.Trans.M0, 0, 0), kdb.Trans(kdb.Trans.R180, 0, 0)] if up else [kdb.Trans()]
-        for frame in frames:
-            shift = frame * centred
+        for rotation in FRAMES[edge_name]:
+            shift = kdb.Trans(rotation, 0, 0) * centred
             pins = {}
-            for polygon in (pin_shapes & inside).each():
-                pin_box = polygon.bbox().transformed(shift)
-                names = [name for name, x, y in pins_by_name
-                         if pin_box.contains(shift * kdb.Point(x, y))]
+            for pin_box in own_pins:
+                moved = pin_box.transformed(shift)
+                names = [name for name, x, y in pins_by_name if pin_box.contains(kdb.Point(x, y))]
                 if len(names) != 1 or names[0] not in ("LA", "LB", "LC"):
-                    raise LucidbandError(f"inductor pin at {pin_box} of the marker at {centre} is labelled {names}")
-                pins[names[0]] = pin_box
+                    raise LucidbandError(f"inductor pin at {moved} of the marker at {centre} is labelled {names}")
+                pins[names[0]] = moved
             if set(pins) != {"LA", "LB", "LC"}:
                 raise LucidbandError(f"inductor marker at {centre} has pins {sorted(pins)}, not LA, LB and LC")
             if pins["LA"].center().x < pins["LB"].center().x:
@@ -146,10 +169,48 @@ def read_spirals(cell):
                 raise LucidbandError(f"the {name} stub of the spiral at {centre} carries labels {labels}, "
                                      "not one net name")
             nets[name] = labels[0]
-        found.append(Found(f"L{index + 1}", centre, shape, layout.deck_values(probe.cell), nets))
+        found.append(Found(f"L{index + 1}", centre, shape, layout.deck_values(probe.cell), nets, shift))
     if not found:
         raise LucidbandError(f"cell {cell.name} holds no inductor marker")
     return found
+
+
+def pin_points(found):
+    """Each pin point of a spiral read back, on its marker edge, in the cell's frame."""
+    shape = geometry.base(found.shape)
+    build = geometry.symmetric if isinstance(shape, geometry.Symmetric) else geometry.tapped
+    back = found.frame.inverted()
+    return {pin: (lambda point: (point.x, point.y))(back * kdb.Point(*point)) for pin, point in build(shape)[3].items()}
+
+
+# ROUTES
+PIN_PATHS = {"LA": "a", "LB": "b", "LC": "c"}
+PATH_PINS = {path: pin for pin, path in PIN_PATHS.items()}
+
+
+def attach_routes(cell, spirals, named):
+    """Each named route measured from the layout and taken into the spiral whose pin it leaves:
+    its segments into the spiral's model and its resistance for a resistor at that pin."""
+    by_pin = {}
+    for found in spirals:
+        for pin, point in pin_points(found).items():
+            by_pin[point] = (found, pin)
+    for route in named:
+        start = route.pieces[0].points[0]
+        if start not in by_pin:
+            raise LucidbandError(f"route {route.name} starts at {start}, which is no spiral pin of cell {cell.name}")
+        found, pin = by_pin[start]
+        if pin != route.pin:
+            raise LucidbandError(f"route {route.name} leaves pin {pin} of {found.name}, not {route.pin}")
+        shape = found.shape if isinstance(found.shape, geometry.Routed) else geometry.Routed(found.shape)
+        path = PIN_PATHS[pin]
+        if any(existing == path for existing, _, _ in shape.resistances):
+            raise LucidbandError(f"route {route.name} leaves pin {pin} of {found.name}, which another route leaves")
+        measured = routes.measure(cell, route, part=f"route_{path}")
+        found.shape = geometry.Routed(
+            shape.shape, shape.routes + tuple(routes.in_frame(measured.segments, found.frame, f"route_{path}")),
+            shape.resistances + ((path, measured.resistance, measured.tc1),)).check()
+    return spirals
 
 
 # MAGIC
@@ -205,15 +266,21 @@ def number(value):
 
 
 def instance_lines(found, substrate):
-    """The inductor3 line, in the form the kit's deck reads, and the spiral's capacitors.
+    """The inductor3 line, in the form the kit's deck reads, the spiral's capacitors and its route
+    resistors.
 
-    rmetal is passed from the deck's global, which the sign-off sets at each corner.
+    rmetal is passed from the deck's global, which the sign-off sets at each corner. A routed pin
+    meets its route's resistor at a node of its own, and its capacitors stay on the net. signoff
+    reads a resistor's value only as a number, so a route resistor holds the typical sheet
+    resistance and follows the temperature through tc1, but not rmetal.
     """
     values = model.instance_values(found.shape)
     nets = found.nets
+    routed = {PATH_PINS[path]: (ohm, tc1) for path, ohm, tc1 in getattr(found.shape, "resistances", ())}
+    ends = {pin: f"{net}_{found.name.lower()}{pin.lower()}" if pin in routed else net for pin, net in nets.items()}
     size = " ".join(f"{name}={number(found.deck[name])}u" for name in ("w", "s", "d"))
     extra = " ".join(f"{name}={number(value)}" for name, value in values.items())
-    lines = [f"{found.name} {nets['LA']} {nets['LC']} {nets['LB']} {substrate} inductor3 {size} "
+    lines = [f"{found.name} {ends['LA']} {ends['LC']} {ends['LB']} {substrate} inductor3 {size} "
              f"nr_r={found.deck['nr_r']} {extra} rmetal={{rmetal}}"]
     for index, (terminal, cox, csi, rsi) in enumerate(model.substrate_networks(found.shape)):
         node = f"{found.name}_sub{index}"
@@ -222,6 +289,8 @@ def instance_lines(found, substrate):
         lines.append(f"R{found.name}_si{index} {node} {substrate} {number(rsi)}")
     for (first, second), value in model.overlap_capacitances(found.shape).items():
         lines.append(f"C{found.name}_{first.lower()}_{second.lower()} {nets[first]} {nets[second]} {number(value)}")
+    for pin, (ohm, tc1) in sorted(routed.items()):
+        lines.append(f"R{found.name}_{pin.lower()} {ends[pin]} {nets[pin]} {number(ohm)} tc1={number(tc1)}")
     return lines
 
 
@@ -260,9 +329,11 @@ def assemble(magic_netlist, cell_name, spirals, substrate):
     return "\n".join([header] + lines[:ends[-1]] + added + lines[ends[-1]:]) + "\n"
 
 
-def extract(gds, cell_name, out, substrate="vss"):
+def extract(gds, cell_name, out, substrate="vss", named=()):
+    """Extract a cell that holds spirals; named are the routes that layout.routes_of gives it."""
     drawn, cell = load(gds, cell_name)
     spirals = read_spirals(cell)
+    attach_routes(cell, spirals, named)
     strip_spirals(cell)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -341,6 +412,7 @@ def main(argv=None):
     run.add_argument("--cell", required=True)
     run.add_argument("--out", required=True)
     run.add_argument("--substrate", default="vss")
+    run.add_argument("--sizes", default=str(layout.SIZES), help="sizes file whose floorplan names the routes")
     check = commands.add_parser("check", help="hold an extraction's spirals to the schematic's within 1%")
     check.add_argument("extracted")
     check.add_argument("schematic")
@@ -354,7 +426,8 @@ def main(argv=None):
         return 1 if problems else 0
     if options.command != "run":
         parser.error("say run or check")
-    for found in extract(options.gds, options.cell, options.out, options.substrate):
+    named = layout.routes_of(options.cell, options.sizes)
+    for found in extract(options.gds, options.cell, options.out, options.substrate, named):
         print(f"{found.name}: {found.shape} read as {found.deck}, nets {found.nets}")
     print(f"wrote {options.out}")
     return 0

@@ -174,9 +174,12 @@ class Spiral(Octagonal):
 
     @property
     def tap_x(self):
+        """x of the tap's pin. A tap off the bottom flat comes round the outside to the nearest column
+        beside LA that keeps the TopMetal1 space, so that its pin stays clear of the core that stands on
+        LB in the stage 1 floorplan."""
         if self.tap_q % 4 == 0:
             return self.bottom_mark_x(self.tap_q // 4)
-        return snap((self.start_x + self.end_x) / 2)
+        return -(-(self.start_x + self.width + TOPMETAL1_SPACE) // GRID) * GRID
 
 
 # CENTRELINE
@@ -361,3 +364,34 @@ def symmetric(spiral):
         segments += polyline_segments(path.points, path.width, path.layer, path.part)
     pins = {"LA": (-out, -edge), "LC": (0, -edge), "LB": (out, -edge)}
     return segments, paths, vias, pins
+
+
+# ROUTED SPIRAL
+@dataclass(frozen=True)
+class Routed:
+    """A spiral with the routes that leave its pins, as the cell draws them.
+
+    routes holds Segments in the spiral's own frame, pins below, with part route_a, route_b or
+    route_c for the path of the pin each route leaves. resistances holds (path, ohm at 27 C, tc1)
+    for each routed path. Every other attribute is the spiral's own.
+    """
+    shape: object
+    routes: tuple = ()
+    resistances: tuple = ()
+
+    def __getattr__(self, name):
+        if name.startswith("__"):
+            raise AttributeError(name)
+        return getattr(self.shape, name)
+
+    def check(self):
+        self.shape.check()
+        for segment in self.routes:
+            if segment.part not in ("route_a", "route_b", "route_c"):
+                raise LucidbandError(f"route segment {segment.start} -> {segment.end} has part {segment.part!r}")
+        return self
+
+
+def base(shape):
+    """The spiral without its routes."""
+    return shape.shape if isinstance(shape, Routed) else shape

@@ -1,10 +1,11 @@
 import argparse
+import functools
 import os
 from pathlib import Path
 
 import klayout.db as kdb
 
-from . import geometry, layers, passives, primitives
+from . import geometry, layers, passives, primitives, routes, spiral
 from .errors import LucidbandError
 from .primitives import Box, Canvas, mim, mos, rppd, tie_ring, um, via_stack
 from .sizes import SIZES, read as read_sizes
@@ -16,14 +17,14 @@ COLUMN_GAP = 1000   # Metal1 gate bars of the two columns
 STACK_GAP = 600     # Metal1 gate straps of M1 and its cascode
 
 
-def gate_pad(canvas, device, direction):
-    """A Metal1 to TopMetal2 pad beside a device's gate strap, on the side direction points to."""
+def gate_pad(canvas, device, direction, top=layers.TOPMETAL2):
+    """A via stack pad from Metal1 up to top beside a device's gate strap, on the side direction points to."""
     middle = device["activ"].center[1]
     side = device["gate_sides"][0 if direction < 0 else 1]
     edge = side.x1 if direction < 0 else side.x2
     pad_x = edge + direction * 1200
     pad = Box(pad_x, middle - PAD // 2, pad_x + direction * PAD, middle + PAD // 2)
-    via_stack(canvas, pad, layers.METAL1, layers.TOPMETAL2)
+    via_stack(canvas, pad, layers.METAL1, top)
     canvas.rect(layers.METAL1, Box(edge, middle - 300, pad_x, middle + 300))
     return pad
 
@@ -202,14 +203,29 @@ drain1 = spiral_cell("drain1", "stage1_drain", drain_spiral)
 
 
 # STAGE 1
-# Every spiral pin lands on the terminal it meets, so the lead in the spiral model is the whole
-# route. The transformers sit below the two half cores with their pins up. The drain spiral sits
-# above with its pins down, and its LA and LB leads run sideways below the turns to the drain pads.
-# y = 0 is the pin edge of both transformers.
-XFMR_PITCH = 500000     # transformer centre to centre, 150 um of space between their turns
-DRAIN_TURNS_Y = 125500  # outer edge of the drain spiral's turns, 148.5 um above the transformers' turns
-VCAS_DECAP_PF = 2.0
+# The two transformers stand one above the other with their pin edges facing across a channel, the
+# p side below with its pins up and the n side its mirror above. Each half core stands on its
+# transformer's LB pin inside the channel, and the two LC pins face each other, so the taps meet on
+# the centre line (y = 0) after CHANNEL / 2 of strap each. The drain spiral stands to the right,
+# turned so that its pins face the channel, and its LA and LB routes run along the channel to the
+# drain pads. The gate networks lie left of the taps and the cascode gate networks right of them,
+# above each core, so that every RF return closes at the tap junction.
+CHANNEL = 120000        # pin edge to pin edge of the two transformers
+DRAIN_GAP = 60000       # transformer markers to the drain spiral's marker
+DRAIN_LEAD = 20000      # drain spiral's own leads, inside its marker
+DRAIN_LAND = 20000      # x where each drain route drops onto its drain pad
+DRAIN_PAIR_SPACE = 6000     # between the two drain routes where they run together
+# The drain routes keep one width whatever the drain spiral's, so that the search's moves of the
+# spiral leave the wiring they add to each drain unchanged.
+DRAIN_ROUTE_WIDTH = 10000
+DRAIN_ROUTE_RUN = 20000     # straight run from each pin before the route turns toward the other
+GATE_MIM_Y = 6000       # lower edge of Cb and the input MIM, local frame
+GATE_MIM_HEIGHT_UM = 44.0
+CASCODE_Y = 26000       # body of each damping rppd, local frame
+JUNCTION = 8000         # side of the via stack from the tap junction to the vss port
+VCAS_DECAP = passives.Mim("CDEC", 85.0, 16.0)     # 2 pF between the gate networks
 STAGE1_SECTIONS = ("stage1_core", "xfmr1", "stage1_drain", "stage1_input")
+SIDES = {"p": kdb.Trans(0, -CHANNEL // 2), "n": kdb.Trans(kdb.Trans.M0, 0, CHANNEL // 2)}
 
 
 def stage1_transformer(shape):
@@ -218,85 +234,35 @@ def stage1_transformer(shape):
                            tap_q=shape.tap_q, lead=geometry.Spiral.least_lead(shape.width, shape.space)).check()
 
 
-def _transformer_places(xfmr):
-    edge = xfmr.edge
-    return {"xfmr_p": kdb.Trans(kdb.Trans.M0, -XFMR_PITCH // 2, -edge),
-            "xfmr_n": kdb.Trans(kdb.Trans.R180, XFMR_PITCH // 2, -edge)}
+def drain_spiral_of(shape):
+    """A drain spiral with the stage 1 cell's own leads, which the routes to the drain pads extend."""
+    return geometry.Symmetric(outer=shape.outer, width=shape.width, space=shape.space, lead=DRAIN_LEAD).check()
 
 
-def _n_side(core_sizes, xfmr_shape):
-    """A probe canvas with the n side transformer and half core as the stage 1 cell places them."""
-    canvas = Canvas(new_layout(), "probe")
-    xfmr = stage1_transformer(xfmr_shape)
-    stubs = _place_spiral(canvas, "xfmr_n", xfmr, _transformer_places(xfmr)["xfmr_n"])
-    return canvas, stubs, half_core(canvas, core_sizes, stubs["LB"][0].center[0], 1)
+def _local(point, side):
+    """A point of a half's own frame in the cell's frame."""
+    moved = SIDES[side] * kdb.Point(*point)
+    return moved.x, moved.y
 
 
-def drain_pad_of(core, xfmr_shape):
-    """The n side drain pad of the stage 1 cell, from the core's sizes and the transformer's shape."""
-    return _n_side(core, xfmr_shape)[2]["drain"]
+def stage1_placements(sizes, drain=None):
+    """Each spiral of the stage 1 cell, without its routes, with the transformation that places it.
 
-
-def drain_clearance(sizes):
-    """How far the drain spiral's marker may reach either side of the centre: up to the nearest
-    part of a gate network above the drain pads, less a micron. sizes holds the stage 1 core,
-    transformer and input sections."""
-    canvas, stubs, core = _n_side(sizes["stage1_core"], transformer(sizes))
-    before = {index: canvas.cell.shapes(index).size() for index in canvas.layout.layer_indexes()}
-    gate_network(canvas, sizes, core, stubs, 1, {"input": "inn", "bias": "biasn", "gate": "gn", "block": "bn",
-                                                 "cascode": "xn"})
-    lefts = []
-    for index in canvas.layout.layer_indexes():
-        shapes = list(canvas.cell.shapes(index).each())[before.get(index, 0):]
-        lefts += [shape.bbox().left for shape in shapes if shape.bbox().top > core["drain"].y2]
-    return min(lefts) - 1000
-
-
-def drain_route(shape, pad, clearance=None):
-    """The drain spiral as the stage 1 cell draws it, its LA and LB pins on the drain pads, or None
-    where its marker would reach past the clearance.
-
-    The pin goes over the middle of the pad where the turns allow, else a width inside the turns'
-    outer edge. A pin that would overlap the pad by less than half its width gives a spread that
-    fails the spiral's check.
-    """
-    lead = DRAIN_TURNS_Y - pad.y2
-    reach = min(pad.center[0], shape.outer // 2 - shape.width)
-    spread = max(reach, pad.x1)
-    spread = -(-spread // (2 * geometry.GRID)) * 2 * geometry.GRID
-    routed = geometry.Symmetric(outer=shape.outer, width=shape.width, space=shape.space, lead=lead, spread=spread)
-    if clearance is not None and routed.side > clearance:
-        return None
-    return routed
-
-
-def stage1_spirals(sizes):
-    """The three spirals of the stage 1 cell, as drawn there, by name.
-
-    The drain spiral's section must already hold the leads that reach the drain pads, which
-    `lucidband size` writes.
+    drain, where given, stands for the drain spiral of the stage1_drain section.
     """
     xfmr = stage1_transformer(transformer(sizes))
-    drain = drain_spiral(sizes)
-    routed = drain_route(drain, drain_pad_of(sizes["stage1_core"], transformer(sizes)), drain_clearance(sizes))
-    if routed is None:
-        raise LucidbandError(f"a drain spiral of {drain.outer / 1000:g} um reaches into the gate networks of the "
-                             "stage 1 floorplan")
-    if drain != routed:
-        raise LucidbandError(f"the stage1_drain section holds {drain}, but the stage 1 floorplan draws {routed}; "
-                             "run lucidband size again")
-    return {"xfmr": xfmr, "drain": routed.check()}
+    drain = drain_spiral_of(drain or drain_spiral(sizes))
+    own = kdb.Trans(kdb.Trans.M0, 0, -xfmr.edge)
+    x = xfmr.side + DRAIN_GAP + drain.edge
+    return {"xfmr_p": (xfmr, SIDES["p"] * own), "xfmr_n": (xfmr, SIDES["n"] * own),
+            "drain": (drain, kdb.Trans(kdb.Trans.M45, x, 0))}
 
 
-def stage1_placements(sizes):
-    """Each spiral of the stage 1 cell with the transformation that places it."""
-    shapes = stage1_spirals(sizes)
-    places = _transformer_places(shapes["xfmr"])
-    return {
-        "xfmr_p": (shapes["xfmr"], places["xfmr_p"]),
-        "xfmr_n": (shapes["xfmr"], places["xfmr_n"]),
-        "drain": (shapes["drain"], kdb.Trans(0, DRAIN_TURNS_Y + shapes["drain"].outer // 2)),
-    }
+def _pin(shape, trans, pin):
+    """A spiral's pin point on its marker edge, in the cell's frame."""
+    build = geometry.symmetric if isinstance(shape, geometry.Symmetric) else geometry.tapped
+    point = trans * kdb.Point(*build(shape)[3][pin])
+    return point.x, point.y
 
 
 def _text(canvas, layer, box, name):
@@ -319,10 +285,12 @@ def _place_spiral(canvas, name, shape, trans):
     return placed
 
 
-def half_core(canvas, sizes, column, outward):
+# HALF CORE
+def half_core(canvas, sizes, column):
     """M1 and its cascode in their own ring, the source pad below the ring and the drain pad above.
 
-    column is the x of the source pad's centre; outward is -1 when the gate pad faces -x.
+    Both gate pads face -x, toward the taps. column is the x of the source pad's centre. The drain
+    pad reaches right past the ring to DRAIN_LAND, where the drain route lands.
     """
     probe = Canvas(new_layout(), "probe")
     lower, _ = cascode_column(probe, sizes, 0, 0)
@@ -333,16 +301,13 @@ def half_core(canvas, sizes, column, outward):
     y0 = ring_bottom + RING_MARGIN - lower["outline"].y1
     m1, m2 = cascode_column(canvas, sizes, x0, y0)
 
-    pads = {}
-    for name, device, direction in (("gate", m1, outward), ("vcas", m2, -outward)):
-        pads[name] = gate_pad(canvas, device, direction)
-
+    pads = {"gate": gate_pad(canvas, m1, -1), "vcas": gate_pad(canvas, m2, -1, layers.METAL3)}
     inner = m1["outline"].union(m2["outline"]).union(pads["gate"]).union(pads["vcas"]).grown(RING_MARGIN)
     ring = tie_ring(canvas, inner, kind="ptap")
 
     via_stack(canvas, source_pad, layers.METAL2, layers.TOPMETAL2)
     canvas.rect(layers.METAL2, Box(x0, source_pad.y2 - 100, x0 + width, m1["source_bus"].y1 + 100))
-    drain_pad = Box(x0, ring.y2 + RING_MARGIN, x0 + width, ring.y2 + RING_MARGIN + PAD_HEIGHT)
+    drain_pad = Box(x0, ring.y2 + RING_MARGIN, DRAIN_LAND + 5000, ring.y2 + RING_MARGIN + PAD_HEIGHT)
     via_stack(canvas, drain_pad, layers.METAL2, layers.TOPMETAL2)
     canvas.rect(layers.METAL2, Box(x0, m2["drain_bus"].y2 - 100, x0 + width, drain_pad.y1 + 100))
     joint_y = (m1["outline"].y2 + m2["outline"].y1) // 2
@@ -351,63 +316,53 @@ def half_core(canvas, sizes, column, outward):
     return pads
 
 
-def gate_network(canvas, sizes, core, stubs, outward, names):
-    """Input MIM, Cb, the series and bias rppds and the tap's vss pad of one side.
+# GATE NETWORK
+def gate_network(canvas, sizes, core, stubs, names):
+    """Series rppd, Cb, the input MIM and the bias rppd of one half, left of the tap.
 
-    The transformer's LA pin lands on the series rppd and its LC pin on a vss pad tied to the ring.
+    The transformer's LA pin lands on the series rppd, whose far head carries Cb's bottom plate.
+    Cb and the input MIM share their TopMetal1 top plates, which are the gate node, and a
+    TopMetal1 line under the tap strap joins them to the gate pad.
     """
     table = sizes["stage1_input"]
     la, _ = stubs["LA"]
-    lc, _ = stubs["LC"]
     gate = core["gate"]
     middle = core["middle"]
 
     # SERIES RPPD UNDER LA
     rs_w, _ = primitives.rppd_size(table["rs_w_um"], table["rs_l_um"])
-    inner_end = la.x2 if outward < 0 else la.x1
-    rs_x = inner_end - rs_w if outward < 0 else inner_end
+    rs_x = la.x2 - rs_w
     series = rppd(canvas, table["rs_w_um"], table["rs_l_um"], rs_x, 2300)
     via_stack(canvas, Box(la.x1, 300, la.x2, series["ends"][0].y2 - 50), layers.METAL1, layers.TOPMETAL1)
-    block = via_stack(canvas, Box(rs_x, series["ends"][1].y1, rs_x + rs_w, 6000), layers.METAL1, layers.METAL5)
+    block = via_stack(canvas, Box(rs_x, series["ends"][1].y1, rs_x + rs_w, GATE_MIM_Y), layers.METAL1,
+                      layers.METAL5)
 
-    # TAP TO VSS
-    ring = core["ring"]
-    tap_pad = via_stack(canvas, Box(lc.x1, lc.y1, lc.x2, lc.y2), layers.METAL1, layers.TOPMETAL2)
-    ring_side = ring.x1 if outward < 0 else ring.x2 - 400
-    tap_end = tap_pad.x2 if outward < 0 else tap_pad.x1
-    canvas.rect(layers.METAL1, Box(tap_end, 500, ring_side + (400 if outward < 0 else 0), 3500))
-    canvas.rect(layers.METAL1, Box(ring_side, 500, ring_side + 400, ring.y1 + 400))
-
-    # CB, TOP PLATE ON THE GATE
+    # CB ABOVE THE SERIES RPPD, AND THE GATE LINE
     cb_w, _ = primitives.mim_size(table["cb_w_um"], table["cb_l_um"])
-    cb_near = ring.x1 - 7800 if outward < 0 else ring.x2 + 7800
-    cb_x = cb_near - cb_w if outward < 0 else cb_near
-    cb = mim(canvas, table["cb_w_um"], table["cb_l_um"], cb_x, 6000)
-    gate_edge = gate.x1 if outward < 0 else gate.x2
-    canvas.rect(layers.TOPMETAL1, Box(cb_near, middle - PAD // 2, gate_edge, middle + PAD // 2))
+    cb = mim(canvas, table["cb_w_um"], table["cb_l_um"], la.x2 - cb_w, GATE_MIM_Y)
+    canvas.rect(layers.TOPMETAL1, Box(cb["plus"].x2, middle - PAD // 2, gate.x1, middle + PAD // 2))
 
     # INPUT MIM, TOP PLATE ON THE GATE AND THE PIN ON ITS BOTTOM PLATE
     cin_w, _ = primitives.mim_size(table["cin_w_um"], table["cin_l_um"])
-    cin_near = cb["minus"].x1 - 2800 if outward < 0 else cb["minus"].x2 + 2800
-    cin_x = cin_near - cin_w if outward < 0 else cin_near
-    cin = mim(canvas, table["cin_w_um"], table["cin_l_um"], cin_x, 20000)
-    canvas.rect(layers.TOPMETAL1, Box(cin_near, 30000, cb["plus"].x1 if outward < 0 else cb["plus"].x2, 40000))
-    pin_near = cin["plus"].x1 - 2000 if outward < 0 else cin["plus"].x2 + 2000
-    pin_pad = Box(pin_near, 33800, pin_near + outward * PAD, 37800)
+    cin_right = cb["minus"].x1 - 2800
+    cin = mim(canvas, table["cin_w_um"], table["cin_l_um"], cin_right - cin_w, GATE_MIM_Y)
+    plate_y = cb["plus"].y2 - 12000
+    canvas.rect(layers.TOPMETAL1, Box(cin["plus"].x2, plate_y, cb["plus"].x1, plate_y + 10000))
+    pin_right = cin["minus"].x1 - 1400
+    pin_pad = Box(pin_right - PAD, plate_y + 3000, pin_right, plate_y + 3000 + PAD)
     via_stack(canvas, pin_pad, layers.METAL5, layers.TOPMETAL2)
-    canvas.rect(layers.METAL5, Box(pin_near, 34000, cin["minus"].x1 if outward < 0 else cin["minus"].x2, 37600))
+    canvas.rect(layers.METAL5, Box(pin_pad.x2 - 200, pin_pad.y1 + 200, cin["minus"].x1 + 100, pin_pad.y2 - 200))
     canvas.label(layers.TOPMETAL2, pin_pad.grown(-500), names["input"])
 
-    # BIAS RPPD BESIDE THE RING
-    rb_w, _ = primitives.rppd_size(table["rbias_w_um"], table["rbias_l_um"])
-    rb_x = ring.x1 - 6000 if outward < 0 else ring.x2 + 6000 - rb_w
-    bias = rppd(canvas, table["rbias_w_um"], table["rbias_l_um"], rb_x, middle + 300)
+    # BIAS RPPD LEFT OF THE INPUT MIM
+    rb_w, rb_l = primitives.rppd_size(table["rbias_w_um"], table["rbias_l_um"])
+    rb_x = cin["minus"].x1 - 2400 - rb_w
+    bias = rppd(canvas, table["rbias_w_um"], table["rbias_l_um"], rb_x, GATE_MIM_Y + 4000)
     low, high = bias["ends"]
-    canvas.rect(layers.METAL1, Box(rb_x, low.y1 - 600, rb_x + rb_w, low.y2))
-    via_stack(canvas, Box(rb_x, low.y1 - 600, rb_x + rb_w, low.y2), layers.METAL1, layers.METAL2)
-    canvas.rect(layers.METAL2, Box(rb_x if outward < 0 else rb_x + rb_w, low.y1 - 600,
-                                   gate_edge - outward * 500, low.y2))
-    bias_pad = Box(rb_x, high.y1, rb_x - outward * PAD, high.y1 + PAD)
+    head = via_stack(canvas, Box(rb_x + rb_w - 2000, high.y1, rb_x + rb_w, high.y1 + 2000), layers.METAL1,
+                     layers.TOPMETAL1)
+    canvas.rect(layers.TOPMETAL1, Box(head.x1, head.y1, cin["plus"].x1 + 100, head.y2))
+    bias_pad = Box(rb_x + rb_w - PAD, low.y2 - PAD, rb_x + rb_w, low.y2)
     via_stack(canvas, bias_pad, layers.METAL1, layers.TOPMETAL2)
     canvas.label(layers.TOPMETAL2, bias_pad.grown(-500), names["bias"])
 
@@ -417,150 +372,310 @@ def gate_network(canvas, sizes, core, stubs, outward, names):
     _text(canvas, layers.TOPMETAL2, gate, names["gate"])
     _text(canvas, layers.METAL5, block, names["block"])
     _text(canvas, layers.METAL2, core["joint"], names["cascode"])
+    return {"cb": cb, "cin": cin, "pin": pin_pad}
 
 
-def tune_reach(sizes):
-    """How far the tuning MIM beside each ring reaches inward from it, 0 where there is none."""
-    tune_pf = sizes["stage1_drain"]["tune_pf"]
-    if not tune_pf:
-        return 0
-    tune = passives.square_mim("CTUNE", tune_pf)
-    return primitives.mim_size(tune.w_um, tune.l_um)[0] + primitives.METAL5_OVER_MIM
+# CASCODE GATE NETWORK
+def cascode_network(canvas, core, tap_right, names):
+    """The cascode gate's damping rppd and its own MIM above the core, and the feed rppd to the
+    shared vcas line on the centre line.
 
-
-def cascode_gate_spans(reach):
-    """How far the damping rppd, the MIM and the feed rppd of each cascode gate lie from the ring's
-    inner edge, as (near, far) in nm, beyond a tuning MIM that reaches reach inward."""
-    local = primitives.mim_size(passives.CASCODE_MIM.w_um, passives.CASCODE_MIM.l_um)[0]
-    damping = primitives.rppd_size(passives.CASCODE_DAMPING.w_um, passives.CASCODE_DAMPING.l_um)[0]
-    feed = primitives.rppd_size(passives.CASCODE_RPPD.w_um, passives.CASCODE_RPPD.l_um)[0]
-    near = RING_MARGIN + reach + 2000
-    mim_near = near + damping + 2600
-    feed_near = mim_near + local + 3400
-    return {"damping": (near, near + damping), "mim": (mim_near, mim_near + local),
-            "feed": (feed_near, feed_near + feed)}
-
-
-def cascode_gates(canvas, cores, bus, reach):
-    """Each cascode gate's own decoupling MIM, reached through a short damping rppd, and the rppd from
-    the gate to the shared vcas line between them.
-
-    reach is how far the tuning MIM beside each ring reaches inward. Returns the box of the
-    shared Metal3 line, which runs between the two rppds across the centre.
+    The MIM's bottom plate reaches the tap junction on Metal5 along the centre line. tap_right is
+    the right edge of the tap strap. Returns the feed rppd's line up to the centre line.
     """
     local_mim, damping, feed = passives.CASCODE_MIM, passives.CASCODE_DAMPING, passives.CASCODE_RPPD
-    spans = cascode_gate_spans(reach)
-    line_y = cores["p"]["vcas"].center[1]
-    body_y = line_y + 1600
-    heads = {}
-    for side, inward in (("p", 1), ("n", -1)):
-        pad, ring = cores[side]["vcas"], cores[side]["ring"]
-        edge = ring.x2 if inward > 0 else ring.x1
+    pad = core["vcas"]
+    half = CHANNEL // 2
 
-        def span(near, far):
-            return (edge + near, edge + far) if inward > 0 else (edge - far, edge - near)
+    # VCAS LINE UP FROM THE PAD
+    damping_w, _ = primitives.rppd_size(damping.w_um, damping.l_um)
+    resistor = rppd(canvas, damping.w_um, damping.l_um, pad.x1, CASCODE_Y)
+    low, high = resistor["ends"]
+    line = Box(pad.x1, pad.y1, pad.x1 + 2000, low.y2)
+    canvas.rect(layers.METAL3, line)
+    via_stack(canvas, Box(pad.x1, low.y1, pad.x1 + 2000, low.y2 + 300), layers.METAL1, layers.METAL3)
 
-        # DAMPING RPPD ABOVE THE GATE LINE, ITS UPPER HEAD ON TOPMETAL1 TO THE MIM
-        damping_x = span(*spans["damping"])
-        resistor = rppd(canvas, damping.w_um, damping.l_um, damping_x[0], body_y)
-        low, high = resistor["ends"]
-        via_stack(canvas, Box(damping_x[0], line_y - 500, damping_x[1], low.y2), layers.METAL1, layers.METAL3)
-        top = via_stack(canvas, Box(damping_x[0], high.y1, damping_x[1], high.y2 + 2300), layers.METAL1,
-                        layers.TOPMETAL1)
-        mim_x = span(*spans["mim"])
-        plates = mim(canvas, local_mim.w_um, local_mim.l_um, mim_x[0], bus.y2 - 400)
-        # The bar joins the plate from above, whatever the rppd's height.
-        plus = plates["plus"]
-        near_edge = plus.x1 if inward > 0 else plus.x2
-        reach = near_edge + inward * 2000
-        canvas.rect(layers.TOPMETAL1, Box(min(top.x1, reach), top.y1, max(top.x2, reach), top.y2))
-        canvas.rect(layers.TOPMETAL1, Box(min(near_edge, reach), plus.y2 - 2000, max(near_edge, reach), top.y2))
-        _text(canvas, layers.TOPMETAL1, top, f"vm{side}")
+    # CASCODE MIM ABOVE THE DAMPING RPPD
+    _, mim_l = primitives.mim_size(local_mim.w_um, local_mim.l_um)
+    plates = mim(canvas, local_mim.w_um, local_mim.l_um, tap_right + 2600, half - 2600 - mim_l)
+    top = via_stack(canvas, Box(pad.x1 + damping_w - 2000, high.y1, pad.x1 + damping_w, high.y2 + 1800),
+                    layers.METAL1, layers.TOPMETAL1)
+    canvas.rect(layers.TOPMETAL1, Box(top.x1, top.y1, top.x2, plates["plus"].y1 + 1000))
+    _text(canvas, layers.TOPMETAL1, top, names["plate"])
+    _text(canvas, layers.METAL3, line, names["cgate"])
 
-        # FEED RPPD BEYOND THE MIM
-        feed_x = span(*spans["feed"])
-        resistor = rppd(canvas, feed.w_um, feed.l_um, feed_x[0], body_y)
-        low, high = resistor["ends"]
-        low_stack = via_stack(canvas, Box(feed_x[0], line_y - 500, feed_x[1], low.y2), layers.METAL1, layers.METAL3)
-        gate_end = pad.x1 if inward > 0 else pad.x2
-        canvas.rect(layers.METAL3, Box(min(gate_end, low_stack.x1), line_y - 500,
-                                       max(gate_end, low_stack.x2), line_y + 500))
-        heads[side] = via_stack(canvas, Box(feed_x[0], high.y1, feed_x[1], high.y2 + 2300),
-                                layers.METAL1, layers.METAL3)
-        _text(canvas, layers.METAL3, Box(gate_end - 500, line_y - 500, gate_end + 500, line_y + 500), f"vc{side}")
+    # FEED RPPD TO THE SHARED LINE
+    feed_w, feed_l = primitives.rppd_size(feed.w_um, feed.l_um)
+    feed_x = plates["minus"].x2 + 1000
+    feeder = rppd(canvas, feed.w_um, feed.l_um, feed_x, CASCODE_Y)
+    feed_low, feed_high = feeder["ends"]
+    via_stack(canvas, Box(feed_x, feed_low.y1 - 300, feed_x + feed_w, feed_low.y2), layers.METAL1, layers.METAL3)
+    canvas.rect(layers.METAL3, Box(pad.x1, low.y1 - 300, feed_x + feed_w, low.y1 + 700))
+    head = via_stack(canvas, Box(feed_x, feed_high.y1, feed_x + feed_w, feed_high.y2 + 300), layers.METAL1,
+                     layers.METAL3)
+    feed_line = canvas.rect(layers.METAL3, Box(head.x1, head.y1, head.x2, half))
 
-    top = heads["p"].y2
-    return canvas.rect(layers.METAL3, Box(heads["p"].x1, top - 2000, heads["n"].x2, top))
+    # MIM RETURN TO THE JUNCTION
+    minus = plates["minus"]
+    canvas.rect(layers.METAL5, Box(tap_right - JUNCTION // 2, minus.y2 - 2000, minus.x1 + 500, half))
+    return feed_line
 
 
+# HALF
+def stage1_half(layout, sizes, side):
+    """One half circuit in its own frame: the transformer below y = 0 with its pins up, the core,
+    the gate network and the cascode gate network above it, up to the centre line at CHANNEL / 2."""
+    canvas = Canvas(layout, f"stage1_{side}")
+    xfmr = stage1_transformer(transformer(sizes))
+    stubs = _place_spiral(canvas, f"xfmr_{side}", xfmr, kdb.Trans(kdb.Trans.M0, 0, -xfmr.edge))
+    core = half_core(canvas, sizes["stage1_core"], stubs["LB"][0].center[0])
+    names = {"input": f"in{side}", "bias": f"bias{side}", "gate": f"g{side}", "block": f"b{side}",
+             "cascode": f"x{side}", "plate": f"vm{side}", "cgate": f"vc{side}"}
+    gate_network(canvas, sizes, core, stubs, names)
+    core["feed"] = cascode_network(canvas, core, stubs["LC"][0].x2, names)
+
+    # RING TIE TO THE JUNCTION
+    # The ring joins vss only at the junction's via stack, so no RF current flows through it.
+    ring = core["ring"]
+    tap = stubs["LC"][0]
+    canvas.rect(layers.METAL1, Box(ring.x1 - 1000, ring.y2 - 400, ring.x1, CHANNEL // 2))
+    canvas.rect(layers.METAL1, Box(tap.center[0], CHANNEL // 2 - JUNCTION // 2, ring.x1, CHANNEL // 2))
+
+    for pin, net in (("LA", f"la{side}"), ("LB", f"s{side}"), ("LC", "vss")):
+        box, layer = stubs[pin]
+        _text(canvas, layer, box, net)
+    return canvas.cell, core
+
+
+# ROUTES
+ROUTE_PATHS = {"LA": "a", "LB": "b", "LC": "c"}
+ROUTE_TOLERANCE = 0.01      # sizes' route values against the floorplan's
+
+
+def stage1_routes(sizes, drain=None):
+    """Every RF route of the stage 1 cell that leaves a spiral pin, in the cell's frame.
+
+    The taps run from each LC pin to the junction on the centre line, the drain routes from the
+    drain spiral's LA and LB pins along the channel and down onto the drain pads. The other pins
+    meet their terminals at their stubs. drain is as in stage1_placements.
+    """
+    placements = stage1_placements(sizes, drain)
+    xfmr, _ = placements["xfmr_p"]
+    drain, drain_trans = placements["drain"]
+    core = tuple(sorted((key, value) for key, value in sizes["stage1_core"].items() if not isinstance(value, dict)))
+    land_y = _drain_pad_bottom(core, xfmr)
+    found = []
+    for side in ("p", "n"):
+        name = f"xfmr_{side}"
+        tap = _pin(xfmr, placements[name][1], "LC")
+        found.append(routes.Route(f"tap_{side}", name, "LC", (
+            routes.Piece(geometry.TOP2, (tap, (tap[0], 0)), xfmr.width),)))
+    # The two drain routes run as a close pair along the centre line, so that their fields cancel
+    # at the transformers.
+    pair = DRAIN_ROUTE_WIDTH // 2 + DRAIN_PAIR_SPACE // 2
+    for side, pin in (("p", "LA"), ("n", "LB")):
+        start = _pin(drain, drain_trans, pin)
+        step = abs(start[1]) - pair
+        turn = (start[0] - DRAIN_ROUTE_RUN, start[1])
+        joined = _local((turn[0] - step, CHANNEL // 2 - pair), side)
+        land = _local((DRAIN_LAND, land_y), side)
+        found.append(routes.Route(f"drain_{side}", "drain", pin, (
+            routes.Piece(geometry.TOP1, (start, turn, joined, (land[0], joined[1]), land), DRAIN_ROUTE_WIDTH),)))
+    return tuple(found)
+
+
+@functools.lru_cache(maxsize=16)
+def _drain_pad_bottom(core_items, xfmr):
+    """The lower edge of the drain pad in a half's own frame, from a probe of the core."""
+    canvas = Canvas(new_layout(), "probe")
+    lb = geometry.tapped(xfmr)[3]["LB"]
+    return half_core(canvas, dict(core_items), lb[0])["drain"].y1
+
+
+def _routed(shape, trans, named):
+    """A spiral with the routes that leave its pins, moved into its own frame."""
+    segments, resistances = [], []
+    for route in named:
+        part = f"route_{ROUTE_PATHS[route.pin]}"
+        measured = routes.drawn(route, part)
+        segments += routes.in_frame(measured.segments, trans.inverted(), part)
+        resistances.append((ROUTE_PATHS[route.pin], measured.resistance, measured.tc1))
+    return geometry.Routed(shape, tuple(segments), tuple(resistances)).check()
+
+
+def stage1_spirals(sizes, drain=None, check=True):
+    """The spirals of the stage 1 cell with their routes, each in its own frame, by placement name,
+    and the p side's transformer again as xfmr. drain is as in stage1_placements.
+
+    Where the sizes hold a stage1_routes table and check is set, the values that the sizer extracted
+    for each route must be those of the routes drawn from the other sections.
+    """
+    placements = stage1_placements(sizes, drain)
+    named = stage1_routes(sizes, drain)
+    if check and "stage1_routes" in sizes:
+        check_routes(sizes["stage1_routes"], named)
+    drawn = {name: _routed(shape, trans, [route for route in named if route.spiral == name])
+             for name, (shape, trans) in placements.items()}
+    drawn["xfmr"] = drawn["xfmr_p"]
+    return drawn
+
+
+def route_values(measured):
+    """A route's length, least width, resistance and partial self inductance, as the sizes hold them."""
+    return {"length_um": round(measured.length_um, 3),
+            "width_um": min(segment.width for segment in measured.segments) / 1000,
+            "ohm": float(f"{measured.resistance:.6g}"),
+            "ph": float(f"{routes.inductance(measured.segments) * 1e12:.6g}")}
+
+
+def check_routes(table, named, tolerance=ROUTE_TOLERANCE):
+    for route in named:
+        drawn = route_values(routes.drawn(route))
+        for key, value in drawn.items():
+            held = table.get(f"{route.name}_{key}")
+            if held is None:
+                raise LucidbandError(f"the stage1_routes section has no {route.name}_{key}; run lucidband size again")
+            if abs(held - value) > tolerance * abs(value):
+                raise LucidbandError(f"the stage1_routes section holds {route.name}_{key} = {held:g}, but the "
+                                     f"stage 1 floorplan draws {value:g}; run lucidband size again")
+
+
+def stage1_short_routes(sizes):
+    """The RF routes of the stage 1 cell that leave no spiral pin, each with the bound in pH that
+    keeps it out of the extraction: the TopMetal1 gate line from Cb's plate to the gate pad, and the
+    Metal3 line from the cascode gate pad to its damping rppd."""
+    xfmr = stage1_transformer(transformer(sizes))
+    pins = geometry.tapped(xfmr)[3]
+    probe = Canvas(new_layout(), "probe")
+    core = half_core(probe, sizes["stage1_core"], pins["LB"][0])
+    damping = passives.CASCODE_DAMPING
+    low = rppd(probe, damping.w_um, damping.l_um, core["vcas"].x1, CASCODE_Y)["ends"][0]
+    cb_right = pins["LA"][0] + xfmr.width // 2
+    found = []
+    for side in ("p", "n"):
+        gate = (_local((cb_right, core["middle"]), side), _local((core["gate"].x1, core["middle"]), side))
+        found.append(routes.Route(f"gate_{side}", "", "", (routes.Piece(geometry.TOP1, gate, PAD),),
+                                  SHORT_BOUND_PH["gate"]))
+        x = core["vcas"].x1 + 1000
+        line = (_local((x, core["vcas"].center[1]), side), _local((x, low.y2), side))
+        found.append(routes.Route(f"cgate_{side}", "", "", (routes.Piece("Metal3", line, 2000),),
+                                  SHORT_BOUND_PH["cgate"]))
+    return tuple(found)
+
+
+SHORT_BOUND_PH = {"gate": 25.0, "cgate": 15.0}
+
+
+# COUPLING
+# No extraction can carry the mutual inductance between two spiral lines, so the floorplan holds
+# the coupling between the windings of the two transformers below COUPLING_LIMIT. The drain spiral,
+# driven across LA and LB, couples to each transformer winding too; its effect on the stage is held
+# by the bench of the coupled netlist (lucidband.coupled) instead.
+COUPLING_LIMIT = 0.02
+
+
+def stage1_couplings(sizes):
+    """The couplings between the transformer windings and between the drain spiral driven across LA
+    and LB and each transformer winding, by (spiral, port, spiral, port)."""
+    drawn = stage1_spirals(sizes)
+    placed = {name: routes.in_frame(spiral.layout_of(drawn[name])[0], trans, None)
+              for name, (_, trans) in stage1_placements(sizes).items()}
+    found = spiral.couplings(placed)
+    held = {}
+    for key, value in found.items():
+        first, port_a, second, port_b = key
+        transformers = first.startswith("xfmr") and second.startswith("xfmr") and "d" not in (port_a, port_b)
+        load = second == "drain" and port_b == "d" and port_a != "d"
+        if transformers or load:
+            held[key] = value
+    return held
+
+
+def check_couplings(sizes, limit=COUPLING_LIMIT):
+    for (first, port_a, second, port_b), value in stage1_couplings(sizes).items():
+        if second.startswith("xfmr") and abs(value) >= limit:
+            raise LucidbandError(f"port {port_a} of {first} and port {port_b} of {second} couple by "
+                                 f"{100 * value:.2f}%, not below the {100 * limit:g}% that no extraction can carry")
+
+
+def drain_router(sizes):
+    """The drain spiral with the routes that the stage 1 floorplan draws for it, as a function of its
+    shape; sizes holds the stage 1 core and transformer sections."""
+    def route(shape):
+        placements = stage1_placements(sizes, shape)
+        named = [each for each in stage1_routes(sizes, shape) if each.spiral == "drain"]
+        return _routed(*placements["drain"], named)
+    return route
+
+
+def routes_of(cell_name, sizes_path):
+    """The named RF routes of a cell, which its extraction reads back from the layout."""
+    if cell_name == "stage1":
+        return stage1_routes(read_sizes(sizes_path, STAGE1_SECTIONS))
+    return ()
+
+
+# CELL
 def stage1(sizes_path, layout=None):
     sizes = read_sizes(sizes_path, STAGE1_SECTIONS)
+    if sizes["stage1_drain"]["tune_pf"]:
+        raise LucidbandError("the stage 1 floorplan has no place for a tuning MIM; the sizes ask for "
+                             f"{sizes['stage1_drain']['tune_pf']:g} pF")
     layout = layout or new_layout()
     canvas = Canvas(layout, "stage1")
-    core_sizes = sizes["stage1_core"]
+    placements = stage1_placements(sizes)
 
-    # SPIRALS
-    stubs = {name: _place_spiral(canvas, name, shape, trans)
-             for name, (shape, trans) in stage1_placements(sizes).items()}
-
-    # HALF CORES ON THE TRANSFORMERS' LB PINS
+    # HALVES
     cores = {}
-    for side, outward in (("p", -1), ("n", 1)):
-        lb, _ = stubs[f"xfmr_{side}"]["LB"]
-        cores[side] = half_core(canvas, core_sizes, lb.center[0], outward)
-        gate_network(canvas, sizes, cores[side], stubs[f"xfmr_{side}"], outward,
-                     {"input": f"in{side}", "bias": f"bias{side}", "gate": f"g{side}", "block": f"b{side}",
-                      "cascode": f"x{side}"})
+    for side in ("p", "n"):
+        half, cores[side] = stage1_half(layout, sizes, side)
+        canvas.cell.insert(kdb.CellInstArray(half.cell_index(), SIDES[side]))
 
-    # VSS BUS BETWEEN THE RINGS
-    left, right = cores["p"]["ring"], cores["n"]["ring"]
-    middle = cores["p"]["middle"]
-    bus = via_stack(canvas, Box(left.x2 - 400, middle - 2000, right.x1 + 400, middle + 2000),
-                    layers.METAL1, layers.METAL5)
+    # DRAIN SPIRAL
+    drain, trans = placements["drain"]
+    stubs = _place_spiral(canvas, "drain", drain, trans)
+    for pin, net in (("LA", "dp"), ("LB", "dn")):
+        box, layer = stubs[pin]
+        _text(canvas, layer, box, net)
+    box, layer = stubs["LC"]
+    canvas.label(layer, box, "vdd")
 
-    # SHARED VCAS NODE AND ITS DECOUPLING MIM BELOW THE BUS
-    decap = passives.square_mim("CDEC", VCAS_DECAP_PF)
-    side = primitives.mim_size(decap.w_um, decap.l_um)[0]
-    plates = mim(canvas, decap.w_um, decap.l_um, -side // 2, bus.y1 - 1500 - side)
-    canvas.rect(layers.METAL5, Box(-side // 2, plates["minus"].y2 - 100, side // 2, bus.y1 + 1000))
-    tune_pf = sizes["stage1_drain"]["tune_pf"]
-    tune = passives.square_mim("CTUNE", tune_pf) if tune_pf else None
-    tune_side = primitives.mim_size(tune.w_um, tune.l_um)[0] if tune else 0
-    shared = cascode_gates(canvas, cores, bus, tune_reach(sizes))
-    # The tap stands beside the drain spiral's vdd stub, not under it.
-    tap = via_stack(canvas, Box(9000, shared.y1, 13000, shared.y2), layers.METAL3, layers.TOPMETAL1)
-    canvas.rect(layers.TOPMETAL1, Box(9000, plates["plus"].y2 - 100, 13000, tap.y1 + 100))
-    canvas.label(layers.METAL3, Box(-1000, shared.y1 + 200, 1000, shared.y2 - 200), "vcas")
+    # ROUTES
+    for route in stage1_routes(sizes):
+        routes.draw(canvas, route)
 
-    # TUNING MIMS BESIDE THE DRAIN PADS, ON THE BUS
-    for side_name, pin, inward in (("p", "LA", 1), ("n", "LB", -1)):
-        drain_pad, ring = cores[side_name]["drain"], cores[side_name]["ring"]
-        stub, _ = stubs["drain"][pin]
-        if min(stub.x2, drain_pad.x2) - max(stub.x1, drain_pad.x1) < stub.width // 2:
-            raise LucidbandError(f"the drain spiral's {pin} pin misses the {side_name} drain pad")
-        canvas.label(layers.TOPMETAL2, drain_pad.grown(-500), f"d{side_name}")
-        if not tune:
-            continue
-        near = ring.x2 + RING_MARGIN if inward > 0 else ring.x1 - RING_MARGIN - tune_side
-        tune_plates = mim(canvas, tune.w_um, tune.l_um, near, bus.y2 - 400)
-        minus = tune_plates["minus"]
-        canvas.rect(layers.METAL5, Box(minus.x1, bus.y1 + 1000, minus.x2, minus.y1 + 100))
-        plus = tune_plates["plus"]
-        canvas.rect(layers.TOPMETAL1, Box(plus.x1, plus.y1 + 100, plus.x2, drain_pad.y2))
-        reach = drain_pad.x2 - 500 if inward > 0 else drain_pad.x1 + 500
-        canvas.rect(layers.TOPMETAL1, Box(min(reach, plus.x1), drain_pad.y1, max(reach, plus.x2), drain_pad.y2))
+    # TAP JUNCTION
+    # Its via stack to the vss port carries only the two taps' common-mode current and the
+    # cascode gate MIMs' returns, which meet it on Metal5.
+    xfmr, xfmr_trans = placements["xfmr_p"]
+    tap_x = _pin(xfmr, xfmr_trans, "LC")[0]
+    junction = via_stack(canvas, Box(tap_x - JUNCTION // 2, -JUNCTION // 2, tap_x + JUNCTION // 2, JUNCTION // 2),
+                         layers.METAL1, layers.TOPMETAL2)
+    canvas.label(layers.METAL1, junction.grown(-1000), "vss")
 
-    # NET NAMES ON THE SPIRAL STUBS
-    nets = {"xfmr_p": {"LA": "lap", "LB": "sp", "LC": "vss"}, "xfmr_n": {"LA": "lan", "LB": "sn", "LC": "vss"},
-            "drain": {"LA": "dp", "LB": "dn", "LC": "vdd"}}
-    for spiral, pins in nets.items():
-        for pin, net in pins.items():
-            box, layer = stubs[spiral][pin]
-            if spiral == "drain" and pin == "LC":
-                canvas.label(layer, box, net)
-            else:
-                _text(canvas, layer, box, net)
-    canvas.label(layers.METAL1, Box(left.x1, left.y1, left.x1 + 400, left.y1 + 400), "vss")
+    # SHARED VCAS LINE AND ITS DECOUPLING MIM
+    # The MIM lies left of the junction between the two gate networks. The line from the feed
+    # rppds passes above the junction's via stack to reach it.
+    decap_w, decap_h = primitives.mim_size(VCAS_DECAP.w_um, VCAS_DECAP.l_um)
+    plates = mim(canvas, VCAS_DECAP.w_um, VCAS_DECAP.l_um, junction.x1 - 6000 - decap_w, -decap_h // 2)
+    plus, minus = plates["plus"], plates["minus"]
+    tap_right = tap_x + xfmr.width // 2
+    feed_right = max(core["feed"].x2 for core in cores.values())
+    above = JUNCTION // 2 + 500
+    canvas.rect(layers.METAL3, Box(tap_right + 2000, -1000, feed_right, 1000))
+    canvas.rect(layers.METAL3, Box(tap_right + 2000, -1000, tap_right + 3000, above + 1000))
+    head = via_stack(canvas, Box(minus.x2 + 500, above - 500, junction.x1 - 2500, above + 2000), layers.METAL3,
+                     layers.TOPMETAL1)
+    line = canvas.rect(layers.METAL3, Box(head.x1, above, tap_right + 3000, above + 1000))
+    canvas.rect(layers.TOPMETAL1, Box(plus.x2 - 100, head.y1, head.x2, head.y2))
+    canvas.rect(layers.METAL5, Box(minus.x2 - 100, -JUNCTION // 2, junction.x1 + 100, -JUNCTION // 2 + 2000))
+    canvas.label(layers.METAL3, Box(line.x2 - 2500, line.y1 + 200, line.x2 - 500, line.y2 - 200), "vcas")
+
+    # DRAIN PADS
+    for side, core in cores.items():
+        pad = kdb.Box(core["drain"].x1, core["drain"].y1, core["drain"].x2, core["drain"].y2).transformed(SIDES[side])
+        canvas.label(layers.TOPMETAL2, Box(pad.left + 500, pad.bottom + 500, pad.left + 10000, pad.top - 500),
+                     f"d{side}")
 
     canvas.cell.flatten(True)
     return canvas.cell

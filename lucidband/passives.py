@@ -77,6 +77,20 @@ def square_mim(name, capacitance_pf):
     return Mim(name, side, side)
 
 
+def mim_of_height(name, capacitance_pf, height_um):
+    """A cap_cmim of the given typical capacitance and height (l), within the kit's area per device."""
+    if not math.isfinite(capacitance_pf) or capacitance_pf <= 0:
+        raise LucidbandError(f"MIM {name}: capacitance {capacitance_pf!r} pF must be a positive number")
+    width = on_grid((capacitance_pf - 2 * MIM_EDGE * height_um) / (MIM_AREA * height_um + 2 * MIM_EDGE))
+    if width * height_um > MIM_MAX_AREA:
+        raise LucidbandError(f"MIM {name}: {capacitance_pf:g} pF needs {width * height_um:.0f} um2, "
+                             f"above the kit's {MIM_MAX_AREA:g} um2 per device")
+    if min(width, height_um) < MIM_MIN_SIDE:
+        raise LucidbandError(f"MIM {name}: {capacitance_pf:g} pF at {height_um:g} um high needs a side below "
+                             f"the model's {MIM_MIN_SIDE:g} um")
+    return Mim(name, width, height_um)
+
+
 def rppd_resistance(w_um, l_um):
     """Typical resistance in ohm of a straight rppd."""
     return RPPD_SHEET * l_um / (w_um + RPPD_WIDTH_GROWTH) + 2 * RPPD_END / w_um
@@ -105,7 +119,7 @@ def rppd_of_width(name, resistance, w_um):
 # ground (review of the stage 1 layout changes, case 2). The MIM hangs on its gate through a short
 # wide rppd, which damps it against the inductance of its own return to the tap (review of the
 # cascode gate network and the finger tables, case 1).
-CASCODE_MIM = Mim("CVC", 150.0, 7.0)
+CASCODE_MIM = Mim("CVC", 40.0, 26.5)
 CASCODE_RPPD = rppd_of_width("RVC", 400.0, 2.0)
 CASCODE_DAMPING = rppd_of_length("RVD", 10.0, 0.5)
 

@@ -23,6 +23,7 @@ GENERATED = re.compile(r"a_n?\d+_n?\d+#")        # Magic's name for a net withou
 MODEL = "inductor3"
 PORT_OHM = 50.0                                 # each side of both ports
 MU_SPAN = (0.1e9, 20e9)
+CM_STEP = 10e6                                  # greatest step of the common-mode sweep, Hz
 
 
 # NETLIST WIRING
@@ -241,19 +242,43 @@ def yin(folder, limits, sizes_path):
 
 
 # TWO-PORT
-def two_port(folder):
-    """S-parameters of the stage as a differential two-port against 100 ohm at both ports.
+def read_run(path):
+    """One run's port file; a binary file, or one that ends in the middle of a row, is refused."""
+    path = Path(path)
+    if path.is_file():
+        raw = path.read_bytes()
+        if b"\0" in raw or not raw.isascii():
+            raise LucidbandError(f"{path.name} is binary, not the text that wrdata writes")
+        if raw and not raw.endswith(b"\n"):
+            raise LucidbandError(f"{path.name} ends in the middle of a row")
+    return confirm.read_ports(path)
+
+
+def common(ports):
+    """Port voltages and currents of the common mode: the mean of both pins' voltages and the sum of
+    their currents."""
+    return (((ports["vinp"] + ports["vinn"]) / 2, ports["iinp"] + ports["iinn"]),
+            ((ports["voutp"] + ports["voutn"]) / 2, ports["ioutp"] + ports["ioutn"]))
+
+
+# How the pins form both ports in each mode, and the reference impedance of both
+MODES = {"differential": (confirm.differential, 2 * PORT_OHM), "common": (common, PORT_OHM / 2)}
+
+
+def two_port(folder, mode="differential"):
+    """S-parameters of the stage as a two-port in one mode, 100 ohm at both ports for the
+    differential mode and 25 ohm for the common mode.
 
     The bench's forward run drives the input pins and its reverse run the drains, each port
     terminated in 50 ohm a side.
     """
     folder = Path(folder)
-    frequencies, forward = confirm.read_ports(folder / "forward.dat")
-    again, reverse = confirm.read_ports(folder / "reverse.dat")
+    frequencies, forward = read_run(folder / "forward.dat")
+    again, reverse = read_run(folder / "reverse.dat")
     if frequencies.shape != again.shape or not np.allclose(frequencies, again):
         raise LucidbandError("forward.dat and reverse.dat hold different frequencies")
-    impedances = (2 * PORT_OHM, 2 * PORT_OHM)
-    return frequencies, confirm.s_matrix(confirm.differential(forward), confirm.differential(reverse), impedances)
+    split, impedance = MODES[mode]
+    return frequencies, confirm.s_matrix(split(forward), split(reverse), (impedance, impedance))
 
 
 def least_mu(folder, span=MU_SPAN):
@@ -261,13 +286,38 @@ def least_mu(folder, span=MU_SPAN):
     return confirm.least_in(frequencies, confirm.edwards_sinsky(s), span)
 
 
+def least_common_mu(folder, span=MU_SPAN, step=CM_STEP):
+    """Least mu of the common-mode two-port in span, and its frequency.
+
+    A sweep that steps more than step anywhere in span is refused, because it can miss a narrow dip.
+    """
+    frequencies, s = two_port(folder, "common")
+    inside = confirm.within(frequencies, span)
+    steps = np.diff(frequencies[inside])
+    if np.any(steps <= 0):
+        raise LucidbandError("the sweep's frequencies do not rise from row to row")
+    if steps.size == 0 or steps.max() > step * (1 + confirm.EDGE_TOLERANCE):
+        widest = steps.max() if steps.size else span[1] - span[0]
+        raise LucidbandError(f"the sweep holds too few points: {inside.sum()} from {span[0]:g} to {span[1]:g} Hz, "
+                             f"up to {widest / 1e6:.4g} MHz apart, where a narrow dip needs at most "
+                             f"{step / 1e6:g} MHz")
+    mu = confirm.edwards_sinsky(s[inside])
+    index = int(np.argmin(mu))
+    return float(mu[index]), float(frequencies[inside][index])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="lucidband predict")
-    parser.add_argument("bench", choices=["yin"])
+    parser.add_argument("bench", choices=["yin", "cm"])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="the bench's run folder")
     parser.add_argument("--limits", default="signoff/ifamp.limits.toml")
     parser.add_argument("--sizes", default="design/ifamp.sizes.toml")
     options = parser.parse_args(argv)
+    if options.bench == "cm":
+        value, frequency = least_common_mu(options.folder)
+        print(f"cm_mu_min = {value:.4f}")
+        print(f"cm_mu_freq_ghz = {frequency / 1e9:.4f}")
+        return 0
     for side, value, skipped, distance in yin(options.folder, options.limits, options.sizes):
         print(f"* side {side}: the simulated cell's wiring lies within {distance * 1e15:.2f} fF of the sizes', "
               f"and {skipped * 1e15:.2f} fF to the other side's other nodes is left out")

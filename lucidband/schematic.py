@@ -66,8 +66,8 @@ SPIRAL_CELLS = {"xfmr1": "xfmr1", "drain1": "stage1_drain"}    # cell: its sizes
 STAGE1 = "stage1"
 STAGE1_PORTS = ("inp", "inn", "biasp", "biasn", "dp", "dn", "vcas", "vdd", "vss")
 # Spiral instances are named as the extraction names them, by marker from the lowest, then leftmost.
-STAGE1_SPIRALS = {"xfmr_p": ("L1", "lap", "vss", "sp"), "xfmr_n": ("L2", "lan", "vss", "sn"),
-                  "drain": ("L3", "dp", "vdd", "dn")}
+STAGE1_SPIRALS = {"xfmr_p": ("L1", "lap", "vss", "sp"), "drain": ("L2", "dp", "vdd", "dn"),
+                  "xfmr_n": ("L3", "lan", "vss", "sn")}
 PIN_OFFSETS = {
     "nmos": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
     "two": {"first": (0, -30), "second": (0, 30)},
@@ -76,19 +76,23 @@ PIN_OFFSETS = {
 
 
 def stage1_spiral_values(sizes):
-    """Deck values and model library values of each spiral as the stage 1 cell draws it."""
-    from . import layout, primitives, spiral
+    """Deck values and model library values of each spiral as the stage 1 cell draws it, its routes
+    included."""
+    from . import geometry, layout, primitives, spiral
 
-    shapes = layout.stage1_spirals(sizes)
-    xfmr, load = shapes["xfmr"], shapes["drain"]
     found = {}
-    for name, shape in (("xfmr_p", xfmr), ("xfmr_n", xfmr), ("drain", load)):
+    for name, shape in layout.stage1_spirals(sizes).items():
+        if name not in STAGE1_SPIRALS:
+            continue
         canvas = primitives.Canvas(layout.new_layout(), "probe")
-        layout.draw_spiral(canvas, shape)
+        layout.draw_spiral(canvas, geometry.base(shape))
         deck = layout.deck_values(canvas.cell)
+        routed = {path: ohm for path, ohm, _ in shape.resistances}
         found[name] = {"w_um": deck["w"], "s_um": deck["s"], "d_um": deck["d"], "nr_r": deck["nr_r"],
                        "model": spiral.instance_values(shape), "lead_um": shape.lead / 1000,
-                       "spread_um": getattr(shape, "spread", 0) / 1000}
+                       "routes": {path: (sum(segment.length for segment in shape.routes
+                                             if segment.part == f"route_{path}") / 1000, ohm)
+                                  for path, ohm in routed.items()}}
     return found
 
 
@@ -135,7 +139,7 @@ def stage1_devices(sizes):
         devices += [_rppd(f"Rvd{side}", damping.w_um, damping.l_um, f"vc{side}", f"vm{side}"),
                     _mim(f"Cvc{side}", local.w_um, local.l_um, f"vm{side}", "vss"),
                     _rppd(f"Rvc{side}", feed.w_um, feed.l_um, f"vc{side}", "vcas")]
-    decap = passives.square_mim("CDEC", layout.VCAS_DECAP_PF)
+    decap = layout.VCAS_DECAP
     devices.append(_mim("Cdec", decap.w_um, decap.l_um, "vcas", "vss"))
     for placement, values in stage1_spiral_values(sizes).items():
         name, la, lc, lb = STAGE1_SPIRALS[placement]
@@ -146,7 +150,8 @@ def stage1_devices(sizes):
                                    ("model", f'"{model}"')],
                         "nets": {"LA": la, "LC": lc, "LB": lb, "SUB": "vss"},
                         "note": f"{name} ({placement}): leads {values['lead_um']:g} um to the pins"
-                                + (f", LA and LB {values['spread_um']:g} um either side" if values["spread_um"] else "")})
+                                + "".join(f", {length:.1f} um route on path {path}"
+                                          for path, (length, _) in sorted(values["routes"].items()))})
     return devices
 
 

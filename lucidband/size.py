@@ -174,7 +174,9 @@ def transformer_table(shape, deck, library, predictions):
 
 
 def input_parts(targets):
-    return [passives.square_mim("CIN", targets["cin_pf"]), passives.square_mim("CB", targets["cb_pf"]),
+    height = layout.GATE_MIM_HEIGHT_UM
+    return [passives.mim_of_height("CIN", targets["cin_pf"], height),
+            passives.mim_of_height("CB", targets["cb_pf"], height),
             passives.rppd_of_length("RS", targets["rs_ohm"], RS_L_UM),
             passives.rppd_of_width("RBIAS", targets["rbias_ohm"], RBIAS_W_UM)]
 
@@ -201,8 +203,7 @@ def size_input(typical, folder, targets=None):
         for part in parts:
             ratio = wanted[part.name] / found[part.name]
             if isinstance(part, passives.Mim):
-                side = passives.on_grid(part.w_um * math.sqrt(ratio))
-                scaled.append(passives.Mim(part.name, side, side))
+                scaled.append(passives.Mim(part.name, passives.on_grid(part.w_um * ratio), part.l_um))
             elif part.name == "RS":
                 scaled.append(passives.Rppd(part.name, passives.on_grid(part.w_um / ratio), part.l_um))
             else:
@@ -235,16 +236,18 @@ def spiral_table(shape):
 
 
 def drain1_table(design, typical_data):
-    """The [stage1_drain] section: the drain spiral, its tuning and the stand-in for stage 2's input."""
+    """The [stage1_drain] section: the drain spiral without its routes, as drain1 draws it, its tuning
+    and the stand-in for stage 2's input."""
     gate = amplifier.stage2_gate_admittance(design, typical_data, NEXT_FREQUENCY)
-    return spiral_table(design.stage1.drain) | {"tune_pf": design.stage1.tune_pf,
+    return spiral_table(geometry.base(design.stage1.drain)) | {"tune_pf": design.stage1.tune_pf,
                                                 "next_c_pf": design.stage2.input_pf,
                                                 "next_r_ohm": round(1 / gate.real, 2)}
 
 
 def floorplan_wiring(tables, design, typical_data, folder):
     """Magic's wiring capacitors of the stage1 cell drawn for a design, on the half circuit's nodes
-    and averaged over both sides; tables holds the other stage 1 sections."""
+    and averaged over both sides, and the [stage1_routes] table of its routes as extracted from the
+    cell; tables holds the other stage 1 sections."""
     from . import extract
 
     folder = Path(folder)
@@ -252,8 +255,22 @@ def floorplan_wiring(tables, design, typical_data, folder):
     data = dict(tables, stage1_drain=drain1_table(design, typical_data))
     sizes.write(data, folder / "sizes.toml", "# The stage 1 sections of one design, for its floorplan's wiring\n")
     layout.write("stage1", folder / "sizes.toml", folder / "stage1.gds")
-    extract.extract(folder / "stage1.gds", "stage1", folder / "stage1.spice")
-    return half_circuit_wiring((folder / "stage1.spice").read_text())
+    named = layout.routes_of("stage1", folder / "sizes.toml")
+    extract.extract(folder / "stage1.gds", "stage1", folder / "stage1.spice", named=named)
+    return half_circuit_wiring((folder / "stage1.spice").read_text()), routes_table(folder / "stage1.gds", named)
+
+
+def routes_table(gds, named):
+    """The [stage1_routes] table: each named route measured from the drawn stage1 cell."""
+    from . import routes
+    from .gds import load
+
+    _, cell = load(gds, "stage1")
+    table = {}
+    for route in named:
+        for key, value in layout.route_values(routes.measure(cell, route)).items():
+            table[f"{route.name}_{key}"] = value
+    return table
 
 
 def half_circuit_wiring(text, tolerance=WIRING_TOLERANCE_F):
@@ -285,8 +302,8 @@ def with_wiring(design, wiring):
     return dataclasses.replace(design, stage1=dataclasses.replace(design.stage1, wiring=wiring))
 
 
-def design_tables(result, typical_data):
-    """The sizes tables of what the budget search chose."""
+def design_tables(result, typical_data, routes):
+    """The sizes tables of what the budget search chose, with its stage1 cell's routes."""
     design = result.design
     first, second = design.stage1, design.stage2
     drain1 = drain1_table(design, typical_data)
@@ -294,7 +311,7 @@ def design_tables(result, typical_data):
         "m3_w_um": second.width_um, "m3_ng": second.fingers, "id_ma": second.current_ma, "input_pf": second.input_pf,
         "cb_pf": second.block_pf, "rs_ohm": second.series_ohm, "rbias_ohm": second.bias_ohm, "vds_v": second.vds_v}
     drain2 = spiral_table(second.drain) | {"tune_pf": second.tune_pf}
-    return {"stage1_drain": drain1, "stage1_wiring": sizes.wiring_table(first.wiring),
+    return {"stage1_drain": drain1, "stage1_wiring": sizes.wiring_table(first.wiring), "stage1_routes": routes,
             "stage2": stage2, "stage2_drain": drain2,
             "output": {"output_pf": design.output_pf, "shunt_ohm": design.shunt_ohm, "bias_ma": design.bias_ma},
             "budget": budget.budget_table(result)}
@@ -329,9 +346,9 @@ def main(argv=None):
     typical = {corner.name: corner for corner in corners}["tt"]
     stage_input = size_input(typical, Path(options.tables).parent / "size" / "passives")
     floor = {"stage1_core": core, "xfmr1": sizes.transformer_geometry(shape), "stage1_input": stage_input}
-    route = functools.partial(layout.drain_route, pad=layout.drain_pad_of(core, shape),
-                              clearance=layout.drain_clearance(floor))
-    start = budget.start_design(shape, core, stage_input, tables["tt"], route)
+    route = layout.drain_router(floor)
+    routed = layout.stage1_spirals(floor, budget.STUDY_DRAIN)["xfmr"]
+    start = budget.start_design(routed, core, stage_input, tables["tt"], route)
     work = Path(options.tables).parent / "size"
     corner_data = budget.corner_set(corners, tables, work / "corners", start)
     stage1_tables = {"stage1_core": {**core, "corner": predictions},
@@ -341,21 +358,25 @@ def main(argv=None):
     # SEARCH ON THE FLOORPLAN'S WIRING
     # The wiring comes from the cell drawn for the design that the search starts from. Where the
     # chosen design's cell differs by more than WIRING_TOLERANCE_F, the search starts again from it.
-    wiring = floorplan_wiring(stage1_tables, start, corner_data["tt"], work / "floorplan0")
+    wiring, _ = floorplan_wiring(stage1_tables, start, corner_data["tt"], work / "floorplan0")
     for attempt in range(1, WIRING_PASSES + 1):
         result = budget.search(with_wiring(start, wiring), corner_data, BUDGET_EVALUATIONS, route)
-        drawn = floorplan_wiring(stage1_tables, result.design, corner_data["tt"], work / f"floorplan{attempt}")
+        drawn, routes = floorplan_wiring(stage1_tables, result.design, corner_data["tt"],
+                                         work / f"floorplan{attempt}")
         if not wiring_moved(wiring, drawn):
             break
         if attempt == WIRING_PASSES:
-            raise LucidbandError(f"the stage1 cell's wiring still moved after {WIRING_PASSES} searches")
+            from .predict import wiring_distance
+            raise LucidbandError(f"the stage1 cell's wiring still moved by {wiring_distance(wiring, drawn) * 1e15:.2f} fF "
+                                 f"after {WIRING_PASSES} searches")
         start, wiring = result.design, drawn
     if not result.margins.met:
         short = {row: round(value, 3) for row, value in result.margins.values.items() if value < 0}
         raise LucidbandError(f"the budget search ended short of its margins after {result.evaluations} "
                              f"evaluations: {short}")
-    chosen = design_tables(result, corner_data["tt"])
+    chosen = design_tables(result, corner_data["tt"], routes)
     data = {**stage1_tables, **chosen}
+    layout.check_couplings(data)
     sizes.write(data, options.out, HEADER)
     sizes.replace_file(options.params, render_params(core, stage_input, chosen["stage1_drain"]))
 

@@ -60,7 +60,14 @@ STAGE1_INPUT = {"cin_pf": POSITIVE, "cb_pf": POSITIVE, "rs_ohm": POSITIVE, "rbia
 # The drain spiral and the stand-in for stage 2's input that the stage 1 benches load it with
 DRAIN = {"outer_um": POSITIVE, "width_um": POSITIVE, "space_um": POSITIVE, "lead_um": POSITIVE,
          "w_um": POSITIVE, "s_um": POSITIVE, "d_um": POSITIVE, "nr_r": COUNT, "tune_pf": NUMBER}
-STAGE1_DRAIN = DRAIN | {"spread_um": POSITIVE, "next_c_pf": POSITIVE, "next_r_ohm": POSITIVE}
+STAGE1_DRAIN = DRAIN | {"next_c_pf": POSITIVE, "next_r_ohm": POSITIVE}
+
+# STAGE 1 ROUTES
+# Each RF route of the stage1 cell that leaves a spiral pin, as the sizer extracts it from the cell
+# it draws: centreline length, least width, resistance at 27 C and partial self inductance.
+STAGE1_ROUTE_NAMES = ("tap_p", "tap_n", "drain_p", "drain_n")
+STAGE1_ROUTES = {f"{name}_{value}": POSITIVE for name in STAGE1_ROUTE_NAMES
+                 for value in ("length_um", "width_um", "ohm", "ph")}
 
 # STAGE 1 WIRING
 # Magic's capacitance of the stage1 cell's wiring on the nodes of one half circuit, averaged over
@@ -117,6 +124,7 @@ TABLES = {
     "stage1_drain": Table(STAGE1_DRAIN),
     "stage1_drain.model": Table(),
     "stage1_wiring": Table(open_kind=POSITIVE, rules=(wiring_keys,)),
+    "stage1_routes": Table(STAGE1_ROUTES),
     "stage2": Table(STAGE2),
     "stage2.model": Table(),
     "stage2_drain": Table(DRAIN),

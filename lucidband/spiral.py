@@ -23,7 +23,9 @@ BAND = 5.5e9
 
 # METALS
 # Sheet resistance and its temperature coefficient from the SG13G2 Process Specification,
-# Section 2.13, thickness from Section 2.16, TopVia2 from Section 2.14.
+# Section 2.13, thickness from Section 2.16, TopVia2 from Section 2.14. Metal1 to Metal5 take
+# their sheet resistance and thickness from the kit's typical ITF stack. The spiral model uses only
+# the two top metals, and the lower ones serve the routes to and from it.
 @dataclass(frozen=True)
 class Metal:
     sheet: float        # ohm/sq at 27 C
@@ -35,7 +37,15 @@ class Metal:
         return self.sheet * self.thickness
 
 
-METALS = {geometry.TOP2: Metal(0.011, 3800e-6, 3.0e-6), geometry.TOP1: Metal(0.018, 3700e-6, 2.0e-6)}
+METALS = {
+    geometry.TOP2: Metal(0.011, 3800e-6, 3.0e-6),
+    geometry.TOP1: Metal(0.018, 3700e-6, 2.0e-6),
+    "Metal5": Metal(0.088, 3500e-6, 0.49e-6),
+    "Metal4": Metal(0.088, 3500e-6, 0.49e-6),
+    "Metal3": Metal(0.088, 3500e-6, 0.49e-6),
+    "Metal2": Metal(0.088, 3500e-6, 0.49e-6),
+    "Metal1": Metal(0.110, 3400e-6, 0.42e-6),
+}
 TOPVIA2_OHM = 1.1       # one cut
 
 # SUBSTRATE
@@ -66,7 +76,9 @@ SWEEP = np.geomspace(0.5e9, 200e9, 600)
 # Each segment part belongs to one current path, with +1 where the current runs in drawing order.
 # Path a runs LA to the tap, path b LB to the tap and path c the tap to LC.
 PATHS = ("a", "b", "c")
-PARTS = {"a": ("a", 1), "lead_a": ("a", -1), "b": ("b", -1), "lead_b": ("b", -1), "lead_c": ("c", 1)}
+PARTS = {"a": ("a", 1), "lead_a": ("a", -1), "b": ("b", -1), "lead_b": ("b", -1), "lead_c": ("c", 1),
+         "route_a": ("a", -1), "route_b": ("b", -1), "route_c": ("c", 1)}
+ROUTE_PARTS = ("route_a", "route_b", "route_c")     # drawn from the pin outward, outside the marker
 ENDS = {"a": ("LA", "T"), "b": ("LB", "T"), "c": ("T", "LC")}
 NODES = ("LA", "LB", "T")       # LC is the reference
 
@@ -74,21 +86,37 @@ NODES = ("LA", "LB", "T")       # LC is the reference
 # STACK
 # Heights and permittivities are read from the kit's typical ITF stack
 # (libs.tech/parasitics/itf/sg13g2_typ.itf under the kit). It lists its layers top down, and the
-# lowest dielectric rests on the substrate.
+# lowest dielectric rests on the substrate. Sheet resistances (RPSQ) and the resistance of one
+# cut of each via (RPV) come from the same file.
 STACK_FILE = ("libs.tech", "parasitics", "itf", "sg13g2_typ.itf")
-ITF_LINE = re.compile(r"^\s*(DIELECTRIC|CONDUCTOR)\s+(\w+)\s*\{([^}]*)\}")
-ITF_FIELD = re.compile(r"(\w+)\s*=\s*([-+0-9.eE]+)")
+ITF_LINE = re.compile(r"^\s*(DIELECTRIC|CONDUCTOR|VIA)\s+(\w+)\s*\{([^{}]*)\}\s*$")
+ITF_FIELD = re.compile(r"(\w+)\s*=\s*([^\s{}=]+)")
 
 
 @dataclass(frozen=True)
 class Stack:
     dielectrics: tuple      # (bottom, top, permittivity) from the substrate up, m
     conductors: dict        # layer: (bottom, thickness), m
+    sheets: dict            # layer: RPSQ, ohm/sq
+    vias: dict              # name: (FROM, TO, RPV), ohm per cut
 
     def _conductor(self, layer):
         if layer not in self.conductors:
             raise LucidbandError(f"the stack has no conductor {layer}")
         return self.conductors[layer]
+
+    def sheet(self, layer):
+        self._conductor(layer)
+        return self.sheets[layer]
+
+    def via(self, lower, upper):
+        """Name and RPV of the via from one conductor to the next one up."""
+        found = [(name, rpv) for name, (low, high, rpv) in self.vias.items() if (low, high) == (lower, upper)]
+        if not found:
+            raise LucidbandError(f"the stack has no via from {lower} to {upper}")
+        if len(found) > 1:
+            raise LucidbandError(f"the stack has {len(found)} vias from {lower} to {upper}")
+        return found[0]
 
     def bottom(self, layer):
         return self._conductor(layer)[0]
@@ -114,20 +142,37 @@ class Stack:
 
 
 def parse_stack(text, name="stack"):
-    entries = []
+    needed = {"DIELECTRIC": ("THICKNESS", "ER"), "CONDUCTOR": ("THICKNESS", "RPSQ"), "VIA": ("FROM", "TO", "RPV")}
+    entries, vias = [], {}
     for line in text.splitlines():
-        match = ITF_LINE.match(line)
-        if not match:
+        words = line.split()
+        if not words or words[0] not in needed:
             continue
+        match = ITF_LINE.match(line)
+        if not match or ITF_FIELD.sub("", match.group(3)).strip():
+            raise LucidbandError(f"{name}: garbled line: {line.strip()}")
         kind, layer, body = match.groups()
-        try:
-            fields = {key.upper(): float(value) for key, value in ITF_FIELD.findall(body)}
-        except ValueError:
-            raise LucidbandError(f"{name}: unreadable number in {line.strip()}") from None
-        if "THICKNESS" not in fields or (kind == "DIELECTRIC" and "ER" not in fields):
-            raise LucidbandError(f"{name}: {kind.lower()} {layer} has no thickness or permittivity: {line.strip()}")
-        entries.append((kind, layer, fields))
-    dielectrics, conductors, height = [], {}, 0.0
+        fields = {key.upper(): value for key, value in ITF_FIELD.findall(body)}
+        missing = [key for key in needed[kind] if key not in fields]
+        if missing and kind == "DIELECTRIC":
+            raise LucidbandError(f"{name}: dielectric {layer} has no thickness or permittivity: {line.strip()}")
+        if missing:
+            raise LucidbandError(f"{name}: {kind.lower()} {layer} has no {' or '.join(missing)}: {line.strip()}")
+        for key in needed[kind]:
+            if key in ("FROM", "TO"):
+                continue
+            try:
+                fields[key] = float(fields[key])
+            except ValueError:
+                raise LucidbandError(f"{name}: unreadable number in {line.strip()}") from None
+            if not math.isfinite(fields[key]) or fields[key] <= 0:
+                raise LucidbandError(f"{name}: {key} of {layer} must be a positive number: {line.strip()}")
+        if kind == "VIA":
+            vias[layer] = (fields["FROM"], fields["TO"], fields["RPV"])
+        else:
+            entries.append((kind, layer, fields))
+
+    dielectrics, conductors, sheets, height = [], {}, {}, 0.0
     for kind, layer, fields in reversed(entries):
         thickness = fields["THICKNESS"] * 1e-6
         if kind == "DIELECTRIC":
@@ -135,10 +180,14 @@ def parse_stack(text, name="stack"):
             height += thickness
         else:
             conductors[layer] = (height, thickness)
+            sheets[layer] = fields["RPSQ"]
     for layer in METALS:
         if layer not in conductors:
             raise LucidbandError(f"{name} has no CONDUCTOR {layer}")
-    return Stack(tuple(dielectrics), conductors)
+    for via, (low, high, _) in vias.items():
+        if low not in conductors or high not in conductors:
+            raise LucidbandError(f"{name}: via {via} runs from {low} to {high}, which are not both conductors")
+    return Stack(tuple(dielectrics), conductors, sheets, vias)
 
 
 @lru_cache(maxsize=4)
@@ -151,6 +200,10 @@ def read_stack(path=None):
 
 # GEOMETRY
 def layout_of(shape):
+    """Segments, paths, vias and pins of a spiral; a routed spiral's route segments follow its own."""
+    if isinstance(shape, geometry.Routed):
+        segments, paths, vias, pins = layout_of(shape.shape)
+        return segments + list(shape.routes), paths, vias, pins
     if isinstance(shape, geometry.Symmetric):
         return geometry.symmetric(shape)
     if isinstance(shape, geometry.Spiral):
@@ -158,13 +211,16 @@ def layout_of(shape):
     raise LucidbandError(f"no spiral drawing for a {type(shape).__name__}")
 
 
-def check_segments(segments):
+SPIRAL_METALS = (geometry.TOP2, geometry.TOP1)
+
+
+def check_segments(segments, metals=SPIRAL_METALS):
     if not segments:
         raise LucidbandError("the spiral has no segments")
     for segment in segments:
         where = f"segment {segment.start} -> {segment.end}"
-        if segment.layer not in METALS:
-            raise LucidbandError(f"{where} is on {segment.layer!r}, not on {' or '.join(METALS)}")
+        if segment.layer not in metals:
+            raise LucidbandError(f"{where} is on {segment.layer!r}, not on {' or '.join(metals)}")
         if segment.part not in PARTS:
             raise LucidbandError(f"{where} has part {segment.part!r}, not one of {', '.join(PARTS)}")
         dx, dy = segment.end[0] - segment.start[0], segment.end[1] - segment.start[1]
@@ -223,7 +279,7 @@ def _slant_rule():
 
 def partial_inductances(segments, stack=None):
     """Partial inductance matrix of the segments, each taken in its drawing direction (H)."""
-    check_segments(segments)
+    check_segments(segments, METALS)
     stack = stack or read_stack()
     count = len(segments)
     start = np.array([(s.start[0] * NM, s.start[1] * NM, stack.centre(s.layer)) for s in segments])
@@ -757,6 +813,7 @@ class Model:
     overlaps: tuple
     winding: float          # Greenhouse sum of the winding, LA end to LB end, no leads
     couplings: tuple = ()   # sidewall capacitors between facing edges
+    routes: tuple = ()      # (path, ohm at 27 C, tc1) of each route, in series with its path
 
     @property
     def l_a(self):
@@ -799,6 +856,9 @@ class Model:
         branches = 1j * omega[:, None, None] * self.paths[None, :, :]
         for index, ladder in enumerate(ladders):
             branches[:, index, index] += ladder.excess(omega)
+        # The extraction's route resistors follow the temperature but not rmetal.
+        for path, ohm, tc1 in self.routes:
+            branches[:, PATHS.index(path), PATHS.index(path)] += ohm * (1 + tc1 * (temp - TNOM))
         incidence = np.array([[1, 0, 0], [0, 1, 0], [-1, -1, 1]], dtype=float)   # NODES x PATHS
         nodal = incidence[None] @ np.linalg.inv(branches) @ incidence.T[None]
         if parasitics:
@@ -842,11 +902,19 @@ class Model:
 
 
 def build(shape, stack=None):
-    """Lumped model of a tapped spiral from its drawn segments."""
+    """Lumped model of a tapped spiral from its drawn segments.
+
+    A routed spiral's routes add their partial inductance to the paths of the pins they leave and
+    their resistance in series with those paths. The ladder and the capacitances stay the spiral's
+    own, because the extraction carries each route's resistance as a resistor and Magic sees the
+    route's metal.
+    """
     stack = stack or read_stack()
     shape.check()
     segments, _, vias, _ = layout_of(shape)
-    check_segments(segments)
+    own = [segment for segment in segments if segment.part not in ROUTE_PARTS]
+    check_segments(own)
+    check_segments(segments, METALS)
     matrix = partial_inductances(segments, stack)
     signs = path_signs(segments)
     paths = signs.T @ matrix @ signs
@@ -855,9 +923,9 @@ def build(shape, stack=None):
     winding_inductance = float(winding @ matrix @ winding)
 
     parts = {path: {geometry.TOP2: 0.0, geometry.TOP1: 0.0, "via": 0.0} for path in PATHS}
-    for segment in segments:
+    for segment in own:
         parts[PARTS[segment.part][0]][segment.layer] += segment_resistance(segment)
-    for via, path in zip(vias, via_paths(segments, vias)):
+    for via, path in zip(vias, via_paths(own, vias)):
         parts[path]["via"] += via_resistance(via)
     ladders = {path: fit_ladder(value[geometry.TOP2], value[geometry.TOP1], value["via"])
                for path, value in parts.items()}
@@ -865,8 +933,51 @@ def build(shape, stack=None):
         if ladders[path].l1 + ladders[path].l2 >= paths[index, index]:
             raise LucidbandError(f"path {path}: the ladder inductance exceeds the path's own inductance")
 
-    shunts, overlaps, couplings = capacitances(segments, stack)
-    return Model(shape, paths, ladders, shunts, overlaps, winding_inductance, couplings)
+    routed = tuple(getattr(shape, "resistances", ()))
+    for path, ohm, _ in routed:
+        if path not in PATHS or not ohm > 0:
+            raise LucidbandError(f"a route on path {path!r} has a resistance of {ohm!r} ohm")
+    shunts, overlaps, couplings = capacitances(own, stack)
+    return Model(shape, paths, ladders, shunts, overlaps, winding_inductance, couplings, routed)
+
+
+# COUPLING BETWEEN SPIRALS
+# Port a runs LA to LC and port b LB to LC over paths (a, b, c); port d runs LA to LB, as a
+# centre-tapped load is driven.
+PORTS = {"a": (1.0, 0.0, 1.0), "b": (0.0, 1.0, 1.0), "d": (1.0, -1.0, 0.0)}
+
+
+def path_matrix(placed, stack=None):
+    """Partial inductance matrix over the paths a, b and c of every spiral placed in one frame, in
+    the order of placed, which maps each spiral's name to its segments, routes included (H)."""
+    names = list(placed)
+    segments = [segment for name in names for segment in placed[name]]
+    matrix = partial_inductances(segments, stack)
+    signs = np.zeros((len(segments), 3 * len(names)))
+    row = 0
+    for index, name in enumerate(names):
+        count = len(placed[name])
+        signs[row:row + count, 3 * index:3 * index + 3] = path_signs(placed[name])
+        row += count
+    return signs.T @ matrix @ signs
+
+
+def couplings(placed, stack=None):
+    """Coupling factors between the ports of spirals placed in one frame, as
+    {(first, port, second, port): k} for every pair of spirals. placed is as in path_matrix."""
+    names = list(placed)
+    paths = path_matrix(placed, stack)
+    found = {}
+    for first in range(len(names)):
+        for second in range(first + 1, len(names)):
+            for port_a, vector_a in PORTS.items():
+                for port_b, vector_b in PORTS.items():
+                    a, b = np.array(vector_a), np.array(vector_b)
+                    own_a = a @ paths[3 * first:3 * first + 3, 3 * first:3 * first + 3] @ a
+                    own_b = b @ paths[3 * second:3 * second + 3, 3 * second:3 * second + 3] @ b
+                    mutual = a @ paths[3 * first:3 * first + 3, 3 * second:3 * second + 3] @ b
+                    found[(names[first], port_a, names[second], port_b)] = float(mutual / math.sqrt(own_a * own_b))
+    return found
 
 
 def check_limits(l_a, l_b, resonance_a, resonance_b):

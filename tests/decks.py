@@ -1,9 +1,10 @@
 import re
 from pathlib import Path
 
-from lucidband import spec
+from lucidband import ngspice, spec
 
 ROOT = Path(__file__).parents[1]
+PARAMS = ROOT / "design/ifamp.params.sp"
 
 
 def spiral_bench(bench, cells_text, corner_name, title):
@@ -18,6 +19,29 @@ def spiral_bench(bench, cells_text, corner_name, title):
         f".include {ROOT / 'models/spirals.lib'}",
         cells,
         *Path(bench).read_text().splitlines()[1:],
+    ]) + "\n"
+
+
+def stage1_bench(bench, cells_text, corner_name, title):
+    """A bench of the stage1 cell at one corner with the kit's libraries, as signoff supplies them.
+
+    Only the inductor3 lines become subcircuit calls, so a netlist that holds plain inductors keeps them.
+    """
+    corner = {corner.name: corner for corner in spec.corners(ROOT / spec.LIMITS)}[corner_name]
+    cells = re.sub(r"^(L\S+ .* inductor3 )", r"X\1", cells_text, flags=re.M)
+    body = [PARAMS.read_text() if line.startswith(".include $ROOT/design/ifamp.params.sp") else line
+            for line in Path(bench).read_text().splitlines()[1:]]
+    return "\n".join([
+        f"* {title}",
+        ngspice.model_lines(corner.process).rstrip(),
+        f".lib cornerRES.lib res_{corner.res}",
+        f".lib cornerCAP.lib cap_{corner.cap}",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f".param rmetal={corner.params['rmetal']:g}",
+        f".include {ROOT / 'models/spirals.lib'}",
+        cells,
+        *body,
     ]) + "\n"
 
 

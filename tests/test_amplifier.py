@@ -6,7 +6,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from lucidband import amplifier, budget, devices, layout, passives, primitives, sizes, spec
+from lucidband import amplifier, budget, devices, geometry, layout, passives, sizes, spec
 from lucidband.errors import LucidbandError
 
 ROOT = Path(__file__).parents[1]
@@ -239,39 +239,38 @@ def test_drawn_wiring_replaces_the_plates(chosen, corners):
     assert touching["drain"] > 50e-15
 
 
-def test_moves_route_stage1_drain_only(chosen, corners):
-    import dataclasses
-    import functools
+@pytest.fixture(scope="module")
+def router():
+    return layout.drain_router(sizes.read(SIZES, layout.STAGE1_SECTIONS))
 
-    pad = primitives.Box(236560, 19920, 269500, 23920)
-    route = functools.partial(layout.drain_route, pad=pad)
+
+def test_moves_route_stage1_drain_only(chosen, corners, router):
     typical = corners["tt"].table
-    for move in budget.moves(chosen, typical, route):
-        assert move.stage1.drain == route(move.stage1.drain)
-        assert move.stage2.drain.spread == 0
-    widened = [move for move in budget.moves(chosen, typical, route)
+    for move in budget.moves(chosen, typical, router):
+        assert move.stage1.drain == router(geometry.base(move.stage1.drain))
+        assert not isinstance(move.stage2.drain, geometry.Routed)
+    widened = [move for move in budget.moves(chosen, typical, router)
                if move.stage1.drain.outer == chosen.stage1.drain.outer + budget.OUTER_STEP]
-    turns = (chosen.stage1.drain.outer + budget.OUTER_STEP) // 2 - chosen.stage1.drain.width
-    assert len(widened) == 1 and widened[0].stage1.drain.spread == min(253030, turns)
+    assert len(widened) == 1 and widened[0].stage1.drain.resistances
 
 
-@pytest.mark.parametrize("room, widens", [(0, True), (-5000, False)])
-def test_moves_leave_out_a_drain_spiral_the_floorplan_has_no_room_for(chosen, corners, room, widens):
-    import dataclasses
-    import functools
+@pytest.mark.parametrize("room, widens", [(0, True), (-budget.OUTER_STEP, False)])
+def test_moves_leave_out_a_drain_spiral_the_route_refuses(chosen, corners, router, room, widens):
+    largest = chosen.stage1.drain.outer + budget.OUTER_STEP + room
 
-    pad = primitives.Box(236560, 19920, 269500, 23920)
-    wider = layout.drain_route(dataclasses.replace(chosen.stage1.drain, outer=chosen.stage1.drain.outer
-                                                   + budget.OUTER_STEP), pad)
-    route = functools.partial(layout.drain_route, pad=pad, clearance=wider.side + room)
+    def route(shape):
+        return None if shape.outer > largest else router(shape)
+
     outers = {move.stage1.drain.outer for move in budget.moves(chosen, corners["tt"].table, route)}
     assert (chosen.stage1.drain.outer + budget.OUTER_STEP in outers) is widens
 
 
-DERIVED = {"stage1.drain.spread", "stage1.drain.lead", "stage2.width_um", "stage2.fingers"}
+DERIVED = {"stage1.drain.routes", "stage1.drain.resistances", "stage2.width_um", "stage2.fingers"}
 
 
 def flat(value, prefix=""):
+    if isinstance(value, geometry.Routed):
+        return {**flat(value.shape, prefix), f"{prefix}routes": value.routes, f"{prefix}resistances": value.resistances}
     if dataclasses.is_dataclass(value):
         found = {}
         for field in dataclasses.fields(value):
@@ -286,10 +285,8 @@ def changed_knobs(design, move):
 
 
 def test_pair_moves_step_two_knobs_once_each(chosen, corners):
-    import functools
-
     typical = corners["tt"].table
-    route = functools.partial(layout.drain_route, pad=primitives.Box(236560, 19920, 269500, 23920))
+    route = layout.drain_router(sizes.read(SIZES, layout.STAGE1_SECTIONS))
     knobs = {knob for knob, _ in budget.steps(typical, route)}
     singles = budget.moves(chosen, typical, route)
     pairs = budget.pair_moves(chosen, typical, route)

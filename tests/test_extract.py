@@ -164,11 +164,11 @@ def test_spread_spiral_is_read_back_in_each_placement(trans):
     assert found[0].nets == {"LA": "la", "LB": "lb", "LC": "lc"}
 
 
-def test_marker_wider_than_tall_is_refused(tmp_path):
+def test_marker_wider_than_its_spiral_is_refused(tmp_path):
     drawn, cell = load(spiral_cell(SPREAD, tmp_path), "xfmr1")
     index = drawn.layer(*layers.IND)
     cell.shapes(index).clear()
     left, bottom, right, top = SPREAD.marker()
     cell.shapes(index).insert(kdb.Box(left - 400000, bottom, right + 400000, top))
-    with pytest.raises(LucidbandError, match="at least as tall"):
+    with pytest.raises(LucidbandError, match="inductor marker"):
         extract.read_spirals(cell)

@@ -18,7 +18,7 @@ def generator():
 
 
 def test_every_fault_has_a_patch():
-    assert {path.stem for path in PATCHES} >= {"no_guard_ring", "tap_off", "wrong_turns_ratio"}
+    assert {path.stem for path in PATCHES} >= {"no_guard_ring", "tap_off", "wrong_turns_ratio", "long_tap_return"}
 
 
 @pytest.mark.parametrize("path", PATCHES, ids=lambda path: path.stem)

@@ -202,8 +202,8 @@ def test_drain_model_table_is_needed(tmp_path):
 # SECTIONS
 def test_reader_returns_only_the_sections_asked_for(tmp_path):
     assert set(sizes.read(DESIGN)) == set(sizes.SECTIONS)
-    assert set(sizes.SECTIONS) == {"stage1_core", "xfmr1", "stage1_input", "stage1_drain", "stage1_wiring", "stage2",
-                                   "stage2_drain", "output", "budget"}
+    assert set(sizes.SECTIONS) == {"stage1_core", "xfmr1", "stage1_input", "stage1_drain", "stage1_wiring",
+                                   "stage1_routes", "stage2", "stage2_drain", "output", "budget"}
     assert set(sizes.read(DESIGN, ("xfmr1",))) == {"xfmr1"}
     only_transformer = DESIGN.read_text().split("[xfmr1]", 1)[1]
     path = saved(tmp_path, "[xfmr1]" + only_transformer)

@@ -7,6 +7,7 @@ import pytest
 from scipy.integrate import dblquad
 
 from cases import spiral_magic
+from grover import grover_bar, grover_parallel
 from lucidband import geometry, spiral
 from lucidband.errors import LucidbandError
 from lucidband.geometry import Segment
@@ -24,19 +25,6 @@ def stage1():
 
 def bar(start, end, width=8000, layer=geometry.TOP2, part="a"):
     return Segment(start, end, width, layer, part)
-
-
-# GROVER'S FORMULAS
-# Lengths in cm and inductance in uH, as Grover writes them.
-def grover_bar(length_um, width_um, thickness_um):
-    l, size = length_um * 1e-4, (width_um + thickness_um) * 1e-4
-    return 0.002 * l * (math.log(2 * l / size) + 0.5 + 0.2235 * size / l) * 1e-6
-
-
-def grover_parallel(length_um, distance_um):
-    l, d = length_um * 1e-4, distance_um * 1e-4
-    shape = math.log(l / d + math.sqrt(1 + l ** 2 / d ** 2)) - math.sqrt(1 + d ** 2 / l ** 2) + d / l
-    return 0.002 * l * shape * 1e-6
 
 
 # PARTIAL INDUCTANCE
@@ -492,7 +480,7 @@ def test_bad_geometry_fails(fields, message):
 
 @pytest.mark.parametrize("segment, message", [
     (bar((0, 0), (0, 0)), "zero length"),
-    (bar((0, 0), (100000, 0), layer="Metal5"), "'Metal5', not on TopMetal2 or TopMetal1"),
+    (bar((0, 0), (100000, 0), layer="GatPoly"), "'GatPoly', not on TopMetal2 or TopMetal1 or Metal5"),
     (bar((0, 0), (100000, 50000)), "not at 0, 45 or 90 degrees"),
     (bar((0, 0), (100000, 0), part="lead_d"), "part 'lead_d'"),
     (bar((0, 0), (100000, 0), width=0), "width 0 nm"),
@@ -500,6 +488,11 @@ def test_bad_geometry_fails(fields, message):
 def test_bad_segment_fails(segment, message):
     with pytest.raises(LucidbandError, match=message):
         spiral.partial_inductances([bar((0, 20000), (100000, 20000)), segment])
+
+
+def test_spiral_segment_below_the_top_metals_fails():
+    with pytest.raises(LucidbandError, match="'Metal5', not on TopMetal2 or TopMetal1"):
+        spiral.check_segments([bar((0, 0), (100000, 0), layer="Metal5")])
 
 
 def test_no_segments_fail():
@@ -554,3 +547,37 @@ def test_command_prints_the_model(capsys):
 def test_command_without_a_geometry_fails():
     with pytest.raises(LucidbandError, match="give --width --space --quarters --tap"):
         spiral.main(["--outer", "400"])
+
+
+# COUPLING BETWEEN SPIRALS
+def three_bars(x0, sign=1):
+    """A spiral cut down to one bar on each path: a and b side by side, c between them."""
+    return [bar((x0, 0), (x0, sign * 200000), part="a"), bar((x0 + 30000, sign * 200000), (x0 + 30000, 0), part="b"),
+            bar((x0 + 15000, 0), (x0 + 15000, -40000), part="lead_c")]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_couplings_are_the_port_mutuals_over_the_port_inductances(sign):
+    first, second = three_bars(0), three_bars(150000, sign)
+    matrix = spiral.partial_inductances(first + second)
+    signs = np.concatenate([spiral.path_signs(first), spiral.path_signs(second)])
+
+    def port(offset, vector):
+        weights = np.zeros(len(first) + len(second))
+        for index in range(3):
+            weights[offset + index] = signs[offset + index] @ np.array(vector)
+        return weights
+
+    a_first, b_second = port(0, (1, 0, 1)), port(3, (0, 1, 1))
+    written = (a_first @ matrix @ b_second) / math.sqrt((a_first @ matrix @ a_first) * (b_second @ matrix @ b_second))
+    found = spiral.couplings({"first": first, "second": second})
+    assert found[("first", "a", "second", "b")] == pytest.approx(written, rel=1e-9)
+    assert len(found) == 9
+
+
+def test_couplings_follow_the_current_and_fall_with_distance():
+    near = spiral.couplings({"first": three_bars(0), "second": three_bars(150000)})
+    far = spiral.couplings({"first": three_bars(0), "second": three_bars(600000)})
+    turned = spiral.couplings({"first": three_bars(0), "second": three_bars(150000, -1)})
+    key = ("first", "a", "second", "a")
+    assert near[key] > far[key] > 0 > turned[key]

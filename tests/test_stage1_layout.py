@@ -7,20 +7,25 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from lucidband import extract, geometry, layers, layout, primitives, schematic, spiral
+from grover import grover_bar
+from lucidband import extract, geometry, layers, layout, primitives, routes, schematic, spiral
 from lucidband.errors import LucidbandError
 from lucidband.gds import load
 from lucidband.sizes import read as read_sizes
 
 ROOT = Path(__file__).parents[1]
 SIZES = ROOT / "design/ifamp.sizes.toml"
-LEAST_GAP = 0.4     # space between the turns of two spirals over the smaller outer size
 SHAPE = geometry.Spiral(outer=350000, width=12000, space=5000, quarters=12, tap_q=8, lead=23000)
 
 
 @pytest.fixture(scope="module")
 def sizes():
     return read_sizes(SIZES, layout.STAGE1_SECTIONS)
+
+
+@pytest.fixture(scope="module")
+def full_sizes():
+    return read_sizes(SIZES)
 
 
 @pytest.fixture(scope="module")
@@ -68,21 +73,31 @@ def test_deck_values_as_drawn_equal_the_schematic(built, drawn_spirals):
             (deck["w"], deck["s"], deck["d"], deck["nr_r"])
 
 
-def test_model_values_as_drawn_equal_the_schematic(built, drawn_spirals):
+def test_model_values_as_drawn_equal_the_schematic(built, drawn_spirals, sizes):
     _, _, cell = built
-    for found in extract.read_spirals(cell):
+    spirals = extract.attach_routes(cell, extract.read_spirals(cell), layout.stage1_routes(sizes))
+    for found in spirals:
         carried = model_values(drawn_spirals[found.name]["model"])
         for key, value in spiral.instance_values(found.shape).items():
             assert carried[key] == pytest.approx(value, rel=1e-5), (found.name, key)
 
 
-def test_schematic_states_the_leads_as_drawn(built, sizes):
+def test_schematic_states_the_leads_and_routes_as_drawn(built, sizes):
     _, _, cell = built
-    stated = {name: (lead, spread or "0") for name, lead, spread in re.findall(
-        r"T \{(L\d) \(\w+\): leads (\S+) um to the pins(?:, LA and LB (\S+) um either side)?\}",
+    stated = {name: (lead, routes) for name, lead, routes in re.findall(
+        r"T \{(L\d) \(\w+\): leads (\S+) um to the pins((?:, \S+ um route on path \w)*)\}",
         schematic.render_stage1(sizes))}
-    assert stated == {found.name: (f"{found.shape.lead / 1000:g}", f"{getattr(found.shape, 'spread', 0) / 1000:g}")
-                      for found in extract.read_spirals(cell)}
+    spirals = extract.attach_routes(cell, extract.read_spirals(cell), layout.stage1_routes(sizes))
+    expected = {}
+    for found in spirals:
+        lengths = {}
+        for segment in found.shape.routes:
+            path = segment.part.removeprefix("route_")
+            lengths[path] = lengths.get(path, 0) + segment.length / 1000
+        expected[found.name] = (f"{found.shape.lead / 1000:g}",
+                                "".join(f", {length:.1f} um route on path {path}"
+                                        for path, length in sorted(lengths.items())))
+    assert stated == expected
 
 
 def test_spirals_are_those_of_their_own_cells(built, sizes):
@@ -91,50 +106,75 @@ def test_spirals_are_those_of_their_own_cells(built, sizes):
     xfmr, load_spiral = layout.transformer(sizes), layout.drain_spiral(sizes)
     tap_lead = geometry.Spiral.least_lead(xfmr.width, xfmr.space)
     assert xfmr.lead == tap_lead
-    assert shapes == [xfmr, xfmr, load_spiral]
+    assert shapes == [xfmr, load_spiral, xfmr]
 
 
-# DRAIN ROUTE
-def pad_at(x1, x2, top=23920):
-    return primitives.Box(x1, top - 4000, x2, top)
-
-
-def test_drain_pins_land_on_the_drain_pads(built):
+# ROUTES
+def test_drain_routes_land_on_the_drain_pads(built, sizes):
     _, _, cell = built
-    drain = extract.read_spirals(cell)[2]
-    pads = [box for box in region(cell, layers.TOPMETAL2).merged().each()]
-    for pin in ("LA", "LB"):
-        x = drain.centre[0] + (-1 if pin == "LA" else 1) * drain.shape.spread
-        y = drain.centre[1] - drain.shape.edge - layout.PORT_STUB // 2
-        assert any(pad.bbox().contains(kdb.Point(x, y)) and pad.bbox().height() < 10000 for pad in pads), pin
+    pads = [polygon.bbox() for polygon in region(cell, layers.TOPMETAL2).merged().each()
+            if polygon.bbox().height() < 10000]
+    drains = [route for route in layout.stage1_routes(sizes) if route.name.startswith("drain")]
+    assert len(drains) == 2
+    for route in drains:
+        x, y = route.pieces[-1].points[-1]
+        assert any(pad.contains(kdb.Point(x, y)) for pad in pads), route.name
 
 
-@pytest.mark.parametrize("pad, spread", [
-    (pad_at(236560, 269500), 238000),       # the turns stop the pin short of the pad's middle
-    (pad_at(200000, 230000), 215000),       # the pad's middle lies inside the turns
-])
-def test_drain_route_takes_the_nearer_of_pad_and_turns(pad, spread):
-    routed = layout.drain_route(DRAIN, pad)
-    assert (routed.spread, routed.lead) == (spread, layout.DRAIN_TURNS_Y - pad.y2)
-    routed.check()
+def test_taps_meet_at_one_point_on_the_centre_line(sizes):
+    taps = [route for route in layout.stage1_routes(sizes) if route.pin == "LC"]
+    assert [route.spiral for route in taps] == ["xfmr_p", "xfmr_n"]
+    ends = {route.pieces[-1].points[-1] for route in taps}
+    assert len(ends) == 1 and next(iter(ends))[1] == 0
 
 
-@pytest.mark.parametrize("outer, fits", [(500000, True), (490000, False)])
-def test_drain_route_that_misses_the_pad_fails(outer, fits):
-    routed = layout.drain_route(dataclasses.replace(DRAIN, outer=outer), pad_at(236560, 269500))
-    if fits:
-        routed.check()
+def test_every_route_leaves_a_spiral_pin(built, sizes):
+    _, _, cell = built
+    spirals = extract.read_spirals(cell)
+    pins = {point for found in spirals for point in extract.pin_points(found).values()}
+    for route in layout.stage1_routes(sizes):
+        assert route.pieces[0].points[0] in pins, route.name
+
+
+@pytest.mark.parametrize("outer", [400000, 530000, 600000])
+def test_drain_router_routes_every_drain_size(sizes, outer):
+    shape = geometry.Symmetric(outer=outer, width=12000, space=5000)
+    routed = layout.drain_router(sizes)(shape)
+    assert routed.shape == layout.drain_spiral_of(shape)
+    assert sorted({segment.part for segment in routed.routes}) == ["route_a", "route_b"]
+    assert [path for path, _, _ in routed.resistances] == ["a", "b"]
+
+
+def copied(data):
+    return {name: dict(table) if isinstance(table, dict) else table for name, table in data.items()}
+
+
+@pytest.mark.parametrize("key", ["tap_p_ph", "drain_n_ohm", "drain_p_length_um"])
+@pytest.mark.parametrize("scale, fails", [(1.009, False), (1.011, True), (0.989, True)])
+def test_sizes_that_the_floorplan_does_not_draw_fail(full_sizes, key, scale, fails):
+    data = copied(full_sizes)
+    data["stage1_routes"][key] *= scale
+    if fails:
+        with pytest.raises(LucidbandError, match="floorplan draws"):
+            layout.stage1_spirals(data)
     else:
-        with pytest.raises(LucidbandError, match="within a width of the turns"):
-            routed.check()
-
-
-@pytest.mark.parametrize("change", [{"spread_um": 237.99}, {"lead_um": 60.0}])
-def test_sizes_that_the_floorplan_does_not_draw_fail(sizes, change):
-    data = {name: dict(table) for name, table in sizes.items()}
-    data["stage1_drain"].update(change)
-    with pytest.raises(LucidbandError, match="floorplan draws"):
         layout.stage1_spirals(data)
+
+
+def test_a_missing_route_value_fails(full_sizes):
+    data = copied(full_sizes)
+    del data["stage1_routes"]["tap_n_ohm"]
+    with pytest.raises(LucidbandError, match="no tap_n_ohm"):
+        layout.stage1_spirals(data)
+
+
+def test_a_tuning_mim_is_refused(tmp_path):
+    text = re.sub(r"(\[stage1_drain\][^\[]*?)tune_pf = 0\.0", r"\1tune_pf = 0.1", SIZES.read_text(), count=1)
+    assert "tune_pf = 0.1" in text
+    (tmp_path / "sizes.toml").write_text(text)
+    with pytest.raises(LucidbandError, match="no place for a tuning MIM"):
+        layout.main(["--sizes", str(tmp_path / "sizes.toml"), "--out", str(tmp_path), "stage1"])
+    assert not (tmp_path / "stage1.gds").exists()
 
 
 def test_spiral_pins_meet_the_schematic_nets(built):
@@ -155,63 +195,59 @@ def stub_boxes(cell):
                 stubs.append(kdb.Box(pin_box.left, box.bottom - layout.PORT_STUB, pin_box.right, box.bottom))
             elif pin_box.top == box.top:
                 stubs.append(kdb.Box(pin_box.left, box.top, pin_box.right, box.top + layout.PORT_STUB))
+            elif pin_box.left == box.left:
+                stubs.append(kdb.Box(box.left - layout.PORT_STUB, pin_box.bottom, box.left, pin_box.top))
+            elif pin_box.right == box.right:
+                stubs.append(kdb.Box(box.right, pin_box.bottom, box.right + layout.PORT_STUB, pin_box.top))
             else:
-                raise LucidbandError(f"inductor pin at {pin_box} lies on no horizontal marker edge")
+                raise LucidbandError(f"inductor pin at {pin_box} lies on no marker edge")
     return stubs
 
 
-def test_each_pin_lands_on_a_terminal(built):
-    """Every stub but the vdd port stands on a via stack or a MIM plate, so no wire joins them."""
+def test_each_pin_lands_on_a_terminal(built, sizes):
+    """Every stub stands on a via stack or a MIM plate, or starts a named route, but the vdd port."""
     _, _, cell = built
     landing = region(cell, layers.TOPVIA1) + region(cell, layers.TOPVIA2)
     ports = region(cell, layers.pin(layers.TOPMETAL2))
+    starts = [kdb.Point(*route.pieces[0].points[0]) for route in layout.stage1_routes(sizes)]
     stubs = stub_boxes(cell)
     assert len(stubs) == 9
-    bare = [stub for stub in stubs if (kdb.Region(stub) & landing).is_empty()]
+    bare = [stub for stub in stubs if (kdb.Region(stub) & landing).is_empty()
+            and not any(stub.enlarged(1, 1).contains(point) for point in starts)]
     assert len(bare) == 1 and not ports.interacting(kdb.Region(bare[0])).is_empty()
 
 
-def too_close(cell):
-    """Pairs of spirals whose turns are nearer than LEAST_GAP of the smaller outer size."""
-    turns = []
-    for found in extract.read_spirals(cell):
-        half = found.shape.outer // 2
-        turns.append((found.name, kdb.Box(-half, -half, half, half).moved(*found.centre)))
-    close = []
-    for first in range(len(turns)):
-        for second in range(first + 1, len(turns)):
-            (name_a, a), (name_b, b) = turns[first], turns[second]
-            gap = max(b.left - a.right, a.left - b.right, b.bottom - a.top, a.bottom - b.top)
-            if gap < LEAST_GAP * min(a.width(), b.width()):
-                close.append((name_a, name_b))
-    return close
+# COUPLING
+def test_transformers_couple_below_the_limit(full_sizes):
+    found = layout.stage1_couplings(full_sizes)
+    assert len(found) == 8
+    between = [value for (_, _, second, _), value in found.items() if second == "xfmr_n"]
+    assert len(between) == 4 and max(abs(value) for value in between) < layout.COUPLING_LIMIT
+    layout.check_couplings(full_sizes)
 
 
-def test_spirals_are_apart(built):
-    _, _, cell = built
-    assert too_close(cell) == []
+@pytest.mark.parametrize("value, fails", [(0.0199, False), (0.0201, True), (-0.0201, True)])
+def test_coupling_just_past_the_limit_fails(monkeypatch, full_sizes, value, fails):
+    monkeypatch.setattr(layout, "stage1_couplings", lambda sizes: {("xfmr_p", "a", "xfmr_n", "b"): value,
+                                                                    ("xfmr_p", "b", "drain", "d"): 0.03})
+    if fails:
+        with pytest.raises(LucidbandError, match="couple by"):
+            layout.check_couplings(full_sizes)
+    else:
+        layout.check_couplings(full_sizes)
 
 
-DRAIN = geometry.Symmetric(outer=500000, width=12000, space=5000, lead=20000)
-
-
-@pytest.mark.parametrize("shapes", [(SHAPE, DRAIN), (DRAIN, SHAPE)])
-@pytest.mark.parametrize("shortfall, flagged", [(0, False), (geometry.GRID, True)])
-def test_spirals_just_too_close_are_seen(shapes, shortfall, flagged):
-    canvas = primitives.Canvas(layout.new_layout(), "top")
-    first, second = shapes
-    pitch = (first.outer + second.outer) // 2 + int(LEAST_GAP * SHAPE.outer) - shortfall
-    for index, (shape, x) in enumerate(((first, 0), (second, pitch))):
-        stubs = layout._place_spiral(canvas, f"spiral{index}", shape, kdb.Trans(x, 0))
-        for pin, (box, layer) in stubs.items():
-            layout._text(canvas, layer, box, f"{pin.lower()}{index}")
-    canvas.cell.flatten(True)
-    assert too_close(canvas.cell) == ([("L1", "L2")] if flagged else [])
+def test_the_halves_mirror_each_other(full_sizes):
+    found = layout.stage1_couplings(full_sizes)
+    assert found[("xfmr_p", "a", "xfmr_n", "b")] == pytest.approx(found[("xfmr_p", "b", "xfmr_n", "a")], rel=1e-6)
+    assert found[("xfmr_p", "a", "drain", "d")] == pytest.approx(-found[("xfmr_n", "a", "drain", "d")], rel=1e-6)
 
 
 def test_the_transformer_tap_lead_is_the_least_the_deck_allows(built):
     _, _, cell = built
-    for found in extract.read_spirals(cell)[:2]:
+    transformers = [found for found in extract.read_spirals(cell) if isinstance(found.shape, geometry.Spiral)]
+    assert len(transformers) == 2
+    for found in transformers:
         assert found.shape.lead == geometry.Spiral.least_lead(found.shape.width, found.shape.space)
         with pytest.raises(LucidbandError):
             dataclasses.replace(found.shape, lead=found.shape.lead - geometry.GRID).check()
@@ -317,9 +353,21 @@ def test_a_spiral_with_its_pins_up_or_down_is_read_back(trans):
     assert found[0].nets == {"LA": "la", "LC": "lc", "LB": "lb"}
 
 
-def test_a_spiral_turned_on_its_side_is_refused():
-    canvas = placed(kdb.Trans(kdb.Trans.R90, 0, 0))
-    with pytest.raises(LucidbandError):
+@pytest.mark.parametrize("rotation", [kdb.Trans.R90, kdb.Trans.R270, kdb.Trans.M45, kdb.Trans.M135])
+@pytest.mark.parametrize("shape", [SHAPE, geometry.Symmetric(outer=500000, width=12000, space=5000)])
+def test_a_spiral_turned_on_its_side_is_read_back(rotation, shape):
+    canvas = placed(kdb.Trans(rotation, 300000, -200000), shape)
+    found = extract.read_spirals(canvas.cell)
+    assert [each.shape for each in found] == [shape]
+    assert found[0].nets == {"LA": "la", "LC": "lc", "LB": "lb"}
+
+
+def test_pins_on_two_edges_are_refused():
+    canvas = placed(kdb.Trans(0, 0))
+    box = region(canvas.cell, layers.IND).bbox()
+    extra = kdb.Box(box.left, box.center().y, box.left + 1000, box.center().y + 1000)
+    canvas.cell.shapes(canvas.index(layers.IND_PIN)).insert(extra)
+    with pytest.raises(LucidbandError, match="do not stand on one edge"):
         extract.read_spirals(canvas.cell)
 
 
@@ -383,12 +431,33 @@ def test_a_missing_section_leaves_no_cell(section, tmp_path):
     assert not (tmp_path / "stage1.gds").exists()
 
 
-@pytest.mark.parametrize("tune_pf, side_um", [(0.0, 0.0), (0.075, None)])
-def test_tune_reach_is_the_tuning_mim_and_its_plate_margin(tune_pf, side_um):
-    from lucidband import passives
+# ROUTE EXTRACTION
+def test_tap_path_matches_a_bar_calculation(built, sizes):
+    # Grover's bar of the drawn length and width, TopMetal2 being 3 um thick
+    _, _, cell = built
+    route = next(route for route in layout.stage1_routes(sizes) if route.name == "tap_p")
+    (start, end), width = route.pieces[0].points, route.pieces[0].width
+    written = grover_bar(abs(end[1] - start[1]) / 1000, width / 1000, 3.0)
+    measured = routes.measure(cell, route)
+    assert routes.inductance(measured.segments) == pytest.approx(written, rel=0.10)
+    assert measured.resistance == pytest.approx(0.011 * abs(end[1] - start[1]) / width, rel=0.01)
 
-    reach = layout.tune_reach({"stage1_drain": {"tune_pf": tune_pf}})
-    if side_um is None:
-        tune = passives.square_mim("CTUNE", tune_pf)
-        side_um = primitives.mim_size(tune.w_um, tune.l_um)[0] / 1000 + 0.6
-    assert reach == pytest.approx(side_um * 1000)
+
+def test_a_named_route_the_layout_lacks_fails(built, sizes):
+    _, _, cell = built
+    route = next(route for route in layout.stage1_routes(sizes) if route.name == "tap_n")
+    moved = dataclasses.replace(route, pieces=tuple(dataclasses.replace(piece, points=tuple(
+        (x - 300000, y) for x, y in piece.points)) for piece in route.pieces))
+    with pytest.raises(LucidbandError, match="route tap_n: the layout holds no TopMetal2"):
+        routes.measure(cell, moved)
+
+
+def test_extraction_carries_each_route_in_its_spiral_and_a_resistor(built, sizes, tmp_path):
+    folder, _, _ = built
+    extracted = tmp_path / "stage1.spice"
+    extract.extract(folder / "stage1.gds", "stage1", extracted, named=layout.stage1_routes(sizes))
+    text = extracted.read_text()
+    resistors = re.findall(r"^(RL\d_l[abc]) (\S+) (\S+) (\S+) tc1=\S+$", text, re.M)
+    assert sorted(name for name, *_ in resistors) == ["RL1_lc", "RL2_la", "RL2_lb", "RL3_lc"]
+    lines = {line.split()[0]: line.split() for line in text.splitlines() if " inductor3 " in line}
+    assert lines["L1"][2] == "vss_l1lc" and lines["L2"][1] == "dp_l2la" and lines["L2"][3] == "dn_l2lb"

@@ -1,14 +1,18 @@
+import dataclasses
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-import klayout.db as kdb
 import numpy as np
 import pytest
 
-from lucidband import amplifier, budget, confirm, devices, extract, layout, ngspice, predict, sgtxfb, sizes, spec
+from decks import stage1_bench
+from grover import grover_bar
+from lucidband import (amplifier, budget, confirm, devices, extract, layout, ngspice, predict, routes, sgtxfb, sizes,
+                       spec)
 from lucidband.errors import LucidbandError
+from lucidband.gds import load
 
 ROOT = Path(__file__).parents[1]
 BENCH = ROOT / "benches/yin.sp"
@@ -23,22 +27,7 @@ PLANNED_MA = float(re.search(r"stage1_id = ([0-9.]+)m", PARAMS.read_text()).grou
 
 def deck(cells_text, corner_name="tt"):
     """The yin bench at one corner with the kit's libraries, as signoff supplies them."""
-    corner = CORNERS[corner_name]
-    cells = re.sub(r"^(L\S+ )", r"X\1", cells_text, flags=re.M)
-    body = [PARAMS.read_text() if line.startswith(".include $ROOT/design/ifamp.params.sp") else line
-            for line in BENCH.read_text().splitlines()[1:]]
-    return "\n".join([
-        "* yin bench on the project's extraction of the stage1 cell",
-        ngspice.model_lines(corner.process).rstrip(),
-        f".lib cornerRES.lib res_{corner.res}",
-        f".lib cornerCAP.lib cap_{corner.cap}",
-        f".temp {corner.temp:g}",
-        f".param vdd={corner.vdd:g}",
-        f".param rmetal={corner.params['rmetal']:g}",
-        f".include {ROOT / 'models/spirals.lib'}",
-        cells,
-        *body,
-    ]) + "\n"
+    return stage1_bench(BENCH, cells_text, corner_name, "yin bench on the project's extraction of the stage1 cell")
 
 
 def in_port_order(text):
@@ -49,11 +38,16 @@ def in_port_order(text):
 
 
 @pytest.fixture(scope="module")
-def cells(tmp_path_factory):
+def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("cells")
     layout.main(["--sizes", str(SIZES), "--out", str(folder), "stage1"])
-    extract.extract(folder / "stage1.gds", "stage1", folder / "stage1.spice")
-    return in_port_order((folder / "stage1.spice").read_text())
+    return folder / "stage1.gds"
+
+
+@pytest.fixture(scope="module")
+def cells(drawn):
+    extract.extract(drawn, "stage1", drawn.with_suffix(".spice"), named=layout.routes_of("stage1", SIZES))
+    return in_port_order(drawn.with_suffix(".spice").read_text())
 
 
 @pytest.fixture(scope="module")
@@ -270,102 +264,72 @@ def test_cascode_gate_network_is_the_damped_mim_beside_the_feed(circuits):
     assert 8 < damping < 12 and 1.5e-12 < capacitance < 1.7e-12
 
 
-# ROUTE INDUCTANCE
-# The extraction holds no wire inductance. Three routes of the cell carry RF current that no spiral
-# model holds: the vss path between the transformer taps, which closes the differential loop, the
-# Metal3 line from each cascode gate to the damping rppd of its own MIM, and the vss path from that
-# MIM back to its transformer's tap. Each is estimated here as straight bars along the drawn path:
-# from a tap to the line of symmetry, from a gate pad to the middle of the via stack on the rppd's
-# lower head, and from the MIM's near end along the bus, across the ring and the strap to the tap pad.
-# Under the MIM the bus runs beneath the plate that carries the same current the other way, so that
-# stretch is left out.
-def route_inductances():
-    from lucidband import primitives, spiral
-
+# SHORT ROUTES
+# Routes that leave no spiral pin stay out of the extraction, each held below a bound in pH: the
+# gate line from Cb's plate to the gate pad, and the line from the cascode gate pad to its damping
+# rppd. The two taps are collinear where they meet, and their mutual inductance, which no
+# extraction can carry, adds to each tap in the differential mode.
+def short_inductances(gds):
+    _, cell = load(gds, "stage1")
     data = sizes.read(SIZES)
-    canvas = primitives.Canvas(layout.new_layout(), "probe")
-    shape, trans = layout.stage1_placements(data)["xfmr_n"]
-    stubs = layout._place_spiral(canvas, "xfmr_n", shape, trans)
-    tap, lb = stubs["LC"][0], stubs["LB"][0]
-    core = layout.half_core(canvas, data["stage1_core"], lb.center[0], 1)
-    ring, vcas = core["ring"], core["vcas"]
-    spans = layout.cascode_gate_spans(layout.tune_reach(data))
-    via_x = ring.x1 - sum(spans["damping"]) // 2
-    mim_near = spans["mim"][0]
-    stack = spiral.read_stack()
-    bus = stack.top("Metal5") - stack.bottom("Metal1")
-    strap = spiral.bar_inductance((tap.x1 - ring.x2) * 1e-9, 3e-6, stack.top("Metal1") - stack.bottom("Metal1"))
-    across = spiral.bar_inductance(ring.width * 1e-9, 0.4e-6, 0.42e-6)
-    tap_path = strap + across + spiral.bar_inductance(ring.x1 * 1e-9, 4e-6, bus)
-    gate_path = spiral.bar_inductance((vcas.center[0] - via_x) * 1e-9, 1e-6,
-                                      stack.top("Metal3") - stack.bottom("Metal3"))
-    mim_path = spiral.bar_inductance(mim_near * 1e-9, 4e-6, bus) + across + strap
-    return tap_path, gate_path, mim_path
+    values = {route.name: routes.inductance(routes.measure(cell, route).segments)
+              for route in layout.stage1_short_routes(data)}
+    taps = {route.name: routes.measure(cell, route).segments for route in layout.stage1_routes(data)
+            if route.pin == "LC"}
+    back = tuple(dataclasses.replace(segment, start=segment.end, end=segment.start) for segment in taps["tap_n"][::-1])
+    joined = routes.inductance(taps["tap_p"] + back)
+    values["tap_mutual"] = (joined - routes.inductance(taps["tap_p"]) - routes.inductance(taps["tap_n"])) / 2
+    return values
 
 
-def test_cascode_gate_mims_stand_where_the_estimate_takes_them(tmp_path):
-    from lucidband import passives, primitives
-
-    data = sizes.read(SIZES)
-    layout.main(["--sizes", str(SIZES), "--out", str(tmp_path), "stage1"])
-    drawn = kdb.Layout()
-    drawn.read(str(tmp_path / "stage1.gds"))
-    cell = drawn.cell("stage1")
-    local = primitives.mim_size(passives.CASCODE_MIM.w_um, passives.CASCODE_MIM.l_um)[0]
-    mims = [polygon.bbox() for polygon in kdb.Region(cell.begin_shapes_rec(drawn.layer(*primitives.MIM))).each()
-            if polygon.bbox().width() == local]
-    canvas = primitives.Canvas(layout.new_layout(), "probe")
-    shape, trans = layout.stage1_placements(data)["xfmr_n"]
-    stubs = layout._place_spiral(canvas, "xfmr_n", shape, trans)
-    ring = layout.half_core(canvas, data["stage1_core"], stubs["LB"][0].center[0], 1)["ring"]
-    near = layout.cascode_gate_spans(layout.tune_reach(data))["mim"][0]
-    assert sorted(box.right for box in mims if box.right > 0) == [ring.x1 - near]
-    assert sorted(box.left for box in mims if box.left < 0) == [-(ring.x1 - near)]
-
-
-def with_routes(cells_text, tap_h, gate_h, mim_h):
+def with_routes(cells_text, values):
     lines = []
     for line in cells_text.splitlines():
         words = line.split()
-        if words and words[0] in ("L1", "L2"):
+        if words and words[0] in ("L1", "L3"):
             words[2] = "tapp" if words[0] == "L1" else "tapn"
-        elif words and words[0].startswith("X") and "sg13_lv_nmos" in words and words[2] in ("vcp", "vcn"):
-            words[2] = "gate" + words[2][-1]
-        elif words and "cap_cmim" in words and words[1] in ("vmp", "vmn") and words[2] == "vss":
-            words[2] = "return" + words[1][-1]
+        elif words and words[0].startswith("X") and "sg13_lv_nmos" in words and words[2] in ("gp", "gn", "vcp", "vcn"):
+            words[2] = {"gp": "gatep", "gn": "gaten", "vcp": "cgatep", "vcn": "cgaten"}[words[2]]
         if line.startswith(".ends"):
-            lines += [f"lroute_tapp tapp vss {tap_h:.4g}", f"lroute_tapn tapn vss {tap_h:.4g}",
-                      f"lroute_gatep gatep vcp {gate_h:.4g}", f"lroute_gaten gaten vcn {gate_h:.4g}",
-                      f"lroute_returnp returnp vss {mim_h:.4g}", f"lroute_returnn returnn vss {mim_h:.4g}"]
+            lines += [f"lroute_tapp tapp vss_l1lc {values['tap_mutual']:.4g}",
+                      f"lroute_tapn tapn vss_l3lc {values['tap_mutual']:.4g}",
+                      f"lroute_gatep gatep gp {values['gate_p']:.4g}", f"lroute_gaten gaten gn {values['gate_n']:.4g}",
+                      f"lroute_cgatep cgatep vcp {values['cgate_p']:.4g}",
+                      f"lroute_cgaten cgaten vcn {values['cgate_n']:.4g}"]
         lines.append(" ".join(words) if words else line)
     return "\n".join(lines)
 
 
-def test_route_estimates_are_of_the_drawn_paths():
-    tap_h, gate_h, mim_h = route_inductances()
-    assert 150e-12 < tap_h < 400e-12
-    assert 2e-12 < gate_h < 30e-12
-    assert 20e-12 < mim_h < 100e-12
+def test_short_routes_stay_within_their_bounds(drawn):
+    values = short_inductances(drawn)
+    for route in layout.stage1_short_routes(sizes.read(SIZES)):
+        assert 0 < values[route.name] < route.bound_ph * 1e-12, route.name
+    assert 0 < values["tap_mutual"] < 15e-12
+
+
+def test_gate_line_matches_a_bar_calculation(drawn):
+    # Grover's bar of the drawn length and width, TopMetal1 being 2 um thick
+    route = next(route for route in layout.stage1_short_routes(sizes.read(SIZES)) if route.name == "gate_p")
+    (start, end), width = route.pieces[0].points, route.pieces[0].width
+    written = grover_bar(abs(end[0] - start[0]) / 1000, width / 1000, 2.0)
+    assert short_inductances(drawn)["gate_p"] == pytest.approx(written, rel=0.05)
 
 
 def test_routes_are_inserted_once_a_side(cells):
-    text = with_routes(cells, 1e-10, 2e-11, 5e-11)
+    text = with_routes(cells, {"tap_mutual": 1e-11, "gate_p": 2e-11, "gate_n": 2e-11, "cgate_p": 5e-12,
+                               "cgate_n": 5e-12})
     assert sum(line.startswith("lroute_") for line in text.splitlines()) == 6
-    assert re.search(r"^L1 lap tapp sp ", text, re.M) and re.search(r"^L2 lan tapn sn ", text, re.M)
+    assert re.search(r"^L1 lap tapp sp ", text, re.M) and re.search(r"^L3 lan tapn sn ", text, re.M)
     gates = [line.split()[2] for line in text.splitlines() if "sg13_lv_nmos" in line.split()]
-    assert gates.count("gatep") == gates.count("gaten") > 0 and "vcp" not in gates and "vcn" not in gates
-    plates = [line.split()[1:3] for line in text.splitlines() if "cap_cmim" in line.split()]
-    assert ["vmp", "returnp"] in plates and ["vmn", "returnn"] in plates
+    for net in ("gatep", "gaten", "cgatep", "cgaten"):
+        assert gates.count(net) == 64
+    assert not {"gp", "gn", "vcp", "vcn"} & set(gates)
 
 
-# The taps of the two transformers are 590 um apart and meet only through the 4 um vss bus, about
-# 0.26 nH a side, which no model or extraction holds, and the cascode gate MIMs return to the taps
-# through the bus and the ring. With all three routes in place the stage must still hold its rows at
-# the corners of the least S11 and the least mu.
 @pytest.mark.parametrize("corner_name", ["ss_hot", "ff_cold"])
-def test_stage_holds_its_rows_with_the_route_inductance(cells, tmp_path, corner_name):
+def test_stage_holds_its_rows_with_the_short_routes(cells, drawn, tmp_path, corner_name):
     folder = tmp_path / corner_name
-    ngspice.run(deck(with_routes(cells, *route_inductances()), corner_name), folder)
+    ngspice.run(deck(with_routes(cells, short_inductances(drawn)), corner_name), folder)
     printed = ngspice.parse_series((folder / "run.out").read_text())
     assert max(printed["s11_max_db"]) <= -9 and predict.least_mu(folder) >= 1
 

@@ -116,6 +116,25 @@ pin_block_ff = 1.074
 pin_gate_ff = 5.01
 pin_vss_ff = 26.033
 
+# The routes of the design's own stage1 cell, copied from design/ifamp.sizes.toml
+[stage1_routes]
+tap_p_length_um = 60.0
+tap_p_width_um = 12.0
+tap_p_ohm = 0.055
+tap_p_ph = 31.9592
+tap_n_length_um = 60.0
+tap_n_width_um = 12.0
+tap_n_ohm = 0.055
+tap_n_ph = 31.9592
+drain_p_length_um = 276.293
+drain_p_width_um = 9.998
+drain_p_ohm = 0.497335
+drain_p_ph = 217.55
+drain_n_length_um = 276.293
+drain_n_width_um = 9.998
+drain_n_ohm = 0.497335
+drain_n_ph = 217.55
+
 [stage2]
 outer_um = 280.0
 width_um = 10.0

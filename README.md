@@ -13,7 +13,7 @@ Four cells are built and pass drc, lvs and pex:
 | stage1_core | the stage 1 differential pair and its cascodes inside one substrate guard ring, sized from the gm/Id tables | doc/stage1_core.rst |
 | xfmr1 | the stage 1 transformer, a tapped octagonal spiral read by the kit's deck as an inductor3, with our own lumped model and extraction | doc/xfmr1.rst |
 | drain1 | the stage 1 drain spiral, a centre-tapped octagon, with its bench at three corners | doc/drain1.rst |
-| stage1 | both stage 1 half circuits drawn whole: cascode columns, two transformers, the drain spiral, MIMs and rppds of our own primitives | doc/stage1.rst |
+| stage1 | both stage 1 half circuits drawn whole: cascode columns, two transformers whose taps meet at one point, the drain spiral, MIMs and rppds of our own primitives, with its tap and drain routes in the extraction | doc/stage1.rst |
 
 The stage 1 input, gain and stability are measured on the extracted stage1 cell (benches/yin.sp), and its input admittance is held to the sizer's general form of the source-gate transformer feedback (doc/sgtxfb.rst, doc/stage1_input.rst). The two-stage budget is closed by one search of the sizer's amplifier model over stage 2, the drain spirals and the coupling capacitors at the three corners, and an ngspice deck of the whole amplifier confirms it (doc/budget.rst). The lumped Lange coupler inductance of the next release's quadrature LO is in lucidband/lange.py with its testbench benches/lange.sp.
 
@@ -26,7 +26,7 @@ make          # size the core, build every view, sign off
 make test     # unit tests, views, the guard-ring rule, then sign-off
 ```
 
-`lucidband budget --confirm` prints the model's figures of the sized design beside the confirmation deck's, and `lucidband budget --speed N` times both on N candidates. `lucidband predict yin` holds the general form to a run of the yin bench; signoff runs it after each corner. `.ci/run` does what CI does: it makes a venv in .venv, installs the package and any missing Debian package, and calls `make test`. Other targets are `make tables` (device tables into build/tables), `make size` (design/ifamp.sizes.toml and design/ifamp.params.sp, about two minutes with the transformer search, the runs that size the stage 1 MIMs and rppds, the stage1 cell drawn and extracted for its wiring, and the budget search), `make views` (schematics, netlists, GDS and the own extraction of spiral cells into build/), `make xcheck` (each extraction against its schematic), `make rings` (the project's guard-ring rule on stage1_core and stage1) and `make signoff`.
+`lucidband budget --confirm` prints the model's figures of the sized design beside the confirmation deck's, and `lucidband budget --speed N` times both on N candidates. `lucidband predict yin` holds the general form to a run of the yin bench, and `lucidband predict cm` takes the common-mode mu from a run of the cm bench; signoff runs them after each corner. `lucidband coupled` writes an extracted cell's spirals out as paths coupled by their mutual inductance, for benches that hold the coupling between spirals that no extraction for the sign-off can carry. `.ci/run` does what CI does: it makes a venv in .venv, installs the package and any missing Debian package, and calls `make test`. Other targets are `make tables` (device tables into build/tables), `make size` (design/ifamp.sizes.toml and design/ifamp.params.sp, about six minutes on one core with the transformer search, the runs that size the stage 1 MIMs and rppds, the stage1 cell drawn and extracted for its wiring and routes, and the budget search), `make views` (schematics, netlists, GDS and the own extraction of spiral cells into build/), `make xcheck` (each extraction against its schematic), `make rings` (the project's guard-ring rule on stage1_core and stage1) and `make signoff`.
 
 ## Sign-off
 
