@@ -34,7 +34,7 @@ First review
      - Raised turns ratio does not fail S11
      - medium
      - The input match has a Q of about 0.8, so n from 1.5 to 2.0 leaves S11 at -11 to -14 dB. The fault plants n = 1.0 in the sizing output and rebuilds the views without the search. A tap a quarter turn off is a separate fault, caught by the extraction test.
-     - [[fault]] tap_off (the tap drawn a quarter turn along in the layout code only, caught by `make xcheck`). [[fault]] wrong_turns_ratio plants tap 5 of xfmr1 (sqrt(L_a / L_b) = 0.73, k = -0.35), and the stage 1 yin bench on the stage1 cell reads -7.15 dB at tt in the fault run, failing stage1_s11; the premise is held on the general form at every corner in tests/test_yin_bench.py. Not built yet: the same fault against spec:s11 (build step 4).
+     - [[fault]] tap_off (the tap drawn a quarter turn along in the layout code only, caught by `make xcheck`). [[fault]] wrong_turns_ratio plants tap 5 of xfmr1 (sqrt(L_a / L_b) = 0.73, k = -0.36), and the stage 1 yin bench on the stage1 cell reads -7.23 dB at tt in the fault run on the design of doc/stage1.rst, failing stage1_s11; the premise is held on the general form at every corner in tests/test_yin_bench.py. Not built yet: the same fault against spec:s11 (build step 4).
    * - 5
      - Input-admittance model leaves out parts of the drawn circuit
      - medium
@@ -363,13 +363,13 @@ The change that put a damping rppd in series with each cascode gate MIM (the las
    * - 1
      - The vss path between the taps uses up the S11 and gain margins
      - high
-     - The stage's S11 moves about 0.8 dB per 0.1 nH of tap path at ss_hot, and 1.7 to 1.9 dB of stage gain goes with the estimated 0.26 nH. If that loss carries into the block, its least gain falls from 17.07 to about 15.2 dB. Not fixed. The taps lie on the pin edges of two transformers whose turns keep 150 um apart. Widening the bus helps only logarithmically, and a TopMetal2 strap from tap to tap would meet the source pads' via stacks. The kit's deck reads a turned spiral (plan changes, last section), so the pin edges could face each other, but the cores would then sit at the transformers' mid-height and the drain spiral's leads would run about 300 um along the transformers' inner turns, a coupling that no model holds. With all three estimated routes the stage reads S11 of -9.69 dB at ss_hot. Stage 2's floorplan must bring its taps together from the start.
-     - tests/test_yin_bench.py test_stage_holds_its_rows_with_the_route_inductance at ss_hot and ff_cold, and the pending reasons of spec:s11 and spec:gain.
+     - The stage's S11 moves about 0.8 dB per 0.1 nH of tap path at ss_hot, and 1.7 to 1.9 dB of stage gain goes with the estimated 0.26 nH. If that loss carries into the block, its least gain falls from 17.07 to about 15.2 dB. Not fixed. The taps lie on the pin edges of two transformers whose turns keep 150 um apart. Widening the bus helps only logarithmically, and a TopMetal2 strap from tap to tap would meet the source pads' via stacks. The kit's deck reads a turned spiral (plan changes, last section), so the pin edges could face each other, but the cores would then sit at the transformers' mid-height and the drain spiral's leads would run about 300 um along the transformers' inner turns, a coupling that no model holds. With all three estimated routes the stage reads S11 of -9.69 dB at ss_hot. Stage 2's floorplan must bring its taps together from the start. Later fixed by the stage 1 return paths (section Review of the stage 1 return paths, case 14).
+     - The stage 1 rows on the new extraction and [[fault]] long_tap_return (section Review of the stage 1 return paths).
    * - 2
      - The damping value is chosen against a return inductance that was never estimated
      - high
      - The reviewer's stand-in read a least mu of 1.013, 0.997 and 0.945 with 10 ohm and 0.1, 0.2 and 0.3 nH at ff_cold, and 1.062, 1.056 and 1.021 with 20 ohm. Fixed in part: the return path is now estimated as straight bars, about 0.07 nH, and the stage reads 1.011 or more with it, the tap path and the gate line in place. 15 ohm read 1.027 or more, but left the confirmation deck's S11 at -11.83 dB at ss_hot, and -11.94 dB with 5 pF at the input, above the -12 dB that tests/test_budget_confirm.py holds the deck to, so 10 ohm stays. The reviewer's MIM from gate to gate needs both gates close together, while here they are about 460 um apart, the 0.29 nH line of case 2 of the review of the stage 1 layout changes.
-     - tests/test_yin_bench.py test_route_estimates_are_of_the_drawn_paths and test_stage_holds_its_rows_with_the_route_inductance.
+     - Since the stage 1 return paths, each cascode gate MIM returns to the tap junction on a 2.6 pH strap, and tests/test_yin_bench.py test_stage_holds_its_rows_with_the_short_routes holds mu with the cascode gate lines inserted.
    * - 3
      - Common-mode stability is not checked
      - high
@@ -378,8 +378,8 @@ The change that put a damping rppd in series with each cascode gate MIM (the las
    * - 4
      - Sign-off cannot see any wire inductance
      - medium
-     - Magic extracts R and C only, so the sign-off rows pass without the tap path and the MIM's return. Not fixed: the project's tests insert the estimates into the extracted cell, but the signed-off figures leave them out.
-     - tests/test_yin_bench.py, listed here.
+     - Magic extracts R and C only, so the sign-off rows pass without the tap path and the MIM's return. Fixed for the routes that leave a spiral pin by the route extraction (section Review of the stage 1 return paths); short routes stay out, each bounded.
+     - The stage 1 rows on the extracted cell; tests/test_yin_bench.py for the short routes.
    * - 5
      - The MIM's top plate counted to vss
      - low
@@ -398,10 +398,112 @@ The change that put a damping rppd in series with each cascode gate MIM (the las
    * - 8
      - Turned spirals and the kit's deck
      - medium
-     - Tried on xfmr1 only, at five orientations. The deck's terminal order on a turned spiral may come from a tie-break. No floorplan uses a turned spiral, and the project's extractor refuses one (tests/test_stage1_layout.py). Before any does, the deck must be run on every placed orientation of every spiral.
-     - Open.
+     - Tried on xfmr1 only, at five orientations. The deck's terminal order on a turned spiral may come from a tie-break. The stage 1 return paths turned the drain spiral, and signoff's lvs passed it at all four sideways orientations (section Review of the stage 1 return paths, case 16).
+     - signoff lvs of stage1.
    * - 9
      - Placeholders and missing block figures
      - medium
      - The commit is now named, doc/budget.rst gives the block's figures per corner from the model and the deck with and without the route allowance, and the probe configurations are stated. Stage 2's cascode gates are AC ground in the model until stage 2 is drawn. The 4 kohm output shunt gives a least mu of 1.032 over 0.1 to 20 GHz in the model.
      - doc/budget.rst.
+
+Review of the stage 1 return paths
+----------------------------------
+
+Finding 14 of the plan's review showed that stage 1 as first drawn sent each side's tap current through the two 0.4 um Metal1 edges of its ring and 229 um of bus to the centre, and that the extraction held none of it. A second calculation from the GDS (partial inductances from Grover's and Ruehli's closed forms and the kit's sheet resistances, written apart from the project's model), inserted into the extracted cell and run on the yin bench, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - S11 max, tt / ss_hot (dB)
+     - least stage gain (dB)
+     - least mu
+   * - extraction as then signed off
+     - -12.04 / -11.73
+     - 11.66 / 10.96
+     - 1.049 / 1.051
+   * - route inductance and resistance of the second calculation
+     - -8.04 / -7.25
+     - 6.48 / 5.32
+     - 0.928 / 0.940
+   * - taps joined at one point, other routes as drawn
+     - -12.54 / -12.05
+     - 11.81 / 11.12
+     - 1.055 / 1.063
+
+The floorplan was drawn again around the return paths and the extraction now carries each route that leaves a spiral pin (doc/stage1.rst). The change to the floorplan was then read against the specification and the plan by one reviewer who had only those documents and a note of the change. The reviewer worked with hand calculations and a stand-in of the stage in ngspice with the kit's transistors and ideal coupled windings, whose absolute figures differ from the project's bench, so only its differences count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 6 30 30
+
+   * - #
+     - Case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 14
+     - RF return through the guard ring and a long bus
+     - high
+     - The taps now meet at one point on the centre line after 60 um of TopMetal2 each, the rings tie to vss only at the junction's via stack, and each route that leaves a spiral pin travels in that spiral's inductor3 line with its resistance as a resistor. On the new extraction the stage reads S11 of -11.96, -11.56 and -12.44 dB at tt, ss_hot and ff_cold (`signoff run signoff/ifamp.toml` on the design of doc/stage1.rst).
+     - spec:stage1_s11, stage1_yin_error_pct and stage_yin_low on the extracted stage1 cell at the three corners; [[fault]] long_tap_return, which puts the tap junction back at the far ends of a bus through the rings and fails stage1_s11.
+   * - 15
+     - Leads between a joined tap and its transformer lower the coupling
+     - high
+     - The transformers stand one above the other across a 120 um channel, so each tap lead is 60 um (32.0 pH) and the transformer reads k = -0.470 at DC against -0.510 alone. The two transformers couple by at most 1.44%, computed from the same segments.
+     - tests/test_stage1_layout.py (coupling below 2%, tap path against a bar calculation); the sizer refuses a floorplan whose transformers couple by 2% or more.
+   * - 16
+     - A turned spiral and the deck's pin order
+     - medium
+     - The transformers keep their pin edges horizontal. The drain spiral is turned so that its pins face the channel, and signoff's lvs passed a trial cell of it at each of the four sideways orientations and failed one with LA and LC swapped in the schematic. The pins are drawn at exactly one x, so the deck's order comes from its tie-break on y.
+     - signoff lvs of stage1; tests/test_stage1_layout.py reads back a spiral at each sideways orientation.
+   * - 17
+     - The junction's link to vss is common mode only
+     - medium
+     - The junction's 8 um via stack (3.7 pH) carries the taps' common-mode current and the returns of the cascode gate MIMs and the vcas MIM, which close at the junction. A common-mode bench prints the least mu at every corner.
+     - stage1_cm_mu (printed); case R2 below stays open.
+   * - R1
+     - The drain spiral couples to the gate windings
+     - high
+     - The reviewer's stand-in, with a drain spiral of its own guess, moved S11 by up to 1.4 dB and Yin by 10% for a coupling of 1.44% a winding, and noted that the two gate windings add in the differential mode (about 2.0%). Checked on the real geometry instead: lucidband.coupled writes the extracted cell's spirals out as paths coupled by the whole partial inductance matrix, and with every coupling the stage's S11 moves by -0.07, -0.16 and +0.08 dB and its gain by at most 0.07 dB at tt, ss_hot and ff_cold. No change to the floorplan.
+     - tests/test_coupled.py (the written-out spirals repeat the extraction, and with every coupling the rows hold and move by less than 0.5 dB).
+   * - R2
+     - Common-mode stability depends on the ground beyond the cell
+     - high
+     - With an ideal vss port the common-mode bench reads a least mu of 1.06 or more. Probe runs of it with an inductor between the vss port and the ground to which the source and load return read 0.79 at 30 pH and 0.04 at 100 pH at tt, as the reviewer's stand-in found. A 10 ohm resistor in series brought 100 pH back to 1.00 but left 0.82 at 300 pH. Not fixed: the block's ground network sets this inductance, and the resistor would carry the stage's 4.75 mA.
+     - Open, in the pending reason of spec:stability; tests/test_cm_bench.py lists the 30 pH case as a miss.
+   * - R3
+     - The route extraction reads the same list as the layout code
+     - medium
+     - The extractor fails where a named route's metal is missing or stops short, but it does not trace the connectivity from each pin, so metal that carries RF current outside the list is not seen. The fault long_tap_return edits the list with the layout, as a designer would. Not fixed.
+     - Open.
+   * - R4
+     - Routes neither named nor bounded
+     - medium
+     - doc/stage1.rst now lists every RF route with its inductance: the taps and drain routes in the extraction, and the gate line, the cascode gate line, the transformers' LA and LB stubs, the junction's via stack and the cascode MIM's return strap left out with their values. The drain spiral's vdd port stands on its own stub and the input ports on the MIM plates, so they have no route in the cell.
+     - tests/test_yin_bench.py (short routes within their bounds, and the stage's rows with them inserted at ss_hot and ff_cold).
+   * - R5
+     - The mutual inductance of the collinear taps is left out
+     - low
+     - About 7 pH, which adds to each tap in the differential mode and subtracts in common mode, so no spiral line can carry it. The probe that inserts the short routes inserts it too, and the stage holds its rows.
+     - tests/test_yin_bench.py test_stage_holds_its_rows_with_the_short_routes.
+   * - R6
+     - The drain route figures did not reconcile
+     - low
+     - The note's figures came from a first cut before the routes became a close pair. The chosen design's routes read 277.5 um, 0.500 ohm and 218.1 pH each, and the pair's mutual inductance is inside the drain spiral's own line, which adds 0.25 nH to its differential inductance.
+     - design/ifamp.sizes.toml [stage1_routes]; `make xcheck`.
+   * - R7
+     - Route resistors at the typical sheet resistance
+     - low
+     - The reviewer's stand-in moved gain and S11 by at most 0.04 dB without rmetal and 0.07 dB with the skin effect. No change; doc/stage1.rst states it.
+     - None needed.
+   * - R8
+     - The deck's order of a turned spiral's pins rests on a tie-break
+     - low
+     - The reviewer read the deck's code: it sorts pins by x, then y. The drain spiral's pins are drawn at exactly one x. No change.
+     - signoff lvs of stage1.
+   * - R9
+     - The change and the plan's text disagree
+     - low
+     - The junction's via stack carries the MIM returns and ring ties as well as the taps, the channel is 120 um against about 100 um in the plan, and the drain spiral stands on the centre line rather than on the plan's grid. doc/plan_changes.rst records these against the plan.
+     - None needed.

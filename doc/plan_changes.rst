@@ -83,3 +83,17 @@ The stage 1 cell's cascode gates were decoupled by MIMs that nothing damped. The
 - With the estimated 0.26 nH a side in the vss path between the transformer taps, the stage now holds its rows: S11 of -10.10, -9.69 and -10.71 dB with all three routes, at 1.7 to 1.9 dB less gain. The path is still in no model or extraction.
 - With the kit's pre_layout = 1 allowance on every finger on top of Magic's wiring, which counts the gate-to-contact capacitance twice and so bounds it, the stage reads S11 of -10.61, -10.64 and -10.45 dB and 0.25 to 0.35 dB less gain. For the 64 fingers of M1, Magic reads 8.4 fF from gate to drain and 9.4 fF from gate to source, and the kit's allowance adds 23.9 and 44.3 fF at tt (an operating-point run of one finger at 0.546 V and 0.55 V).
 - The kit's LVS deck reads xfmr1 turned by 90, 180 and 270 degrees and mirrored about either diagonal with the same w, s, d and nr_r as upright, with the tap in the middle of its terminals (probe runs of run_lvs.py). The project's extractor does not read a spiral turned on its side, and no floorplan uses one.
+
+Changes from the stage 1 return paths
+=====================================
+
+The stage 1 cell was drawn again so that the taps meet at one point and every route that carries RF current is in the extraction or bounded (doc/stage1.rst). These points moved against the plan. The figures come from `lucidband size` and `signoff run signoff/ifamp.toml` on the design that this change chose.
+
+- The two transformers of stage 1 stand one above the other across a 120 um channel, pin edges facing, where the plan puts about one core width (100 um) between them side by side. The gate network of each half needs the half channel's height, with Cb and the input MIM 44 um tall. Each tap lead is 60 um, 32.0 pH, and the transformer reads k = -0.470 at DC with it.
+- The drain spiral stands to the right of the transformers on the cell's centre line, turned so that its pins face the channel, rather than on the plan's 2 by 3 grid. Its LA and LB routes run as a close pair 276 um long to the drain pads, and travel in its inductor3 line.
+- The junction's via stack carries the returns of the cascode gate MIMs, the vcas MIM and the rings' ties as well as the taps' common-mode current, where the plan gives it nothing else to carry. They close at the junction, and the stack is 3.7 pH.
+- A route's resistance goes into the extraction as our own resistor from the kit's ITF sheet and via resistances, because Magic's resistance extraction names every labelled point of a net after the net. The resistors hold the typical sheet resistance, because signoff reads only a number as a resistor's value.
+- The coupling between spirals is computed from the same segments. The plan holds it below 2%, which the two transformers meet (1.44% at most). The drain spiral couples to the two gate windings in series by about 2.0% in the differential mode, and its effect on the stage is held by a bench of the coupled netlist instead (lucidband.coupled).
+- Stage 1 has no tuning MIM, whose return would not close at the taps, and the sizer's search offers none.
+- A tap off a transformer's bottom flat now comes round the outside to the nearest pin column beside LA, rather than halfway between LA and LB, so that its pin stays clear of the core on LB. The chosen stage 1 transformer's tap is on a bottom flat and does not move. Stage 2's tap at quarter 13 does, and the search ran again with it.
+- The budget search chose again with the new floorplan in its model: a 520 um, 14 um wide stage 1 drain spiral, a 250 um stage 2 transformer with its tap at quarter 13, M3 at 1.95 mA with a 0.75 pF interstage capacitor, a 520 um stage 2 drain spiral tuned by 0.1 pF, and 0.4 pF with a 2 kohm shunt at the output. The supply is 9.15 mA at tt. The search used its whole count of 2000 evaluations and ended at a least scaled margin of 0.087, set by gain and S11 together. The confirmation deck reads S11 of -11.81 dB at ss_hot against the model's -12.09 dB.

@@ -1,47 +1,101 @@
 Stage 1 layout
 ==============
 
-The stage 1 cell (stage1) holds both half circuits of the first stage as the yin bench wires them: the two cascode columns, a transformer on each side, the drain spiral, the input and DC-block MIMs, the series and bias rppds, the tuning MIMs where the sizes ask for them, and the decoupling of the cascode gates. Every device is drawn by our own primitives. The cell is written flat, so our extractor and the kit's deck both see every pin and label in the top cell.
+The stage 1 cell (stage1) holds both half circuits of the first stage as the yin bench wires them: the two cascode columns, a transformer for each half, the drain spiral, the input and DC-block MIMs, the series and bias rppds, and the decoupling of the cascode gates. Every device is drawn by our own primitives. The cell is written flat, so our extractor and the kit's deck both see every pin and label in the top cell.
 
 Floorplan
 ---------
 
-Each spiral's pins sit on one horizontal edge, and each lead runs from the turns to its pin. We therefore place each spiral so that its pins land on the terminals they meet. In this layout the lead is the entire route, and the spiral model, the schematic and the extraction all include it. Nothing is drawn between a pin and its terminal.
+The floorplan is built around the return path of each half. Each transformer's tap current leaves its LC pin and meets the other half's at one point on the centre line, so the differential current of the two taps closes there and nowhere else.
 
-- The two transformers are placed below the cell's devices with their pins up. The p side is a mirror of xfmr1 in x and the n side is xfmr1 turned by 180 degrees, so the two sides mirror each other. LB lands on the source pad of M1, LA on a via stack on the lower head of the series rppd, and LC on a vss pad tied to the ring.
-- The drain spiral is placed above with its pins down. Its LA and LB leads drop from the turns and then run sideways on TopMetal1, two widths above the pin edge and 73.6 um below the turns, to pins over the two drain pads. LC carries the vdd port between them.
-- Each cascode column (M1 below its cascode) has its own closed ptap ring on vss. The source pad sits just below the ring and the drain pad just above it. The gate network (Cb, input MIM, bias rppd) sits on the outer side of each ring, and a Metal1 to Metal5 vss bus joins the two rings.
-- A tuning MIM, where the sizes ask for one, sits just outside its ring beside the drain pad, with its bottom plate on the vss bus and its top plate joined to the drain pad on TopMetal1. The chosen design has none.
-- Each cascode gate has its own MIM (150 by 7 um, 1.6 pF) on the vss bus beside its ring. The gate pad reaches it through 12 um of Metal3 and a 10 ohm rppd (20 by 0.5 um) whose upper head carries a TopMetal1 bar onto the MIM's plate, and a 400 ohm rppd leads from the gate to the shared vcas line. The shared line crosses the centre to the vcas port and to a 2 pF MIM below the bus, between the transformers. A line from each gate to the centre alone would leave about 0.29 nH between the gate and its AC ground, which takes the stage's mu to about 0.5 (the note Design review, section Review of the stage 1 layout changes, case 2). The 400 ohm rppd keeps that line from resonating with the local MIMs, and the 10 ohm rppd damps each MIM against the inductance of its own return to the tap (section Review of the damped cascode gate MIMs).
+- The two transformers stand one above the other on the same x, with their pin edges facing each other across a channel of 120 um (CHANNEL in lucidband/layout.py). The p side is below with its pins up and the n side is its mirror above. The centre line of the cell is y = 0, halfway across the channel.
+- Each half core (M1 below its cascode inside its own ptap ring) stands on its transformer's LB pin, the source pad on the pin. Both gate pads of a column face the taps.
+- Each LC pin runs straight across the half channel on TopMetal2, 12 um wide and 60 um long, to the tap junction on the centre line. An 8 um square via stack from TopMetal2 to Metal1 stands at the junction and carries the vss port.
+- The gate network of each half lies left of its tap strap: the series rppd on the LA pin, Cb above it and the input MIM beyond Cb, both 44 um tall so that they fit the half channel, and the bias rppd at the outer end. A 4 um TopMetal1 line runs under the tap strap from the MIM top plates to the M1 gate pad.
+- Each cascode gate reaches its own 1.6 pF MIM (40 by 26.5 um) above its core through the 10 ohm damping rppd, and the MIM's bottom plate returns to the junction on a short Metal5 strap. A 400 ohm rppd from each cascode gate meets the shared vcas line on the centre line, which passes above the junction's via stack to the 2 pF vcas MIM (85 by 16 um) left of the junction, between the two gate networks.
+- Each ring joins vss only through a Metal1 strap to the foot of the junction's via stack. No RF current flows through a ring, and the via stack carries only the taps' common-mode current and the returns of the cascode gate MIMs and the vcas MIM.
+- The centre-tapped drain spiral stands to the right of the transformers, its marker 60 um from theirs, turned so that its pins face the channel (kdb.Trans.M45). LA sits below the centre line, LC (the vdd port) on it and LB above. Its LA and LB routes run 20 um straight from the pins, turn toward each other and run as a close pair, 10 um wide and 6 um apart, along the centre line to the cores, where each drops onto its drain pad.
 
-We do not place stage1_core as one instance. Its source pads are 35.7 um apart, while the LB pins of two 350 um transformers must be at least 350 um apart, and every lead is vertical. The columns are drawn by the same cascode_column code as stage1_core, so the devices are the same. The ends of the drain spiral are 46 um apart, so straight leads could not reach both drains. Its leads are carried out to the drain pads instead, 253 um either side of the centre. A pin stays a width inside the turns' outer edge, because the kit's deck reads d from the extent of the metal in the marker, and it must overlap its drain pad by at least half its width (all of its 10 um here). The drain spiral's marker must also stay clear of the gate networks above the drain pads, which holds the spiral to 530 um or less. The budget search holds every drain spiral it tries to these rules.
+The drain pads reach past the rings to x = 20 um, where the drain routes land. The floorplan has no place for a tuning MIM on the drains, whose return would not close at the taps, so the sizer's search offers none for stage 1 and the layout refuses one.
 
-Spacing and leads
------------------
+The kit's LVS deck reads a spiral turned on its side with the same w, s, d and nr_r as upright, and with LC in the middle of its terminals. signoff's lvs passed a trial cell of the drain spiral at each of the four orientations that face its pins sideways, and failed one whose schematic swaps LA and LC.
+
+Routes
+------
+
+A route that carries RF current either leaves a spiral pin, and then travels in that spiral's inductor3 line, or is short and bounded. The routes that leave a pin are named in one place, layout.stage1_routes, which the layout code draws and the extractor reads. The table holds them as extracted from the cell that `lucidband size` draws for the chosen design ([stage1_routes] in design/ifamp.sizes.toml).
 
 .. list-table::
    :header-rows: 1
 
-   * - Spiral
-     - Placement
-     - Lead
-     - Lead in its own cell
-   * - xfmr_p (L1)
-     - centre (-250, -198) um, mirrored in x, pins up
-     - 23 um, the least the tap's TopMetal2 stub allows
-     - 23 um (xfmr1)
-   * - xfmr_n (L2)
-     - centre (250, -198) um, turned 180 degrees, pins up
-     - 23 um
-     - 23 um (xfmr1)
-   * - drain (L3)
-     - centre (0, 390.5) um, pins down
-     - 101.58 um, LA and LB out to 253 um either side
-     - the same (drain1)
+   * - Route
+     - From, to
+     - Metal, width
+     - Length
+     - R at 27 C
+     - L (partial, own)
+     - In the extraction
+   * - tap_p, tap_n
+     - LC pin of xfmr_p or xfmr_n, tap junction
+     - TopMetal2, 12 um
+     - 60.0 um
+     - 0.055 ohm
+     - 32.0 pH
+     - path c of the transformer's line, and a resistor
+   * - drain_p, drain_n
+     - LA or LB pin of the drain spiral, drain pad
+     - TopMetal1, 10 um
+     - 277.5 um
+     - 0.500 ohm
+     - 218.1 pH
+     - path a or b of the drain spiral's line, and a resistor
+   * - gate_p, gate_n
+     - MIM top plates, M1 gate pad
+     - TopMetal1, 4 um
+     - 27.6 um
+     - 0.124 ohm
+     - 15.4 pH, bound 25 pH
+     - left out
+   * - cgate_p, cgate_n
+     - cascode gate pad, damping rppd
+     - Metal3, 2 um
+     - 11.0 um
+     - 0.482 ohm
+     - 6.0 pH, bound 15 pH
+     - left out
+   * - LA and LB stubs of the transformers
+     - pin, via stack of the series rppd or the source pad
+     - TopMetal1, 12 um
+     - 4 um
+     -
+     - about 1 pH
+     - left out
+   * - junction via stack
+     - tap junction, vss port
+     - TopMetal2 to Metal1, 8 um square
+     - 13.2 um high
+     -
+     - 3.7 pH, common mode only
+     - left out
+   * - cascode MIM return
+     - MIM bottom plate, junction
+     - Metal5, 4.6 um
+     - 7.2 um
+     -
+     - 2.6 pH
+     - left out
 
-The turns of the two transformers are 150 um apart (0.43 of their outer size). The turns of the drain spiral are 148.5 um above those of the transformers, and its pins are at the top of the drain pads, which sets the lead. The spiral model ignores coupling between spirals. tests/test_stage1_layout.py holds every pair to at least 0.4 of the smaller outer size.
+- The extractor measures each named route's width along it from the GDS and adds its segments to the spiral's own, so the spiral's la, lb and k carry the route's partial inductance and its mutual inductance with the spiral. The model's ladder and the spiral's capacitances stay the spiral's own, because Magic sees the route's metal.
+- The route's resistance comes from the kit's ITF sheet and via resistances. It goes in as a resistor from a node of the spiral's own to the net (RL1_lc, RL2_la, RL2_lb, RL3_lc). signoff reads a resistor's value only as a number, so the resistor holds the typical sheet resistance and follows the temperature through tc1 but not rmetal. At ss_hot the drain routes would read 0.16 ohm more.
+- With the tap route the transformer's model reads L_a 2.681 nH, L_b 0.734 nH and k -0.470 at DC, against 2.657 nH, 0.694 nH and -0.510 without it. The chosen drain spiral (520 um, 14 um wide) reads 1.577 nH a half and k -0.453 with its routes, 1.354 nH and -0.599 without them. The routes add 0.25 nH to its differential inductance, the pair's mutual inductance included.
+- Magic's resistance extraction (extresist) ran on the cell with the spiral metal removed (60 s, 20,588 resistors). It names every labelled point of a net after the net, so the tap stubs and the ring's vss label fold into one node, and the yin bench took 90 s a corner on it. The route resistors are therefore our own.
 
-With these leads the model gives each half of the 530 um, 10 um wide drain spiral 1.69 nH with k = -0.51, so a side in antiphase is about 2.55 nH at DC. The transformers keep the values of xfmr1. These are the values that `lucidband schematic` writes into schematics/stage1.sch, from the same geometry, deck and model code as xfmr1 and drain1.
+Coupling between spirals
+------------------------
+
+No extraction can carry the mutual inductance between two spiral lines. layout.stage1_couplings computes it from the same segments, routes included. The two transformers couple by at most 1.44% (between the source windings, whose taps are collinear where they meet), below the 2% that layout.check_couplings and the sizer hold. The drain spiral driven across LA and LB couples to each gate winding by 1.44% and to each source winding by 0.69%. In the differential mode the two gate windings add, so the drain loop couples to the two gate windings in series by about 2.0%.
+
+lucidband.coupled writes an extracted cell's spiral lines out as their three paths each, coupled by the whole partial inductance matrix of all three spirals. With only each spiral's own couplings it repeats the extraction on the yin bench (S11, gain and mu within 0.001 dB and 0.0001). With every coupling it moves S11 by -0.07, -0.16 and +0.08 dB and the stage gain by -0.04, -0.02 and -0.07 dB at tt, ss_hot and ff_cold, and mu by less than 0.001 (runs of the yin bench on the extraction of this note's design). tests/test_coupled.py holds these shifts within 0.5 dB and the stage rows with every coupling in place.
 
 Ports
 -----
@@ -52,41 +106,74 @@ Ports
    * - Port
      - Use
    * - inp, inn
-     - RF input, on the bottom plate of each input MIM
+     - RF input, on the bottom plate of each input MIM, at the left end of the channel
    * - biasp, biasn
      - gate bias, at the far head of each bias rppd
    * - dp, dn
-     - cascode drains, the stage outputs
+     - cascode drains, the stage outputs, on the drain pads
    * - vcas
-     - shared cascode gate bias, decoupled to vss by a 2 pF MIM (36.46 um square); each cascode gate reaches it through its own 400 ohm rppd
+     - shared cascode gate bias, decoupled to the junction by a 2 pF MIM; each cascode gate reaches it through its own 400 ohm rppd
    * - vdd
-     - drain spiral tap
+     - drain spiral tap, on its LC stub between the drain routes
    * - vss
-     - rings, transformer taps, MIM bottom plates
-
-The input MIMs have their top plate on the gate, so both MIMs at the gate share their TopMetal1. The schematic orders their terminals to match. The general form of the stage 1 bench (doc/stage1_input.rst), the amplifier model and the confirmation deck of doc/budget.rst all put the input MIM's bottom plate on the pin, as this cell does.
+     - on the foot of the junction's via stack, which joins the taps, the rings and the MIM bottom plates
 
 Extraction
 ----------
 
-stage1 is one of the cells with its own extraction (Makefile SPIRAL_CELLS). Magic extracts the cell after the spiral metal inside the three markers has been removed. The extractor reads each spiral back from the GDS, in the frame that puts its pins below with LA leftmost, and adds one inductor3 line per spiral, named L1 to L3 from the lowest marker and then the leftmost. Each line carries its substrate network and overlap capacitors.
-
-In the netlist that `make extracted` writes, the extraction carries:
-
-- the three spirals with their leads, from the model as drawn
-- Magic's capacitance of all metal outside the markers, about 743 fF in total. On each side the largest parts are 48 fF from the cascode gate node to vss (its line, the damping rppd's head and the feed rppd), 47 fF from the block node to vss (mostly Cb's bottom plate), 31 fF from the source to the cascode node and 31 fF from the cascode node to the drain along the device buses, 32 fF from the gate to vss and 26 fF from the input pin to vss (the input MIM's bottom plate). The drain holds 16 fF to vss and 9 fF to its cascode gate node. The top plate of each cascode gate's MIM (vmp, vmn) holds its bar's capacitance to vss and 3 fF to its gate, which the sizer counts to vss.
-
-The sizer reads these capacitors from its own extraction of the cell, averaged over both sides, and its amplifier model carries them (the note Two-stage budget, section The amplifier model).
+stage1 is one of the cells with its own extraction (Makefile SPIRAL_CELLS). The extractor reads each spiral back from the GDS in the frame that puts its pins below with LA leftmost, whichever marker edge holds them, and names the lines L1 to L3 from the lowest marker: L1 is xfmr_p, L2 the drain spiral and L3 xfmr_n. Magic extracts the cell after the spiral metal inside the three markers has been removed, and the extraction adds each spiral line with its routes, its substrate network and overlap capacitors, and the four route resistors.
 
 The extraction leaves out:
 
-- the resistance and inductance of every wire outside the markers. Three of them carry RF current that no model holds. The vss bus that joins the two transformer taps, 590 um apart, closes the differential loop, and as straight bars along the drawn path it is about 0.26 nH a side. The 12 um of Metal3 from each cascode gate pad to its damping rppd is about 12 pH. Each cascode gate MIM returns to its transformer's tap along the bus, across its ring and over the strap to the tap pad, about 0.07 nH, leaving out the stretch under the MIM, whose plate carries the same current the other way. With all three inserted into the extracted cell the stage reads S11 of -10.10, -9.69 and -10.71 dB, 1.7 to 1.9 dB less gain and a least mu of 1.019, 1.021 and 1.011 at tt, ss_hot and ff_cold (probe runs on commit 20d1315; tests/test_yin_bench.py holds S11 and mu at ss_hot and ff_cold). The floorplan still does not join the taps at one point (the note Design review, section Review of the damped cascode gate MIMs, case 1).
-- coupling between spirals, and between spiral metal and the wiring beside it, because Magic sees no spiral metal
+- the short routes of the table above, each held below its bound. tests/test_yin_bench.py inserts the gate and cascode gate lines, and the mutual inductance of the two collinear taps (about 7 pH, which adds to each tap in the differential mode), into the extracted cell, and the stage holds its rows at ss_hot and ff_cold with them.
+- the resistance of wiring that is no named route
+- the mutual inductance between spirals, which the coupled netlist holds instead
+- the inductance of the vss and vdd connections beyond the cell's ports, which the block's supply network sets
+
+Figures
+-------
+
+The yin and cm benches on the extracted cell, from `signoff run signoff/ifamp.toml` on the design of this note:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S11 (dB)
+     - general form against the bench (%)
+     - least gate conductance (mS)
+     - gain (dB)
+     - mu
+     - common-mode mu
+   * - tt
+     - -11.96
+     - 3.40
+     - 0.239
+     - 11.19
+     - 1.037
+     - 1.080
+   * - ss_hot
+     - -11.56
+     - 3.73
+     - 0.252
+     - 10.58
+     - 1.038
+     - 1.112
+   * - ff_cold
+     - -12.44
+     - 2.62
+     - 0.239
+     - 12.00
+     - 1.032
+     - 1.045
+
+The common-mode bench drives both inputs in phase from 25 ohm and takes both drains in phase into 25 ohm, with the cell's vss and vdd ports on ideal supplies. Its least mu lies at an end of the sweep, 0.1 GHz at tt and ff_cold and 20 GHz at ss_hot. It falls below 1 once inductance stands between the vss port and the ground to which the source and load return: at tt, 30 pH gave 0.79 at 15.7 GHz and 100 pH gave 0.04 at 10.3 GHz (probe runs of the cm bench with a series inductor on vss). A 10 ohm resistor in series with that inductance brought 100 pH back to 1.00, but 300 pH still read 0.82. The block's ground network sets this inductance, so the case stands open in the design review and in the pending reason of spec:stability.
 
 Checks
 ------
 
-- `signoff run signoff/ifamp.toml` passes drc, lvs and pex for stage1, which includes LU.b, on commit 20d1315. It reports 951,104 um2 of area (stage1.area_um2) and 1,750 fF of wiring (stage1.wiring_fF, spiral capacitors included).
-- `make views xcheck` holds the three extracted inductor3 lines to the schematic's within 1%.
-- tests/test_stage1_layout.py holds the deck values and model values of each spiral as drawn to the schematic's. It also checks that each pin meets its schematic net, that every pin other than the vdd port lands on a via stack or MIM, that the drain spiral's pins stand on the drain pads, that every port is labelled once, that no kit cell is present, and the spiral spacing.
-- `make rings` runs the project's own guard-ring rule (lucidband.guardring) on stage1 as well as on stage1_core. The rule cuts the top metals inside each inductor marker and does not join a MIM's plates through the TopVia1 cuts on its dielectric, as the kit's LVS treats both as devices. Both rings of stage1 are closed and on vss.
+- `signoff run signoff/ifamp.toml` passes drc, lvs and pex for stage1, xfmr1 and drain1.
+- `make xcheck` holds the three extracted inductor3 lines, routes included, to the schematic's within 1%.
+- tests/test_stage1_layout.py holds the deck values and model values of each spiral as drawn to the schematic's, the taps to one point on the centre line, the drain routes to the drain pads, every route to a spiral pin, the tap path's inductance to a bar calculation within 10%, the transformers' coupling below 2%, and the sizes' route values to the floorplan within 1%. A named route that the layout does not hold fails.
+- The fault long_tap_return sends each tap through its ring and a long bus to the junction, with the named routes along that path. The extraction then carries 31.8 ohm a side, and the stage reads S11 of -5.03 to -3.92 dB over the corners in the sign-off's fault run, which fails stage1_s11.
+- `make rings` runs the project's own guard-ring rule on stage1 as well as on stage1_core. Both rings of stage1 are closed and on vss.

@@ -163,4 +163,4 @@ The device tables were first made from the kit's 60-finger instance with pre_lay
 Wrong turns ratio
 -----------------
 
-The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.35, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.07. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search. The stage1 cell takes xfmr1's geometry from the sizes, so the planted tap reaches it. In the fault run of the whole sign-off above, the yin bench reads S11 of -6.99 dB at tt, -7.71 dB at ss_hot and -6.07 dB at ff_cold, which fails stage1_s11, and signoff counts the fault as caught. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20%.
+The fault wrong_turns_ratio names tap 5 of the 12 quarter turns of xfmr1 in the sizing output, with a complete and consistent [xfmr1] table for that tap (tests/faults/make_wrong_turns_ratio.py writes the patch). That tap gives sqrt(L_a / L_b) = 0.73 at k = -0.36, so the ratio L_a / |M| that sets the input conductance falls from 3.84 to 2.04. Its tap comes round the outside to the pin column beside LA, which the stage 1 floorplan runs straight across the channel as it does the sized tap's. Tap 6 would come nearer to a ratio of 1 (1.32), but its windings couple by only -0.074, and it fails the match by losing the feedback instead. signoff rebuilds the netlists, the GDS and the extraction from the planted file without the search. The stage1 cell takes xfmr1's geometry from the sizes, so the planted tap reaches it. In the fault run of the whole sign-off on the design of doc/stage1.rst, the yin bench reads S11 of -7.23 dB at tt, -7.97 dB at ss_hot and -6.28 dB at ff_cold, which fails stage1_s11, and signoff counts the fault as caught. tests/test_yin_bench.py holds the premise on the general form at every corner: the planted tap fails S11 by at least 2 dB, the sized tap passes by at least 3 dB, the planted windings still couple by more than 0.3, and the gate conductance at 5.5 GHz rises by more than 20%.
