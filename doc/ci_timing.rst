@@ -68,6 +68,8 @@ The run of commit 2bf362d, with the device tables from one drawn finger, the cas
 
 The run of commit 33ae530, with the damped cascode gate MIMs, the design the search chose with them after 330 evaluations and the route and layout-allowance probes in the unit tests, was held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME: venv 51 s, make unit 370 s (863 tests passed and 2 listed misses), make views 227 s, make rings 3 s, make xcheck 16 s and make signoff 152 s (drc 51 s, lvs 59 s, pex 21 s, spec 71 s, faults 80 s), 819 s in all. The unit tests had grown past their 4 minutes again. The sizer, which now searches twice because the chosen design's cell moves the wiring, took 220 s of one core inside them, while make views runs it again for signoff's rebuilt check. The unit tests now read the committed sizing output instead, which that check holds to the fresh run. The run of commit b933e7d, held to two cores the same way, then took 574 s: venv 49 s, make unit 105 s (864 tests passed and 2 listed misses), make views 246 s, make rings 4 s, make xcheck 17 s and make signoff 153 s (drc 26 s, lvs 40 s, pex 43 s, spec 59 s, faults 93 s). make views is now the longest step, because the sizer in it draws and extracts the stage1 cell three times and searches twice on one core.
 
+The run of commit a9b29e4, with stage 1 drawn again around its return paths, the route extraction, the common-mode bench, the coupled netlist's bench and the fault long_tap_return, was held to two cores with `taskset -c 0,1` on a clean clone with an empty HOME: venv 57 s, make unit 199 s (947 tests passed and 4 listed misses), make views 418 s, make rings 4 s, make xcheck 25 s and make signoff 250 s (drc 68 s, lvs 68 s, pex 26 s, spec 110 s, faults 139 s), 953 s in all. make views is over its budget. The sizer in it searched once, and the search spent its whole count of 2000 evaluations, about 6 minutes of one core. A trace of the same search met every margin only after 1485 evaluations and still gained 0.085 of scaled margin after that, so a shorter count would leave the design short. Not fixed yet: the candidates' six evaluations could run on both cores.
+
 In the first runs, drc took 21 s, lvs 11 s, pex 13 s, spec 50 s (the core and transformer benches at three corners) and faults 28 s. The unit tests spend most of their time in three runs of the kit's LVS deck on spirals and in the transformer search, which also takes about 20 s of make views.
 
 Two stalls were found on the way and fixed at their cause.
@@ -78,7 +80,7 @@ Two stalls were found on the way and fixed at their cause.
 Budget
 ------
 
-The whole CI must finish within 60 minutes on a 2-core machine. Each check has a budget on two cores, set with room for the later build steps. The unit tests outgrew their 4 minutes once (253 s), and running them on one worker per core brought them back to 139 s. A check that outgrows its budget is a defect to fix, not a budget to raise.
+The whole CI must finish within 60 minutes on a 2-core machine. Each check has a budget on two cores, set with room for the later build steps. The column Now is the run of commit a9b29e4. The unit tests outgrew their 4 minutes once (253 s), and running them on one worker per core brought them back to 139 s. A check that outgrows its budget is a defect to fix, not a budget to raise.
 
 .. list-table::
    :header-rows: 1
@@ -87,28 +89,28 @@ The whole CI must finish within 60 minutes on a 2-core machine. Each check has a
      - Now on 2 cores (s)
      - Budget on 2 cores (min)
    * - venv and package install
-     - 64
+     - 57
      - 4
    * - unit tests
-     - 139
+     - 199
      - 4
    * - views, guard-ring rule and extraction check
-     - 96
+     - 447, over its budget
      - 4
    * - signoff drc
-     - 75
+     - 68
      - 5
    * - signoff lvs and pex
-     - 129
+     - 94
      - 5
    * - signoff spec (every bench, corners and mismatch)
-     - 109
+     - 110
      - 25
    * - signoff faults
-     - 156
+     - 139
      - 10
    * - whole CI
-     - 565
+     - 953
      - 56
 
 The spec budget carries the two-tone ip3 bench on one 20 ns window at a 2 to 3 ps step, and mismatch samples on the DC benches only.
