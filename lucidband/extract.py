@@ -177,10 +177,7 @@ def read_spirals(cell):
 
 def pin_points(found):
     """Each pin point of a spiral read back, on its marker edge, in the cell's frame."""
-    shape = geometry.base(found.shape)
-    build = geometry.symmetric if isinstance(shape, geometry.Symmetric) else geometry.tapped
-    back = found.frame.inverted()
-    return {pin: (lambda point: (point.x, point.y))(back * kdb.Point(*point)) for pin, point in build(shape)[3].items()}
+    return {pin: layout.pin_point(found.shape, found.frame.inverted(), pin) for pin in ("LA", "LB", "LC")}
 
 
 # ROUTES

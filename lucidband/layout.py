@@ -252,14 +252,20 @@ def stage1_placements(sizes, drain=None):
     """
     xfmr = stage1_transformer(transformer(sizes))
     drain = drain_spiral_of(drain or drain_spiral(sizes))
-    own = kdb.Trans(kdb.Trans.M0, 0, -xfmr.edge)
+    own = in_half(xfmr)
     x = xfmr.side + DRAIN_GAP + drain.edge
     return {"xfmr_p": (xfmr, SIDES["p"] * own), "xfmr_n": (xfmr, SIDES["n"] * own),
             "drain": (drain, kdb.Trans(kdb.Trans.M45, x, 0))}
 
 
-def _pin(shape, trans, pin):
-    """A spiral's pin point on its marker edge, in the cell's frame."""
+def in_half(xfmr):
+    """The transformer's place in a half's own frame: below y = 0, pins up."""
+    return kdb.Trans(kdb.Trans.M0, 0, -xfmr.edge)
+
+
+def pin_point(shape, trans, pin):
+    """A spiral's pin point on its marker edge, in the frame that trans places the spiral in."""
+    shape = geometry.base(shape)
     build = geometry.symmetric if isinstance(shape, geometry.Symmetric) else geometry.tapped
     point = trans * kdb.Point(*build(shape)[3][pin])
     return point.x, point.y
@@ -427,7 +433,7 @@ def stage1_half(layout, sizes, side):
     the gate network and the cascode gate network above it, up to the centre line at CHANNEL / 2."""
     canvas = Canvas(layout, f"stage1_{side}")
     xfmr = stage1_transformer(transformer(sizes))
-    stubs = _place_spiral(canvas, f"xfmr_{side}", xfmr, kdb.Trans(kdb.Trans.M0, 0, -xfmr.edge))
+    stubs = _place_spiral(canvas, f"xfmr_{side}", xfmr, in_half(xfmr))
     core = half_core(canvas, sizes["stage1_core"], stubs["LB"][0].center[0])
     names = {"input": f"in{side}", "bias": f"bias{side}", "gate": f"g{side}", "block": f"b{side}",
              "cascode": f"x{side}", "plate": f"vm{side}", "cgate": f"vc{side}"}
@@ -467,14 +473,14 @@ def stage1_routes(sizes, drain=None):
     found = []
     for side in ("p", "n"):
         name = f"xfmr_{side}"
-        tap = _pin(xfmr, placements[name][1], "LC")
+        tap = pin_point(xfmr, placements[name][1], "LC")
         found.append(routes.Route(f"tap_{side}", name, "LC", (
             routes.Piece(geometry.TOP2, (tap, (tap[0], 0)), xfmr.width),)))
     # The two drain routes run as a close pair along the centre line, so that their fields cancel
     # at the transformers.
     pair = DRAIN_ROUTE_WIDTH // 2 + DRAIN_PAIR_SPACE // 2
     for side, pin in (("p", "LA"), ("n", "LB")):
-        start = _pin(drain, drain_trans, pin)
+        start = pin_point(drain, drain_trans, pin)
         step = abs(start[1]) - pair
         turn = (start[0] - DRAIN_ROUTE_RUN, start[1])
         joined = _local((turn[0] - step, CHANNEL // 2 - pair), side)
@@ -648,7 +654,7 @@ def stage1(sizes_path, layout=None):
     # Its via stack to the vss port carries only the two taps' common-mode current and the
     # cascode gate MIMs' returns, which meet it on Metal5.
     xfmr, xfmr_trans = placements["xfmr_p"]
-    tap_x = _pin(xfmr, xfmr_trans, "LC")[0]
+    tap_x = pin_point(xfmr, xfmr_trans, "LC")[0]
     junction = via_stack(canvas, Box(tap_x - JUNCTION // 2, -JUNCTION // 2, tap_x + JUNCTION // 2, JUNCTION // 2),
                          layers.METAL1, layers.TOPMETAL2)
     canvas.label(layers.METAL1, junction.grown(-1000), "vss")
