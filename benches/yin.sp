@@ -8,8 +8,8 @@
 .options rshunt=1e12
 
 * STAGE 1
-* The cell holds both half circuits with their transformers, input networks, drain spiral and
-* tuning MIMs. Both bias pins share one source, and the cascode gates sit at the supply.
+* The cell holds both half circuits with their transformers and input networks, and the drain
+* spiral. Both bias pins share one source, and the cascode gates sit at the supply.
 Xdut inp inn bias bias dp dn vdd vdd vss stage1
 
 * STAGE 2 STAND-IN

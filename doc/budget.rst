@@ -31,13 +31,13 @@ From design/ifamp.sizes.toml, which `lucidband size` writes with the search (luc
      - AC ground
    * - drain spiral, both sides
      - centre-tapped, 520 um, 14 um wide, 5 um space, two turns, 20 um leads and the stage1 cell's routes to the drain pads
-     - centre-tapped, 520 um, 12 um wide, 5 um space, two turns, 20 um leads
+     - centre-tapped, 530 um, 12 um wide, 5 um space, two turns, 20 um leads
    * - tuning MIM per side
      - none
      - 0.1 pF
    * - output
      -
-     - 0.4 pF in series into 100 ohm per side, and a 2 kohm rppd from each output pin to VSS
+     - 0.4 pF in series into 100 ohm per side, and a 4 kohm rppd from each output pin to VSS
 
 The stage 1 drain spiral with its routes has L_a = L_b = 1.58 nH at DC with k = -0.45, so each side sees 2.29 nH in differential mode. The stage 2 drain spiral has 1.44 nH with k = -0.61, 2.33 nH a side. Cb and the input MIM of stage 1 are 44 um tall, to fit the half channel of the stage1 cell (75.6 and 60.5 um wide); the other MIMs are square cap_cmim sized from the kit's typical density.
 
