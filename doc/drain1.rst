@@ -38,7 +38,7 @@ The budget search chose the geometry (see the note Two-stage budget, section Cho
 
 LA and LB drop on TopMetal1 from the outer turn and LC on TopMetal2 from the inner turn through the gap. The kit's LVS deck reads the cell as w = 14.0 um, s = 4.999 um, d = 454.002 um and nr_r = 2. tests/test_drain_bench.py holds the four values predicted from the drawn cell to the table. The marker is 560 um square, 20 um beyond the turns on every side, with the pins on its bottom edge. A ptap ring on vss is placed 10 um outside it, as for xfmr1.
 
-In stage 1 the routes from LA and LB to the drain pads add to this spiral (see the note Stage 1 layout, section Routes), so drain1 gives the spiral alone.
+drain1 holds the spiral alone. In stage 1 the routes from LA and LB to the drain pads add to it (see the note Stage 1 layout, section Routes).
 
 The model gives each half 1.354 nH at DC with k = -0.599 between the halves ([stage1_drain.model] in design/ifamp.sizes.toml), so a side driven in antiphase sees L (1 - k) = 1.354 x 1.599 = 2.165 nH at DC.
 
