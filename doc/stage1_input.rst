@@ -40,7 +40,7 @@ The sizer (lucidband/size.py) chooses the kit devices below and writes their dra
 Testbench
 ---------
 
-benches/yin.sp instantiates the stage1 cell, which holds both half circuits with their transformers and input networks, and the drain spiral. It drives the input pins in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of one source on both bias pins finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The cascode gates and the drain spiral's tap are held at the supply. Stage 2 is replaced by a stand-in on each drain, next_r to VSS through the interstage capacitor next_c, both from design/ifamp.params.sp (150.39 ohm and 0.75 pF for the chosen design). The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out.
+benches/yin.sp instantiates the stage1 cell, which holds both half circuits with their transformers and input networks, and the drain spiral. It drives the input pins in antiphase from 50 ohm each, the half of the 100 ohm differential source. A DC sweep of one source on both bias pins finds the gate voltage that gives the planned 2.373 mA in each side, as in the core bench. The cascode gates and the drain spiral's tap are held at the supply. Stage 2 is replaced by a stand-in on each drain, the resistor next_r to VSS through the interstage capacitor next_c, both of which `lucidband size` writes to design/ifamp.params.sp. The resistor stands in for the real part of stage 2's gate admittance, which the amplifier model of the chosen stage 2 gives at 5.5 GHz and tt. Its imaginary part is left out.
 
 We label the gate, the block node between Cb and the series rppd, and the cascode node of each side in the layout (gp, bp, xp and their n twins). The extraction keeps these names, LVS still passes, and the bench probes the gate directly. The current through the input MIM cannot be probed inside the cell, so the bench drives a second cap_cmim of the same size on its own and multiplies its admittance by the voltage across the cell's input MIM. The gate-to-pin wiring capacitance (5.0 fF) is therefore left out of that current, as the general form leaves it out when it drops the input capacitor. The pin's capacitance to ground then lands on the gate in the general form, which moves only the imaginary part.
 
